@@ -1,0 +1,266 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+
+use characterise::config::{ArcSet, Modes, Sample};
+use characterise::flow::{characterise_node, read_node, write_node, Setup};
+use characterise::pad::Pad;
+
+mod signoff_config;
+
+const DEFAULT_SAMPLE: &str = include_str!("../../../config/ci_sample.toml");
+const DEFAULT_MODES: &str = include_str!("../../../config/gpiov2_modes.toml");
+const DEFAULT_ARCS: &str = include_str!("../../../config/arcs_stage1.toml");
+const CELL: &str = "sky130_fd_io__top_gpiov2";
+
+#[derive(Parser)]
+#[command(name = "ark-derate", version, about = "Liberty views of the sky130 GPIO pad from our own ngspice runs")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Prepare the netlist, characterise the sample node and write its view.
+    Run {
+        #[arg(long)]
+        sample: Option<PathBuf>,
+        #[arg(long)]
+        arcs: Option<PathBuf>,
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Write the prepared, flattened pad netlist.
+    Prepare {
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Characterise one node and write its tables to the grid store.
+    Characterise {
+        #[arg(long)]
+        sample: PathBuf,
+        #[arg(long)]
+        arcs: PathBuf,
+        #[arg(long, default_value = "config/gpiov2_modes.toml")]
+        modes: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Write the Liberty view of one node of the grid store.
+    View {
+        #[arg(long)]
+        node: PathBuf,
+        #[arg(long)]
+        name: String,
+        #[arg(long, default_value = "config/gpiov2_modes.toml")]
+        modes: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Our tables against the kit's: median relative error per table kind.
+    Compare {
+        #[arg(long)]
+        kit: PathBuf,
+        ours: PathBuf,
+        #[arg(long, default_value = "config/kit_median.toml")]
+        bounds: PathBuf,
+        #[arg(long)]
+        json: Option<PathBuf>,
+    },
+    /// Write signoff's configuration from the mode table and the views.
+    SignoffConfig {
+        #[arg(long, default_value = "config/gpiov2_modes.toml")]
+        modes: PathBuf,
+        #[arg(long, default_value = "config/signoff_views.toml")]
+        views: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Read Liberty files in OpenSTA; any warning or error fails.
+    StaRead {
+        libraries: Vec<PathBuf>,
+        #[arg(long, default_value = "scripts/sta/read_view.tcl")]
+        script: PathBuf,
+    },
+    /// Check the pending list: every row has a key and a reason, and no accuracy gate stands on it.
+    PendingCheck { path: PathBuf },
+    /// Liberty tools.
+    Lib {
+        #[command(subcommand)]
+        command: LibCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum LibCommand {
+    /// Parse and write.
+    Fmt {
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Parse, write, parse again and compare; exit 1 on any difference.
+    Roundtrip { input: PathBuf },
+}
+
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
+}
+
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+    let path = PathBuf::from(root).join("sky130A");
+    if !path.is_dir() {
+        bail!("{} does not exist", path.display());
+    }
+    Ok(path)
+}
+
+fn kit_spice() -> Result<PathBuf> {
+    Ok(pdk_root()?.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"))
+}
+
+fn kit_liberty(process: &str) -> Result<PathBuf> {
+    let name = match process {
+        "tt" => "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib",
+        other => bail!("no kit header library is chosen for process {}", other),
+    };
+    Ok(pdk_root()?.join("libs.ref/sky130_fd_io/lib").join(name))
+}
+
+fn models() -> Result<PathBuf> {
+    Ok(pdk_root()?.join("libs.tech/combined/sky130.lib.spice"))
+}
+
+fn prepare(output: &Path) -> Result<()> {
+    let prepared = spice::netlist::prepare_gpiov2(&kit_spice()?)?;
+    if let Some(folder) = output.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(output, &prepared.text)?;
+    eprintln!("wrote {} ({} substitutions)", output.display(), prepared.substitutions.len());
+    Ok(())
+}
+
+fn characterise(sample: &Sample, arcs: &ArcSet, modes: &Modes, jobs: usize, build: &Path) -> Result<PathBuf> {
+    // signoff simulates build/netlist/{corner}.sp, with the corner named as the view after the cell.
+    let corner = sample
+        .name
+        .strip_prefix(&format!("{}_", CELL))
+        .with_context(|| format!("view name {} does not start with {}_", sample.name, CELL))?;
+    let netlist = build.join("netlist").join(format!("{}.sp", corner));
+    prepare(&netlist)?;
+    let kit = liberty::parse_file(&kit_liberty(&sample.process)?)?;
+    let header = liberty::header_facts(&kit)?;
+    let netlist_text = std::fs::read_to_string(&netlist)?;
+    let pad = Pad::from_kit(&kit, header, &netlist_text, CELL)?;
+    let setup = Setup {
+        models: models()?,
+        netlist: std::fs::canonicalize(&netlist)?,
+        runs: build.join("runs"),
+        jobs,
+        extra_inputs: Vec::new(),
+    };
+    let tables = characterise_node(&pad, modes, arcs, sample, &setup)?;
+    for failure in &tables.failed {
+        eprintln!(
+            "failed point: {} at {} measure {}: {}",
+            failure.arc, failure.point, failure.measure, failure.log_line
+        );
+    }
+    let path = write_node(&tables, &build.join("grid"))?;
+    eprintln!("wrote {}", path.display());
+    Ok(path)
+}
+
+fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()> {
+    let node = read_node(node_path)?;
+    let kit = liberty::parse_file(&kit_liberty(&node.process)?)?;
+    let library = characterise::view::write_view(&kit, modes, name, &node)?;
+    let text = liberty::write(&library);
+    liberty::parse_str(&text, &output.display().to_string()).context("the written view does not parse")?;
+    if let Some(folder) = output.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(output, text)?;
+    eprintln!("wrote {}", output.display());
+    Ok(())
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match cli.command {
+        Command::Run { sample, arcs, modes, jobs, build } => {
+            let sample = match sample {
+                Some(path) => Sample::load(&path)?,
+                None => Sample::from_str(DEFAULT_SAMPLE)?,
+            };
+            let arcs = match arcs {
+                Some(path) => ArcSet::load(&path)?,
+                None => toml::from_str(DEFAULT_ARCS).context("embedded arc set")?,
+            };
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let node = characterise(&sample, &arcs, &modes, jobs, &build)?;
+            let output = build.join("views").join(format!("{}.lib", sample.name));
+            view(&node, &sample.name, &modes, &output)?;
+        }
+        Command::Prepare { output } => prepare(&output)?,
+        Command::Characterise { sample, arcs, modes, jobs, build } => {
+            characterise(&Sample::load(&sample)?, &ArcSet::load(&arcs)?, &Modes::load(&modes)?, jobs, &build)?;
+        }
+        Command::View { node, name, modes, output } => view(&node, &name, &Modes::load(&modes)?, &output)?,
+        Command::Compare { kit, ours, bounds, json } => {
+            let bounds = check::median::load_bounds(&bounds)?;
+            let report = check::median::compare_files(&ours, &kit, CELL, &bounds)?;
+            println!("{}", report);
+            if let Some(path) = json {
+                std::fs::write(&path, report.to_json()?)?;
+            }
+            if !report.pass {
+                bail!("kit median over its bound");
+            }
+        }
+        Command::SignoffConfig { modes, views, output } => {
+            let text = signoff_config::generate(&Modes::load(&modes)?, &views)?;
+            std::fs::write(&output, text)?;
+        }
+        Command::StaRead { libraries, script } => {
+            if libraries.is_empty() {
+                bail!("sta-read needs at least one library");
+            }
+            let paths: Vec<&Path> = libraries.iter().map(PathBuf::as_path).collect();
+            check::sta_read::read_in_sta(&script, &paths)?;
+            println!("OpenSTA read {} libraries with no warning or error", paths.len());
+        }
+        Command::PendingCheck { path } => {
+            let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+            let rows = check::pending::check(&text)?;
+            println!("{}: {} open rows, none of them an accuracy gate", path.display(), rows.len());
+        }
+        Command::Lib { command } => match command {
+            LibCommand::Fmt { input, output } => {
+                let library = liberty::parse_file(&input)?;
+                std::fs::write(&output, liberty::write(&library))?;
+            }
+            LibCommand::Roundtrip { input } => {
+                if let Err(error) = liberty::roundtrip(&input) {
+                    eprintln!("{:#}", error);
+                    std::process::exit(1);
+                }
+                println!("{}: identical after write and re-parse", input.display());
+            }
+        },
+    }
+    Ok(())
+}

@@ -1,0 +1,229 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Modes {
+    pub cell: String,
+    pub supplies: BTreeMap<String, String>,
+    #[serde(rename = "static")]
+    pub static_pins: BTreeMap<String, String>,
+    pub signals: BTreeMap<String, String>,
+    pub open: OpenPins,
+    pub levels: BTreeMap<String, OutputLevels>,
+}
+
+/// Highest low and lowest high level of an output, as shares of its supply.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OutputLevels {
+    pub supply: String,
+    pub low: f64,
+    pub high: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OpenPins {
+    pub pins: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcSet {
+    #[serde(default)]
+    pub arc: Vec<ArcSpec>,
+    #[serde(default)]
+    pub capacitance: Vec<CapSpec>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArcSpec {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapSpec {
+    pub pin: String,
+    pub when: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    pub name: String,
+    pub process: String,
+    pub core: f64,
+    pub io: f64,
+    pub temp: f64,
+    pub age: f64,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+fn read_toml<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+impl Modes {
+    pub fn load(path: &Path) -> Result<Modes> {
+        let modes: Modes = read_toml(path)?;
+        modes.validate()?;
+        Ok(modes)
+    }
+
+    pub fn from_str(text: &str) -> Result<Modes> {
+        let modes: Modes = toml::from_str(text).context("parsing mode table")?;
+        modes.validate()?;
+        Ok(modes)
+    }
+
+    fn validate(&self) -> Result<()> {
+        for (supply, kind) in &self.supplies {
+            if !matches!(kind.as_str(), "core" | "io" | "ground") {
+                bail!("supply {} has kind '{}', expected core, io or ground", supply, kind);
+            }
+        }
+        for (pin, level) in self.static_pins.iter().chain(self.signals.iter()) {
+            if level != "0" && !self.supplies.contains_key(level) {
+                bail!("pin {} is held at '{}', which is neither 0 nor a supply", pin, level);
+            }
+        }
+        for (pin, levels) in &self.levels {
+            if !(0.0..1.0).contains(&levels.low) || !(0.0..=1.0).contains(&levels.high) || levels.low >= levels.high {
+                bail!("levels of {} must satisfy 0 <= low < high <= 1", pin);
+            }
+            if !self.supplies.contains_key(&levels.supply) {
+                bail!("levels of {} name {}, which is not a supply", pin, levels.supply);
+            }
+        }
+        Ok(())
+    }
+
+    /// Supply voltage at a node, by the supply's kind.
+    pub fn supply_voltage(&self, supply: &str, core: f64, io: f64) -> Result<f64> {
+        match self.supplies.get(supply).map(String::as_str) {
+            Some("core") => Ok(core),
+            Some("io") => Ok(io),
+            Some("ground") => Ok(0.0),
+            _ => bail!("{} is not a supply of the mode table", supply),
+        }
+    }
+
+    pub fn level_voltage(&self, level: &str, core: f64, io: f64) -> Result<f64> {
+        if level == "0" {
+            Ok(0.0)
+        } else {
+            self.supply_voltage(level, core, io)
+        }
+    }
+}
+
+impl ArcSet {
+    pub fn load(path: &Path) -> Result<ArcSet> {
+        read_toml(path)
+    }
+}
+
+impl Sample {
+    pub fn load(path: &Path) -> Result<Sample> {
+        let sample: Sample = read_toml(path)?;
+        sample.validate()?;
+        Ok(sample)
+    }
+
+    pub fn from_str(text: &str) -> Result<Sample> {
+        let sample: Sample = toml::from_str(text).context("parsing sample")?;
+        sample.validate()?;
+        Ok(sample)
+    }
+
+    fn validate(&self) -> Result<()> {
+        for (name, axis) in [("slews", &self.slews), ("loads", &self.loads)] {
+            if axis.len() < 2 {
+                bail!("{} needs at least two points", name);
+            }
+            if axis.windows(2).any(|pair| pair[1] <= pair[0]) || axis[0] <= 0.0 {
+                bail!("{} must be positive and strictly increasing", name);
+            }
+        }
+        if self.process != "tt" && self.process != "ss" && self.process != "ff" {
+            bail!("process '{}' is not one of tt, ss, ff", self.process);
+        }
+        Ok(())
+    }
+}
+
+/// Literal levels of a `when` that is a conjunction, such as "!OE_N & DM[2]".
+pub fn parse_when(when: &str) -> Result<Vec<(String, bool)>> {
+    let mut text = when.trim();
+    if text.starts_with('(') && text.ends_with(')') {
+        text = text[1..text.len() - 1].trim();
+    }
+    let mut literals = Vec::new();
+    for term in text.split('&') {
+        let term = term.trim();
+        let (name, level) = match term.strip_prefix('!') {
+            Some(rest) => (rest.trim(), false),
+            None => (term, true),
+        };
+        let valid = !name.is_empty()
+            && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '[' || c == ']');
+        if !valid {
+            bail!("when '{}' is not a conjunction of pins (term '{}')", when, term);
+        }
+        if literals.iter().any(|(other, _): &(String, bool)| other == name) {
+            bail!("when '{}' names {} twice", when, name);
+        }
+        literals.push((name.to_string(), level));
+    }
+    Ok(literals)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn when_literals() {
+        let literals = parse_when("(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )").unwrap();
+        assert_eq!(literals.len(), 5);
+        assert_eq!(literals[0], ("OE_N".to_string(), false));
+        assert_eq!(literals[1], ("DM[2]".to_string(), true));
+    }
+
+    #[test]
+    fn when_refuses_disjunction_and_repeats() {
+        assert!(parse_when("A | B").is_err());
+        assert!(parse_when("A & !A").is_err());
+        assert!(parse_when("").is_err());
+    }
+
+    #[test]
+    fn sample_axes_checked() {
+        let base = "name='x'\nprocess='tt'\ncore=1.8\nio=3.3\ntemp=25.0\nage=0.0\n";
+        assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0,8.0]\n", base)).is_ok());
+        assert!(Sample::from_str(&format!("{}slews=[0.1]\nloads=[2.0,4.0]\n", base)).is_err());
+        assert!(Sample::from_str(&format!("{}slews=[0.1,0.1]\nloads=[2.0,4.0]\n", base)).is_err());
+        let wrong_process = base.replace("'tt'", "'nokit'");
+        assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n", wrong_process)).is_err());
+    }
+
+    #[test]
+    fn modes_reject_unknown_level() {
+        let text = include_str!("../../../config/gpiov2_modes.toml");
+        assert!(Modes::from_str(text).is_ok());
+        let broken = text.replace("ENABLE_H = \"VDDIO\"", "ENABLE_H = \"VDDX\"");
+        assert!(Modes::from_str(&broken).is_err());
+    }
+}

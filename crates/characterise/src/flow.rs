@@ -1,0 +1,332 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::config::{ArcSet, ArcSpec, Modes, Sample};
+use crate::decks::{
+    capacitance_from_charges, DeckContext, Point, PointKind, CAPACITANCE_MEASURES, COMBINATIONAL_MEASURES,
+};
+use crate::pad::{Node, Pad};
+use crate::run::{cache_key, included_files, ngspice_version, run_pool, Job, Measures};
+
+pub const RETRIES: usize = 2;
+
+/// Where a characterisation reads its inputs and writes its runs.
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub models: PathBuf,
+    pub netlist: PathBuf,
+    pub runs: PathBuf,
+    pub jobs: usize,
+    /// Other inputs whose contents decide the result (such as an ageing file).
+    pub extra_inputs: Vec<PathBuf>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcTables {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// Table kind (cell_rise, ...) to values[slew][load], in library units.
+    pub tables: BTreeMap<String, Vec<Vec<f64>>>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub when: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct FailedPoint {
+    pub arc: String,
+    pub point: String,
+    pub measure: String,
+    pub log_line: String,
+}
+
+/// Everything measured at one node, in library units.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct NodeTables {
+    pub node: String,
+    pub process: String,
+    pub core: f64,
+    pub io: f64,
+    pub temp: f64,
+    pub age: f64,
+    pub capacitances: Vec<PinCapacitance>,
+    pub arcs: Vec<ArcTables>,
+    pub failed: Vec<FailedPoint>,
+}
+
+fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
+    let count = count.max(1).min(items.len().max(1));
+    let size = items.len().div_ceil(count);
+    items.chunks(size.max(1)).map(|chunk| chunk.to_vec()).collect()
+}
+
+struct Runner<'a> {
+    context: DeckContext<'a>,
+    setup: &'a Setup,
+    inputs: Vec<PathBuf>,
+    extra: Vec<String>,
+    ngspice: String,
+}
+
+impl<'a> Runner<'a> {
+    fn job(&self, folder: PathBuf, batch: &str, points: &[Point], expected: &[&str]) -> Result<(Job, String)> {
+        let deck = self.context.deck(batch, points)?;
+        let key = cache_key(&deck, &self.inputs, &self.extra, &self.ngspice)?;
+        let job = Job {
+            folder,
+            deck,
+            inputs: self.inputs.clone(),
+            expected: expected.iter().map(|name| name.to_string()).collect(),
+            points: points.len(),
+        };
+        Ok((job, key))
+    }
+
+    /// Runs points in chunks over the workers; a point with a failed measure is run
+    /// again with a doubled window, at most RETRIES times.
+    fn run(&self, node: &Node, batch: &str, points: Vec<Point>, expected: &[&str]) -> Result<Vec<PointOutcome>> {
+        let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
+        let mut pending: Vec<usize> = (0..points.len()).collect();
+        for attempt in 0..=RETRIES {
+            let window = f64::powi(2.0, attempt as i32);
+            let groups = chunks(&pending, if attempt == 0 { self.setup.jobs } else { 1 });
+            let mut jobs = Vec::new();
+            for (number, group) in groups.iter().enumerate() {
+                let group_points: Vec<Point> = group
+                    .iter()
+                    .map(|&index| Point { window, ..points[index].clone() })
+                    .collect();
+                let folder = self.setup.runs.join(node.name()).join(format!("{}_{}_try{}", batch, number, attempt));
+                jobs.push(self.job(folder, batch, &group_points, expected)?);
+            }
+            let results: Vec<Measures> = run_pool(jobs, self.setup.jobs)?;
+            let mut still_failing = Vec::new();
+            for (group, measures) in groups.iter().zip(results) {
+                for (&index, measured) in group.iter().zip(measures.points) {
+                    let outcome = PointOutcome { values: measured.values, failed: measured.failed };
+                    if !outcome.failed.is_empty() && attempt < RETRIES {
+                        still_failing.push(index);
+                    }
+                    outcomes[index] = Some(outcome);
+                }
+            }
+            if still_failing.is_empty() {
+                break;
+            }
+            pending = still_failing;
+        }
+        outcomes
+            .into_iter()
+            .enumerate()
+            .map(|(index, outcome)| outcome.with_context(|| format!("point {} of {} has no result", index, batch)))
+            .collect()
+    }
+}
+
+#[derive(Clone, Debug)]
+struct PointOutcome {
+    values: BTreeMap<String, f64>,
+    failed: Vec<(String, String)>,
+}
+
+fn arc_label(arc: &ArcSpec) -> String {
+    format!("{}:{}:{}:{}", arc.related_pin, arc.pin, arc.timing_type, arc.when)
+}
+
+/// Characterises every arc and capacitance of an arc set at one node.
+pub fn characterise_node(
+    pad: &Pad,
+    modes: &Modes,
+    arcs: &ArcSet,
+    sample: &Sample,
+    setup: &Setup,
+) -> Result<NodeTables> {
+    let node = Node {
+        process: sample.process.clone(),
+        core: sample.core,
+        io: sample.io,
+        temp: sample.temp,
+        age: sample.age,
+    };
+    let mut inputs = included_files(&setup.models)?;
+    inputs.push(setup.netlist.clone());
+    inputs.extend(setup.extra_inputs.iter().cloned());
+    let ngspice = ngspice_version()?;
+    let header = &pad.header;
+    let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let mut failed = Vec::new();
+
+    // CAPACITANCES
+    let cap_points: Vec<Point> = arcs
+        .capacitance
+        .iter()
+        .map(|cap| Point { node: node.clone(), kind: PointKind::Capacitance { cap: cap.clone() }, window: 1.0 })
+        .collect();
+    let mut capacitances = Vec::new();
+    if !cap_points.is_empty() {
+        let runner = Runner {
+            context: DeckContext {
+                pad,
+                modes,
+                models: setup.models.display().to_string(),
+                netlist: setup.netlist.display().to_string(),
+                pin_caps: &pin_caps,
+            },
+            setup,
+            inputs: inputs.clone(),
+            extra: Vec::new(),
+            ngspice: ngspice.clone(),
+        };
+        let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
+        for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
+            if !outcome.failed.is_empty() {
+                for (measure, line) in &outcome.failed {
+                    failed.push(FailedPoint {
+                        arc: format!("capacitance:{}", cap.pin),
+                        point: node.name(),
+                        measure: measure.clone(),
+                        log_line: line.clone(),
+                    });
+                }
+                continue;
+            }
+            let swing = modes.supply_voltage(pad.power_of(&cap.pin)?, node.core, node.io)?;
+            let (rise, fall) =
+                capacitance_from_charges(outcome.values["charge_rise"], outcome.values["charge_fall"], swing)
+                    .with_context(|| format!("capacitance of {}", cap.pin))?;
+            pin_caps.entry(node.name()).or_default().insert(cap.pin.clone(), (rise + fall) / 2.0);
+            capacitances.push(PinCapacitance {
+                pin: cap.pin.clone(),
+                when: cap.when.clone(),
+                rise: rise / header.capacitive_load_unit.farads,
+                fall: fall / header.capacitive_load_unit.farads,
+            });
+        }
+    }
+
+    // ARCS
+    let runner = Runner {
+        context: DeckContext {
+            pad,
+            modes,
+            models: setup.models.display().to_string(),
+            netlist: setup.netlist.display().to_string(),
+            pin_caps: &pin_caps,
+        },
+        setup,
+        inputs,
+        extra: Vec::new(),
+        ngspice,
+    };
+    let mut tables = Vec::new();
+    for (number, arc) in arcs.arc.iter().enumerate() {
+        if arc.timing_type != "combinational" {
+            bail!("{}: only combinational arcs are built in this stage", arc_label(arc));
+        }
+        let mut points = Vec::new();
+        for &slew in &sample.slews {
+            for &load in &sample.loads {
+                points.push(Point {
+                    node: node.clone(),
+                    kind: PointKind::Combinational { arc: arc.clone(), slew, load },
+                    window: 1.0,
+                });
+            }
+        }
+        let outcomes = runner.run(&node, &format!("arc{}", number), points, &COMBINATIONAL_MEASURES)?;
+        let mut values: BTreeMap<String, Vec<Vec<f64>>> = COMBINATIONAL_MEASURES
+            .iter()
+            .map(|name| (name.to_string(), vec![vec![f64::NAN; sample.loads.len()]; sample.slews.len()]))
+            .collect();
+        let mut arc_failed = false;
+        for (index, outcome) in outcomes.iter().enumerate() {
+            let (row, column) = (index / sample.loads.len(), index % sample.loads.len());
+            for (measure, line) in &outcome.failed {
+                arc_failed = true;
+                failed.push(FailedPoint {
+                    arc: arc_label(arc),
+                    point: format!("slew {} load {}", sample.slews[row], sample.loads[column]),
+                    measure: measure.clone(),
+                    log_line: line.clone(),
+                });
+            }
+            for name in COMBINATIONAL_MEASURES {
+                if let Some(seconds) = outcome.values.get(name) {
+                    let scale = if name.ends_with("transition") { header.slew_derate_from_library } else { 1.0 };
+                    values.get_mut(name).context("table kind")?[row][column] = seconds / header.time_unit.scale / scale;
+                }
+            }
+        }
+        if arc_failed {
+            continue;
+        }
+        for (name, table) in &values {
+            if table.iter().flatten().any(|value| !value.is_finite() || *value <= 0.0) {
+                bail!("{} {} holds a non-positive or missing value", arc_label(arc), name);
+            }
+        }
+        tables.push(ArcTables {
+            pin: arc.pin.clone(),
+            related_pin: arc.related_pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            when: arc.when.clone(),
+            index_1: sample.slews.clone(),
+            index_2: sample.loads.clone(),
+            tables: values,
+        });
+    }
+    Ok(NodeTables {
+        node: node.name(),
+        process: node.process.clone(),
+        core: node.core,
+        io: node.io,
+        temp: node.temp,
+        age: node.age,
+        capacitances,
+        arcs: tables,
+        failed,
+    })
+}
+
+pub fn write_node(tables: &NodeTables, store: &Path) -> Result<PathBuf> {
+    let folder = store.join(&tables.process);
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join(format!("{}.json", tables.node));
+    std::fs::write(&path, serde_json::to_string_pretty(tables)?)?;
+    Ok(path)
+}
+
+pub fn read_node(path: &Path) -> Result<NodeTables> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::chunks;
+
+    #[test]
+    fn chunks_cover_every_item_once() {
+        let items: Vec<usize> = (0..12).collect();
+        for count in [1, 2, 5, 8, 12, 20] {
+            let parts = chunks(&items, count);
+            assert!(parts.len() <= count);
+            let joined: Vec<usize> = parts.into_iter().flatten().collect();
+            assert_eq!(joined, items);
+        }
+    }
+}

@@ -1,0 +1,6 @@
+pub mod config;
+pub mod decks;
+pub mod flow;
+pub mod pad;
+pub mod run;
+pub mod view;

@@ -1,0 +1,208 @@
+use anyhow::{bail, Context, Result};
+use liberty::ast::{Group, Item, Value};
+use liberty::table::{table_to_group, Table};
+
+use crate::config::{parse_when, Modes};
+use crate::flow::NodeTables;
+
+/// Library attributes that describe the kit's own simulator runs, not ours.
+const DROPPED_LIBRARY_ATTRIBUTES: [&str; 7] = [
+    "date",
+    "revision",
+    "simulator",
+    "def_sim_opt",
+    "driver_model",
+    "clk_width",
+    "default_fanout_load",
+];
+
+/// Pin attributes whose values are kit numbers or refer to dropped groups.
+const DROPPED_PIN_ATTRIBUTES: [&str; 7] = [
+    "capacitance",
+    "rise_capacitance",
+    "fall_capacitance",
+    "max_capacitance",
+    "max_transition",
+    "input_voltage",
+    "output_voltage",
+];
+
+pub const TEMPLATE_NAME: &str = "ark_delay_template";
+
+fn kept_library_item(item: &Item) -> bool {
+    match item {
+        Item::Simple(simple) => !DROPPED_LIBRARY_ATTRIBUTES.contains(&simple.name.as_str())
+            && !simple.name.starts_with("nom_"),
+        Item::Complex(complex) => match complex.name.as_str() {
+            "voltage_map" => false,
+            "define" => {
+                let defined = complex.values.first().map(|value| value.text.as_str()).unwrap_or("");
+                !DROPPED_LIBRARY_ATTRIBUTES.contains(&defined)
+            }
+            _ => true,
+        },
+        Item::Group(group) => group.kind == "type",
+    }
+}
+
+/// sdf_cond of a conjunction such as "!OE_N & DM[2]".
+pub fn sdf_cond(when: &str) -> Result<String> {
+    let terms: Vec<String> = parse_when(when)?
+        .into_iter()
+        .map(|(pin, high)| format!("{}==1'b{}", pin, if high { 1 } else { 0 }))
+        .collect();
+    Ok(terms.join(" & "))
+}
+
+fn clean_pin(pin: &Group) -> Group {
+    let mut pin = pin.clone();
+    pin.retain_items(|item| match item {
+        Item::Simple(simple) => !DROPPED_PIN_ATTRIBUTES.contains(&simple.name.as_str()),
+        Item::Complex(_) => true,
+        Item::Group(_) => false,
+    });
+    pin
+}
+
+fn find_pin<'a>(cell: &'a mut Group, name: &str) -> Option<&'a mut Group> {
+    for item in cell.items.iter_mut() {
+        if let Item::Group(group) = item {
+            if group.kind == "pin" && group.name() == Some(name) {
+                return Some(group);
+            }
+            if group.kind == "bus" {
+                if let Some(pin) = find_pin(group, name) {
+                    return Some(pin);
+                }
+            }
+        }
+    }
+    None
+}
+
+/// The view of one node: the kit's header facts and cell skeleton, and only our own numbers.
+pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> Result<Group> {
+    let kit_cell = kit
+        .group("cell", &modes.cell)
+        .with_context(|| format!("kit library has no cell {}", modes.cell))?;
+    let mut library = Group::new("library", vec![Value::quoted(name)]);
+    let first = node.arcs.first().context("a view needs at least one characterised arc")?;
+    for arc in &node.arcs {
+        if arc.index_1 != first.index_1 || arc.index_2 != first.index_2 {
+            bail!("arcs of one view share one index grid");
+        }
+    }
+
+    // HEADER
+    for item in kit.items.iter().filter(|item| kept_library_item(item)) {
+        library.items.push(item.clone());
+    }
+    library.push_simple("default_fanout_load", Value::number(1.0));
+    library.push_simple("nom_process", Value::number(1.0));
+    library.push_simple("nom_temperature", Value::number(node.temp));
+    library.push_simple("nom_voltage", Value::number(node.core));
+    for (supply, kind) in &modes.supplies {
+        let volts = match kind.as_str() {
+            "core" => node.core,
+            "io" => node.io,
+            _ => 0.0,
+        };
+        library.push_complex("voltage_map", vec![Value::quoted(supply), Value::number(volts)]);
+    }
+    let conditions_name = format!("{}_{}", node.process, node.node.trim_start_matches(&format!("{}_", node.process)));
+    let mut conditions = Group::new("operating_conditions", vec![Value::quoted(&conditions_name)]);
+    conditions.push_simple("process", Value::number(1.0));
+    conditions.push_simple("temperature", Value::number(node.temp));
+    conditions.push_simple("voltage", Value::number(node.core));
+    conditions.push_simple("tree_type", Value::quoted("balanced_tree"));
+    library.push_group(conditions);
+    library.push_simple("default_operating_conditions", Value::quoted(&conditions_name));
+    let mut template = Group::new("lu_table_template", vec![Value::quoted(TEMPLATE_NAME)]);
+    template.push_simple("variable_1", Value::quoted("input_net_transition"));
+    template.push_complex("index_1", vec![Value::quoted(&join(&first.index_1))]);
+    template.push_simple("variable_2", Value::quoted("total_output_net_capacitance"));
+    template.push_complex("index_2", vec![Value::quoted(&join(&first.index_2))]);
+    library.push_group(template);
+
+    // CELL
+    let mut cell = Group::new("cell", kit_cell.args.clone());
+    for item in &kit_cell.items {
+        match item {
+            Item::Simple(simple) if simple.name == "cell_leakage_power" => {}
+            Item::Group(group) if group.kind == "pin" => cell.push_group(clean_pin(group)),
+            Item::Group(group) if group.kind == "bus" => {
+                let mut bus = group.clone();
+                bus.retain_items(|item| !matches!(item, Item::Group(inner) if inner.kind != "pin"));
+                for inner in bus.items.iter_mut() {
+                    if let Item::Group(pin) = inner {
+                        *pin = clean_pin(pin);
+                    }
+                }
+                cell.push_group(bus);
+            }
+            Item::Group(group) if group.kind == "pg_pin" => cell.push_group(group.clone()),
+            Item::Group(_) => {}
+            other => cell.items.push(other.clone()),
+        }
+    }
+    for capacitance in &node.capacitances {
+        let pin = find_pin(&mut cell, &capacitance.pin)
+            .with_context(|| format!("the kit cell has no pin {}", capacitance.pin))?;
+        pin.push_simple("capacitance", Value::number(round(0.5 * (capacitance.rise + capacitance.fall))));
+        pin.push_simple("rise_capacitance", Value::number(round(capacitance.rise)));
+        pin.push_simple("fall_capacitance", Value::number(round(capacitance.fall)));
+    }
+    for arc in &node.arcs {
+        let pin = find_pin(&mut cell, &arc.pin).with_context(|| format!("the kit cell has no pin {}", arc.pin))?;
+        let mut timing = Group::new("timing", Vec::new());
+        timing.push_simple("related_pin", Value::quoted(&arc.related_pin));
+        timing.push_simple("timing_type", Value::quoted(&arc.timing_type));
+        timing.push_simple("timing_sense", Value::quoted(&arc.timing_sense));
+        timing.push_simple("when", Value::quoted(&arc.when));
+        timing.push_simple("sdf_cond", Value::quoted(&sdf_cond(&arc.when)?));
+        for kind in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+            let values = arc.tables.get(kind).with_context(|| format!("arc has no {} table", kind))?;
+            let table = Table {
+                index_1: arc.index_1.clone(),
+                index_2: arc.index_2.clone(),
+                values: values.iter().map(|row| row.iter().map(|value| round(*value)).collect()).collect(),
+            };
+            timing.push_group(table_to_group(kind, TEMPLATE_NAME, &table));
+        }
+        pin.push_group(timing);
+    }
+    library.push_group(cell);
+    Ok(library)
+}
+
+fn join(values: &[f64]) -> String {
+    values.iter().map(|value| liberty::ast::format_number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+/// Six significant digits, far below the deck's numerical error.
+fn round(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let digits = 6 - value.abs().log10().ceil() as i32;
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sdf_cond_of_when() {
+        assert_eq!(sdf_cond("!OE_N & DM[2]").unwrap(), "OE_N==1'b0 & DM[2]==1'b1");
+        assert!(sdf_cond("A | B").is_err());
+    }
+
+    #[test]
+    fn rounding_keeps_six_digits() {
+        assert_eq!(round(3.14159265), 3.14159);
+        assert_eq!(round(0.000123456789), 0.000123457);
+        assert_eq!(round(1234567.0), 1234570.0);
+    }
+}

@@ -1,0 +1,5 @@
+pub mod interp;
+pub mod median;
+pub mod timed_path;
+pub mod pending;
+pub mod sta_read;

@@ -1,0 +1,38 @@
+use std::path::PathBuf;
+
+use liberty::parse_file;
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/liberty").join(name)
+}
+
+fn failure(name: &str) -> (String, String) {
+    let path = case(name);
+    assert!(path.is_file(), "case file {} is missing", path.display());
+    let error = parse_file(&path).expect_err("bad case must fail");
+    (path.display().to_string(), error.to_string())
+}
+
+#[test]
+fn unbalanced_brace() {
+    let (file, message) = failure("unbalanced_brace.lib");
+    assert!(message.starts_with(&format!("{}:10:1: unbalanced '}}'", file)), "{}", message);
+}
+
+#[test]
+fn unterminated_string() {
+    let (file, message) = failure("unterminated_string.lib");
+    assert_eq!(message, format!("{}:6:24: unterminated string", file));
+}
+
+#[test]
+fn truncated_file() {
+    let (file, message) = failure("truncated.lib");
+    assert!(message.starts_with(&format!("{}:8:19: truncated file", file)), "{}", message);
+}
+
+#[test]
+fn missing_file() {
+    let error = parse_file(&case("absent.lib")).expect_err("missing file must fail");
+    assert!(error.to_string().contains("absent.lib"), "{}", error);
+}

@@ -1,0 +1,3 @@
+pub mod deck;
+pub mod measure;
+pub mod netlist;
