@@ -9,6 +9,26 @@ use serde::Deserialize;
 struct Views {
     legal: String,
     corner: Vec<ViewCorner>,
+    #[serde(default)]
+    fault: Vec<Fault>,
+    #[serde(default)]
+    rebuilt: Vec<Rebuilt>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Fault {
+    name: String,
+    patch: String,
+    command: String,
+    says: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Rebuilt {
+    committed: String,
+    built: String,
 }
 
 #[derive(Deserialize)]
@@ -98,6 +118,18 @@ pub fn generate(modes: &Modes, views_path: &Path) -> Result<String> {
         out.push_str(&format!("temp = {}\n", corner.temp));
         out.push_str(&format!("params = {{ vddio = {} }}\n", corner.io));
         out.push_str(&format!("lib = [{}]\n", quote(&corner.lib)));
+    }
+    for fault in &views.fault {
+        out.push_str("\n[[fault]]\n");
+        out.push_str(&format!("name = {}\n", quote(&fault.name)));
+        out.push_str(&format!("patch = {}\n", quote(&fault.patch)));
+        out.push_str(&format!("command = {}\n", quote(&fault.command)));
+        out.push_str(&format!("says = {}\n", quote(&fault.says)));
+    }
+    for rebuilt in &views.rebuilt {
+        out.push_str("\n[[rebuilt]]\n");
+        out.push_str(&format!("committed = {}\n", quote(&rebuilt.committed)));
+        out.push_str(&format!("built = {}\n", quote(&rebuilt.built)));
     }
     Ok(out)
 }

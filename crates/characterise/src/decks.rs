@@ -9,7 +9,12 @@ pub const FRAME: &str = include_str!("../../../templates/deck.sp");
 pub const COMBINATIONAL: &str = include_str!("../../../templates/combinational.sp");
 pub const CAPACITANCE: &str = include_str!("../../../templates/capacitance.sp");
 
-pub const COMBINATIONAL_MEASURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+pub const COMBINATIONAL_MEASURES: [&str; 6] =
+    ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_high", "pin_low"];
+pub const COMBINATIONAL_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// Share of the swing by which an output may miss its rail before the next edge.
+pub const SETTLE_SHARE: f64 = 0.005;
 pub const CAPACITANCE_MEASURES: [&str; 2] = ["charge_rise", "charge_fall"];
 
 const T_EDGE: f64 = 1e-9;
@@ -56,7 +61,7 @@ impl<'a> DeckContext<'a> {
         self.modes.supply_voltage(supply, node.core, node.io)
     }
 
-    fn pin_volts(&self, pin: &str, node: &Node) -> Result<f64> {
+    pub fn pin_volts(&self, pin: &str, node: &Node) -> Result<f64> {
         let supply = self.pad.power_of(pin)?;
         self.volts(supply, node)
     }
@@ -181,6 +186,9 @@ impl<'a> DeckContext<'a> {
             ("alters", alters.join("\n")),
             ("tstep", format!("{:e}", TSTEP)),
             ("tstop", format!("{:e}", T_EDGE + 2.0 * half)),
+            ("high_at", format!("{:e}", T_EDGE + half)),
+            // A find at exactly tstop can fall outside the last time point.
+            ("low_at", format!("{:e}", T_EDGE + 2.0 * half - TSTEP)),
             ("related_node", net(&arc.related_pin)),
             ("pin_node", net(&arc.pin)),
             ("related_rise", pct(header.input_threshold_pct_rise, related_high)),
@@ -272,4 +280,50 @@ pub fn capacitance_from_charges(charge_rise: f64, charge_fall: f64, swing: f64) 
         bail!("charges {:e} and {:e} C give no positive capacitance", charge_rise, charge_fall);
     }
     Ok((rise, fall))
+}
+
+/// A point whose output had not reached its rail before the next edge gives a short delay
+/// with no failed measure, so it counts as failed and is run again with a longer window.
+pub fn settle_failures(values: &BTreeMap<String, f64>, rail: f64) -> Vec<(String, String)> {
+    let mut failed = Vec::new();
+    let limit = SETTLE_SHARE * rail;
+    if let Some(high) = values.get("pin_high") {
+        if (high - rail).abs() > limit {
+            failed.push(("pin_high".to_string(), format!("output at {:.4} V before the falling edge, rail {:.4} V", high, rail)));
+        }
+    }
+    if let Some(low) = values.get("pin_low") {
+        if low.abs() > limit {
+            failed.push(("pin_low".to_string(), format!("output at {:.4} V at the end of the window, rail 0 V", low)));
+        }
+    }
+    failed
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn values(high: f64, low: f64) -> BTreeMap<String, f64> {
+        [("pin_high".to_string(), high), ("pin_low".to_string(), low)].into_iter().collect()
+    }
+
+    #[test]
+    fn settle_limits() {
+        assert!(settle_failures(&values(3.3, 0.0), 3.3).is_empty());
+        assert!(settle_failures(&values(3.3 * 0.996, 0.0), 3.3).is_empty());
+        assert_eq!(settle_failures(&values(3.3 * 0.994, 0.0), 3.3).len(), 1);
+        assert_eq!(settle_failures(&values(3.3, 0.017), 3.3).len(), 1);
+        assert!(settle_failures(&values(3.3, 0.016), 3.3).is_empty());
+        assert_eq!(settle_failures(&values(3.0, 0.3), 3.3).len(), 2);
+    }
+
+    #[test]
+    fn capacitance_needs_positive_charges() {
+        let (rise, fall) = capacitance_from_charges(-1.8e-12, 1.8e-12, 1.8).unwrap();
+        assert!((rise - 1e-12).abs() < 1e-24 && (fall - 1e-12).abs() < 1e-24);
+        assert!(capacitance_from_charges(1.8e-12, 1.8e-12, 1.8).is_err());
+        assert!(capacitance_from_charges(-1.8e-12, -1.8e-12, 1.8).is_err());
+        assert!(capacitance_from_charges(-1.8e-12, 1.8e-12, 0.0).is_err());
+    }
 }

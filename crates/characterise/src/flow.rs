@@ -6,7 +6,8 @@ use serde::{Deserialize, Serialize};
 
 use crate::config::{ArcSet, ArcSpec, Modes, Sample};
 use crate::decks::{
-    capacitance_from_charges, DeckContext, Point, PointKind, CAPACITANCE_MEASURES, COMBINATIONAL_MEASURES,
+    capacitance_from_charges, settle_failures, DeckContext, Point, PointKind, CAPACITANCE_MEASURES,
+    COMBINATIONAL_MEASURES, COMBINATIONAL_TABLES,
 };
 use crate::pad::{Node, Pad};
 use crate::run::{cache_key, included_files, ngspice_version, run_pool, Job, Measures};
@@ -116,7 +117,12 @@ impl<'a> Runner<'a> {
             let mut still_failing = Vec::new();
             for (group, measures) in groups.iter().zip(results) {
                 for (&index, measured) in group.iter().zip(measures.points) {
-                    let outcome = PointOutcome { values: measured.values, failed: measured.failed };
+                    let mut failed = measured.failed;
+                    if let PointKind::Combinational { arc, .. } = &points[index].kind {
+                        let rail = self.context.pin_volts(&arc.pin, &points[index].node)?;
+                        failed.extend(settle_failures(&measured.values, rail));
+                    }
+                    let outcome = PointOutcome { values: measured.values, failed };
                     if !outcome.failed.is_empty() && attempt < RETRIES {
                         still_failing.push(index);
                     }
@@ -247,7 +253,7 @@ pub fn characterise_node(
             }
         }
         let outcomes = runner.run(&node, &format!("arc{}", number), points, &COMBINATIONAL_MEASURES)?;
-        let mut values: BTreeMap<String, Vec<Vec<f64>>> = COMBINATIONAL_MEASURES
+        let mut values: BTreeMap<String, Vec<Vec<f64>>> = COMBINATIONAL_TABLES
             .iter()
             .map(|name| (name.to_string(), vec![vec![f64::NAN; sample.loads.len()]; sample.slews.len()]))
             .collect();
@@ -263,7 +269,7 @@ pub fn characterise_node(
                     log_line: line.clone(),
                 });
             }
-            for name in COMBINATIONAL_MEASURES {
+            for name in COMBINATIONAL_TABLES {
                 if let Some(seconds) = outcome.values.get(name) {
                     let scale = if name.ends_with("transition") { header.slew_derate_from_library } else { 1.0 };
                     values.get_mut(name).context("table kind")?[row][column] = seconds / header.time_unit.scale / scale;
@@ -329,4 +335,80 @@ mod tests {
             assert_eq!(joined, items);
         }
     }
+}
+
+/// One measure of one node, from a process that walked several nodes and from a fresh one.
+#[derive(Clone, Debug, Serialize)]
+pub struct WalkComparison {
+    pub node: String,
+    pub measure: String,
+    pub walked: f64,
+    pub fresh: f64,
+    pub relative: f64,
+}
+
+pub const WALK_TOLERANCE: f64 = 0.001;
+
+/// Runs one point of an arc at several nodes in one ngspice process and again in one
+/// process per node. The grid stage walks nodes by alter and temperature only if these agree.
+pub fn walk_against_fresh(
+    pad: &Pad,
+    modes: &Modes,
+    arc: &ArcSpec,
+    nodes: &[Node],
+    slew: f64,
+    load: f64,
+    own_cap: f64,
+    setup: &Setup,
+) -> Result<Vec<WalkComparison>> {
+    if nodes.len() < 2 {
+        bail!("the walk check needs at least two nodes");
+    }
+    let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    for node in nodes {
+        pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
+    }
+    let context = DeckContext {
+        pad,
+        modes,
+        models: setup.models.display().to_string(),
+        netlist: setup.netlist.display().to_string(),
+        pin_caps: &pin_caps,
+    };
+    let mut inputs = included_files(&setup.models)?;
+    inputs.push(setup.netlist.clone());
+    let runner = Runner { context, setup, inputs, extra: Vec::new(), ngspice: ngspice_version()? };
+    let points: Vec<Point> = nodes
+        .iter()
+        .map(|node| Point {
+            node: node.clone(),
+            kind: PointKind::Combinational { arc: arc.clone(), slew, load },
+            window: 1.0,
+        })
+        .collect();
+    let mut jobs = vec![runner.job(setup.runs.join("walk").join("walked"), "walked", &points, &COMBINATIONAL_MEASURES)?];
+    for (number, point) in points.iter().enumerate() {
+        let folder = setup.runs.join("walk").join(format!("fresh{}", number));
+        jobs.push(runner.job(folder, "fresh", std::slice::from_ref(point), &COMBINATIONAL_MEASURES)?);
+    }
+    let results = run_pool(jobs, setup.jobs)?;
+    let walked = &results[0];
+    let mut rows = Vec::new();
+    for (number, node) in nodes.iter().enumerate() {
+        let fresh = &results[number + 1].points[0];
+        let along = &walked.points[number];
+        for name in COMBINATIONAL_TABLES {
+            let (Some(&walked_value), Some(&fresh_value)) = (along.values.get(name), fresh.values.get(name)) else {
+                bail!("{} at {} failed in the walk check", name, node.name());
+            };
+            rows.push(WalkComparison {
+                node: node.name(),
+                measure: name.to_string(),
+                walked: walked_value,
+                fresh: fresh_value,
+                relative: (walked_value - fresh_value).abs() / fresh_value.abs(),
+            });
+        }
+    }
+    Ok(rows)
 }

@@ -22,11 +22,12 @@ fn wider(class: &str, bound_pct: &str, reason: &str) -> String {
 // SHIPPED FILE
 
 #[test]
-fn shipped_bounds_are_plain_25() {
+fn shipped_bounds_are_plain_25_with_one_measured_class() {
     let bounds = load_bounds(&repository("config/kit_median.toml")).unwrap();
     assert_eq!(bounds.bound_pct(), 25.0);
-    assert!(bounds.wider().is_empty());
-    assert_eq!(bounds.for_class("OUT:PAD:combinational"), 25.0);
+    assert_eq!(bounds.wider().len(), 1);
+    assert_eq!(bounds.for_class("OUT:PAD:combinational"), 50.0);
+    assert_eq!(bounds.for_class("PAD:IN:combinational"), 25.0);
 }
 
 // CEILING

@@ -103,3 +103,22 @@ fn garbled_liberty_fails() {
     let error = run_sta(&opts).unwrap_err();
     assert!(no_path_edge(&error).is_none(), "{error:#}");
 }
+
+#[test]
+fn garbled_verilog_fails() {
+    let mut opts = kit_options("garbled_verilog", "path_top");
+    std::fs::create_dir_all(&opts.work_dir).unwrap();
+    let garbled = opts.work_dir.join("garbled.v");
+    std::fs::write(&garbled, "module path_top (A, PAD);\n  input A\n  sky130_fd_sc_hd__buf_4 driver (.A(A), .X(\n").unwrap();
+    opts.verilog = garbled;
+    let error = run_sta(&opts).unwrap_err();
+    assert!(no_path_edge(&error).is_none(), "{error:#}");
+}
+
+#[test]
+fn time_out_fails() {
+    let mut opts = kit_options("time_out", "path_top");
+    opts.sta_timeout = std::time::Duration::ZERO;
+    let error = run_sta(&opts).unwrap_err();
+    assert!(format!("{error:#}").contains("timed out"), "{error:#}");
+}

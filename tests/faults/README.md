@@ -1,0 +1,26 @@
+# Planted faults
+
+Each patch in this folder plants one known bug in the characterisation flow, so that we can see a test catch it. The target is `crates/characterise/tests/hand_calc.rs`, which runs the flow on the linear pad `tests/cases/rc_pad.sp` and compares every table value and pin capacitance with its hand calculation within 1 percent. A caught fault makes that test fail with `hand calculation` in its output.
+
+The patches are applied to a copy of the tree, never to the working tree:
+
+```
+rsync -a --exclude /target --exclude /build --exclude /.git ./ /tmp/fault_swap/
+cd /tmp/fault_swap && patch -p1 < tests/faults/swap_rise_fall.patch
+CARGO_TARGET_DIR=/tmp/fault_swap_target cargo test -p characterise --test hand_calc -- --nocapture
+```
+
+Give every copy its own target directory. Cargo names the build of a path package by its place in the workspace, and rsync keeps the old file times, so a target directory shared by two copies can hand one copy the build of the other without recompiling.
+
+| Patch | Bug planted | Failing tests of hand_calc |
+|-------|-------------|----------------------------|
+| `swap_rise_fall.patch` | rise and fall measures swapped in `templates/combinational.sp` | `delays_are_ln2_rc`, `transitions_are_ln4_rc` |
+| `slew_from_input_thresholds.patch` | slew measures at the input thresholds in `crates/characterise/src/decks.rs` | all four tests that read the tables |
+
+## swap_rise_fall.patch
+
+The patch renames the measures of the combinational deck, so `cell_rise` and `rise_transition` are taken on the falling edges and `cell_fall` and `fall_transition` on the rising ones. The flow runs to the end, and all 24 delay and transition values miss their hand calculation. The rise values come out about 150 percent high (pull-down of 250.2 ohm in place of the pull-up of 100.2 ohm) and the fall values about 60 percent low.
+
+## slew_from_input_thresholds.patch
+
+The patch takes both thresholds of each transition measure from `input_threshold_pct_rise` or `input_threshold_pct_fall` (50 percent) in place of the 20 and 80 percent slew thresholds. Trigger and target then fall on the same crossing, so every transition measures exactly 0 s. `characterise_node` refuses the arc because a table holds a non-positive value, and the test fails with "the RC pad gave no tables for the hand calculation". Note that this fault is stopped by the flow's own check on table values, before the 1 percent comparison is reached.
