@@ -18,7 +18,10 @@ pub const SETTLE_SHARE: f64 = 0.005;
 pub const CAPACITANCE_MEASURES: [&str; 2] = ["charge_rise", "charge_fall"];
 
 const T_EDGE: f64 = 1e-9;
-const TSTEP: f64 = 1e-11;
+/// Print step and largest internal step as shares of the window. With ngspice's default the
+/// largest step equals the print step, which doubled the run time for no change above 0.1 percent.
+const STEPS_PER_WINDOW: f64 = 200.0;
+const MAX_STEP_FACTOR: f64 = 10.0;
 const CAP_RAMP: f64 = 5e-10;
 const OFF_RESISTANCE: f64 = 1e12;
 const ON_RESISTANCE: f64 = 1e-3;
@@ -170,6 +173,8 @@ impl<'a> DeckContext<'a> {
             );
         }
         let half = (6e-9 + 2.0 * ramp_rise.max(ramp_fall) + 600.0 * load * header.capacitive_load_unit.farads) * point.window;
+        let tstop = T_EDGE + 2.0 * half;
+        let tstep = tstop / STEPS_PER_WINDOW;
         let mut alters = self.state_alters(node, &arc.when)?;
         let pin_name = net(&arc.pin).to_lowercase();
         alters.push(format!("alter c_{} = {:e}", pin_name, external));
@@ -184,11 +189,12 @@ impl<'a> DeckContext<'a> {
         let values = fields(&[
             ("index", index.to_string()),
             ("alters", alters.join("\n")),
-            ("tstep", format!("{:e}", TSTEP)),
-            ("tstop", format!("{:e}", T_EDGE + 2.0 * half)),
+            ("tstep", format!("{:e}", tstep)),
+            ("tmax", format!("{:e}", tstep * MAX_STEP_FACTOR)),
+            ("tstop", format!("{:e}", tstop)),
             ("high_at", format!("{:e}", T_EDGE + half)),
             // A find at exactly tstop can fall outside the last time point.
-            ("low_at", format!("{:e}", T_EDGE + 2.0 * half - TSTEP)),
+            ("low_at", format!("{:e}", tstop - tstep)),
             ("related_node", net(&arc.related_pin)),
             ("pin_node", net(&arc.pin)),
             ("related_rise", pct(header.input_threshold_pct_rise, related_high)),
@@ -211,6 +217,7 @@ impl<'a> DeckContext<'a> {
         let high = self.pin_volts(&cap.pin, node)?;
         let info = self.pad.pins.get(&cap.pin).with_context(|| format!("no pin {}", cap.pin))?;
         let half = 1e-8 * point.window;
+        let tstop = T_EDGE + 2.0 * half;
         let mut alters = self.state_alters(node, &cap.when)?;
         let name = net(&cap.pin).to_lowercase();
         let source = match info.direction {
@@ -230,8 +237,9 @@ impl<'a> DeckContext<'a> {
             ("index", index.to_string()),
             ("alters", alters.join("\n")),
             ("source", source.clone()),
-            ("tstep", format!("{:e}", TSTEP)),
-            ("tstop", format!("{:e}", T_EDGE + 2.0 * half)),
+            ("tstep", format!("{:e}", tstop / STEPS_PER_WINDOW)),
+            ("tmax", format!("{:e}", tstop / STEPS_PER_WINDOW * MAX_STEP_FACTOR)),
+            ("tstop", format!("{:e}", tstop)),
             ("rise_from", format!("{:e}", T_EDGE)),
             ("rise_to", format!("{:e}", T_EDGE + half)),
             ("fall_from", format!("{:e}", T_EDGE + half)),
