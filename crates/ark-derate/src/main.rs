@@ -168,6 +168,21 @@ fn prepare(output: &Path) -> Result<()> {
     Ok(())
 }
 
+/// The pad as the kit Liberty and the prepared netlist describe it, and where its runs go.
+fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -> Result<(Pad, Setup)> {
+    let kit = liberty::parse_file(&kit_liberty(process)?)?;
+    let header = liberty::header_facts(&kit)?;
+    let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(netlist)?, CELL)?;
+    let setup = Setup {
+        models: models()?,
+        netlist: std::fs::canonicalize(netlist)?,
+        runs: build.join("runs"),
+        jobs,
+        extra_inputs: Vec::new(),
+    };
+    Ok((pad, setup))
+}
+
 fn characterise(sample: &Sample, arcs: &ArcSet, modes: &Modes, jobs: usize, build: &Path) -> Result<PathBuf> {
     // signoff simulates build/netlist/{corner}.sp, with the corner named as the view after the cell.
     let corner = sample
@@ -176,17 +191,7 @@ fn characterise(sample: &Sample, arcs: &ArcSet, modes: &Modes, jobs: usize, buil
         .with_context(|| format!("view name {} does not start with {}_", sample.name, CELL))?;
     let netlist = build.join("netlist").join(format!("{}.sp", corner));
     prepare(&netlist)?;
-    let kit = liberty::parse_file(&kit_liberty(&sample.process)?)?;
-    let header = liberty::header_facts(&kit)?;
-    let netlist_text = std::fs::read_to_string(&netlist)?;
-    let pad = Pad::from_kit(&kit, header, &netlist_text, CELL)?;
-    let setup = Setup {
-        models: models()?,
-        netlist: std::fs::canonicalize(&netlist)?,
-        runs: build.join("runs"),
-        jobs,
-        extra_inputs: Vec::new(),
-    };
+    let (pad, setup) = pad_and_setup(&sample.process, &netlist, build, jobs)?;
     let tables = characterise_node(&pad, modes, arcs, sample, &setup)?;
     for failure in &tables.failed {
         eprintln!(
@@ -282,33 +287,20 @@ fn main() -> Result<()> {
             let arc = arcs.arc.first().context("the arc set has no arc")?;
             let netlist = build.join("netlist").join("walk_check.sp");
             prepare(&netlist)?;
-            let kit = liberty::parse_file(&kit_liberty("tt")?)?;
-            let header = liberty::header_facts(&kit)?;
-            let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(&netlist)?, CELL)?;
-            let setup = Setup {
-                models: models()?,
-                netlist: std::fs::canonicalize(&netlist)?,
-                runs: build.join("runs"),
-                jobs,
-                extra_inputs: Vec::new(),
-            };
+            let (pad, setup) = pad_and_setup("tt", &netlist, &build, jobs)?;
             let nodes = [
                 Node { process: "tt".into(), core: 1.80, io: 3.30, temp: 25.0, age: 0.0 },
                 Node { process: "tt".into(), core: 1.60, io: 3.00, temp: 100.0, age: 0.0 },
             ];
             let rows = characterise::flow::walk_against_fresh(&pad, &modes, arc, &nodes, 0.5, 4.0, 0.6e-12, &setup)?;
-            let mut worst: f64 = 0.0;
             println!("{:<26} {:<16} {:>14} {:>14} {:>10}", "node", "measure", "walked (s)", "fresh (s)", "diff %");
             for row in &rows {
                 println!(
                     "{:<26} {:<16} {:>14.6e} {:>14.6e} {:>10.4}",
                     row.node, row.measure, row.walked, row.fresh, 100.0 * row.relative
                 );
-                worst = worst.max(row.relative);
             }
-            if worst > characterise::flow::WALK_TOLERANCE {
-                bail!("walked and fresh runs differ by {:.4} percent", 100.0 * worst);
-            }
+            let worst = characterise::flow::walk_verdict(&rows)?;
             println!("largest difference {:.4} percent, within 0.1 percent", 100.0 * worst);
         }
         Command::StaRead { libraries, script } => {

@@ -78,14 +78,35 @@ struct Runner<'a> {
     context: DeckContext<'a>,
     setup: &'a Setup,
     inputs: Vec<PathBuf>,
-    extra: Vec<String>,
     ngspice: String,
 }
 
 impl<'a> Runner<'a> {
+    fn new(
+        pad: &'a Pad,
+        modes: &'a Modes,
+        setup: &'a Setup,
+        pin_caps: &'a BTreeMap<String, BTreeMap<String, f64>>,
+        inputs: &[PathBuf],
+        ngspice: &str,
+    ) -> Runner<'a> {
+        Runner {
+            context: DeckContext {
+                pad,
+                modes,
+                models: setup.models.display().to_string(),
+                netlist: setup.netlist.display().to_string(),
+                pin_caps,
+            },
+            setup,
+            inputs: inputs.to_vec(),
+            ngspice: ngspice.to_string(),
+        }
+    }
+
     fn job(&self, folder: PathBuf, batch: &str, points: &[Point], expected: &[&str]) -> Result<(Job, String)> {
         let deck = self.context.deck(batch, points)?;
-        let key = cache_key(&deck, &self.inputs, &self.extra, &self.ngspice)?;
+        let key = cache_key(&deck, &self.inputs, &[], &self.ngspice)?;
         let job = Job {
             folder,
             deck,
@@ -183,19 +204,7 @@ pub fn characterise_node(
         .collect();
     let mut capacitances = Vec::new();
     if !cap_points.is_empty() {
-        let runner = Runner {
-            context: DeckContext {
-                pad,
-                modes,
-                models: setup.models.display().to_string(),
-                netlist: setup.netlist.display().to_string(),
-                pin_caps: &pin_caps,
-            },
-            setup,
-            inputs: inputs.clone(),
-            extra: Vec::new(),
-            ngspice: ngspice.clone(),
-        };
+        let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice);
         let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
         for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
             if !outcome.failed.is_empty() {
@@ -224,19 +233,7 @@ pub fn characterise_node(
     }
 
     // ARCS
-    let runner = Runner {
-        context: DeckContext {
-            pad,
-            modes,
-            models: setup.models.display().to_string(),
-            netlist: setup.netlist.display().to_string(),
-            pin_caps: &pin_caps,
-        },
-        setup,
-        inputs,
-        extra: Vec::new(),
-        ngspice,
-    };
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice);
     let mut tables = Vec::new();
     for (number, arc) in arcs.arc.iter().enumerate() {
         if arc.timing_type != "combinational" {
@@ -323,7 +320,21 @@ pub fn read_node(path: &Path) -> Result<NodeTables> {
 
 #[cfg(test)]
 mod tests {
-    use super::chunks;
+    use super::{chunks, walk_verdict, WalkComparison};
+
+    fn row(relative: f64) -> WalkComparison {
+        WalkComparison { node: "n".into(), measure: "cell_rise".into(), walked: 1.0, fresh: 1.0, relative }
+    }
+
+    #[test]
+    fn walk_verdict_takes_the_largest_in_either_order() {
+        assert_eq!(walk_verdict(&[row(0.0002), row(0.0009)]).unwrap(), 0.0009);
+        assert_eq!(walk_verdict(&[row(0.0009), row(0.0002)]).unwrap(), 0.0009);
+        assert!(walk_verdict(&[row(0.0002), row(0.00101)]).is_err());
+        assert!(walk_verdict(&[row(0.00101), row(0.0002)]).is_err());
+        assert!(walk_verdict(&[]).is_err());
+        assert!(walk_verdict(&[row(f64::NAN)]).is_err());
+    }
 
     #[test]
     fn chunks_cover_every_item_once() {
@@ -349,6 +360,24 @@ pub struct WalkComparison {
 
 pub const WALK_TOLERANCE: f64 = 0.001;
 
+/// The largest relative difference of a walk check, which fails above WALK_TOLERANCE.
+pub fn walk_verdict(rows: &[WalkComparison]) -> Result<f64> {
+    if rows.is_empty() {
+        bail!("the walk check compared nothing");
+    }
+    let mut worst: f64 = 0.0;
+    for row in rows {
+        if !row.relative.is_finite() {
+            bail!("{} at {} gave no finite difference", row.measure, row.node);
+        }
+        worst = worst.max(row.relative);
+    }
+    if worst > WALK_TOLERANCE {
+        bail!("walked and fresh runs differ by {:.4} percent", 100.0 * worst);
+    }
+    Ok(worst)
+}
+
 /// Runs one point of an arc at several nodes in one ngspice process and again in one
 /// process per node. The grid stage walks nodes by alter and temperature only if these agree.
 pub fn walk_against_fresh(
@@ -368,16 +397,9 @@ pub fn walk_against_fresh(
     for node in nodes {
         pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
     }
-    let context = DeckContext {
-        pad,
-        modes,
-        models: setup.models.display().to_string(),
-        netlist: setup.netlist.display().to_string(),
-        pin_caps: &pin_caps,
-    };
     let mut inputs = included_files(&setup.models)?;
     inputs.push(setup.netlist.clone());
-    let runner = Runner { context, setup, inputs, extra: Vec::new(), ngspice: ngspice_version()? };
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice_version()?);
     let points: Vec<Point> = nodes
         .iter()
         .map(|node| Point {

@@ -1,0 +1,78 @@
+# Results
+
+Every figure below names the run that made it. The runs were made on this project's development machine (8 cores, ngspice 45, sky130A `libs.tech/combined`, tt) on 2026-12-20, at the commit given. A figure is valid for the view as that commit writes it; later commits that change the decks repeat the run and replace the row.
+
+## Runs
+
+| Run | Commit | Command | Wall time |
+|---|---|---|---|
+| ci-sample-3 | 0b2d18b | `ark-derate run --jobs 6` (kit point, stage 1) | 2 min 36 s, 10 min 17 s of CPU |
+| kit-median-3 | 0b2d18b | `ark-derate compare --kit <kit tt library> build/views/...tt_025C_1v80_3v30.lib` | under 1 s |
+| timed-path-3 | 0b2d18b | `ark-derate timed-path --view ... --netlist build/netlist/tt_025C_1v80_3v30.sp` | about 70 s |
+| walk-1 | ef448e3 | `ark-derate walk-check --jobs 3` | 2 min 28 s |
+| pad-load-1 | ef448e3 | `scripts/sta/pad_load.tcl` in OpenSTA on the ci-sample view | under 1 s |
+| budget-1 | ef448e3 | ngspice on one deck of ci-sample-1 cut to 0, 1 and 2 points | see below |
+| signoff-2 | b334255 | `signoff run signoff/gpiov2.toml` on a copy of the tree | 9 min 54 s |
+| ci-2core-1 | 0b2d18b | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | see below |
+
+## Kit median (kit-median-3)
+
+Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) against the kit's tt tables of the same arc and `when`, over our 12 entries, all inside the kit's index range. The kit table is interpolated bilinearly at our index points.
+
+| Table | Median | Worst | Worst at (slew, load) | Bound |
+|---|---|---|---|---|
+| `cell_rise` | 27.85 % | 32.74 % | 0.01 ns, 1.6 pF | 50 % |
+| `cell_fall` | 27.60 % | 33.47 % | 0.01 ns, 1.6 pF | 50 % |
+| `rise_transition` | 34.28 % | 38.00 % | 0.01 ns, 1.6 pF | 50 % |
+| `fall_transition` | 17.67 % | 20.70 % | 1.5 ns, 4 pF | 50 % |
+
+Three medians miss the plain bound of 25 percent. The class `OUT:PAD:combinational` carries one wider bound of 50 percent (twice the plain one) in `config/kit_median.toml`, with its measured reason. Our pin capacitances from ci-sample-3 are 0.0112 pF on `OUT` and 0.611 pF on `PAD`, against the kit's 0.0368 pF and 1.117 pF, so the kit's numbers include wiring that the plain netlist lacks. The extracted netlist of a later stage is meant to bring the bound back.
+
+A check by hand of the worst `cell_rise` entry: the kit gives 3.2670 ns at 1.4975 pF and 3.7188 ns at 3.4624 pF for slew 0.01 ns. At 1.6 pF linear interpolation gives 3.2670 + (1.6 - 1.4975) / (3.4624 - 1.4975) x 0.4518 = 3.2906 ns. Ours is 2.2134 ns, so the error is (3.2906 - 2.2134) / 3.2906 = 32.74 percent, as reported.
+
+## Timed path (timed-path-3)
+
+OpenSTA's delay from the input of a kit `sky130_fd_sc_hd__buf_4` (0.1 ns input transition) through `OUT` and `PAD` with 10 pF on the port, against one ngspice run of the kit's hd netlist and our prepared pad netlist.
+
+| Edge | OpenSTA | ngspice | Error | Bound |
+|---|---|---|---|---|
+| rise | 3.3425 ns | 3.3402 ns | 0.07 % | 10 % |
+| fall | 3.6058 ns | 3.5995 ns | 0.17 % | 10 % |
+
+## The PAD load convention (pad-load-1)
+
+OpenSTA counts the pad pin's own Liberty capacitance in the net. With our view and `set_load 2.0` on the `PAD` port, OpenSTA reports 2.6073 to 2.6153 pF on the net (the pin adds our `fall_capacitance` and `rise_capacitance`, 0.6073 and 0.6153 pF). With `set_load 5.0` it reports 5.6073 to 5.6153 pF. The kit's own index starts at 0.01 pF plus its pin capacitance. Our decks therefore put the index minus the `PAD` capacitance measured at the same node on the external capacitor, and refuse a deck where that is zero or less. The timed path above agrees with this convention to 0.2 percent.
+
+signoff's `arcs` decks put the full index on `PAD` as the external capacitor. At equal external load our decks and signoff's agree: in a run of our deck at slew 0.056 ns and 1.6 pF external, `cell_rise` was 2.3985 ns against signoff's 2.3986 ns, and `rise_transition` 0.8273 ns against 0.8272 ns. The gap that signoff reports for our view (signoff-2 below) is therefore mostly the pad's 0.61 pF, which signoff adds on top of the index. It grows as the load falls: 1.9 percent at 15.6 pF and 4.8 percent at the between point of 2.8 pF. signoff passes at the points it chose, but a check at the first index (1.6 pF) would see about 5 to 8 percent.
+
+## signoff (signoff-2)
+
+`SIGNOFF PASS`, with `reference` not applicable (its pending row starts with `tool:`) and no lock. `liberty` 7 of 7, `logic` 3 of 3 (74 s), `arcs` 9 of 9 (462 s), `rebuilt` 1 of 1 and `faults` 2 of 2 (130 s).
+
+| Item | Table | ngspice | Gap |
+|---|---|---|---|
+| fall delay, 0.5 ns, 15.6 pF | 4180 ps | 4261 ps | 1.9 % |
+| fall slew, 0.5 ns, 15.6 pF | 2260 ps | 2312 ps | 2.2 % |
+| rise delay, 0.5 ns, 8 pF | 3159 ps | 3206 ps | 1.5 % |
+| rise slew, 0.5 ns, 8 pF | 1052 ps | 1094 ps | 3.8 % |
+| rise delay between, 0.255 ns, 11.8 pF | 3356 ps | 3425 ps | 2.0 % |
+| rise slew between, 0.255 ns, 11.8 pF | 1354 ps | 1387 ps | 2.4 % |
+| fall delay between, 1.0 ns, 2.8 pF | 2845 ps | 2983 to 2996 ps | 4.8 % |
+| fall slew between, 1.0 ns, 2.8 pF | 788.9 ps | 827.9 to 829.2 ps | 4.7 % |
+| `OUT` capacitance | 11.23 fF | 11.22 to 11.23 fF | |
+
+## Walking nodes in one process (walk-1)
+
+One ngspice process ran one `OUT` to `PAD` point (slew 0.5 ns, load 4 pF) at tt 25 C 1.80/3.30 V and then at tt 100 C 1.60/3.00 V, changing the supplies by `alter` and the temperature by `option temp` before each `tran`. One fresh process per node ran the same points. All eight measures (delay and slew, both edges, both nodes) agreed to every printed digit (0.0000 percent against the 0.1 percent bound), while the two nodes differ by 27 to 40 percent from each other. The grid stage can rely on walking nodes.
+
+## Time (budget-1 and ci-2core-1)
+
+| Item | Time | Run |
+|---|---|---|
+| ngspice set-up of the pad netlist and models, with its operating point | 16.4 s | budget-1 |
+| one `OUT` to `PAD` point (both edges, 15 ns window), print step 10 ps | 59 s | budget-1 |
+| the same point, print step window/200, largest step 10 print steps (the decks now) | 31 s | budget-1 |
+| signoff on the CI view | 9 min 54 s on 8 cores | signoff-2 |
+| whole `.ci/run` on two cores | see below | ci-2core-1 |
+
+The budget-1 runs shared the machine with a signoff run, so the times are on the high side.
