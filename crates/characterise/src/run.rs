@@ -59,7 +59,9 @@ pub fn included_files(root: &Path) -> Result<Vec<PathBuf>> {
             continue;
         }
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-        let folder = path.parent().map(Path::to_path_buf).unwrap_or_default();
+        let Some(folder) = path.parent().map(Path::to_path_buf) else {
+            bail!("{} has no folder", path.display());
+        };
         for line in text.lines() {
             let mut words = line.split_whitespace();
             let Some(first) = words.next() else { continue };

@@ -28,7 +28,7 @@ Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) against the kit's tt tables of th
 
 Three medians miss the plain bound of 25 percent. The class `OUT:PAD:combinational` carries one wider bound of 50 percent (twice the plain one) in `config/kit_median.toml`, with its measured reason. Our pin capacitances from ci-sample-3 are 0.0112 pF on `OUT` and 0.611 pF on `PAD`, against the kit's 0.0368 pF and 1.117 pF, so the kit's numbers include wiring that the plain netlist lacks. The extracted netlist of a later stage is meant to bring the bound back.
 
-A check by hand of the worst `cell_rise` entry: the kit gives 3.2670 ns at 1.4975 pF and 3.7188 ns at 3.4624 pF for slew 0.01 ns. At 1.6 pF linear interpolation gives 3.2670 + (1.6 - 1.4975) / (3.4624 - 1.4975) x 0.4518 = 3.2906 ns. Ours is 2.2134 ns, so the error is (3.2906 - 2.2134) / 3.2906 = 32.74 percent, as reported.
+The worst `cell_rise` entry, worked out from the kit's numbers: the kit gives 3.2670 ns at 1.4975 pF and 3.7188 ns at 3.4624 pF for slew 0.01 ns. At 1.6 pF linear interpolation gives 3.2670 + (1.6 - 1.4975) / (3.4624 - 1.4975) x 0.4518 = 3.2906 ns. Ours is 2.2134 ns, so the error is (3.2906 - 2.2134) / 3.2906 = 32.74 percent, as reported.
 
 ## Timed path (timed-path-3)
 
