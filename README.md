@@ -2,7 +2,7 @@
 
 ark-derate writes Liberty views of the sky130 GPIO pad (`sky130_fd_io__top_gpiov2`) at supplies, temperatures and ages that the kit does not ship. Every number in a written view comes from our own ngspice runs on the kit's transistor netlist with the kit's device models (`libs.tech/combined`). The kit's pad Liberty is read for its header facts (units, thresholds, voltage map) and for the shape of the cell (pins, functions, three-state, `when` conditions). Its tables are used only by our kit-median check.
 
-The tool is one Rust binary. It flattens the kit netlist, generates ngspice decks from the templates in `templates/`, runs them on a fixed pool of single-threaded workers, assembles the tables and writes the view. ngspice, OpenSTA and Yosys are called as programs.
+The tool is one Rust binary. It flattens the kit netlist, generates ngspice decks from the templates in `templates/`, runs them on a fixed pool of single-threaded workers, assembles the tables and writes the view. ngspice and OpenSTA are called as programs.
 
 ## Set-up
 
@@ -14,6 +14,10 @@ cargo test --release --locked --workspace
 ```
 
 The first command runs the main job on the embedded default: it characterises stage 1 at the kit point (tt, 25 C, 1.80/3.30 V) and writes `build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib`. The second is the test command that `.ci/run` calls.
+
+## Runs
+
+Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit`, log and `measures.json`, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks the table points of one arc by `alter` on the sources and the load and runs one `tran` a point. When a node has fewer decks than workers, its points are split over the workers, and each part pays the netlist set-up (about 16 s) once. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A table with a point that still fails is not written, and the failing ngspice line is printed. A folder whose `measures.json` carries the same run key is reused. The key hashes the deck text, the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version.
 
 ## Tools the project needs
 
