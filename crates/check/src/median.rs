@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 use liberty::ast::Group;
 use liberty::table::{table_from_group, Table};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::interp::{bilinear, inside};
 
@@ -100,162 +100,31 @@ pub fn load_bounds(path: &Path) -> Result<Bounds> {
     parse_bounds(&text, &path.display().to_string())
 }
 
-/// Reads the bounds file, a small subset of TOML: `bound_pct = N` and `[[wider]]`
-/// tables of `class`, `bound_pct` and `reason`. Anything else is refused.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BoundsFile {
+    bound_pct: f64,
+    #[serde(default)]
+    wider: Vec<WiderFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct WiderFile {
+    class: String,
+    bound_pct: f64,
+    reason: String,
+}
+
+/// Reads a bounds file; Bounds::new refuses what the bounds themselves do not allow.
 pub fn parse_bounds(text: &str, origin: &str) -> Result<Bounds> {
-    let tables = parse_toml_subset(text, origin)?;
-    let mut bound_pct = None;
-    let mut wider = Vec::new();
-
-    for table in &tables {
-        match table.header {
-            None => {
-                for entry in &table.entries {
-                    match entry.key.as_str() {
-                        "bound_pct" => bound_pct = Some(entry.number(origin)?),
-                        _ => bail!("{}:{}: unknown key '{}'", origin, entry.line, entry.key),
-                    }
-                }
-            }
-            Some(line) => {
-                let mut class = None;
-                let mut wider_pct = None;
-                let mut reason = None;
-                for entry in &table.entries {
-                    match entry.key.as_str() {
-                        "class" => class = Some(entry.string(origin)?),
-                        "bound_pct" => wider_pct = Some(entry.number(origin)?),
-                        "reason" => reason = Some(entry.string(origin)?),
-                        _ => bail!("{}:{}: unknown key '{}' in [[wider]]", origin, entry.line, entry.key),
-                    }
-                }
-                let class = class.ok_or_else(|| anyhow!("{}:{}: [[wider]] has no class", origin, line))?;
-                let wider_pct = wider_pct
-                    .ok_or_else(|| anyhow!("{}:{}: [[wider]] for {} has no bound_pct", origin, line, class))?;
-                let reason = reason
-                    .ok_or_else(|| anyhow!("{}:{}: [[wider]] for {} has no reason", origin, line, class))?;
-                wider.push(WiderBound { class, bound_pct: wider_pct, reason });
-            }
-        }
-    }
-
-    let bound_pct = bound_pct.ok_or_else(|| anyhow!("{}: bound_pct is missing", origin))?;
-    Bounds::new(bound_pct, wider).with_context(|| format!("{}: bounds refused", origin))
-}
-
-// TOML SUBSET
-
-enum TomlValue {
-    Number(f64),
-    Text(String),
-}
-
-struct TomlEntry {
-    key: String,
-    value: TomlValue,
-    line: usize,
-}
-
-impl TomlEntry {
-    fn number(&self, origin: &str) -> Result<f64> {
-        match &self.value {
-            TomlValue::Number(number) => Ok(*number),
-            TomlValue::Text(_) => bail!("{}:{}: '{}' must be a number", origin, self.line, self.key),
-        }
-    }
-
-    fn string(&self, origin: &str) -> Result<String> {
-        match &self.value {
-            TomlValue::Text(text) => Ok(text.clone()),
-            TomlValue::Number(_) => bail!("{}:{}: '{}' must be a string", origin, self.line, self.key),
-        }
-    }
-}
-
-struct TomlTable {
-    header: Option<usize>, // line of [[wider]], None for the top level
-    entries: Vec<TomlEntry>,
-}
-
-fn parse_toml_subset(text: &str, origin: &str) -> Result<Vec<TomlTable>> {
-    let mut tables = vec![TomlTable { header: None, entries: Vec::new() }];
-
-    for (index, raw) in text.lines().enumerate() {
-        let line = index + 1;
-        let content = raw.trim();
-        if content.is_empty() || content.starts_with('#') {
-            continue;
-        }
-
-        if content.starts_with('[') {
-            let header = strip_comment(content, origin, line)?;
-            if header != "[[wider]]" {
-                bail!("{}:{}: unknown table header '{}'", origin, line, header);
-            }
-            tables.push(TomlTable { header: Some(line), entries: Vec::new() });
-            continue;
-        }
-
-        let (key, rest) = content
-            .split_once('=')
-            .ok_or_else(|| anyhow!("{}:{}: expected 'key = value'", origin, line))?;
-        let key = key.trim();
-        if key.is_empty() || !key.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-            bail!("{}:{}: bad key '{}'", origin, line, key);
-        }
-        let value = parse_toml_value(rest.trim(), origin, line)?;
-        let table = tables.last_mut().expect("top-level table is always present");
-        if table.entries.iter().any(|entry| entry.key == key) {
-            bail!("{}:{}: key '{}' given twice", origin, line, key);
-        }
-        table.entries.push(TomlEntry { key: key.to_string(), value, line });
-    }
-    Ok(tables)
-}
-
-fn parse_toml_value(text: &str, origin: &str, line: usize) -> Result<TomlValue> {
-    if let Some(body) = text.strip_prefix('"') {
-        let mut value = String::new();
-        let mut characters = body.char_indices();
-        while let Some((position, character)) = characters.next() {
-            match character {
-                '"' => {
-                    let rest = strip_comment(&body[position + 1..], origin, line)?;
-                    if !rest.is_empty() {
-                        bail!("{}:{}: unexpected text '{}' after the string", origin, line, rest);
-                    }
-                    return Ok(TomlValue::Text(value));
-                }
-                '\\' => match characters.next().map(|(_, escaped)| escaped) {
-                    Some('"') => value.push('"'),
-                    Some('\\') => value.push('\\'),
-                    Some('n') => value.push('\n'),
-                    Some('t') => value.push('\t'),
-                    other => bail!("{}:{}: unsupported escape {:?}", origin, line, other),
-                },
-                _ => value.push(character),
-            }
-        }
-        bail!("{}:{}: unterminated string", origin, line);
-    }
-
-    let word = strip_comment(text, origin, line)?;
-    let numeric = !word.is_empty()
-        && word.chars().all(|c| c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e' | 'E'))
-        && word.chars().any(|c| c.is_ascii_digit());
-    match word.parse::<f64>() {
-        Ok(number) if numeric && number.is_finite() => Ok(TomlValue::Number(number)),
-        _ => bail!("{}:{}: '{}' is neither a number nor a quoted string", origin, line, word),
-    }
-}
-
-/// Text before an optional trailing comment; the text itself must hold no spaces.
-fn strip_comment<'a>(text: &'a str, origin: &str, line: usize) -> Result<&'a str> {
-    let body = text.split_once('#').map_or(text, |(before, _)| before).trim();
-    if body.contains(char::is_whitespace) {
-        bail!("{}:{}: unexpected text '{}'", origin, line, body);
-    }
-    Ok(body)
+    let file: BoundsFile = toml::from_str(text).with_context(|| format!("{}: not a bounds file", origin))?;
+    let wider = file
+        .wider
+        .into_iter()
+        .map(|entry| WiderBound { class: entry.class, bound_pct: entry.bound_pct, reason: entry.reason })
+        .collect();
+    Bounds::new(file.bound_pct, wider).with_context(|| format!("{}: bounds refused", origin))
 }
 
 // REPORT

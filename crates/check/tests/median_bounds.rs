@@ -71,7 +71,7 @@ fn wider_bound_equal_to_the_plain_bound_is_accepted() {
 fn wider_bound_without_reason_is_refused() {
     refused(
         "bound_pct = 25\n[[wider]]\nclass = \"OUT:PAD:combinational\"\nbound_pct = 30\n",
-        "has no reason",
+        "missing field `reason`",
     );
     refused(&wider("OUT:PAD:combinational", "30", "  "), "gives no reason");
 }
@@ -93,36 +93,36 @@ fn malformed_class_is_refused() {
 
 #[test]
 fn unknown_keys_are_refused() {
-    refused("bound_pct = 25\nmargin_pct = 3\n", "unknown key 'margin_pct'");
+    refused("bound_pct = 25\nmargin_pct = 3\n", "unknown field `margin_pct`");
     refused(
         &format!("{}note = \"extra\"\n", wider("OUT:PAD:combinational", "30", "why")),
-        "unknown key 'note' in [[wider]]",
+        "unknown field `note`",
     );
-    refused("bound_pct = 25\n[limits]\n", "unknown table header");
+    refused("bound_pct = 25\n[limits]\n", "unknown field `limits`");
 }
 
 #[test]
 fn repeated_key_is_refused() {
-    refused("bound_pct = 25\nbound_pct = 30\n", "given twice");
+    refused("bound_pct = 25\nbound_pct = 30\n", "duplicate key");
 }
 
 // GARBLED AND MISSING
 
 #[test]
 fn missing_plain_bound_is_refused() {
-    refused("# nothing here\n", "bound_pct is missing");
-    refused("", "bound_pct is missing");
+    refused("# nothing here\n", "missing field `bound_pct`");
+    refused("", "missing field `bound_pct`");
 }
 
 #[test]
 fn garbled_values_are_refused() {
-    refused("bound_pct = twenty\n", "neither a number nor a quoted string");
-    refused("bound_pct = \"25\"\n", "must be a number");
-    refused("bound_pct = 25 %\n", "unexpected text");
-    refused("bound_pct = nan\n", "neither a number");
-    refused("bound_pct 25\n", "expected 'key = value'");
-    refused("bound_pct = 25\n[[wider]]\nclass = \"OUT:PAD:combinational\nbound_pct = 30\n", "unterminated string");
-    refused("bound_pct = 25\n[[wider]]\nclass = \"OUT:PAD:combinational\"x\n", "after the string");
+    refused("bound_pct = twenty\n", "TOML parse error");
+    refused("bound_pct = \"25\"\n", "invalid type");
+    refused("bound_pct = 25 %\n", "TOML parse error");
+    refused("bound_pct = nan\n", "must be a positive number");
+    refused("bound_pct 25\n", "TOML parse error");
+    refused("bound_pct = 25\n[[wider]]\nclass = \"OUT:PAD:combinational\nbound_pct = 30\n", "TOML parse error");
+    refused("bound_pct = 25\n[[wider]]\nclass = \"OUT:PAD:combinational\"x\n", "TOML parse error");
     refused("bound_pct = 0\n", "must be a positive number");
     refused("bound_pct = -5\n", "must be a positive number");
 }
