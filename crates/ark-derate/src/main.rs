@@ -307,9 +307,11 @@ fn main() -> Result<()> {
             if libraries.is_empty() {
                 bail!("sta-read needs at least one library");
             }
-            let paths: Vec<&Path> = libraries.iter().map(PathBuf::as_path).collect();
-            check::sta_read::read_in_sta(&script, &paths)?;
-            println!("OpenSTA read {} libraries with no warning or error", paths.len());
+            // One OpenSTA a library: two views of one point share a library name, which OpenSTA warns of.
+            for library in &libraries {
+                check::sta_read::read_in_sta(&script, &[library.as_path()])?;
+            }
+            println!("OpenSTA read {} libraries with no warning or error", libraries.len());
         }
         Command::PendingCheck { path } => {
             let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
