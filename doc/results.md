@@ -13,7 +13,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | pad-load-1 | ef448e3 | `scripts/sta/pad_load.tcl` in OpenSTA on the ci-sample view | under 1 s |
 | budget-1 | ef448e3 | ngspice on one deck of ci-sample-1 cut to 0, 1 and 2 points | see below |
 | signoff-2 | b334255 | `signoff run signoff/gpiov2.toml` on a copy of the tree | 9 min 54 s |
-| ci-2core-1 | 0b2d18b | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | see below |
+| ci-2core-1 | c8166ef | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache | 18 min 22 s |
 
 ## Kit median (kit-median-3)
 
@@ -73,6 +73,18 @@ One ngspice process ran one `OUT` to `PAD` point (slew 0.5 ns, load 4 pF) at tt 
 | one `OUT` to `PAD` point (both edges, 15 ns window), print step 10 ps | 59 s | budget-1 |
 | the same point, print step window/200, largest step 10 print steps (the decks now) | 31 s | budget-1 |
 | signoff on the CI view | 9 min 54 s on 8 cores | signoff-2 |
-| whole `.ci/run` on two cores | see below | ci-2core-1 |
+| whole `.ci/run` on two cores | 18 min 22 s | ci-2core-1 |
 
 The budget-1 runs shared the machine with a signoff run, so the times are on the high side.
+
+The parts of ci-2core-1, from the stamps that `.ci/run` prints:
+
+| Part | Time |
+|---|---|
+| build, with every crate fetched from the registry | 87 s |
+| `cargo test` (198 tests, among them the ngspice operating point of the pad and the RC hand calculations) | 117 s |
+| characterisation of the kit point (2 capacitance and 12 arc points on 2 workers) | 245 s |
+| our checks (round trip, kit median, timed path, OpenSTA reads, signoff configuration, pending list) | 52 s |
+| signoff: `logic` 50 s, `arcs` 401 s, `faults` 198 s | 601 s |
+
+The run ended with `SIGNOFF PASS` and the same nine `arcs` items and gaps as signoff-2. It stays within the 45 minutes that the stage allows, so the CI sample keeps its 3 x 4 tables.
