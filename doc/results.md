@@ -43,23 +43,25 @@ OpenSTA's delay from the input of a kit `sky130_fd_sc_hd__buf_4` (0.1 ns input t
 
 OpenSTA counts the pad pin's own Liberty capacitance in the net. With our view and `set_load 2.0` on the `PAD` port, OpenSTA reports 2.6073 to 2.6153 pF on the net (the pin adds our `fall_capacitance` and `rise_capacitance`, 0.6073 and 0.6153 pF). With `set_load 5.0` it reports 5.6073 to 5.6153 pF. The kit's own index starts at 0.01 pF plus its pin capacitance. Our decks therefore put the index minus the `PAD` capacitance measured at the same node on the external capacitor, and refuse a deck where that is zero or less. The timed path above agrees with this convention to 0.2 percent.
 
-signoff's `arcs` decks put the full index on `PAD` as the external capacitor. At equal external load our decks and signoff's agree: in a run of our deck at slew 0.056 ns and 1.6 pF external, `cell_rise` was 2.3985 ns against signoff's 2.3986 ns, and `rise_transition` 0.8273 ns against 0.8272 ns. The gap that signoff reports for our view (signoff-2 below) is therefore mostly the pad's 0.61 pF, which signoff adds on top of the index. It grows as the load falls: 1.9 percent at 15.6 pF and 4.8 percent at the between point of 2.8 pF. signoff passes at the points it chose, but a check at the first index (1.6 pF) would see about 5 to 8 percent.
+signoff's `arcs` decks put the full index on `PAD` as the external capacitor. At equal external load our decks and signoff's agree: in a run of our deck at slew 0.056 ns and 1.6 pF external, `cell_rise` was 2.3985 ns against signoff's 2.3986 ns, and `rise_transition` 0.8273 ns against 0.8272 ns. The gap that signoff reports for our view (ci-2core-1 below) is therefore mostly the pad's 0.61 pF, which signoff adds on top of the index. It grows as the load falls: 1.9 percent at 15.6 pF and about 5 percent at the between point of 2.8 pF. signoff passes at the points it chose, but a check at the first index (1.6 pF) would see about 5 to 8 percent.
 
-## signoff (signoff-2)
+## signoff (ci-2core-1)
 
-`SIGNOFF PASS`, with `reference` not applicable (its pending row starts with `tool:`) and no lock. `liberty` 7 of 7, `logic` 3 of 3 (74 s), `arcs` 9 of 9 (462 s), `rebuilt` 1 of 1 and `faults` 2 of 2 (130 s).
+`SIGNOFF PASS`, with `reference` not applicable (its pending row starts with `tool:`) and no lock. `liberty` 7 of 7, `logic` 3 of 3 (50 s), `arcs` 9 of 9 (401 s), `rebuilt` 1 of 1 and `faults` 2 of 2 (198 s). The `arcs` items, from `build/signoff/gpiov2/report.json` of that run:
 
 | Item | Table | ngspice | Gap |
 |---|---|---|---|
-| fall delay, 0.5 ns, 15.6 pF | 4180 ps | 4261 ps | 1.9 % |
+| fall delay, 0.5 ns, 15.6 pF | 4181 ps | 4261 ps | 1.9 % |
 | fall slew, 0.5 ns, 15.6 pF | 2260 ps | 2312 ps | 2.2 % |
-| rise delay, 0.5 ns, 8 pF | 3159 ps | 3206 ps | 1.5 % |
-| rise slew, 0.5 ns, 8 pF | 1052 ps | 1094 ps | 3.8 % |
+| rise delay, 0.5 ns, 8 pF | 3158 ps | 3206 ps | 1.5 % |
+| rise slew, 0.5 ns, 8 pF | 1053 ps | 1094 ps | 3.7 % |
 | rise delay between, 0.255 ns, 11.8 pF | 3356 ps | 3425 ps | 2.0 % |
-| rise slew between, 0.255 ns, 11.8 pF | 1354 ps | 1387 ps | 2.4 % |
-| fall delay between, 1.0 ns, 2.8 pF | 2845 ps | 2983 to 2996 ps | 4.8 % |
-| fall slew between, 1.0 ns, 2.8 pF | 788.9 ps | 827.9 to 829.2 ps | 4.7 % |
+| rise slew between, 0.255 ns, 11.8 pF | 1355 ps | 1387 ps | 2.3 % |
+| fall delay between, 1.0 ns, 2.8 pF | 2844 ps | 2984 to 2996 ps | 4.7 to 5.1 % |
+| fall slew between, 1.0 ns, 2.8 pF | 790.5 ps | 827.9 to 829.2 ps | 4.5 to 4.7 % |
 | `OUT` capacitance | 11.23 fF | 11.22 to 11.23 fF | |
+
+signoff-2, on the view of the earlier deck time steps, chose the same nine points and passed with gaps within 0.2 percent of these. The fall items between points sit at the 5 percent bound. Most of that is the 0.61 pF that signoff's decks add on top of the index (see the load convention above), and the rest is linear interpolation between 1.6 and 4 pF. The margin is listed as `ark:tool:pad_load_convention` in `signoff/pending`.
 
 ## Walking nodes in one process (walk-1)
 
@@ -72,7 +74,7 @@ One ngspice process ran one `OUT` to `PAD` point (slew 0.5 ns, load 4 pF) at tt 
 | ngspice set-up of the pad netlist and models, with its operating point | 16.4 s | budget-1 |
 | one `OUT` to `PAD` point (both edges, 15 ns window), print step 10 ps | 59 s | budget-1 |
 | the same point, print step window/200, largest step 10 print steps (the decks now) | 31 s | budget-1 |
-| signoff on the CI view | 9 min 54 s on 8 cores | signoff-2 |
+| signoff on the CI view | 9 min 54 s on 8 cores, 10 min 1 s on 2 | signoff-2, ci-2core-1 |
 | whole `.ci/run` on two cores | 18 min 22 s | ci-2core-1 |
 
 The budget-1 runs shared the machine with a signoff run, so the times are on the high side.
@@ -87,4 +89,4 @@ The parts of ci-2core-1, from the stamps that `.ci/run` prints:
 | our checks (round trip, kit median, timed path, OpenSTA reads, signoff configuration, pending list) | 52 s |
 | signoff: `logic` 50 s, `arcs` 401 s, `faults` 198 s | 601 s |
 
-The run ended with `SIGNOFF PASS` and the same nine `arcs` items and gaps as signoff-2. It stays within the 45 minutes that the stage allows, so the CI sample keeps its 3 x 4 tables.
+The run ended with `SIGNOFF PASS`. It stays within the 45 minutes that the stage allows, so the CI sample keeps its 3 x 4 tables.
