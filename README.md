@@ -51,7 +51,7 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 
 ## Changes to the kit header
 
-The written views keep the kit's units, thresholds and `define`s. These library attributes change:
+The written views keep the kit's units, thresholds, `define`s and its defaults and limits (such as `default_max_transition`), which are not characterised figures. These library attributes change:
 
 | Attribute | Kit | Ours | Reason |
 |---|---|---|---|
