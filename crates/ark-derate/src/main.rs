@@ -277,7 +277,7 @@ fn main() -> Result<()> {
             let report = check::timed_path::run_timed_path(&options)?;
             println!("{:#?}", report);
             if let Some(path) = json {
-                std::fs::write(&path, format!("{:#?}\n", report))?;
+                std::fs::write(&path, serde_json::to_string_pretty(&report)?)?;
             }
             report.require_pass()?;
         }

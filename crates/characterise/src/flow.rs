@@ -74,6 +74,14 @@ fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
     items.chunks(size.max(1)).map(|chunk| chunk.to_vec()).collect()
 }
 
+/// Files whose contents enter every run key: the model files, the netlist and other inputs.
+fn run_inputs(setup: &Setup) -> Result<Vec<PathBuf>> {
+    let mut inputs = included_files(&setup.models)?;
+    inputs.push(setup.netlist.clone());
+    inputs.extend(setup.extra_inputs.iter().cloned());
+    Ok(inputs)
+}
+
 struct Runner<'a> {
     context: DeckContext<'a>,
     setup: &'a Setup,
@@ -188,9 +196,7 @@ pub fn characterise_node(
         temp: sample.temp,
         age: sample.age,
     };
-    let mut inputs = included_files(&setup.models)?;
-    inputs.push(setup.netlist.clone());
-    inputs.extend(setup.extra_inputs.iter().cloned());
+    let inputs = run_inputs(setup)?;
     let ngspice = ngspice_version()?;
     let header = &pad.header;
     let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
@@ -397,8 +403,7 @@ pub fn walk_against_fresh(
     for node in nodes {
         pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
     }
-    let mut inputs = included_files(&setup.models)?;
-    inputs.push(setup.netlist.clone());
+    let inputs = run_inputs(setup)?;
     let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice_version()?);
     let points: Vec<Point> = nodes
         .iter()

@@ -16,15 +16,17 @@ const DROPPED_LIBRARY_ATTRIBUTES: [&str; 7] = [
     "default_fanout_load",
 ];
 
-/// Pin attributes whose values are kit numbers or refer to dropped groups.
-const DROPPED_PIN_ATTRIBUTES: [&str; 7] = [
-    "capacitance",
-    "rise_capacitance",
-    "fall_capacitance",
-    "max_capacitance",
-    "max_transition",
-    "input_voltage",
-    "output_voltage",
+/// Pin attributes taken from the kit: the pin's shape, no figure. Every other kit pin attribute
+/// (capacitances, limits, min_pulse_width and the like) is a kit number and is left out.
+const KEPT_PIN_ATTRIBUTES: [&str; 8] = [
+    "direction",
+    "related_power_pin",
+    "related_ground_pin",
+    "always_on",
+    "function",
+    "three_state",
+    "is_pad",
+    "signal_voltage_type",
 ];
 
 pub const TEMPLATE_NAME: &str = "ark_delay_template";
@@ -57,8 +59,8 @@ pub fn sdf_cond(when: &str) -> Result<String> {
 fn clean_pin(pin: &Group) -> Group {
     let mut pin = pin.clone();
     pin.retain_items(|item| match item {
-        Item::Simple(simple) => !DROPPED_PIN_ATTRIBUTES.contains(&simple.name.as_str()),
-        Item::Complex(_) => true,
+        Item::Simple(simple) => KEPT_PIN_ATTRIBUTES.contains(&simple.name.as_str()),
+        Item::Complex(_) => false,
         Item::Group(_) => false,
     });
     pin
@@ -192,6 +194,24 @@ fn round(value: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn pins_keep_no_kit_figure() {
+        let text = "library (k) { cell (c) { pin (A) { direction : input; min_pulse_width_high : 15.5; \
+                    capacitance : 0.1; max_transition : 1.5; function : \"B\"; } } }";
+        let library = liberty::parse_str(text, "case").unwrap();
+        let pin = library.group("cell", "c").unwrap().group("pin", "A").unwrap();
+        let cleaned = clean_pin(pin);
+        let names: Vec<&str> = cleaned
+            .items
+            .iter()
+            .map(|item| match item {
+                Item::Simple(simple) => simple.name.as_str(),
+                _ => "other",
+            })
+            .collect();
+        assert_eq!(names, vec!["direction", "function"]);
+    }
 
     #[test]
     fn sdf_cond_of_when() {

@@ -59,7 +59,7 @@ The written views keep the kit's units, thresholds, `define`s and its defaults a
 | `voltage_map`, `nom_voltage`, `nom_temperature`, `operating_conditions` | kit point | the view's point | the view's own conditions |
 | `date`, `revision`, `simulator`, `def_sim_opt`, `driver_model`, `clk_width` | kit's HSPICE runs | dropped | they describe runs that are not ours |
 
-Pin attributes that carry kit numbers (`capacitance`, `max_capacitance`, `max_transition`) and the `input_voltage` and `output_voltage` groups are dropped. Pin capacitances are written only where we measured them. The cell's `area` is the kit's, because it is a drawn size and no simulation gives it.
+A pin keeps only the kit attributes that give its shape (`direction`, supply pins, `always_on`, `function`, `three_state`, `is_pad`, `signal_voltage_type`). Kit figures on pins (`capacitance`, `max_capacitance`, `max_transition`, `min_pulse_width_*`) and the `input_voltage` and `output_voltage` groups are dropped. Pin capacitances are written only where we measured them. The cell's `area` is the kit's, because it is a drawn size and no simulation gives it.
 
 ## Layout
 
