@@ -14,6 +14,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | budget-1 | ef448e3 | ngspice on one deck of ci-sample-1 cut to 0, 1 and 2 points | see below |
 | signoff-2 | b334255 | `signoff run signoff/gpiov2.toml` on a copy of the tree | 9 min 54 s |
 | ci-8core-1 | f5d7d25 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores | 14 min 40 s, `SIGNOFF PASS` |
+| ci-8core-2 | 984c5b4 | the same, after the view stopped copying a kit `min_pulse_width` onto `HLD_H_N` (tables unchanged) | 13 min 11 s, `SIGNOFF PASS` |
 | ci-2core-1 | c8166ef | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache | 18 min 22 s |
 
 ## Kit median (kit-median-3)
