@@ -108,6 +108,30 @@ enum Command {
         #[arg(long, default_value = "scripts/sta/read_view.tcl")]
         script: PathBuf,
     },
+    /// Yosys maps a small design around the pad with the kit's hd cells and the view.
+    YosysMap {
+        /// Pad view to read with read_liberty -lib
+        #[arg(long)]
+        view: PathBuf,
+        /// Yosys script
+        #[arg(long, default_value = "scripts/yosys/pad_map.tcl")]
+        script: PathBuf,
+        /// Top design that instantiates the pad
+        #[arg(long, default_value = "tests/cases/yosys/pad_top.v")]
+        verilog: PathBuf,
+        /// Folder for the Yosys log
+        #[arg(long, default_value = "build/yosys_map")]
+        work: PathBuf,
+    },
+    /// OpenSTA writes an SDF of the timed-path design and a fresh OpenSTA reads it back.
+    SdfCheck {
+        /// Pad view
+        #[arg(long)]
+        view: PathBuf,
+        /// Folder for the SDF and the OpenSTA logs
+        #[arg(long, default_value = "build/sdf")]
+        work: PathBuf,
+    },
     /// Check the pending list: every row has a key and a reason, and no accuracy gate stands on it.
     PendingCheck { path: PathBuf },
     /// Liberty tools.
@@ -121,12 +145,146 @@ enum Command {
 enum LibCommand {
     /// Parse and write.
     Fmt {
+        /// Liberty file to read
         input: PathBuf,
+        /// File to write
         #[arg(short, long)]
         output: PathBuf,
     },
-    /// Parse, write, parse again and compare; exit 1 on any difference.
-    Roundtrip { input: PathBuf },
+    /// Parse, write, parse again and compare groups and values; exit 1 on any difference.
+    Roundtrip {
+        /// Liberty files to check
+        #[arg(required = true)]
+        inputs: Vec<PathBuf>,
+    },
+    /// Keep only the named cells, pins and arcs.
+    Subset {
+        /// Liberty file to read
+        input: PathBuf,
+        /// Cell to keep (repeat for more)
+        #[arg(long, required = true)]
+        cell: Vec<String>,
+        /// Pin or bus to keep; pins it refers to stay without their timing (repeat for more)
+        #[arg(long)]
+        pin: Vec<String>,
+        /// Timing group to keep, as FROM:TO:TYPE:WHEN with * for any field (repeat for more)
+        #[arg(long)]
+        arc: Vec<String>,
+        /// File to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Join the cells and arcs of two libraries, refusing clashes unless told which side wins.
+    Merge {
+        /// Library whose name and header lead
+        first: PathBuf,
+        /// Library whose cells and arcs are added
+        second: PathBuf,
+        /// Side that wins every clash
+        #[arg(long, value_enum)]
+        prefer: Option<Side>,
+        /// File to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Change or delete attributes and groups by path, such as cell(C)/pin(PAD)/capacitance.
+    Edit {
+        /// Liberty file to read
+        input: PathBuf,
+        /// PATH=VALUE; a number is written back exactly, "..." is a string, (a, b) a complex attribute (repeat for more)
+        #[arg(long = "set")]
+        set: Vec<String>,
+        /// PATH of attributes or groups to delete, after every --set (repeat for more)
+        #[arg(long)]
+        delete: Vec<String>,
+        /// File to write
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum Side {
+    First,
+    Second,
+}
+
+/// Writes a library only once its text parses and checks, through a
+/// temporary file, so that a failed command leaves no output behind.
+fn write_library(library: &liberty::Group, output: &Path) -> Result<()> {
+    let text = liberty::write(library);
+    liberty::parse_checked(&text, &output.display().to_string())
+        .context("the library to be written does not read back")?;
+    let folder = output.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    std::fs::create_dir_all(folder)?;
+    let name = output.file_name().context("output names no file")?.to_string_lossy();
+    let partial = folder.join(format!(".{}.partial", name));
+    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
+    std::fs::rename(&partial, output).with_context(|| format!("writing {}", output.display()))?;
+    eprintln!("wrote {}", output.display());
+    Ok(())
+}
+
+fn lib_command(command: LibCommand) -> Result<()> {
+    match command {
+        LibCommand::Fmt { input, output } => write_library(&liberty::parse_file(&input)?, &output),
+        LibCommand::Roundtrip { inputs } => {
+            let mut failed = 0;
+            for input in &inputs {
+                match liberty::roundtrip(input) {
+                    Ok(totals) => println!(
+                        "{}: identical after write and re-parse ({} groups, {} attributes)",
+                        input.display(),
+                        totals.groups,
+                        totals.attributes
+                    ),
+                    Err(error) => {
+                        eprintln!("{:#}", error);
+                        failed += 1;
+                    }
+                }
+            }
+            if failed > 0 {
+                eprintln!("{} of {} libraries failed the round trip", failed, inputs.len());
+                std::process::exit(1);
+            }
+            Ok(())
+        }
+        LibCommand::Subset { input, cell, pin, arc, output } => {
+            let library = liberty::parse_file(&input)?;
+            let arcs = arc.iter().map(|text| liberty::subset::ArcSpec::parse(text)).collect::<Result<Vec<_>>>()?;
+            let request = liberty::subset::SubsetRequest { cells: cell, pins: pin, arcs };
+            write_library(&liberty::subset::subset(&library, &request)?, &output)
+        }
+        LibCommand::Merge { first, second, prefer, output } => {
+            let prefer = prefer.map(|side| match side {
+                Side::First => liberty::merge::Prefer::First,
+                Side::Second => liberty::merge::Prefer::Second,
+            });
+            let (merged, clashes) =
+                liberty::merge::merge(&liberty::parse_file(&first)?, &liberty::parse_file(&second)?, prefer)?;
+            for clash in &clashes {
+                eprintln!("clash taken from the {} library: {}", if prefer == Some(liberty::merge::Prefer::First) { "first" } else { "second" }, clash);
+            }
+            write_library(&merged, &output)
+        }
+        LibCommand::Edit { input, set, delete, output } => {
+            if set.is_empty() && delete.is_empty() {
+                bail!("lib edit needs at least one --set or --delete");
+            }
+            let mut library = liberty::parse_file(&input)?;
+            for assignment in &set {
+                let (path, value) = liberty::edit::split_assignment(assignment)?;
+                liberty::edit::set(&mut library, &path, &value)?;
+            }
+            for text in &delete {
+                let path = liberty::edit::EditPath::parse(text)?;
+                let count = liberty::edit::delete(&mut library, &path)?;
+                eprintln!("deleted {} item(s) at {}", count, text);
+            }
+            write_library(&library, &output)
+        }
+    }
 }
 
 fn default_jobs() -> usize {
@@ -313,24 +471,28 @@ fn main() -> Result<()> {
             }
             println!("OpenSTA read {} libraries with no warning or error", libraries.len());
         }
+        Command::YosysMap { view, script, verilog, work } => {
+            std::fs::create_dir_all(&work)?;
+            let hd = check::yosys_map::hd_liberty(pdk_root()?.parent().context("PDK_ROOT has no parent")?);
+            let report = check::yosys_map::map_pad(&script, &view, &hd, &verilog, &work)?;
+            println!("{}", report);
+        }
+        Command::SdfCheck { view, work } => {
+            let repo = std::env::current_dir()?;
+            let pdk = pdk_root()?;
+            std::fs::create_dir_all(&work)?;
+            let mut options = check::sdf::SdfOptions::new(&repo, pdk.parent().context("PDK_ROOT has no parent")?, &work);
+            options.pad_liberty = std::fs::canonicalize(&view)?;
+            options.work_dir = std::fs::canonicalize(&work)?;
+            let report = check::sdf::write_and_read_back(&options)?;
+            println!("{}", report);
+        }
         Command::PendingCheck { path } => {
             let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
             let rows = check::pending::check(&text)?;
             println!("{}: {} open rows, none of them an accuracy gate", path.display(), rows.len());
         }
-        Command::Lib { command } => match command {
-            LibCommand::Fmt { input, output } => {
-                let library = liberty::parse_file(&input)?;
-                std::fs::write(&output, liberty::write(&library))?;
-            }
-            LibCommand::Roundtrip { input } => {
-                if let Err(error) = liberty::roundtrip(&input) {
-                    eprintln!("{:#}", error);
-                    std::process::exit(1);
-                }
-                println!("{}: identical after write and re-parse", input.display());
-            }
-        },
+        Command::Lib { command } => lib_command(command)?,
     }
     Ok(())
 }

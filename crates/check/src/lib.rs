@@ -3,3 +3,5 @@ pub mod median;
 pub mod timed_path;
 pub mod pending;
 pub mod sta_read;
+pub mod sdf;
+pub mod yosys_map;

@@ -1,26 +1,35 @@
 use std::fmt;
 
 /// One value as it was written, with the parsed number where the text is one.
+/// Line and column are 0 for a value made in code.
 #[derive(Clone, Debug)]
 pub struct Value {
     pub text: String,
     pub quoted: bool,
     pub number: Option<f64>,
+    pub line: usize,
+    pub column: usize,
 }
 
 impl Value {
     pub fn word(text: &str) -> Value {
-        Value { text: text.to_string(), quoted: false, number: parse_number(text) }
+        Value { text: text.to_string(), quoted: false, number: parse_number(text), line: 0, column: 0 }
     }
 
     pub fn quoted(text: &str) -> Value {
-        Value { text: text.to_string(), quoted: true, number: parse_number(text) }
+        Value { text: text.to_string(), quoted: true, number: parse_number(text), line: 0, column: 0 }
     }
 
-    /// An edited number; Rust's shortest form re-parses to the same f64.
+    /// An edited number, printed so that it re-parses to the same f64.
     pub fn number(value: f64) -> Value {
         let text = format_number(value);
-        Value { text, quoted: false, number: Some(value) }
+        Value { text, quoted: false, number: Some(value), line: 0, column: 0 }
+    }
+
+    pub fn at(mut self, line: usize, column: usize) -> Value {
+        self.line = line;
+        self.column = column;
+        self
     }
 
     pub fn as_f64(&self) -> Option<f64> {
@@ -56,13 +65,21 @@ pub fn parse_number(text: &str) -> Option<f64> {
     trimmed.parse::<f64>().ok().filter(|value| value.is_finite())
 }
 
+/// Rust's shortest digits that parse back to the same f64, in plain form, or
+/// in exponent form for magnitudes below 1e-4 or from 1e15 up.
 pub fn format_number(value: f64) -> String {
-    let text = format!("{}", value);
-    if text.contains('e') || text.contains('.') || text.contains("inf") || text.contains("NaN") {
-        text
-    } else {
-        format!("{}.0", text)
+    if !value.is_finite() {
+        return format!("{}", value);
     }
+    let magnitude = value.abs();
+    if magnitude != 0.0 && !(1e-4..1e15).contains(&magnitude) {
+        return format!("{:e}", value);
+    }
+    let mut plain = format!("{}", value);
+    if !plain.contains('.') {
+        plain.push_str(".0");
+    }
+    plain
 }
 
 #[derive(Clone, Debug)]
@@ -70,6 +87,7 @@ pub struct Simple {
     pub name: String,
     pub value: Value,
     pub line: usize,
+    pub column: usize,
 }
 
 #[derive(Clone, Debug)]
@@ -77,6 +95,7 @@ pub struct Complex {
     pub name: String,
     pub values: Vec<Value>,
     pub line: usize,
+    pub column: usize,
 }
 
 // Equality ignores source lines, so a rewritten library equals the one it came from.
@@ -106,6 +125,7 @@ pub struct Group {
     pub args: Vec<Value>,
     pub items: Vec<Item>,
     pub line: usize,
+    pub column: usize,
 }
 
 impl PartialEq for Group {
@@ -116,7 +136,7 @@ impl PartialEq for Group {
 
 impl Group {
     pub fn new(kind: &str, args: Vec<Value>) -> Group {
-        Group { kind: kind.to_string(), args, items: Vec::new(), line: 0 }
+        Group { kind: kind.to_string(), args, items: Vec::new(), line: 0, column: 0 }
     }
 
     /// First argument, the group's name where it has one.
@@ -184,11 +204,11 @@ impl Group {
     }
 
     pub fn push_simple(&mut self, name: &str, value: Value) {
-        self.items.push(Item::Simple(Simple { name: name.to_string(), value, line: 0 }));
+        self.items.push(Item::Simple(Simple { name: name.to_string(), value, line: 0, column: 0 }));
     }
 
     pub fn push_complex(&mut self, name: &str, values: Vec<Value>) {
-        self.items.push(Item::Complex(Complex { name: name.to_string(), values, line: 0 }));
+        self.items.push(Item::Complex(Complex { name: name.to_string(), values, line: 0, column: 0 }));
     }
 
     pub fn push_group(&mut self, group: Group) {

@@ -1,7 +1,11 @@
 pub mod ast;
+pub mod edit;
 pub mod header;
+pub mod merge;
 pub mod parse;
+pub mod subset;
 pub mod table;
+pub mod validate;
 pub mod write;
 
 use std::path::Path;
@@ -10,19 +14,43 @@ use anyhow::bail;
 
 pub use ast::{format_number, Complex, Group, Item, Simple, Value};
 pub use header::{header_facts, CapacitiveLoadUnit, HeaderFacts, Unit};
-pub use parse::{parse_file, parse_str, ParseError};
+pub use parse::{parse_checked, parse_file, parse_str, ParseError};
+pub use validate::validate;
 pub use table::{table_from_group, table_to_group, Table};
 pub use write::write;
 
-/// Parses a file, writes it, parses the text again and compares the two.
-pub fn roundtrip(path: &Path) -> anyhow::Result<()> {
+/// Counts from a round trip that found no difference.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct RoundTrip {
+    pub groups: usize,
+    pub attributes: usize,
+}
+
+fn count(group: &Group, totals: &mut RoundTrip) {
+    totals.groups += 1;
+    for item in &group.items {
+        match item {
+            Item::Group(child) => count(child, totals),
+            _ => totals.attributes += 1,
+        }
+    }
+}
+
+/// Parses a file, writes it, parses the text again and compares groups and
+/// values. Writing the re-parsed library must also give the same text.
+pub fn roundtrip(path: &Path) -> anyhow::Result<RoundTrip> {
     let first = parse_file(path)?;
     let text = write(&first);
-    let second = parse_str(&text, &format!("{} (rewritten)", path.display()))?;
+    let second = parse_checked(&text, &format!("{} (rewritten)", path.display()))?;
     if let Some(difference) = first_difference(&first, &second) {
         bail!("{}: rewritten library differs at {}", path.display(), difference);
     }
-    Ok(())
+    if write(&second) != text {
+        bail!("{}: writing the re-parsed library gives different text", path.display());
+    }
+    let mut totals = RoundTrip { groups: 0, attributes: 0 };
+    count(&first, &mut totals);
+    Ok(totals)
 }
 
 fn label(group: &Group) -> String {

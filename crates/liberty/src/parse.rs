@@ -13,13 +13,22 @@ pub struct ParseError {
     pub message: String,
 }
 
+/// Reads a Liberty file and checks its units and table shapes.
 pub fn parse_file(path: &Path) -> anyhow::Result<Group> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("cannot read Liberty file {}", path.display()))?;
-    Ok(parse_str(&text, &path.display().to_string())?)
+    Ok(parse_checked(&text, &path.display().to_string())?)
 }
 
-/// Parses one file whose only top-level item is the `library` group.
+/// Parses text and checks its units and table shapes.
+pub fn parse_checked(text: &str, file: &str) -> Result<Group, ParseError> {
+    let library = parse_str(text, file)?;
+    crate::validate::validate(&library, file)?;
+    Ok(library)
+}
+
+/// Parses one file whose only top-level item is the `library` group. Only
+/// the grammar is checked.
 pub fn parse_str(text: &str, file: &str) -> Result<Group, ParseError> {
     let tokens = Lexer::new(text, file).run()?;
     let mut parser = Parser { tokens, position: 0, file };
@@ -249,6 +258,9 @@ impl<'a> Lexer<'a> {
 
 // PARSER
 
+// Deeper nesting than any Liberty file needs; it keeps a garbled file from exhausting the stack.
+const MAX_DEPTH: usize = 64;
+
 struct Parser<'a> {
     tokens: Vec<Token>,
     position: usize,
@@ -296,7 +308,7 @@ impl<'a> Parser<'a> {
         if brace.kind != Kind::OpenBrace {
             return Err(self.unexpected(&brace, "'{'"));
         }
-        let library = self.body(kind, args, first.line)?;
+        let library = self.body(kind, args, &first, 1)?;
 
         let after = self.next();
         match after.kind {
@@ -323,8 +335,8 @@ impl<'a> Parser<'a> {
             let token = self.next();
             match token.kind {
                 Kind::CloseParen if values.is_empty() => return Ok(values),
-                Kind::Word(text) => values.push(Value::word(&text)),
-                Kind::Quoted(text) => values.push(Value::quoted(&text)),
+                Kind::Word(text) => values.push(Value::word(&text).at(token.line, token.column)),
+                Kind::Quoted(text) => values.push(Value::quoted(&text).at(token.line, token.column)),
                 Kind::End => {
                     return Err(self.error_at(
                         &token,
@@ -349,13 +361,20 @@ impl<'a> Parser<'a> {
     }
 
     /// Items after an opening brace up to and including its closing brace.
-    fn body(&mut self, kind: String, args: Vec<Value>, line: usize) -> Result<Group, ParseError> {
-        let mut group = Group { kind, args, items: Vec::new(), line };
+    fn body(&mut self, kind: String, args: Vec<Value>, start: &Token, depth: usize) -> Result<Group, ParseError> {
+        if depth > MAX_DEPTH {
+            return Err(self.error_at(
+                start,
+                format!("groups nested more than {} deep at '{}'", MAX_DEPTH, kind),
+            ));
+        }
+        let mut group =
+            Group { kind, args, items: Vec::new(), line: start.line, column: start.column };
         loop {
             let token = self.next();
-            let name = match token.kind {
+            let name = match &token.kind {
                 Kind::CloseBrace => return Ok(group),
-                Kind::Word(name) => name,
+                Kind::Word(name) => name.clone(),
                 Kind::End => {
                     return Err(self.error_at(
                         &token,
@@ -373,8 +392,13 @@ impl<'a> Parser<'a> {
                 Kind::Colon => {
                     let value_token = self.next();
                     let value = match &value_token.kind {
-                        Kind::Word(text) => Value::word(text),
-                        Kind::Quoted(text) => Value::quoted(text),
+                        Kind::Word(text) => {
+                            let text = self.expression(text, &value_token);
+                            Value::word(&text).at(value_token.line, value_token.column)
+                        }
+                        Kind::Quoted(text) => {
+                            Value::quoted(text).at(value_token.line, value_token.column)
+                        }
                         Kind::End => {
                             return Err(
                                 self.error_at(&value_token, "truncated file after ':'".to_string())
@@ -387,18 +411,28 @@ impl<'a> Parser<'a> {
                         }
                     };
                     self.terminator(&value_token, &name)?;
-                    group.items.push(Item::Simple(Simple { name, value, line: token.line }));
+                    group.items.push(Item::Simple(Simple {
+                        name,
+                        value,
+                        line: token.line,
+                        column: token.column,
+                    }));
                 }
                 Kind::OpenParen => {
                     let values = self.arguments()?;
                     if self.peek().kind == Kind::OpenBrace {
                         self.next();
-                        let child = self.body(name, values, token.line)?;
+                        let child = self.body(name, values, &token, depth + 1)?;
                         group.items.push(Item::Group(child));
                     } else {
                         let last = self.tokens[self.position - 1].clone();
                         self.terminator(&last, &name)?;
-                        group.items.push(Item::Complex(Complex { name, values, line: token.line }));
+                        group.items.push(Item::Complex(Complex {
+                            name,
+                            values,
+                            line: token.line,
+                            column: token.column,
+                        }));
                     }
                 }
                 Kind::End => {
@@ -407,6 +441,26 @@ impl<'a> Parser<'a> {
                 _ => return Err(self.unexpected(&after, &format!("':' or '(' after '{}'", name))),
             }
         }
+    }
+
+    /// An unquoted value may be an expression of several words on its line,
+    /// such as `vil : 0.3 * VDDIO ;`. The words are kept joined by one blank.
+    fn expression(&mut self, first: &str, start: &Token) -> String {
+        let mut text = first.to_string();
+        while let Token { kind: Kind::Word(word), line, .. } = self.peek() {
+            // a word followed by ':' or '(' starts the next attribute
+            let starts_attribute = matches!(
+                self.tokens.get(self.position + 1).map(|token| &token.kind),
+                Some(Kind::Colon) | Some(Kind::OpenParen)
+            );
+            if *line != start.line || starts_attribute {
+                break;
+            }
+            text.push(' ');
+            text.push_str(word);
+            self.next();
+        }
+        text
     }
 
     /// A line end or a closing brace also ends an attribute, because several

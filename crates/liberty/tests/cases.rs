@@ -36,3 +36,41 @@ fn missing_file() {
     let error = parse_file(&case("absent.lib")).expect_err("missing file must fail");
     assert!(error.to_string().contains("absent.lib"), "{}", error);
 }
+
+#[test]
+fn values_row_of_the_wrong_length() {
+    let (file, message) = failure("values_row_length.lib");
+    assert_eq!(
+        message,
+        format!(
+            "{}:21:7: values row 2 of cell_rise has 2 entries, index_2 of the template at line 8 has 3",
+            file
+        )
+    );
+}
+
+#[test]
+fn unknown_unit_string() {
+    let (file, message) = failure("unknown_unit.lib");
+    assert!(
+        message.starts_with(&format!("{}:5:28: unknown unit '1kohms' for pulling_resistance_unit", file)),
+        "{}",
+        message
+    );
+}
+
+#[test]
+fn every_case_has_its_own_message() {
+    let names = [
+        "unbalanced_brace.lib",
+        "unterminated_string.lib",
+        "truncated.lib",
+        "values_row_length.lib",
+        "unknown_unit.lib",
+    ];
+    let mut messages: Vec<String> =
+        names.iter().map(|name| failure(name).1.split(": ").nth(1).expect("message").to_string()).collect();
+    messages.sort();
+    messages.dedup();
+    assert_eq!(messages.len(), names.len(), "{:?}", messages);
+}

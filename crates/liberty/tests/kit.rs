@@ -34,12 +34,37 @@ fn typical() -> Group {
 #[test]
 fn every_gpio_library_survives_write_and_reparse() {
     let files = gpio_files();
-    println!("round trip of {} kit libraries", files.len());
     assert!(!files.is_empty(), "no GPIO libraries found under {}", kit_lib_dir().display());
-    assert_eq!(files.len(), 43);
+    let mut failures = Vec::new();
     for path in &files {
-        roundtrip(path).unwrap_or_else(|error| panic!("{:#}", error));
+        if let Err(error) = roundtrip(path) {
+            failures.push(format!("{:#}", error));
+        }
     }
+    println!(
+        "round trip of {} kit libraries read where they lie: {} with a difference",
+        files.len(),
+        failures.len()
+    );
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    assert_eq!(files.len(), 43, "the kit held 43 gpiov2 libraries when this test was written");
+}
+
+/// OpenSTA warns on the kit's `default_fanout_load : 0.000000`, and a round
+/// trip still keeps it as read; only our views write a legal value.
+#[test]
+fn kit_fanout_load_is_kept_as_read() {
+    let text = liberty::write(&typical());
+    assert!(text.contains("\tdefault_fanout_load : 0.000000;\n"), "default_fanout_load changed");
+}
+
+#[test]
+fn committed_view_survives_write_and_reparse() {
+    let view = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("../../doc/samples/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib");
+    let totals = roundtrip(&view).unwrap_or_else(|error| panic!("{:#}", error));
+    println!("round trip of {}: {} groups, {} attributes, no difference", view.display(), totals.groups, totals.attributes);
+    assert!(totals.groups > 40, "only {} groups read", totals.groups);
 }
 
 // HEADER

@@ -1,0 +1,12 @@
+library ("case_unit") {
+	time_unit : "1ns";
+	voltage_unit : "1V";
+	current_unit : "1mA";
+	pulling_resistance_unit : "1kohms";
+	capacitive_load_unit (1, pf);
+	cell ("pad") {
+		pin ("A") {
+			direction : input;
+		}
+	}
+}
