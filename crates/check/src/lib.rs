@@ -5,3 +5,4 @@ pub mod pending;
 pub mod sta_read;
 pub mod sdf;
 pub mod yosys_map;
+mod tool;

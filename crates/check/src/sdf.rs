@@ -1,14 +1,14 @@
 use std::fmt;
-use std::fs::{self, File};
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, ExitStatus, Stdio};
-use std::thread;
-use std::time::{Duration, Instant};
+use std::process::Command;
+use std::time::Duration;
 
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
 
 use crate::sta_read;
+use crate::tool::{plain_path, run_tool};
 use crate::timed_path::{Edge, EdgeDelays, TimedPathOptions};
 
 /// Decimals of write_sdf. A single float steps by 2e-7 to 4e-7 ns near 4 ns, so more
@@ -23,7 +23,6 @@ const ARCS: [(&str, &str); 2] = [("driver/A", "driver/X"), ("pad/OUT", "pad/PAD"
 const PATH_DELAYS: u32 = 5; // two cell arcs and three wires from A to PAD
 
 const SDF_NAME: &str = "path_top.sdf";
-const POLL: Duration = Duration::from_millis(100);
 
 // OPTIONS
 
@@ -501,15 +500,6 @@ pub fn compare(liberty: &EdgeDelays, annotated: &EdgeDelays, digits: u32, timesc
 
 // TOOL
 
-fn plain_path(path: &Path, what: &str) -> Result<String> {
-    let full = fs::canonicalize(path).with_context(|| format!("{} {} does not exist", what, path.display()))?;
-    let text = full.display().to_string();
-    if text.contains(char::is_whitespace) {
-        bail!("{} path '{}' holds white space, which a Tcl list cannot carry", what, text);
-    }
-    Ok(text)
-}
-
 /// Runs sdf.tcl in one mode with its output in `sdf_<mode>.stdout` and `.stderr`.
 fn run_script(opts: &SdfOptions, mode: &str) -> Result<String> {
     let work = plain_path(&opts.work_dir, "work folder")?;
@@ -529,40 +519,12 @@ fn run_script(opts: &SdfOptions, mode: &str) -> Result<String> {
         .env("ARK_SDF_DIGITS", opts.digits.to_string())
         .env("ARK_ARCS", arcs.join(" "));
 
-    let folder = Path::new(&work);
-    let out_path = folder.join(format!("sdf_{mode}.stdout"));
-    let err_path = folder.join(format!("sdf_{mode}.stderr"));
-    let out = File::create(&out_path).with_context(|| format!("creating {}", out_path.display()))?;
-    let err = File::create(&err_path).with_context(|| format!("creating {}", err_path.display()))?;
-    let mut child = command
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(out)
-        .stderr(err)
-        .spawn()
-        .with_context(|| format!("starting {}", opts.sta.display()))?;
-
-    let started = Instant::now();
-    let status: ExitStatus = loop {
-        if let Some(status) = child.try_wait().context("waiting for OpenSTA")? {
-            break status;
-        }
-        if started.elapsed() >= opts.sta_timeout {
-            child.kill().context("stopping OpenSTA")?;
-            child.wait().context("waiting for OpenSTA")?;
-            bail!("OpenSTA {} run timed out after {} s in {}", mode, opts.sta_timeout.as_secs(), work);
-        }
-        thread::sleep(POLL);
-    };
-
-    let stdout = fs::read_to_string(&out_path).with_context(|| format!("reading {}", out_path.display()))?;
-    let stderr = fs::read_to_string(&err_path).with_context(|| format!("reading {}", err_path.display()))?;
-    let text = format!("{stdout}\n{stderr}");
-    if !status.success() {
-        let lines: Vec<&str> = stderr.lines().chain(stdout.lines()).collect();
-        let tail = lines[lines.len().saturating_sub(20)..].join("\n");
-        bail!("OpenSTA {} run exited with {}:\n{}", mode, status, tail);
+    let run = run_tool(command, Path::new(&work), &format!("sdf_{mode}"), opts.sta_timeout)
+        .with_context(|| format!("OpenSTA {} run", mode))?;
+    if !run.status.success() {
+        bail!("OpenSTA {} run exited with {}:\n{}", mode, run.status, run.tail());
     }
+    let text = format!("{}\n{}", run.stdout, run.stderr);
     Ok(text)
 }
 

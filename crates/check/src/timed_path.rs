@@ -1,12 +1,13 @@
 use std::collections::BTreeMap;
 use std::fmt;
-use std::fs::{self, File};
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, ExitStatus, Stdio};
-use std::thread;
-use std::time::{Duration, Instant};
+use std::process::Command;
+use std::time::Duration;
 
 use anyhow::{bail, Context, Result};
+
+use crate::tool::run_tool;
 use serde::Serialize;
 use thiserror::Error;
 
@@ -24,7 +25,6 @@ const STOP_NS: f64 = 100.0;
 const STEP_NS: f64 = 0.1;
 
 const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
-const POLL: Duration = Duration::from_millis(100);
 
 // OPTIONS
 
@@ -410,53 +410,6 @@ pub fn deck_fields(opts: &TimedPathOptions) -> Result<BTreeMap<String, String>> 
 }
 
 // TOOLS
-
-struct ToolRun {
-    status: ExitStatus,
-    stdout: String,
-    stderr: String,
-}
-
-impl ToolRun {
-    fn tail(&self) -> String {
-        let lines: Vec<&str> = self.stderr.lines().chain(self.stdout.lines()).collect();
-        lines[lines.len().saturating_sub(20)..].join("\n")
-    }
-}
-
-/// Runs one tool in `folder` with its output in `<stem>.stdout` and `<stem>.stderr`,
-/// killing it at `timeout`.
-fn run_tool(mut command: Command, folder: &Path, stem: &str, timeout: Duration) -> Result<ToolRun> {
-    let out_path = folder.join(format!("{stem}.stdout"));
-    let err_path = folder.join(format!("{stem}.stderr"));
-    let out = File::create(&out_path).with_context(|| format!("creating {}", out_path.display()))?;
-    let err = File::create(&err_path).with_context(|| format!("creating {}", err_path.display()))?;
-    let program = command.get_program().to_string_lossy().to_string();
-    let mut child = command
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(out)
-        .stderr(err)
-        .spawn()
-        .with_context(|| format!("starting {program}"))?;
-
-    let started = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait().with_context(|| format!("waiting for {program}"))? {
-            break status;
-        }
-        if started.elapsed() >= timeout {
-            child.kill().with_context(|| format!("stopping {program}"))?;
-            child.wait().with_context(|| format!("waiting for {program}"))?;
-            bail!("{} timed out after {} s in {}", program, timeout.as_secs(), folder.display());
-        }
-        thread::sleep(POLL);
-    };
-
-    let stdout = fs::read_to_string(&out_path).with_context(|| format!("reading {}", out_path.display()))?;
-    let stderr = fs::read_to_string(&err_path).with_context(|| format!("reading {}", err_path.display()))?;
-    Ok(ToolRun { status, stdout, stderr })
-}
 
 fn absolute(path: &Path, what: &str) -> Result<PathBuf> {
     fs::canonicalize(path).with_context(|| format!("{} {} does not exist", what, path.display()))

@@ -1,21 +1,21 @@
 use std::collections::BTreeMap;
 use std::fmt;
-use std::fs::{self, File};
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
-use std::thread;
-use std::time::{Duration, Instant};
+use std::process::Command;
+use std::time::Duration;
 
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
 use thiserror::Error;
+
+use crate::tool::{plain_path, run_tool};
 
 pub const TOP: &str = "pad_top";
 pub const PAD_CELL: &str = "sky130_fd_io__top_gpiov2";
 pub const HD_PREFIX: &str = "sky130_fd_sc_hd__";
 
 const TIMEOUT: Duration = Duration::from_secs(120);
-const POLL: Duration = Duration::from_millis(100);
 
 // ABC printed these on each run of pad_top with the kit hd library under Yosys 0.69. They name
 // neither our view nor our design, so only these exact lines pass; any other warning fails.
@@ -277,15 +277,6 @@ pub fn hd_liberty(pdk_root: &Path) -> PathBuf {
     pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 }
 
-fn plain(path: &Path, what: &str) -> Result<String> {
-    let full = fs::canonicalize(path).with_context(|| format!("{} {} does not exist", what, path.display()))?;
-    let text = full.display().to_string();
-    if text.contains(char::is_whitespace) {
-        bail!("{} path '{}' holds white space", what, text);
-    }
-    Ok(text)
-}
-
 /// Runs `yosys` (a program on PATH or a path) on the script in `work`, with its
 /// output in `yosys.stdout` and `yosys.stderr` there, and judges the log.
 pub fn run_map(
@@ -296,48 +287,26 @@ pub fn run_map(
     verilog: &Path,
     work: &Path,
 ) -> Result<MapReport> {
-    let script = plain(script, "yosys script")?;
-    let pad_lib = plain(pad_lib, "pad view")?;
-    let hd_lib = plain(hd_lib, "hd Liberty")?;
-    let verilog = plain(verilog, "Verilog")?;
+    let script = plain_path(script, "yosys script")?;
+    let pad_lib = plain_path(pad_lib, "pad view")?;
+    let hd_lib = plain_path(hd_lib, "hd Liberty")?;
+    let verilog = plain_path(verilog, "Verilog")?;
     fs::create_dir_all(work).with_context(|| format!("creating work folder {}", work.display()))?;
 
-    let out_path = work.join("yosys.stdout");
-    let err_path = work.join("yosys.stderr");
-    let out = File::create(&out_path).with_context(|| format!("creating {}", out_path.display()))?;
-    let err = File::create(&err_path).with_context(|| format!("creating {}", err_path.display()))?;
-
     // ABC can hang when TMPDIR is a long path, so its temporary folders go to /tmp.
-    let mut child = Command::new(yosys)
+    let mut command = Command::new(yosys);
+    command
         .arg("-c")
         .arg(&script)
         .env("TMPDIR", "/tmp")
         .env("ARK_HD_LIB", &hd_lib)
         .env("ARK_PAD_LIB", &pad_lib)
         .env("ARK_VERILOG", &verilog)
-        .env("ARK_TOP", TOP)
-        .current_dir(work)
-        .stdin(Stdio::null())
-        .stdout(out)
-        .stderr(err)
-        .spawn()
-        .with_context(|| format!("starting {}; is Yosys installed?", yosys.display()))?;
+        .env("ARK_TOP", TOP);
+    let run = run_tool(command, work, "yosys", TIMEOUT).context("yosys map; is Yosys installed?")?;
+    let status = run.status;
+    let (stdout, stderr) = (run.stdout, run.stderr);
 
-    let started = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait().context("waiting for yosys")? {
-            break status;
-        }
-        if started.elapsed() >= TIMEOUT {
-            child.kill().context("stopping yosys")?;
-            child.wait().context("waiting for yosys")?;
-            bail!("yosys timed out after {} s in {}", TIMEOUT.as_secs(), work.display());
-        }
-        thread::sleep(POLL);
-    };
-
-    let stdout = fs::read_to_string(&out_path).with_context(|| format!("reading {}", out_path.display()))?;
-    let stderr = fs::read_to_string(&err_path).with_context(|| format!("reading {}", err_path.display()))?;
     let report = judge(&format!("{stdout}\n{stderr}"), status.success(), Path::new(&pad_lib))
         .with_context(|| format!("yosys map, exit {status}, log in {}", work.display()))?;
     check_pad_area(&report, Path::new(&pad_lib))?;

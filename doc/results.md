@@ -16,6 +16,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-1 | f5d7d25 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores | 14 min 40 s, `SIGNOFF PASS` |
 | ci-8core-2 | 984c5b4 | the same, after the view stopped copying a kit `min_pulse_width` onto `HLD_H_N` (tables unchanged) | 13 min 11 s, `SIGNOFF PASS` |
 | ci-2core-1 | c8166ef | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache | 18 min 22 s |
+| roundtrip-kit-1 | d2ecf88 | `cargo test --release -p liberty --test kit -- --nocapture` | under 1 s |
+| roundtrip-probe-1 | d2ecf88 | `ark-derate lib roundtrip` on each library under `sky130_fd_io/lib` and `sky130_fd_sc_hd/lib` | under 1 min |
+| fuzz-1 | d2ecf88 | `cargo test --release -p liberty --test fuzz -- --nocapture` | 4.8 s |
+| lib-verbs-1 | d2ecf88 | the Liberty verb, Yosys and SDF steps of `.ci/run` on the committed sample view | about 3 s |
 
 ## Kit median (kit-median-3)
 
@@ -64,6 +68,29 @@ signoff's `arcs` decks put the full index on `PAD` as the external capacitor. At
 | `OUT` capacitance | 11.23 fF | 11.22 to 11.23 fF | |
 
 signoff-2, on the view of the earlier deck time steps, chose the same nine points and passed with gaps within 0.2 percent of these. The fall items between points sit at the 5 percent bound. Most of that is the 0.61 pF that signoff's decks add on top of the index (see the load convention above), and the rest is linear interpolation between 1.6 and 4 pF. The margin is listed as `ark:tool:pad_load_convention` in `signoff/pending`.
+
+## Liberty round trip (roundtrip-kit-1, roundtrip-probe-1)
+
+All 43 kit libraries named `sky130_fd_io__top_gpiov2_*.lib` and `sky130_ef_io__gpiov2_pad*.lib`, read where they lie, came back from write and re-parse with no difference in groups or values, and writing the re-read library gave the same text again. The committed sample view did too (50 groups, 244 attributes). The reader's checks of units and table shapes accept all 43, including the CCS noise vectors of the `ff_ff_n40C` and `ss_ss_n40C` libraries, which have four indexes.
+
+The wider probe ran `lib roundtrip` on all 645 libraries under `sky130_fd_io/lib` and `sky130_fd_sc_hd/lib`. 605 passed. The other 40 are the kit's `top_sio_macro` and `top_pwrdetv2` libraries, refused at line 18, column 2, where stray comment lines follow the licence header. OpenSTA refuses the same file at the same line (`signoff/pending`, `ark:liberty:kit_stray_comment_lines`).
+
+## Reader fuzzing (fuzz-1)
+
+A bounded property test with a fixed generator (splitmix64, seed 130) mutated the committed Liberty cases and the sample view 50,000 times: byte changes, deleted, copied and truncated spans, Liberty fragments, non-ASCII characters and nesting on both sides of the 64-level limit. It printed `fuzz: 50000 cases, 6012 parsed, seed 130`. No case panicked, every refused case gave a line and column inside the text, and every case that parsed came back from write and re-parse unchanged. While it was being written, reading the shape check showed that a template with 17 indexes of 16 entries overflowed the expected row count. That count now saturates and the table is refused, and a fixed case covers it. The same file checks 200,016 random and edge-case numbers: each printed number reads back to the same bits.
+
+## Liberty verbs, Yosys and SDF (lib-verbs-1)
+
+The steps that `.ci/run` takes on the view it builds were run on the committed sample view.
+
+| Step | Result |
+|---|---|
+| `lib fmt`, `lib subset --pin PAD`, `lib subset --arc 'OUT:PAD:combinational:...'`, `lib edit` (delete the `PAD` timing, set the `OUT` capacitance), `lib merge --prefer second` of the edited file and the `PAD` subset | each file round-trips; the merge gives back the formatted view with one clash taken (the `OUT` capacitance) |
+| OpenSTA reads the five files and the committed view | no warning or error |
+| Yosys maps `tests/cases/yosys/pad_top.v` | 1 pad and 9 hd cells (3 `dfrtp_1`, 1 `dfstp_1`, 2 `a21o_1`, 2 `xor2_1`, 1 `clkinv_1`), chip area 15137.632, the pad at the view's 15000 |
+| OpenSTA writes the SDF of the timed-path design, and a fresh OpenSTA reads it back | all four arcs (buffer and pad, rise and fall) annotated; path delay 3.342531 ns rise and 3.605756 ns fall from Liberty, 0.7 fs apart after the read-back, against a bound of 6.5 fs set by the SDF's 6 decimals |
+
+Yosys printed two ABC notices about the hd library, "The network is combinational" and "Detected 9 multi-output cells". The check lets exactly these two lines through and prints them. Any other warning fails it, as does any warning that names the pad view. The chip area is checked against the sum of the areas by cell type, and the pad's area against the view's own `area`, which catches a factor of 2 either way.
 
 ## Walking nodes in one process (walk-1)
 
