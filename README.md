@@ -59,7 +59,7 @@ The reader keeps every group, simple and complex attribute, `define`, `bus`, `bu
 | `ark-derate lib fmt IN -o OUT` | parse and write |
 | `ark-derate lib roundtrip IN...` | parse, write, parse again and compare groups and values; writing the re-read library must also give the same text; exit 1 on any difference |
 | `ark-derate lib subset IN --cell C [--pin P] [--arc FROM:TO:TYPE:WHEN] -o OUT` | keep the named cells; with `--pin`, the named pins and buses, and without their timing the pins that their functions, conditions and related pins name; with `--arc`, only matching timing groups (`*` matches any field, blanks in WHEN are ignored, an absent `timing_type` is `combinational`) |
-| `ark-derate lib merge A B [--prefer first\|second] -o OUT` | add the cells, pins and arcs of B to A; a clash (same cell, same pin, same arc and `when`, or any other attribute at the same place with another value) is refused unless `--prefer` names the winner; libraries with different units are always refused |
+| `ark-derate lib merge A B [--prefer first\|second] -o OUT` | add the cells, pins and arcs of B to A; a clash (same cell, same pin, same arc and `when`, or any other attribute at the same place with another value) is refused unless `--prefer` names the winner; quoting, the spelling of a number and blanks in a condition do not count; libraries whose units differ, or where only one sets a unit, are always refused |
 | `ark-derate lib edit IN --set PATH=VALUE --delete PATH -o OUT` | change, add or delete attributes and groups; every `--set` runs before every `--delete` |
 
 A path starts inside the library and names groups by kind and arguments, for example `cell(sky130_fd_io__top_gpiov2)/pin(PAD)/capacitance`. A step that matches several groups needs a selector: `[2]` (counted from 1), `[related_pin=OUT]` or `[when="!OE_N & DM[2]"]`, or `[*]` for all of them. A path that matches nothing is an error. A value in quotes is a string, a value in parentheses sets a complex attribute, and a replaced value keeps its quoting.
