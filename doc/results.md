@@ -20,6 +20,9 @@ Every figure below names the run that made it. The runs were made on this projec
 | roundtrip-probe-1 | d2ecf88 | `ark-derate lib roundtrip` on each library under `sky130_fd_io/lib` and `sky130_fd_sc_hd/lib` | under 1 min |
 | fuzz-1 | d2ecf88 | `cargo test --release -p liberty --test fuzz -- --nocapture` | 4.8 s |
 | lib-verbs-1 | d2ecf88 | the Liberty verb, Yosys and SDF steps of `.ci/run` on the committed sample view | about 3 s |
+| ci-8core-3 | d2ecf88 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the Liberty verbs, Yosys mapping and SDF read-back | 10 min 54 s, `SIGNOFF PASS` |
+| ci-8core-4 | 7ead350 | the same, after the three checks took one tool runner | 12 min 23 s, `SIGNOFF PASS` |
+| ci-2core-2 | 452de13 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache (a README line after 7ead350) | 17 min 4 s, `SIGNOFF PASS` |
 
 ## Kit median (kit-median-3)
 
@@ -91,6 +94,19 @@ The steps that `.ci/run` takes on the view it builds were run on the committed s
 | OpenSTA writes the SDF of the timed-path design, and a fresh OpenSTA reads it back | all four arcs (buffer and pad, rise and fall) annotated; path delay 3.342531 ns rise and 3.605756 ns fall from Liberty, 0.7 fs apart after the read-back, against a bound of 6.5 fs set by the SDF's 6 decimals |
 
 Yosys printed two ABC notices about the hd library, "The network is combinational" and "Detected 9 multi-output cells". The check lets exactly these two lines through and prints them. Any other warning fails it, as does any warning that names the pad view. The chip area is checked against the sum of the areas by cell type, and the pad's area against the view's own `area`, which catches a factor of 2 either way.
+
+## CI with the Liberty verbs (ci-8core-4, ci-2core-2)
+
+Both runs ended with `SIGNOFF PASS`: `rebuilt` 1 of 1, `liberty` 7 of 7, `logic` 3 of 3, `arcs` 9 of 9 and `faults` 2 of 2, with `reference` not applicable under its `tool:` row. `cargo test` ran 311 tests with no failure. The steps of lib-verbs-1 gave the same figures on the view that CI built.
+
+| Part | 8 cores | 2 cores |
+|---|---|---|
+| build, with every crate fetched from the registry | 23 s | 67 s |
+| `cargo test` | 85 s | 107 s |
+| characterisation of the kit point | 115 s | 259 s |
+| our checks, with the Liberty verbs, Yosys mapping and SDF read-back | 52 s | 61 s |
+| signoff (`logic`, `arcs`, `faults`) | 468 s (46, 376, 91) | 530 s (47, 346, 183) |
+| whole `.ci/run` | 12 min 23 s | 17 min 4 s |
 
 ## Walking nodes in one process (walk-1)
 
