@@ -1,22 +1,4 @@
-proc ark_fail {message} {
-  puts stderr "ARK_ERROR $message"
-  exit 1
-}
-
-proc ark_text {name} {
-  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-    ark_fail "$name is not set"
-  }
-  return [string trim $::env($name)]
-}
-
-proc ark_number {name} {
-  set value [ark_text $name]
-  if {![string is double -strict $value] || $value <= 0.0} {
-    ark_fail "$name is not a positive number: '$value'"
-  }
-  return $value
-}
+source [file join [file dirname [info script]] path_common.tcl]
 
 proc ark_count {name} {
   set value [ark_text $name]
@@ -40,6 +22,10 @@ proc ark_annotation {from to} {
   }
 }
 
+proc ark_arrival_seconds {path} {
+  return [$path arrival]
+}
+
 proc ark_main {} {
   # INPUTS (ns and pF)
   set mode [ark_text ARK_SDF_MODE]
@@ -58,24 +44,7 @@ proc ark_main {} {
     ark_fail "ARK_ARCS is not a list of pin pairs: '$arcs'"
   }
 
-  # DESIGN
-  foreach library $libraries {
-    read_liberty $library
-  }
-  read_verilog $verilog
-  link_design $top
-
-  # OpenSTA links a missing cell as a black box with only a warning.
-  foreach instance [get_cells *] {
-    if {[get_property $instance liberty_cell] eq "NULL"} {
-      ark_fail "instance [get_full_name $instance] ([get_property $instance ref_name]) has no Liberty cell"
-    }
-  }
-
-  # CONSTRAINTS
-  set_cmd_units -time ns -capacitance pF
-  set_input_transition $transition [get_ports A]
-  set_load $load [get_ports PAD]
+  ark_read_path_design $libraries $verilog $top $transition $load
 
   # SDF
   if {$mode eq "write"} {
@@ -88,28 +57,8 @@ proc ark_main {} {
     ark_annotation $from $to
   }
 
-  # PATHS
   # The arrival is printed in seconds as OpenSTA holds it, so only the SDF rounds it.
-  set missing 0
-  foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-                -path_delay max -unconstrained -group_path_count 1 -endpoint_path_count 1]
-    if {[llength $ends] == 0} {
-      puts "ARK_NO_PATH $edge"
-      set missing 1
-      continue
-    }
-    set arrival [[[lindex $ends 0] path] arrival]
-    if {![string is double -strict $arrival] || $arrival <= 0.0} {
-      ark_fail "arrival of the $edge path is not a positive number: '$arrival'"
-    }
-    report_checks -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-      -path_delay max -unconstrained -fields {slew cap input_pins} -digits 6
-    puts "ARK_PATH $edge $arrival"
-  }
-  if {$missing} {
-    exit 2
-  }
+  ark_report_paths ark_arrival_seconds 6
 }
 
 if {[catch ark_main message]} {

@@ -1,24 +1,8 @@
-proc ark_fail {message} {
-  puts stderr "ARK_ERROR $message"
-  exit 1
-}
+source [file join [file dirname [info script]] path_common.tcl]
 
-proc ark_number {name} {
-  if {![info exists ::env($name)]} {
-    ark_fail "$name is not set"
-  }
-  set value $::env($name)
-  if {![string is double -strict $value] || $value <= 0.0} {
-    ark_fail "$name is not a positive number: '$value'"
-  }
-  return $value
-}
-
-proc ark_text {name} {
-  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-    ark_fail "$name is not set"
-  }
-  return [string trim $::env($name)]
+# Arrival in ns, as set_cmd_units gives it
+proc ark_arrival_ns {path} {
+  return [get_property $path arrival]
 }
 
 proc ark_main {} {
@@ -29,47 +13,8 @@ proc ark_main {} {
   set transition [ark_number ARK_TRANSITION]
   set load [ark_number ARK_LOAD]
 
-  # DESIGN
-  foreach library $libraries {
-    read_liberty $library
-  }
-  read_verilog $verilog
-  link_design $top
-
-  # OpenSTA links a missing cell as a black box with only a warning.
-  foreach instance [get_cells *] {
-    if {[get_property $instance liberty_cell] eq "NULL"} {
-      ark_fail "instance [get_full_name $instance] ([get_property $instance ref_name]) has no Liberty cell"
-    }
-  }
-
-  # CONSTRAINTS
-  set_cmd_units -time ns -capacitance pF
-  set_input_transition $transition [get_ports A]
-  set_load $load [get_ports PAD]
-
-  # PATHS
-  # A path end is only valid until the next search, so its arrival is read at once.
-  set missing 0
-  foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-                -path_delay max -unconstrained -group_path_count 1 -endpoint_path_count 1]
-    if {[llength $ends] == 0} {
-      puts "ARK_NO_PATH $edge"
-      set missing 1
-      continue
-    }
-    set arrival [get_property [[lindex $ends 0] path] arrival]
-    if {![string is double -strict $arrival] || $arrival <= 0.0} {
-      ark_fail "arrival of the $edge path is not a positive number: '$arrival'"
-    }
-    report_checks -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-      -path_delay max -unconstrained -fields {slew cap input_pins} -digits 4
-    puts "ARK_PATH $edge $arrival"
-  }
-  if {$missing} {
-    exit 2
-  }
+  ark_read_path_design $libraries $verilog $top $transition $load
+  ark_report_paths ark_arrival_ns 4
 }
 
 if {[catch ark_main message]} {

@@ -374,7 +374,7 @@ fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()
         command.join(" "),
         liberty::write(&library)
     );
-    liberty::parse_str(&text, &output.display().to_string()).context("the written view does not parse")?;
+    liberty::parse_checked(&text, &output.display().to_string()).context("the written view does not read back")?;
     if let Some(folder) = output.parent() {
         std::fs::create_dir_all(folder)?;
     }

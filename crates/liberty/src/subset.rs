@@ -1,6 +1,6 @@
 use std::collections::BTreeSet;
 
-use anyhow::{bail, Context};
+use anyhow::bail;
 
 use crate::ast::{Group, Item};
 
@@ -155,7 +155,7 @@ pub fn subset(library: &Group, request: &SubsetRequest) -> anyhow::Result<Group>
             if !request.pins.iter().any(|pin| has_pin(cell, pin)) {
                 bail!("cell {} has none of the pins {}", name, request.pins.join(", "));
             }
-            keep_pins(cell, &request.pins, &mut pins_seen).with_context(|| format!("cell {}", name))?;
+            keep_pins(cell, &request.pins, &mut pins_seen);
         }
     }
     for pin in &request.pins {
@@ -217,7 +217,7 @@ fn named(group: &Group, wanted: &[String]) -> Vec<String> {
     hits
 }
 
-fn keep_pins(cell: &mut Group, wanted: &[String], seen: &mut BTreeSet<String>) -> anyhow::Result<()> {
+fn keep_pins(cell: &mut Group, wanted: &[String], seen: &mut BTreeSet<String>) {
     // kept set: the named pins, then whatever their functions, conditions and related pins name
     let mut kept: BTreeSet<String> = BTreeSet::new();
     for group in cell.all_groups() {
@@ -275,7 +275,6 @@ fn keep_pins(cell: &mut Group, wanted: &[String], seen: &mut BTreeSet<String>) -
             }
         }
     }
-    Ok(())
 }
 
 fn keep_arcs(group: &mut Group, specs: &[ArcSpec], seen: &mut [bool]) {

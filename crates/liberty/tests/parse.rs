@@ -198,3 +198,17 @@ fn extra_items_after_library() {
     let error = fails("library (x) {\n}\ncell (c) {\n}\n");
     assert_eq!((error.line, error.column), (3, 1));
 }
+
+#[test]
+fn expression_value_on_one_line() {
+    let library = parse("library (x) {\n\tvil : 0.3 * VDDIO ;\n\tvih : 0.7*VDDIO\n\tarea : 1;\n}\n");
+    let vil = simple(&library, "vil");
+    assert_eq!((vil.text.as_str(), vil.quoted, vil.number), ("0.3 * VDDIO", false, None));
+    assert_eq!((vil.line, vil.column), (2, 8));
+    assert_eq!(simple(&library, "vih").text, "0.7*VDDIO");
+    assert_eq!(simple(&library, "area").text, "1");
+
+    let again = parse(&write(&library));
+    assert_eq!(simple(&again, "vil").text, "0.3 * VDDIO");
+    assert_eq!(liberty::first_difference(&library, &again), None);
+}

@@ -1,0 +1,69 @@
+proc ark_fail {message} {
+  puts stderr "ARK_ERROR $message"
+  exit 1
+}
+
+proc ark_number {name} {
+  if {![info exists ::env($name)]} {
+    ark_fail "$name is not set"
+  }
+  set value $::env($name)
+  if {![string is double -strict $value] || $value <= 0.0} {
+    ark_fail "$name is not a positive number: '$value'"
+  }
+  return $value
+}
+
+proc ark_text {name} {
+  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+    ark_fail "$name is not set"
+  }
+  return [string trim $::env($name)]
+}
+
+# DESIGN AND CONSTRAINTS (ns and pF)
+proc ark_read_path_design {libraries verilog top transition load} {
+  foreach library $libraries {
+    read_liberty $library
+  }
+  read_verilog $verilog
+  link_design $top
+
+  # OpenSTA links a missing cell as a black box with only a warning.
+  foreach instance [get_cells *] {
+    if {[get_property $instance liberty_cell] eq "NULL"} {
+      ark_fail "instance [get_full_name $instance] ([get_property $instance ref_name]) has no Liberty cell"
+    }
+  }
+
+  set_cmd_units -time ns -capacitance pF
+  set_input_transition $transition [get_ports A]
+  set_load $load [get_ports PAD]
+}
+
+# PATHS
+# Prints ARK_PATH with the A to PAD arrival of each edge, read by the command
+# `arrival` on the path, and exits 2 if an edge has no path. A path end is only
+# valid until the next search, so its arrival is read at once.
+proc ark_report_paths {arrival digits} {
+  set missing 0
+  foreach edge {rise fall} {
+    set ends [find_timing_paths -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
+                -path_delay max -unconstrained -group_path_count 1 -endpoint_path_count 1]
+    if {[llength $ends] == 0} {
+      puts "ARK_NO_PATH $edge"
+      set missing 1
+      continue
+    }
+    set value [{*}$arrival [[lindex $ends 0] path]]
+    if {![string is double -strict $value] || $value <= 0.0} {
+      ark_fail "arrival of the $edge path is not a positive number: '$value'"
+    }
+    report_checks -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
+      -path_delay max -unconstrained -fields {slew cap input_pins} -digits $digits
+    puts "ARK_PATH $edge $value"
+  }
+  if {$missing} {
+    exit 2
+  }
+}
