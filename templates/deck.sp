@@ -1,7 +1,9 @@
 * ark-derate batch {batch}
 .lib {models} {corner}
 .include {netlist}
-.option klu method=gear reltol=1e-3 trtol=0.15 seed=1
+.option klu method=gear reltol={reltol} trtol={trtol} seed=1
+* Metal islands of an extracted layout couple only; rshunt gives them a DC path.
+.option rshunt=1e12
 .temp {temp}
 
 * SUPPLIES, INPUTS, LOADS AND PAD DRIVERS

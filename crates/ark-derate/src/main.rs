@@ -7,12 +7,15 @@ use characterise::config::{ArcSet, Modes, Sample};
 use characterise::flow::{characterise_node, read_node, write_node, Setup};
 use characterise::pad::{Node, Pad};
 
+mod extract;
+mod point_check;
+mod reduction;
 mod signoff_config;
 
 const DEFAULT_SAMPLE: &str = include_str!("../../../config/ci_sample.toml");
 const DEFAULT_MODES: &str = include_str!("../../../config/gpiov2_modes.toml");
 const DEFAULT_ARCS: &str = include_str!("../../../config/arcs_stage1.toml");
-const CELL: &str = "sky130_fd_io__top_gpiov2";
+pub const CELL: &str = "sky130_fd_io__top_gpiov2";
 
 #[derive(Parser)]
 #[command(name = "ark-derate", version, about = "Liberty views of the sky130 GPIO pad from our own ngspice runs")]
@@ -25,12 +28,33 @@ struct Cli {
 enum Command {
     /// Prepare the netlist, characterise the sample node and write its view.
     Run {
+        /// Netlist to characterise: the kit's extracted layout, or the plain schematic for a quick run
+        #[arg(long, value_enum, default_value = "extracted")]
+        netlist: NetlistKind,
         #[arg(long)]
         sample: Option<PathBuf>,
         #[arg(long)]
         arcs: Option<PathBuf>,
         #[arg(long)]
         modes: Option<PathBuf>,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Extract the kit's pad layout with Magic, reduce it exactly and match it against the kit schematic in netgen.
+    Extract {
+        /// Known differences and supply pieces; the embedded config/extraction.toml by default
+        #[arg(long)]
+        config: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Run Magic again even when its key is unchanged
+        #[arg(long)]
+        force: bool,
+    },
+    /// The reduced extraction against the full one at tight numerics, and one point timed on three netlists.
+    ReduceCheck {
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
         #[arg(long, default_value = "build")]
@@ -43,6 +67,9 @@ enum Command {
     },
     /// Characterise one node and write its tables to the grid store.
     Characterise {
+        /// Netlist to characterise: the kit's extracted layout, or the plain schematic for a quick run
+        #[arg(long, value_enum, default_value = "extracted")]
+        netlist: NetlistKind,
         #[arg(long)]
         sample: PathBuf,
         #[arg(long)]
@@ -94,6 +121,18 @@ enum Command {
         work: PathBuf,
         #[arg(long)]
         json: Option<PathBuf>,
+    },
+    /// Points of the view's OUT to PAD tables against direct ngspice runs (5 percent or 2 ps).
+    PointCheck {
+        #[arg(long)]
+        view: PathBuf,
+        #[arg(long)]
+        netlist: PathBuf,
+        /// SLEW:LOAD in library units (repeat for more)
+        #[arg(long = "point", required = true)]
+        points: Vec<String>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
     },
     /// One ngspice process walking two nodes against one fresh process per node (0.1 percent).
     WalkCheck {
@@ -203,6 +242,12 @@ enum LibCommand {
     },
 }
 
+#[derive(Clone, Copy, PartialEq, clap::ValueEnum)]
+enum NetlistKind {
+    Extracted,
+    Schematic,
+}
+
 #[derive(Clone, Copy, clap::ValueEnum)]
 enum Side {
     First,
@@ -300,7 +345,7 @@ pub fn pdk_root() -> Result<PathBuf> {
     Ok(path)
 }
 
-fn kit_spice() -> Result<PathBuf> {
+pub fn kit_spice() -> Result<PathBuf> {
     Ok(pdk_root()?.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"))
 }
 
@@ -312,11 +357,11 @@ fn kit_liberty(process: &str) -> Result<PathBuf> {
     Ok(pdk_root()?.join("libs.ref/sky130_fd_io/lib").join(name))
 }
 
-fn models() -> Result<PathBuf> {
+pub fn models() -> Result<PathBuf> {
     Ok(pdk_root()?.join("libs.tech/combined/sky130.lib.spice"))
 }
 
-fn prepare(output: &Path) -> Result<()> {
+pub fn prepare(output: &Path) -> Result<()> {
     let prepared = spice::netlist::prepare_gpiov2(&kit_spice()?)?;
     if let Some(folder) = output.parent() {
         std::fs::create_dir_all(folder)?;
@@ -327,7 +372,7 @@ fn prepare(output: &Path) -> Result<()> {
 }
 
 /// The pad as the kit Liberty and the prepared netlist describe it, and where its runs go.
-fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -> Result<(Pad, Setup)> {
+pub fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -> Result<(Pad, Setup)> {
     let kit = liberty::parse_file(&kit_liberty(process)?)?;
     let header = liberty::header_facts(&kit)?;
     let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(netlist)?, CELL)?;
@@ -337,18 +382,33 @@ fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -> Re
         runs: build.join("runs"),
         jobs,
         extra_inputs: Vec::new(),
+        numerics: characterise::decks::Numerics::SIGNOFF,
     };
     Ok((pad, setup))
 }
 
-fn characterise(sample: &Sample, arcs: &ArcSet, modes: &Modes, jobs: usize, build: &Path) -> Result<PathBuf> {
+fn characterise(
+    sample: &Sample,
+    arcs: &ArcSet,
+    modes: &Modes,
+    jobs: usize,
+    build: &Path,
+    kind: NetlistKind,
+) -> Result<PathBuf> {
     // signoff simulates build/netlist/{corner}.sp, with the corner named as the view after the cell.
     let corner = sample
         .name
         .strip_prefix(&format!("{}_", CELL))
         .with_context(|| format!("view name {} does not start with {}_", sample.name, CELL))?;
     let netlist = build.join("netlist").join(format!("{}.sp", corner));
-    prepare(&netlist)?;
+    match kind {
+        NetlistKind::Schematic => prepare(&netlist)?,
+        NetlistKind::Extracted => {
+            let matched = extract::matched_netlist(build)?;
+            std::fs::copy(&matched, &netlist)?;
+            eprintln!("characterising the extracted netlist {}", matched.display());
+        }
+    }
     let (pad, setup) = pad_and_setup(&sample.process, &netlist, build, jobs)?;
     let tables = characterise_node(&pad, modes, arcs, sample, &setup)?;
     for failure in &tables.failed {
@@ -360,6 +420,19 @@ fn characterise(sample: &Sample, arcs: &ArcSet, modes: &Modes, jobs: usize, buil
     let path = write_node(&tables, &build.join("grid"))?;
     eprintln!("wrote {}", path.display());
     Ok(path)
+}
+
+fn run_extract(config: Option<&Path>, build: &Path, force: bool) -> Result<()> {
+    let config = match config {
+        Some(path) => extract::ExtractConfig::load(path)?,
+        None => extract::ExtractConfig::embedded()?,
+    };
+    let report = extract::extract(&config, build, force)?;
+    eprintln!(
+        "extracted netlist matched the kit schematic: {} fingers merged, {} zero and {} dangling capacitors dropped, {} floating",
+        report.merged_fingers, report.zero_capacitors, report.dangling_capacitors, report.floating_capacitors
+    );
+    Ok(())
 }
 
 fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()> {
@@ -386,7 +459,7 @@ fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { sample, arcs, modes, jobs, build } => {
+        Command::Run { netlist, sample, arcs, modes, jobs, build } => {
             let sample = match sample {
                 Some(path) => Sample::load(&path)?,
                 None => Sample::from_str(DEFAULT_SAMPLE)?,
@@ -399,13 +472,43 @@ fn main() -> Result<()> {
                 Some(path) => Modes::load(&path)?,
                 None => Modes::from_str(DEFAULT_MODES)?,
             };
-            let node = characterise(&sample, &arcs, &modes, jobs, &build)?;
+            if netlist == NetlistKind::Extracted {
+                run_extract(None, &build, false)?;
+            }
+            let node = characterise(&sample, &arcs, &modes, jobs, &build, netlist)?;
             let output = build.join("views").join(format!("{}.lib", sample.name));
             view(&node, &sample.name, &modes, &output)?;
         }
+        Command::Extract { config, build, force } => run_extract(config.as_deref(), &build, force)?,
         Command::Prepare { output } => prepare(&output)?,
-        Command::Characterise { sample, arcs, modes, jobs, build } => {
-            characterise(&Sample::load(&sample)?, &ArcSet::load(&arcs)?, &Modes::load(&modes)?, jobs, &build)?;
+        Command::ReduceCheck { jobs, build } => {
+            let config: reduction::CheckConfig = toml::from_str(reduction::DEFAULT_CONFIG).context("embedded reduction check")?;
+            let arcs: ArcSet = toml::from_str(DEFAULT_ARCS).context("embedded arc set")?;
+            let modes = Modes::from_str(DEFAULT_MODES)?;
+            let report = reduction::reduction_check(&config, &arcs, &modes, &build, jobs)?;
+            println!("{:<26} {:<34} {:>13} {:>13} {:>9}", "node", "measure", "full", "reduced", "diff %");
+            for row in &report.reduction {
+                println!("{:<26} {:<34} {:>13.6e} {:>13.6e} {:>9.4}", row.node, row.measure, row.reference, row.other, 100.0 * row.relative);
+            }
+            for (what, rows) in [("full", &report.step_full), ("reduced", &report.step_reduced)] {
+                let worst = rows.iter().map(|row| row.relative).fold(0.0, f64::max);
+                println!("{} netlist, largest step halved: largest move {:.4} percent", what, 100.0 * worst);
+            }
+            for timing in &report.timings {
+                println!("timed OUT to PAD point on the {} netlist: {:.1} s", timing.netlist, timing.seconds);
+            }
+            for verdict in &report.verdicts {
+                println!("{}", verdict);
+            }
+            if !report.pass {
+                bail!("the reduction check failed");
+            }
+        }
+        Command::Characterise { netlist, sample, arcs, modes, jobs, build } => {
+            if netlist == NetlistKind::Extracted {
+                run_extract(None, &build, false)?;
+            }
+            characterise(&Sample::load(&sample)?, &ArcSet::load(&arcs)?, &Modes::load(&modes)?, jobs, &build, netlist)?;
         }
         Command::View { node, name, modes, output } => view(&node, &name, &Modes::load(&modes)?, &output)?,
         Command::Compare { kit, ours, bounds, json } => {
@@ -438,6 +541,15 @@ fn main() -> Result<()> {
                 std::fs::write(&path, serde_json::to_string_pretty(&report)?)?;
             }
             report.require_pass()?;
+        }
+        Command::PointCheck { view, netlist, points, build } => {
+            let points = points.iter().map(|text| point_check::parse_point(text)).collect::<Result<Vec<_>>>()?;
+            let sample = Sample::from_str(DEFAULT_SAMPLE)?;
+            let arcs: ArcSet = toml::from_str(DEFAULT_ARCS).context("embedded arc set")?;
+            let modes = Modes::from_str(DEFAULT_MODES)?;
+            let rows = point_check::point_check(&view, &netlist, &sample, &arcs, &modes, &points, &build)?;
+            point_check::print_and_judge(&rows)?;
+            println!("every table within 5 percent or 2 ps of the direct runs");
         }
         Command::WalkCheck { jobs, build } => {
             let modes = Modes::from_str(DEFAULT_MODES)?;

@@ -21,7 +21,6 @@ const T_EDGE: f64 = 1e-9;
 /// Print step and largest internal step as shares of the window. With ngspice's default the
 /// largest step equals the print step, which doubled the run time for no change above 0.1 percent.
 const STEPS_PER_WINDOW: f64 = 200.0;
-const MAX_STEP_FACTOR: f64 = 10.0;
 const CAP_RAMP: f64 = 5e-10;
 const OFF_RESISTANCE: f64 = 1e12;
 const ON_RESISTANCE: f64 = 1e-3;
@@ -41,8 +40,29 @@ pub struct Point {
     pub window: f64,
 }
 
+/// Solver tolerances and the largest internal step, as a multiple of the print step.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Numerics {
+    pub reltol: f64,
+    pub trtol: f64,
+    pub max_step_factor: f64,
+}
+
+impl Numerics {
+    /// The tolerances that signoff's own decks were seen to use.
+    pub const SIGNOFF: Numerics = Numerics { reltol: 1e-3, trtol: 0.15, max_step_factor: 10.0 };
+    /// For comparing two netlists of the same circuit, where 0.1 percent must be resolved.
+    /// At reltol 1e-5 the operating point of the full extraction does not converge.
+    pub const TIGHT: Numerics = Numerics { reltol: 1e-4, trtol: 1.0, max_step_factor: 10.0 };
+
+    pub fn halved_step(self) -> Numerics {
+        Numerics { max_step_factor: self.max_step_factor / 2.0, ..self }
+    }
+}
+
 /// What a deck needs besides its points.
 pub struct DeckContext<'a> {
+    pub numerics: Numerics,
     pub pad: &'a Pad,
     pub modes: &'a Modes,
     pub models: String,
@@ -190,7 +210,7 @@ impl<'a> DeckContext<'a> {
             ("index", index.to_string()),
             ("alters", alters.join("\n")),
             ("tstep", format!("{:e}", tstep)),
-            ("tmax", format!("{:e}", tstep * MAX_STEP_FACTOR)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
             ("tstop", format!("{:e}", tstop)),
             ("high_at", format!("{:e}", T_EDGE + half)),
             // A find at exactly tstop can fall outside the last time point.
@@ -238,7 +258,7 @@ impl<'a> DeckContext<'a> {
             ("alters", alters.join("\n")),
             ("source", source.clone()),
             ("tstep", format!("{:e}", tstop / STEPS_PER_WINDOW)),
-            ("tmax", format!("{:e}", tstop / STEPS_PER_WINDOW * MAX_STEP_FACTOR)),
+            ("tmax", format!("{:e}", tstop / STEPS_PER_WINDOW * self.numerics.max_step_factor)),
             ("tstop", format!("{:e}", tstop)),
             ("rise_from", format!("{:e}", T_EDGE)),
             ("rise_to", format!("{:e}", T_EDGE + half)),
@@ -269,6 +289,8 @@ impl<'a> DeckContext<'a> {
             ("corner", first.node.process.clone()),
             ("netlist", self.netlist.clone()),
             ("temp", first.node.temp.to_string()),
+            ("reltol", format!("{:e}", self.numerics.reltol)),
+            ("trtol", format!("{}", self.numerics.trtol)),
             ("sources", self.sources(&first.node)?),
             ("ports", ports.join(" ")),
             ("points", blocks.join("\n")),

@@ -6,7 +6,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::config::{ArcSet, ArcSpec, Modes, Sample};
 use crate::decks::{
-    capacitance_from_charges, settle_failures, DeckContext, Point, PointKind, CAPACITANCE_MEASURES,
+    capacitance_from_charges, settle_failures, DeckContext, Numerics, Point, PointKind, CAPACITANCE_MEASURES,
     COMBINATIONAL_MEASURES, COMBINATIONAL_TABLES,
 };
 use crate::pad::{Node, Pad};
@@ -23,6 +23,7 @@ pub struct Setup {
     pub jobs: usize,
     /// Other inputs whose contents decide the result (such as an ageing file).
     pub extra_inputs: Vec<PathBuf>,
+    pub numerics: Numerics,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -100,6 +101,7 @@ impl<'a> Runner<'a> {
     ) -> Runner<'a> {
         Runner {
             context: DeckContext {
+                numerics: setup.numerics,
                 pad,
                 modes,
                 models: setup.models.display().to_string(),
@@ -438,4 +440,36 @@ pub fn walk_against_fresh(
         }
     }
     Ok(rows)
+}
+
+/// Runs one point of an arc in a fresh folder, with the pin's own capacitance given,
+/// and returns its measures and the wall time of the ngspice process.
+pub fn timed_point(
+    pad: &Pad,
+    modes: &Modes,
+    arc: &ArcSpec,
+    node: &Node,
+    slew: f64,
+    load: f64,
+    own_cap: f64,
+    setup: &Setup,
+) -> Result<(BTreeMap<String, f64>, f64)> {
+    let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
+    let inputs = run_inputs(setup)?;
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice_version()?);
+    let point = Point { node: node.clone(), kind: PointKind::Combinational { arc: arc.clone(), slew, load }, window: 1.0 };
+    let folder = setup.runs.join("timed");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)?;
+    }
+    let job = runner.job(folder, "timed", std::slice::from_ref(&point), &COMBINATIONAL_MEASURES)?;
+    let started = std::time::Instant::now();
+    let results = run_pool(vec![job], 1)?;
+    let seconds = started.elapsed().as_secs_f64();
+    let measured = &results[0].points[0];
+    if let Some((measure, line)) = measured.failed.first() {
+        bail!("the timed point failed on {}: {}", measure, line);
+    }
+    Ok((measured.values.clone(), seconds))
 }

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
 use characterise::config::{ArcSet, Modes, Sample};
+use characterise::decks::Numerics;
 use characterise::flow::{characterise_node, NodeTables, Setup};
 use characterise::pad::Pad;
 
@@ -50,6 +51,7 @@ fn characterise() -> Result<NodeTables, String> {
             runs: runs.clone(),
             jobs: 4,
             extra_inputs: Vec::new(),
+            numerics: Numerics::SIGNOFF,
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)
     })();

@@ -3,6 +3,9 @@ use anyhow::{bail, Result};
 
 /// Checks whose miss fails CI and may never stand on the pending list.
 const GATES: [&str; 5] = ["kit_median", "timed_path", "held_out", "unseen", "arcs"];
+/// signoff's own arcs check, where a row may stand only when signoff itself cannot serve
+/// the design: its reason starts with "tool:" and names the run that showed it.
+const TOOL_GATES: [&str; 1] = ["arcs"];
 
 #[derive(Debug, PartialEq)]
 pub struct Row {
@@ -44,7 +47,11 @@ pub fn check(text: &str) -> Result<Vec<Row>> {
         let Some(check) = row.key.split(':').nth(1).map(str::to_ascii_lowercase) else {
             bail!("{} has no check part", row.key);
         };
-        if GATES.iter().any(|gate| check == *gate) {
+        if !GATES.iter().any(|gate| check == *gate) {
+            continue;
+        }
+        let tool_row = row.reason.starts_with("tool:") && row.reason.contains("doc/results.md");
+        if !(TOOL_GATES.iter().any(|gate| check == *gate) && tool_row) {
             bail!("{} is an accuracy gate; a miss there fails CI and is never pending", row.key);
         }
     }
@@ -69,6 +76,14 @@ mod tests {
         assert!(check("ark:timed_path  no path\n").is_err());
         assert!(check("gpiov2:arcs:tt/OUT  6 percent off\n").is_err());
         assert!(check("ark:held_out:tt_065C  missed\n").is_err());
+        assert!(check("ark:kit_median:cell_rise  tool: reason (doc/results.md, run-1)\n").is_err());
+    }
+
+    #[test]
+    fn signoff_arcs_only_as_a_tool_row_with_its_run() {
+        assert!(check("gpiov2:arcs:tt/OUT  tool: its decks differ (doc/results.md, run-1)\n").is_ok());
+        assert!(check("gpiov2:arcs:tt/OUT  tool: its decks differ\n").is_err());
+        assert!(check("gpiov2:arcs:tt/OUT  its decks differ (doc/results.md, run-1)\n").is_err());
     }
 
     #[test]

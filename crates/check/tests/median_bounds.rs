@@ -22,12 +22,19 @@ fn wider(class: &str, bound_pct: &str, reason: &str) -> String {
 // SHIPPED FILE
 
 #[test]
-fn shipped_bounds_are_plain_25_with_one_measured_class() {
+fn shipped_bounds_are_plain_10_with_no_wider_class() {
     let bounds = load_bounds(&repository("config/kit_median.toml")).unwrap();
+    assert_eq!(bounds.bound_pct(), 10.0);
+    assert!(bounds.wider().is_empty());
+    assert_eq!(bounds.for_class("OUT:PAD:combinational"), 10.0);
+    assert_eq!(bounds.for_class("PAD:IN:combinational"), 10.0);
+}
+
+#[test]
+fn schematic_bounds_are_plain_25() {
+    let bounds = load_bounds(&repository("config/kit_median_schematic.toml")).unwrap();
     assert_eq!(bounds.bound_pct(), 25.0);
-    assert_eq!(bounds.wider().len(), 1);
-    assert_eq!(bounds.for_class("OUT:PAD:combinational"), 50.0);
-    assert_eq!(bounds.for_class("PAD:IN:combinational"), 25.0);
+    assert!(bounds.wider().is_empty());
 }
 
 // CEILING

@@ -9,7 +9,7 @@ pub const SEPARATOR: char = '.';
 
 const ESD_MODEL: &str = "sky130_fd_pr__esd_nfet_g5v0d10v5";
 const ESD_REPLACEMENT: &str = "sky130_fd_pr__nfet_g5v0d10v5";
-const ESD_SMALL_WIDTH: f64 = 5.4;
+pub const ESD_SMALL_WIDTH: f64 = 5.4;
 const ESD_SMALL_COUNT: usize = 2;
 
 // NETLIST MODEL
@@ -476,6 +476,53 @@ fn kit_label(kit_spice: &Path) -> Result<String> {
     Ok(format!("$PDK_ROOT/{}", relative.display()))
 }
 
+/// Maps the two small ESD clamps, drawn at `width`, to the plain device of the same size.
+pub fn map_small_esd(elements: &mut [Element], width: f64) -> Result<Vec<String>> {
+    let mut substitutions = Vec::new();
+    for element in elements.iter_mut() {
+        if element.kind() != 'X' || !element.tail[0].eq_ignore_ascii_case(ESD_MODEL) {
+            continue;
+        }
+        let drawn = element
+            .param("w")
+            .ok_or_else(|| anyhow!("{} has no w parameter", element.name))?;
+        let drawn: f64 = drawn.parse().map_err(|_| {
+            anyhow!(
+                "{} has w={drawn}, which is not a plain number",
+                element.name
+            )
+        })?;
+        if (drawn - width).abs() < 1e-9 {
+            element.tail[0] = ESD_REPLACEMENT.to_string();
+            substitutions.push(element.name.clone());
+        }
+    }
+    if substitutions.len() != ESD_SMALL_COUNT {
+        bail!(
+            "expected {ESD_SMALL_COUNT} {ESD_MODEL} instances at w={width} in {GPIOV2}, found {}: {:?}",
+            substitutions.len(),
+            substitutions
+        );
+    }
+    Ok(substitutions)
+}
+
+/// Header lines that list the ESD mapping.
+pub fn esd_note(substitutions: &[String], width: f64) -> String {
+    let mut note = format!(
+        "* {ESD_MODEL} instances mapped to {ESD_REPLACEMENT} with the same parameters:\n"
+    );
+    for name in substitutions {
+        note.push_str(&format!("*   {name}\n"));
+    }
+    note.push_str(&format!(
+        "* ngspice stops on them with \"could not find a valid modelname\" because w = {width} um lies\n\
+         * below the smallest bin of the ESD model (17.5 um). Each is a gate-grounded clamp that is off\n\
+         * in every characterised mode.\n"
+    ));
+    note
+}
+
 pub fn prepare_gpiov2(kit_spice: &Path) -> Result<Prepared> {
     let label = kit_label(kit_spice)?;
     let text = std::fs::read_to_string(kit_spice)
@@ -489,49 +536,10 @@ pub fn prepare_gpiov2_text(text: &str, label: &str) -> Result<Prepared> {
     let mut flat =
         flatten(text, GPIOV2).with_context(|| format!("flattening {GPIOV2} from {label}"))?;
 
-    // small ESD clamps
-    let mut substitutions = Vec::new();
-    for element in &mut flat.elements {
-        if element.kind() != 'X' || !element.tail[0].eq_ignore_ascii_case(ESD_MODEL) {
-            continue;
-        }
-        let width = element
-            .param("w")
-            .ok_or_else(|| anyhow!("{} has no w parameter", element.name))?;
-        let width: f64 = width.parse().map_err(|_| {
-            anyhow!(
-                "{} has w={width}, which is not a plain number",
-                element.name
-            )
-        })?;
-        if (width - ESD_SMALL_WIDTH).abs() < 1e-9 {
-            element.tail[0] = ESD_REPLACEMENT.to_string();
-            substitutions.push(element.name.clone());
-        }
-    }
-    if substitutions.len() != ESD_SMALL_COUNT {
-        bail!(
-            "expected {ESD_SMALL_COUNT} {ESD_MODEL} instances at w={ESD_SMALL_WIDTH} in {GPIOV2}, found {}: {:?}",
-            substitutions.len(),
-            substitutions
-        );
-    }
-
-    let mut header = String::new();
-    header.push_str(&format!(
-        "* {GPIOV2} flattened by ark-derate from {label}\n*\n"
-    ));
-    header.push_str(&format!(
-        "* {ESD_MODEL} instances mapped to {ESD_REPLACEMENT} with the same parameters:\n"
-    ));
-    for name in &substitutions {
-        header.push_str(&format!("*   {name}\n"));
-    }
-    header.push_str(&format!(
-        "* ngspice stops on them with \"could not find a valid modelname\" because w = {ESD_SMALL_WIDTH} um lies\n\
-         * below the smallest bin of the ESD model (17.5 um). Each is a gate-grounded clamp that is off\n\
-         * in every characterised mode.\n\n"
-    ));
+    let substitutions = map_small_esd(&mut flat.elements, ESD_SMALL_WIDTH)?;
+    let mut header = format!("* {GPIOV2} flattened by ark-derate from {label}\n*\n");
+    header.push_str(&esd_note(&substitutions, ESD_SMALL_WIDTH));
+    header.push('\n');
 
     Ok(Prepared {
         text: header + &flat.to_spice(),

@@ -1,0 +1,465 @@
+use std::collections::{BTreeMap, HashMap, HashSet};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::netlist::{flatten_library, parse, Element, FlatNetlist, LEAF_PREFIX};
+
+// READING MAGIC'S NETLIST
+
+/// Magic's flat netlist with its inline annotations removed.
+#[derive(Debug, Clone)]
+pub struct MagicNetlist {
+    pub netlist: FlatNetlist,
+    /// Capacitors that ext2spice marked `**FLOATING` (metal with no device on it).
+    pub floating: usize,
+}
+
+/// ext2spice appends `$ **FLOATING` to the capacitors of metal islands. A `$` after
+/// white space starts an inline comment in ngspice as well, so it is cut the same way.
+pub fn read_magic(text: &str, top: &str) -> Result<MagicNetlist> {
+    let mut floating = 0;
+    let mut kept = String::with_capacity(text.len());
+    for (offset, line) in text.lines().enumerate() {
+        let cut = match line.find(" $") {
+            Some(position) => {
+                let comment = line[position + 2..].trim();
+                if comment != "**FLOATING" {
+                    bail!("line {}: unknown ext2spice annotation '{}'", offset + 1, comment);
+                }
+                floating += 1;
+                &line[..position]
+            }
+            None => line,
+        };
+        kept.push_str(cut);
+        kept.push('\n');
+    }
+    let library = parse(&kept).context("reading Magic's netlist")?;
+    let netlist = flatten_library(&library, top)?;
+    for element in &netlist.elements {
+        match element.kind() {
+            'X' | 'R' | 'C' => {}
+            other => bail!("{}: Magic wrote a card of kind {}, which the reduction does not handle", element.name, other),
+        }
+    }
+    Ok(MagicNetlist { netlist, floating })
+}
+
+// NUMBERS
+
+/// A SPICE number with its scale suffix (`0.30746f`, `10m`, `2meg`).
+pub fn spice_number(text: &str) -> Result<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower
+        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
+        .or_else(|| {
+            // An 'e' that is not followed by a digit or sign is not an exponent.
+            let position = lower.find('e')?;
+            let next = lower[position + 1..].chars().next();
+            (!matches!(next, Some(c) if c.is_ascii_digit() || c == '-' || c == '+')).then_some(position)
+        })
+        .unwrap_or(lower.len());
+    let (number, suffix) = lower.split_at(split);
+    let scale = match suffix {
+        "" => 1.0,
+        "t" => 1e12,
+        "g" => 1e9,
+        "meg" => 1e6,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => bail!("'{}' has an unknown scale suffix", text),
+    };
+    let value: f64 = number.parse().map_err(|_| anyhow!("'{}' is not a number", text))?;
+    Ok(value * scale)
+}
+
+fn format_value(value: f64) -> String {
+    let text = format!("{}", value);
+    if text.len() <= 12 {
+        text
+    } else {
+        format!("{:.9e}", value)
+    }
+}
+
+// PORTS AND SUPPLY PIECES
+
+/// Puts the ports in the kit's order. Both lists must hold the same names.
+pub fn reorder_ports(netlist: &mut FlatNetlist, kit_ports: &[String]) -> Result<()> {
+    let ours: HashSet<&str> = netlist.ports.iter().map(String::as_str).collect();
+    let kit: HashSet<&str> = kit_ports.iter().map(String::as_str).collect();
+    let mut missing: Vec<&str> = kit.difference(&ours).copied().collect();
+    let mut extra: Vec<&str> = ours.difference(&kit).copied().collect();
+    missing.sort();
+    extra.sort();
+    if !missing.is_empty() || !extra.is_empty() {
+        bail!(
+            "the layout's ports differ from the kit schematic's: missing {:?}, not in the schematic {:?}",
+            missing,
+            extra
+        );
+    }
+    netlist.ports = kit_ports.to_vec();
+    Ok(())
+}
+
+/// Nets drawn as separate labelled pieces of one supply, joined as the pad ring joins them.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Join {
+    pub net: String,
+    pub pieces: Vec<String>,
+}
+
+/// Renames every listed piece to its supply and drops it from the ports. A listed piece
+/// that the layout lacks is an error.
+pub fn join_pieces(netlist: &mut FlatNetlist, joins: &[Join]) -> Result<()> {
+    let mut rename: HashMap<&str, &str> = HashMap::new();
+    for join in joins {
+        for piece in &join.pieces {
+            if rename.insert(piece.as_str(), join.net.as_str()).is_some() {
+                bail!("supply piece {} is listed twice", piece);
+            }
+        }
+    }
+    let mut seen: HashSet<String> = HashSet::new();
+    netlist.ports.retain(|port| match rename.get(port.as_str()) {
+        Some(_) => {
+            seen.insert(port.clone());
+            false
+        }
+        None => true,
+    });
+    for element in &mut netlist.elements {
+        for node in &mut element.nodes {
+            if let Some(net) = rename.get(node.as_str()) {
+                seen.insert(node.clone());
+                *node = net.to_string();
+            }
+        }
+    }
+    for piece in rename.keys() {
+        if !seen.contains(*piece) {
+            bail!("supply piece {} is not in the layout", piece);
+        }
+    }
+    Ok(())
+}
+
+// EXACT REDUCTIONS
+
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Reductions {
+    /// Fingers folded into another instance of the same nets, model and size.
+    pub merged_fingers: usize,
+    pub zero_capacitors: usize,
+    pub dangling_capacitors: usize,
+}
+
+const JUNCTION_PARAMS: [&str; 4] = ["ad", "as", "pd", "ps"];
+
+fn is_ground(node: &str) -> bool {
+    node == "0" || node.eq_ignore_ascii_case("gnd")
+}
+
+/// Transistor fingers with the same drain, gate, source and bulk nets (in that order), model and
+/// every parameter other than junction area and perimeter. ngspice multiplies an
+/// instance with `m` as a whole, so the merged instance takes the mean area and
+/// perimeter and their sums are kept. A finger drawn the other way round keeps its own
+/// instance, because its drain and source junctions differ.
+fn finger_key(element: &Element) -> Option<String> {
+    let model = element.model()?.to_ascii_lowercase();
+    if element.kind() != 'X' || !model.starts_with(LEAF_PREFIX) || !model.contains("fet") || element.nodes.len() != 4 {
+        return None;
+    }
+    let mut key = element.nodes.join(" ");
+    key.push('|');
+    key.push_str(element.model()?);
+    let mut others: Vec<String> = element
+        .params()
+        .filter(|param| {
+            let name = param.split('=').next().unwrap_or_default().to_ascii_lowercase();
+            !JUNCTION_PARAMS.contains(&name.as_str()) && name != "m"
+        })
+        .map(|param| param.to_ascii_lowercase())
+        .collect();
+    others.sort();
+    key.push('|');
+    key.push_str(&others.join(" "));
+    Some(key)
+}
+
+fn multiplier(element: &Element) -> Result<f64> {
+    match element.param("m") {
+        Some(text) => spice_number(text).with_context(|| format!("m of {}", element.name)),
+        None => Ok(1.0),
+    }
+}
+
+fn merge_fingers(elements: Vec<Element>) -> Result<(Vec<Element>, usize)> {
+    let mut groups: BTreeMap<String, Vec<usize>> = BTreeMap::new();
+    for (index, element) in elements.iter().enumerate() {
+        if let Some(key) = finger_key(element) {
+            groups.entry(key).or_default().push(index);
+        }
+    }
+    let mut merged_into: HashMap<usize, Vec<usize>> = HashMap::new();
+    let mut absorbed: HashSet<usize> = HashSet::new();
+    for members in groups.values() {
+        if members.len() > 1 {
+            merged_into.insert(members[0], members.clone());
+            absorbed.extend(members[1..].iter().copied());
+        }
+    }
+
+    let mut kept = Vec::with_capacity(elements.len() - absorbed.len());
+    for (index, element) in elements.iter().enumerate() {
+        if absorbed.contains(&index) {
+            continue;
+        }
+        let Some(members) = merged_into.get(&index) else {
+            kept.push(element.clone());
+            continue;
+        };
+        let mut total_m = 0.0;
+        let mut sums = [0.0; 4];
+        for &member in members {
+            let finger = &elements[member];
+            let m = multiplier(finger)?;
+            total_m += m;
+            for (sum, name) in sums.iter_mut().zip(JUNCTION_PARAMS) {
+                let text = finger
+                    .param(name)
+                    .with_context(|| format!("finger {} has no {}", finger.name, name))?;
+                *sum += m * spice_number(text).with_context(|| format!("{} of {}", name, finger.name))?;
+            }
+        }
+        let mut tail = vec![element.tail[0].clone()];
+        for token in &element.tail[1..] {
+            let name = token.split('=').next().unwrap_or_default().to_ascii_lowercase();
+            if name == "m" || JUNCTION_PARAMS.contains(&name.as_str()) {
+                continue;
+            }
+            tail.push(token.clone());
+        }
+        for (sum, name) in sums.iter().zip(JUNCTION_PARAMS) {
+            tail.push(format!("{}={}", name, format_value(sum / total_m)));
+        }
+        tail.push(format!("m={}", format_value(total_m)));
+        kept.push(Element { name: element.name.clone(), nodes: element.nodes.clone(), tail });
+    }
+    Ok((kept, absorbed.len()))
+}
+
+fn capacitance(element: &Element) -> Result<f64> {
+    let value = element.tail.first().with_context(|| format!("{} has no value", element.name))?;
+    spice_number(value).with_context(|| format!("value of {}", element.name))
+}
+
+/// Merges parallel fingers, drops zero-valued capacitors, then drops capacitors with an
+/// end that touches nothing else, until none is left. Coupling stays.
+pub fn reduce(netlist: &mut FlatNetlist) -> Result<Reductions> {
+    let mut reductions = Reductions::default();
+    let (elements, merged) = merge_fingers(std::mem::take(&mut netlist.elements))?;
+    reductions.merged_fingers = merged;
+
+    let mut kept = Vec::with_capacity(elements.len());
+    for element in elements {
+        if element.kind() == 'C' && capacitance(&element)? == 0.0 {
+            reductions.zero_capacitors += 1;
+        } else {
+            kept.push(element);
+        }
+    }
+
+    let ports: HashSet<String> = netlist.ports.iter().cloned().collect();
+    loop {
+        let mut uses: HashMap<&str, usize> = HashMap::new();
+        for element in &kept {
+            for node in &element.nodes {
+                *uses.entry(node.as_str()).or_insert(0) += 1;
+            }
+        }
+        let dangling: Vec<bool> = kept
+            .iter()
+            .map(|element| {
+                element.kind() == 'C'
+                    && element.nodes.iter().any(|node| {
+                        !is_ground(node) && !ports.contains(node) && uses[node.as_str()] == 1
+                    })
+            })
+            .collect();
+        let count = dangling.iter().filter(|&&drop| drop).count();
+        if count == 0 {
+            break;
+        }
+        reductions.dangling_capacitors += count;
+        let mut flags = dangling.into_iter();
+        kept.retain(|_| !flags.next().unwrap_or(false));
+    }
+    netlist.elements = kept;
+    Ok(reductions)
+}
+
+/// Parasitic capacitors removed, for a match against a schematic that has none.
+pub fn without_capacitors(netlist: &FlatNetlist) -> FlatNetlist {
+    FlatNetlist {
+        name: netlist.name.clone(),
+        ports: netlist.ports.clone(),
+        elements: netlist.elements.iter().filter(|element| element.kind() != 'C').cloned().collect(),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LAYOUT: &str = "\
+* NGSPICE file created from pad.ext - technology: sky130A
+
+.subckt pad A Y VDD VSS
+X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=1 l=0.15
+X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.3 ps=2.6 w=1 l=0.15
+X2 VSS A Y VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=1 l=0.15
+X3 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=2 l=0.15
+X4 Y A VDD VDD sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+R0 Y out_m1# sky130_fd_pr__res_generic_m1 w=0.26 l=10m
+X5 Y Y sky130_fd_pr__res_generic_po w=0.33 l=4
+X6 Y Y sky130_fd_pr__res_generic_po w=0.33 l=4
+C0 Y A 0
+C1 Y A 0.25f
+C2 island# VSS 1.5f $ **FLOATING
+C3 island# Y 0.5f
+C4 stub# Y 0.1f
+C5 tail# stub# 0.1f
+C6 A VSS 2.0f
+.ends
+";
+
+    fn layout() -> FlatNetlist {
+        read_magic(LAYOUT, "pad").unwrap().netlist
+    }
+
+    fn find<'a>(netlist: &'a FlatNetlist, name: &str) -> &'a Element {
+        netlist.elements.iter().find(|element| element.name == name).unwrap()
+    }
+
+    #[test]
+    fn numbers_with_suffixes() {
+        assert_eq!(spice_number("0.30746f").unwrap(), 0.30746e-15);
+        assert_eq!(spice_number("10m").unwrap(), 0.01);
+        assert_eq!(spice_number("2MEG").unwrap(), 2e6);
+        assert_eq!(spice_number("1e-3").unwrap(), 1e-3);
+        assert_eq!(spice_number("5.57").unwrap(), 5.57);
+        assert!(spice_number("3x").is_err());
+        assert!(spice_number("f").is_err());
+        assert!(spice_number("").is_err());
+    }
+
+    #[test]
+    fn reads_floating_marks_and_refuses_others() {
+        let read = read_magic(LAYOUT, "pad").unwrap();
+        assert_eq!(read.floating, 1);
+        assert_eq!(read.netlist.elements.len(), 15);
+        let other = LAYOUT.replace("$ **FLOATING", "$ **SOMETHING");
+        assert!(read_magic(&other, "pad").is_err());
+        let stray = LAYOUT.replace("C6 A VSS 2.0f", "L1 A VSS 1n");
+        assert!(read_magic(&stray, "pad").is_err());
+    }
+
+    #[test]
+    fn fingers_merge_with_summed_junctions() {
+        let mut netlist = layout();
+        let reductions = reduce(&mut netlist).unwrap();
+        assert_eq!(reductions.merged_fingers, 1);
+        let merged = find(&netlist, "X0");
+        assert_eq!(merged.param("m"), Some("2"));
+        // X0 and X1 in the same orientation: ad 0.3 + 0.15, as 0.15 + 0.3
+        assert_eq!(spice_number(merged.param("ad").unwrap()).unwrap() * 2.0, 0.45);
+        assert_eq!(spice_number(merged.param("ps").unwrap()).unwrap() * 2.0, 3.9);
+        // reversed orientation and another width stay apart
+        assert!(netlist.elements.iter().any(|element| element.name == "X2"));
+        assert!(netlist.elements.iter().any(|element| element.name == "X3"));
+        assert!(!netlist.elements.iter().any(|element| element.name == "X1"));
+        // resistors are not fingers
+        assert!(netlist.elements.iter().any(|element| element.name == "X6"));
+    }
+
+    #[test]
+    fn existing_multipliers_weigh_the_mean() {
+        let text = LAYOUT
+            .replace("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3", "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 m=3 ad=0.3");
+        let mut netlist = read_magic(&text, "pad").unwrap().netlist;
+        reduce(&mut netlist).unwrap();
+        let merged = find(&netlist, "X0");
+        assert_eq!(merged.param("m"), Some("4"));
+        let ad = spice_number(merged.param("ad").unwrap()).unwrap();
+        assert!((ad * 4.0 - (3.0 * 0.3 + 0.15)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn zero_and_dangling_capacitors_go_and_coupling_stays() {
+        let mut netlist = layout();
+        let reductions = reduce(&mut netlist).unwrap();
+        assert_eq!(reductions.zero_capacitors, 1);
+        // C5 hangs on tail#, and then C4 on stub#
+        assert_eq!(reductions.dangling_capacitors, 2);
+        for kept in ["C1", "C2", "C3", "C6", "R0"] {
+            assert!(netlist.elements.iter().any(|element| element.name == kept), "{} was dropped", kept);
+        }
+        for dropped in ["C0", "C4", "C5"] {
+            assert!(!netlist.elements.iter().any(|element| element.name == dropped), "{} was kept", dropped);
+        }
+    }
+
+    #[test]
+    fn a_capacitor_on_a_port_is_kept() {
+        let text = LAYOUT.replace(".subckt pad A Y VDD VSS", ".subckt pad A Y VDD VSS tail#");
+        let mut netlist = read_magic(&text, "pad").unwrap().netlist;
+        let reductions = reduce(&mut netlist).unwrap();
+        assert_eq!(reductions.dangling_capacitors, 0);
+    }
+
+    #[test]
+    fn garbled_values_fail() {
+        let text = LAYOUT.replace("C1 Y A 0.25f", "C1 Y A 0.25q");
+        assert!(reduce(&mut read_magic(&text, "pad").unwrap().netlist).is_err());
+        let text = LAYOUT.replace("ad=0.15 pd=1.3 as=0.3", "ad=0.15 pd=1.3");
+        assert!(reduce(&mut read_magic(&text, "pad").unwrap().netlist).is_err());
+    }
+
+    #[test]
+    fn ports_take_the_kit_order() {
+        let mut netlist = layout();
+        let kit: Vec<String> = ["VSS", "VDD", "Y", "A"].iter().map(|s| s.to_string()).collect();
+        reorder_ports(&mut netlist, &kit).unwrap();
+        assert_eq!(netlist.ports, kit);
+        let short: Vec<String> = ["VSS", "VDD", "Y"].iter().map(|s| s.to_string()).collect();
+        assert!(reorder_ports(&mut layout(), &short).is_err());
+        let other: Vec<String> = ["VSS", "VDD", "Y", "B"].iter().map(|s| s.to_string()).collect();
+        assert!(reorder_ports(&mut layout(), &other).is_err());
+    }
+
+    #[test]
+    fn pieces_join_their_supply() {
+        let text = LAYOUT
+            .replace("X4 Y A VDD VDD", "X4 Y A VDD_uq1 VDD")
+            .replace(".subckt pad A Y VDD VSS", ".subckt pad A Y VDD VSS VDD_uq1");
+        let mut netlist = read_magic(&text, "pad").unwrap().netlist;
+        let joins = vec![Join { net: "VDD".into(), pieces: vec!["VDD_uq1".into()] }];
+        join_pieces(&mut netlist, &joins).unwrap();
+        assert_eq!(find(&netlist, "X4").nodes, ["Y", "A", "VDD", "VDD"]);
+        assert_eq!(netlist.ports, ["A", "Y", "VDD", "VSS"]);
+        let stale = vec![Join { net: "VDD".into(), pieces: vec!["VDD_uq2".into()] }];
+        assert!(join_pieces(&mut layout(), &stale).is_err());
+        let twice = vec![
+            Join { net: "VDD".into(), pieces: vec!["VDD_uq1".into()] },
+            Join { net: "VSS".into(), pieces: vec!["VDD_uq1".into()] },
+        ];
+        assert!(join_pieces(&mut read_magic(&text, "pad").unwrap().netlist, &twice).is_err());
+    }
+}

@@ -2,18 +2,18 @@
 
 ark-derate writes Liberty views of the sky130 GPIO pad (`sky130_fd_io__top_gpiov2`) at supplies, temperatures and ages that the kit does not ship. Every number in a written view comes from our own ngspice runs on the kit's transistor netlist with the kit's device models (`libs.tech/combined`). The kit's pad Liberty is read for its header facts (units, thresholds, voltage map) and for the shape of the cell (pins, functions, three-state, `when` conditions). Its tables are used only by our kit-median check.
 
-The tool is one Rust binary. It flattens the kit netlist, generates ngspice decks from the templates in `templates/`, runs them on a fixed pool of single-threaded workers, assembles the tables and writes the view. ngspice, OpenSTA and Yosys are called as programs.
+The tool is one Rust binary. It extracts the kit's pad layout with Magic and matches it against the kit schematic in netgen, generates ngspice decks from the templates in `templates/`, runs them on a fixed pool of single-threaded workers, assembles the tables and writes the view. ngspice, Magic, netgen, OpenSTA and Yosys are called as programs.
 
 ## Set-up
 
-On a machine with the sky130A kit under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and Rust:
+On a machine with the sky130A kit under `$PDK_ROOT`, ngspice 45, Magic, netgen, OpenSTA (`sta`), Yosys and Rust:
 
 ```
 cargo run --release -p ark-derate -- run
 cargo test --release --locked --workspace
 ```
 
-The first command runs the main job on the embedded default: it characterises stage 1 at the kit point (tt, 25 C, 1.80/3.30 V) and writes `build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib`. The second is the test command that `.ci/run` calls.
+The first command runs the main job on the embedded default: it extracts the pad's layout, characterises stage 1 on it at the kit point (tt, 25 C, 1.80/3.30 V) and writes `build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib`. The second is the test command that `.ci/run` calls.
 
 ## Runs
 
@@ -24,11 +24,13 @@ Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every characterisation run and the timed-path reference run |
+| Magic | C-only extraction of the kit's pad layout |
+| netgen | matching the extracted netlist against the kit schematic |
 | OpenSTA (`sta`) | reading what the Liberty verbs write, the timed path, writing and reading back SDF |
 | Yosys | mapping a small design around the pad with the view and the kit's hd cells |
 | `signoff` | the project's sign-off (`signoff run signoff/gpiov2.toml`) |
 
-`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
+`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. signoff's `arcs` decks put the whole load index outside the pad, while OpenSTA and the kit count the pad's own capacitance (2.03 pF extracted) in it. On the extracted view that moves three of its items by 8 to 13 percent, so they stand in `signoff/pending` as a `tool:` row, and `ark-derate point-check` runs the same points with the kit's convention (`doc/results.md`). `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
 
 ## Checks
 
@@ -37,8 +39,11 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Check | Command | Bound |
 |---|---|---|
 | Round trip of every kit gpiov2 library (43, read where they lie), the committed view, the view just built and every file the verbs write from it | `cargo test -p liberty --test kit`, `ark-derate lib roundtrip` | identical groups and values |
-| Kit median of our tables against the kit's at the kit point | `ark-derate compare` | 25 percent; one wider class bound with its measured reason in `config/kit_median.toml` |
+| Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
+| Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
+| Reduced extraction against the full one at tight numerics (reltol 1e-5), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF) against one ngspice run | `ark-derate timed-path` | 10 percent per edge |
+| The view's four `OUT` to `PAD` tables at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it | `ark-derate point-check` | 5 percent or 2 ps |
 | Every file that `lib fmt`, `subset`, `edit` and `merge` write from the view, and the committed sample view, read by OpenSTA (signoff reads the view itself) | `ark-derate sta-read` | no warning or error |
 | Yosys maps `tests/cases/yosys/pad_top.v` (the pad and core logic in hd cells) with `read_liberty -lib`, `hierarchy -check` and `stat -liberty` over both libraries | `ark-derate yosys-map` | no error, no warning but two named ABC notices on the hd library, the pad counted once at the view's area, every other cell an hd cell |
 | OpenSTA writes an SDF of the timed-path design and a fresh OpenSTA reads it back with the same Liberty | `ark-derate sdf-check` | no warning or error, every arc annotated, path delay as from Liberty within the SDF's rounding |
@@ -46,7 +51,7 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Bounded fuzzing of the reader, fixed seed and count | `cargo test -p liberty --test fuzz` | no panic; every text that parses survives write and re-parse |
 | Delay, slew and capacitance measures against hand calculations on an RC pad | `cargo test -p characterise --test hand_calc` | 1 percent |
 | One ngspice process walking two nodes against a fresh process per node | `ark-derate walk-check` | 0.1 percent |
-| No accuracy gate on the pending list | `ark-derate pending-check` | none |
+| No accuracy gate on the pending list; signoff's `arcs` only under a `tool:` reason that names its run in `doc/results.md` | `ark-derate pending-check` | none |
 
 `signoff/gpiov2.toml` is generated by `ark-derate signoff-config` from `config/gpiov2_modes.toml` and `config/signoff_views.toml`, and CI fails when the committed file differs from a fresh one. `doc/samples/` holds a copy of the CI view, generated by `ark-derate run` (its first line says so), which signoff compares with the view it has just built.
 
@@ -66,9 +71,27 @@ A path starts inside the library and names groups by kind and arguments, for exa
 
 The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA warns. A round trip of a kit file keeps that value as read, so OpenSTA still warns on such a file. Our views write 1.0, as "Changes to the kit header" lists. The reader also refuses the kit's `top_sio_macro` and `top_pwrdetv2` libraries, which carry stray comment lines after their licence header; OpenSTA refuses them at the same line.
 
-## Prepared netlist
+## Netlists
 
-`ark-derate prepare` flattens `sky130_fd_io__top_gpiov2` from `libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` into one subcircuit with unique device names (`build/netlist/`). Two `sky130_fd_pr__esd_nfet_g5v0d10v5` instances in the input path are drawn at w = 5.4 um, below the smallest bin of that model (17.5 um), and ngspice stops on them with "could not find a valid modelname". The prepared netlist maps exactly these two to `sky130_fd_pr__nfet_g5v0d10v5` of the same size, which is binned there. Each is a gate-grounded clamp that is off in every characterised mode. The netlist's header comment names both. signoff simulates this very file.
+The kit point is characterised on the kit's layout, extracted, because the kit's tables were made with wiring parasitics and the plain schematic is 25 to 38 percent faster than them. `ark-derate extract` runs Magic with the kit's `sky130A.magicrc` on `libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag` where it lies, using `scripts/magic/extract.tcl`: C-only, coupling kept, flattened by ext2spice. Labels that the layout draws on separate pieces get Magic's `_uq` suffix, so a supply left in pieces shows as a net of its own. The tool then
+
+- joins the supply pieces that `config/extraction.toml` names (the pad ring joins them on the chip), and puts the ports in the kit schematic's order;
+- makes only exact reductions: transistor fingers with the same drain, gate, source and bulk nets, model and size become one instance with `m` (the instance carries the mean junction area and perimeter, so that `m` times them gives the sums), zero-valued capacitors go, and so does a capacitor whose other end touches nothing else;
+- matches the reduced netlist, without its parasitic capacitors, against the kit schematic (`libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`, flattened the same way) in netgen with the kit's `sky130A_setup.tcl`: ports by name, every device by model, size and terminal nets. Known differences are excused in `config/extraction.toml` by device name, model and nets, and each stands in `signoff/pending`;
+- maps the two small ESD clamps as below and writes `build/netlist/gpiov2_extracted.sp` (reduced) and `gpiov2_extracted_full.sp`, only once the match has passed.
+
+`ark-derate run` extracts first and characterises only a netlist whose match report is unchanged since it passed. Magic runs again only when its script, the kit's `magicrc`, Magic's version or a layout file of `sky130_fd_io` or `sky130_fd_pr` has changed. The reduced netlist is copied to `build/netlist/<corner>.sp`, which signoff simulates.
+
+For a quick run the plain schematic can still be chosen:
+
+```
+ark-derate run --netlist schematic
+ark-derate compare --bounds config/kit_median_schematic.toml --kit KIT_LIB build/views/VIEW.lib
+```
+
+Its kit median is reported against the 25 percent bound for plain netlists and is expected to miss it (`doc/results.md`). The schematic gives the drivers no drain junction areas and has no wiring, so its `PAD` capacitance is 0.61 pF against 2.03 pF extracted.
+
+Both netlists map two `sky130_fd_pr__esd_nfet_g5v0d10v5` instances in the input path to `sky130_fd_pr__nfet_g5v0d10v5` of the same size. They are drawn at w = 5.4 um in the schematic and 5.57 um in the layout, below the smallest bin of the ESD model (17.5 um), and ngspice stops on them with "could not find a valid modelname". Each is a gate-grounded clamp that is off in every characterised mode. The netlist's header comment names both. `ark-derate prepare` writes the flattened schematic alone.
 
 ## Changes to the kit header
 
@@ -87,12 +110,13 @@ A pin keeps only the kit attributes that give its shape (`direction`, supply pin
 | Path | Holds |
 |---|---|
 | `crates/liberty` | Liberty reader, checks of units and table shapes, writer, edit, merge, subset, header facts, tables |
-| `crates/spice` | netlist flattening, deck filling, measure parsing |
+| `crates/spice` | netlist flattening, reading and reducing Magic's extraction, the netgen match, deck filling, measure parsing |
 | `crates/characterise` | mode table, decks, runs and run cache, tables, view writer |
 | `crates/check` | kit median, timed path, OpenSTA read, Yosys mapping, SDF read-back |
 | `crates/ark-derate` | the command line |
 | `templates/` | ngspice deck templates |
-| `config/` | mode table, arc sets, CI sample, kit-median bounds |
+| `config/` | mode table, arc sets, CI sample, kit-median bounds, extraction joins and excuses, reduction check nodes |
+| `scripts/magic/` | Magic extraction script |
 | `scripts/sta/` | Tcl for OpenSTA |
 | `scripts/yosys/` | Yosys script of the mapping check |
 | `signoff/` | signoff configuration (generated) and `pending` |

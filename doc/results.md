@@ -23,8 +23,74 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-3 | d2ecf88 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the Liberty verbs, Yosys mapping and SDF read-back | 10 min 54 s, `SIGNOFF PASS` |
 | ci-8core-4 | 7ead350 | the same, after the three checks took one tool runner | 12 min 23 s, `SIGNOFF PASS` |
 | ci-2core-2 | 452de13 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache (a README line after 7ead350) | 17 min 4 s, `SIGNOFF PASS` |
+| extract-1 | @@C1@@ | `ark-derate extract` (Magic, reduction, netgen match) | 3 min 8 s, of which Magic about 3 min |
+| ci-sample-4 | @@C1@@ | `ark-derate run --jobs 8` on the extracted netlist (kit point, stage 1) | 2 min 43 s, 14 min 53 s of CPU |
+| kit-median-4 | @@C1@@ | `ark-derate compare --kit <kit tt library> build/views/...tt_025C_1v80_3v30.lib` | under 1 s |
+| timed-path-4 | @@C1@@ | `ark-derate timed-path --view ... --netlist build/netlist/tt_025C_1v80_3v30.sp` (extracted) | 3 min 33 s |
+| signoff-arcs-3 | @@C1@@ | `signoff run signoff/gpiov2.toml --only arcs` on the ci-sample-4 view | 25 min 38 s |
+| pad-cap-1 | @@C1@@ | the `PAD` capacitance deck of ci-sample-4 on three netlists | about 2 min |
 
-## Kit median (kit-median-3)
+## Extracted netlist (extract-1)
+
+Magic 8.3.629 extracted the kit's `sky130_fd_io__top_gpiov2.mag` C-only with coupling, and ext2spice flattened it. Magic reported 79 extraction errors in its feedback (48 in `gpiov2_buf_localesd`, 9 in `gpio_opathv2`, 22 at the top level); none of them changed a device, as the match below shows.
+
+| Netlist | Devices | Capacitors | Cards |
+|---|---|---|---|
+| full extraction | 2048 | 18,617 | 20,665 |
+| reduced | 1478 | 11,054 | 12,532 |
+
+The reduction merged 570 transistor fingers, dropped 7474 zero-valued capacitors and 89 capacitors whose other end touched nothing else. 520 capacitors sit on metal islands that ext2spice marks `**FLOATING`; they couple and stay, and `.option rshunt=1e12` in our decks gives them a DC path. The drain junctions on `PAD` add up to 213.4 um2 and 365.4 um of perimeter on each of the nfet and pfet sides, in the full and the reduced netlist alike.
+
+### Match against the kit schematic
+
+netgen 1.5.321 with the kit's `sky130A_setup.tcl` matched the reduced netlist, without its parasitic capacitors, against the kit schematic flattened by our reader: `Final result: Circuits match uniquely.`, with no property error and the pin lists equal. After netgen's own parallel and series merging both sides hold 1098 devices on 626 nets, and before it both hold the same count of every model (686 `nfet_g5v0d10v5` and 686 `pfet_g5v0d10v5` fingers, 131 `res_generic_m1`, 78 `res_generic_m2`, 37 `res_generic_po`, and so on).
+
+| Difference | Seen | Excused by |
+|---|---|---|
+| `VDDIO` drawn in two labelled pieces | `VDDIO_uq2` after `extract unique`, 403 cards | join in `config/extraction.toml` |
+| `VSSIO` in two pieces | `VSSIO_uq2`, 216 cards | join |
+| `VSSA` in two pieces | `VSSA_uq6`, 153 cards | join |
+| ESD clamp `X1066` (`IN_H` to `VSSD`) | w = 5.57 um against 5.4 um | size excuse by name, model and nets |
+| ESD clamp `X1067` (`VDDIO_Q` to `IN_H`) | w = 5.57 um against 5.4 um | size excuse |
+
+Each stands in `signoff/pending` under `ark:extract:`. The two more `res_generic_m1` on `VDDIO_Q` that signoff's own extraction had reported did not appear here: our extraction holds 131 of them, as the schematic does. The kit's setup allows ESD transistors 7 percent on w, which would cover the clamps, but they are named instead so that the match does not rest on that allowance. The small cases under `tests/cases/extract/` check that a device moved to another net, a device of another size, a supply piece left apart and a missing port each fail (`cargo test -p spice --test lvs`).
+
+### Pin capacitances (ci-sample-4, pad-cap-1)
+
+| Pin | Schematic | Extracted | Kit |
+|---|---|---|---|
+| `OUT` | 0.0112 pF | 0.0460 pF | 0.0368 pF |
+| `PAD`, driver off | 0.611 pF | 2.029 pF | 1.117 pF |
+
+pad-cap-1 ran the `PAD` capacitance deck on three netlists: the schematic (0.612 pF), the extraction without its capacitors (0.982 pF) and the extraction without its capacitors and with every junction area and perimeter set to 0 (0.613 pF). The schematic gives the output drivers no drain junction areas, which the layout adds (0.37 pF). The remaining 1.05 pF is wiring: 0.575 pF on the net named `PAD` itself, as the probe found, and the rest on the metal that the `res_generic_m1` and `res_generic_m2` links join to it. Our `PAD` capacitance is therefore 1.8 times the kit's. The first load index of the CI sample moved from 1.6 to 2.4 pF, above it.
+
+## Kit median on the extracted netlist (kit-median-4)
+
+Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) on the extracted netlist against the kit's tt tables of the same arc and `when`, over our 12 entries. Ours are the slower.
+
+| Table | Median | Worst | Worst at (slew, load) | Bound |
+|---|---|---|---|---|
+| `cell_rise` | 3.41 % | 6.37 % | 0.01 ns, 8 pF | 10 % |
+| `cell_fall` | 4.25 % | 6.34 % | 1.5 ns, 8 pF | 10 % |
+| `rise_transition` | 4.27 % | 8.37 % | 1.5 ns, 4 pF | 10 % |
+| `fall_transition` | 4.56 % | 8.45 % | 0.01 ns, 2.4 pF | 10 % |
+
+Every class passes the 10 percent bound, and `config/kit_median.toml` no longer carries a wider class. The worst `cell_fall` entry by hand: the kit's table, interpolated at 1.5 ns and 8 pF, gives 4.9370 ns, ours is 5.2502 ns, and (5.2502 - 4.9370) / 4.9370 = 6.34 percent.
+
+## Timed path on the extracted netlist (timed-path-4)
+
+| Edge | OpenSTA | ngspice | Error | Bound |
+|---|---|---|---|---|
+| rise | 5.0053 ns | 5.0110 ns | 0.11 % | 10 % |
+| fall | 5.2876 ns | 5.2843 ns | 0.06 % | 10 % |
+
+OpenSTA puts 10 pF plus our 2.03 pF pin capacitance on the net, and our tables give the delay of the pad with 10 pF outside it, as the direct run does.
+
+## signoff on the extracted view (signoff-arcs-3)
+
+signoff's `arcs` passed 6 of 9 items and failed three, all on the fall edge: slew at 0.5 ns and 15.6 pF (table 2465 ps, ngspice 2708 ps, -9.0 percent), and delay and slew between points at 1.0 ns and 3.2 pF (4312 against 4692 ps, -8.1 percent, and 1086 against 1243 ps, -12.6 percent). Its decks put the whole index on `PAD` as the external capacitor (`alter cload_pad = 2.4e-12` at index 2.4 pF), on top of the 2.03 pF inside the extracted pad, while OpenSTA and the kit count the pin in the index. The gap was about 5 percent with the schematic's 0.61 pF and is now three times that pin. Tables made signoff's way would be ours shifted by 2.03 pF along the load axis. Compared with the kit's that way (our view with 2.03 pF taken off every load index), three of the four medians miss the 10 percent bound (`cell_fall` 12.03, `cell_rise` 11.02 and `fall_transition` 14.83 percent, `rise_transition` 4.72), against 3.4 to 4.6 percent as built. The kit's tables therefore follow the convention of ours and of OpenSTA. Our tables keep it. The timed path above and the point check below stand in for the three items, which stand in `signoff/pending` as a `tool:` row.
+
+## Kit median on the plain schematic netlist (kit-median-3)
 
 Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) against the kit's tt tables of the same arc and `when`, over our 12 entries, all inside the kit's index range. The kit table is interpolated bilinearly at our index points.
 
@@ -35,7 +101,7 @@ Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) against the kit's tt tables of th
 | `rise_transition` | 34.28 % | 38.00 % | 0.01 ns, 1.6 pF | 50 % |
 | `fall_transition` | 17.67 % | 20.70 % | 1.5 ns, 4 pF | 50 % |
 
-Three medians miss the plain bound of 25 percent. The class `OUT:PAD:combinational` carries one wider bound of 50 percent (twice the plain one) in `config/kit_median.toml`, with its measured reason. Our pin capacitances from ci-sample-3 are 0.0112 pF on `OUT` and 0.611 pF on `PAD`, against the kit's 0.0368 pF and 1.117 pF, so the kit's numbers include wiring that the plain netlist lacks. The extracted netlist of a later stage is meant to bring the bound back.
+These figures were made on the plain schematic netlist before the kit point moved to the extracted one. Three medians missed the bound of 25 percent for plain netlists, and the class then carried a wider bound of 50 percent. Our pin capacitances from ci-sample-3 were 0.0112 pF on `OUT` and 0.611 pF on `PAD`, against the kit's 0.0368 pF and 1.117 pF.
 
 The worst `cell_rise` entry, worked out from the kit's numbers: the kit gives 3.2670 ns at 1.4975 pF and 3.7188 ns at 3.4624 pF for slew 0.01 ns. At 1.6 pF linear interpolation gives 3.2670 + (1.6 - 1.4975) / (3.4624 - 1.4975) x 0.4518 = 3.2906 ns. Ours is 2.2134 ns, so the error is (3.2906 - 2.2134) / 3.2906 = 32.74 percent, as reported.
 
