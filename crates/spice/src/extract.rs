@@ -160,17 +160,15 @@ pub struct Reductions {
     pub dangling_capacitors: usize,
 }
 
-const JUNCTION_PARAMS: [&str; 4] = ["ad", "as", "pd", "ps"];
-
 fn is_ground(node: &str) -> bool {
     node == "0" || node.eq_ignore_ascii_case("gnd")
 }
 
 /// Transistor fingers with the same drain, gate, source and bulk nets (in that order), model and
-/// every parameter other than junction area and perimeter. ngspice multiplies an
-/// instance with `m` as a whole, so the merged instance takes the mean area and
-/// perimeter and their sums are kept. A finger drawn the other way round keeps its own
-/// instance, because its drain and source junctions differ.
+/// parameters, junction areas and perimeters included. ngspice multiplies an instance with
+/// `m` as a whole, so m times the common area and perimeter gives their sums. Fingers whose
+/// junctions differ stay apart: merging them at the mean moved the extracted PAD capacitance
+/// by 0.18 percent. A finger drawn the other way round keeps its own instance too.
 fn finger_key(element: &Element) -> Option<String> {
     let model = element.model()?.to_ascii_lowercase();
     if element.kind() != 'X' || !model.starts_with(LEAF_PREFIX) || !model.contains("fet") || element.nodes.len() != 4 {
@@ -181,10 +179,7 @@ fn finger_key(element: &Element) -> Option<String> {
     key.push_str(element.model()?);
     let mut others: Vec<String> = element
         .params()
-        .filter(|param| {
-            let name = param.split('=').next().unwrap_or_default().to_ascii_lowercase();
-            !JUNCTION_PARAMS.contains(&name.as_str()) && name != "m"
-        })
+        .filter(|param| !param.split('=').next().unwrap_or_default().eq_ignore_ascii_case("m"))
         .map(|param| param.to_ascii_lowercase())
         .collect();
     others.sort();
@@ -225,31 +220,17 @@ fn merge_fingers(elements: Vec<Element>) -> Result<(Vec<Element>, usize)> {
             kept.push(element.clone());
             continue;
         };
-        let mut total_m = 0.0;
-        let mut sums = [0.0; 4];
+        let mut total = 0.0;
         for &member in members {
-            let finger = &elements[member];
-            let m = multiplier(finger)?;
-            total_m += m;
-            for (sum, name) in sums.iter_mut().zip(JUNCTION_PARAMS) {
-                let text = finger
-                    .param(name)
-                    .with_context(|| format!("finger {} has no {}", finger.name, name))?;
-                *sum += m * spice_number(text).with_context(|| format!("{} of {}", name, finger.name))?;
-            }
+            total += multiplier(&elements[member])?;
         }
-        let mut tail = vec![element.tail[0].clone()];
-        for token in &element.tail[1..] {
-            let name = token.split('=').next().unwrap_or_default().to_ascii_lowercase();
-            if name == "m" || JUNCTION_PARAMS.contains(&name.as_str()) {
-                continue;
-            }
-            tail.push(token.clone());
-        }
-        for (sum, name) in sums.iter().zip(JUNCTION_PARAMS) {
-            tail.push(format!("{}={}", name, format_value(sum / total_m)));
-        }
-        tail.push(format!("m={}", format_value(total_m)));
+        let mut tail: Vec<String> = element
+            .tail
+            .iter()
+            .filter(|token| !token.split('=').next().unwrap_or_default().eq_ignore_ascii_case("m") || !token.contains('='))
+            .cloned()
+            .collect();
+        tail.push(format!("m={}", format_value(total)));
         kept.push(Element { name: element.name.clone(), nodes: element.nodes.clone(), tail });
     }
     Ok((kept, absorbed.len()))
@@ -323,7 +304,8 @@ mod tests {
 
 .subckt pad A Y VDD VSS
 X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=1 l=0.15
-X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.3 ps=2.6 w=1 l=0.15
+X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=1 l=0.15
+X7 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.3 ps=2.6 w=1 l=0.15
 X2 VSS A Y VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=1 l=0.15
 X3 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.15 ps=1.3 w=2 l=0.15
 X4 Y A VDD VDD sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
@@ -364,7 +346,7 @@ C6 A VSS 2.0f
     fn reads_floating_marks_and_refuses_others() {
         let read = read_magic(LAYOUT, "pad").unwrap();
         assert_eq!(read.floating, 1);
-        assert_eq!(read.netlist.elements.len(), 15);
+        assert_eq!(read.netlist.elements.len(), 16);
         let other = LAYOUT.replace("$ **FLOATING", "$ **SOMETHING");
         assert!(read_magic(&other, "pad").is_err());
         let stray = LAYOUT.replace("C6 A VSS 2.0f", "L1 A VSS 1n");
@@ -372,33 +354,33 @@ C6 A VSS 2.0f
     }
 
     #[test]
-    fn fingers_merge_with_summed_junctions() {
+    fn identical_fingers_merge() {
         let mut netlist = layout();
         let reductions = reduce(&mut netlist).unwrap();
         assert_eq!(reductions.merged_fingers, 1);
         let merged = find(&netlist, "X0");
         assert_eq!(merged.param("m"), Some("2"));
-        // X0 and X1 in the same orientation: ad 0.3 + 0.15, as 0.15 + 0.3
-        assert_eq!(spice_number(merged.param("ad").unwrap()).unwrap() * 2.0, 0.45);
-        assert_eq!(spice_number(merged.param("ps").unwrap()).unwrap() * 2.0, 3.9);
-        // reversed orientation and another width stay apart
-        assert!(netlist.elements.iter().any(|element| element.name == "X2"));
-        assert!(netlist.elements.iter().any(|element| element.name == "X3"));
+        assert_eq!(merged.param("ad"), Some("0.3"));
+        assert_eq!(merged.param("ps"), Some("1.3"));
         assert!(!netlist.elements.iter().any(|element| element.name == "X1"));
+        // other junctions, reversed orientation and another width stay apart
+        for apart in ["X7", "X2", "X3"] {
+            assert!(netlist.elements.iter().any(|element| element.name == apart), "{} was merged", apart);
+        }
         // resistors are not fingers
         assert!(netlist.elements.iter().any(|element| element.name == "X6"));
     }
 
     #[test]
-    fn existing_multipliers_weigh_the_mean() {
+    fn existing_multipliers_add_up() {
         let text = LAYOUT
             .replace("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3", "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 m=3 ad=0.3");
         let mut netlist = read_magic(&text, "pad").unwrap().netlist;
         reduce(&mut netlist).unwrap();
         let merged = find(&netlist, "X0");
         assert_eq!(merged.param("m"), Some("4"));
-        let ad = spice_number(merged.param("ad").unwrap()).unwrap();
-        assert!((ad * 4.0 - (3.0 * 0.3 + 0.15)).abs() < 1e-12);
+        assert_eq!(merged.tail.iter().filter(|token| token.starts_with("m=")).count(), 1);
+        assert_eq!(merged.param("ad"), Some("0.3"));
     }
 
     #[test]
@@ -428,7 +410,7 @@ C6 A VSS 2.0f
     fn garbled_values_fail() {
         let text = LAYOUT.replace("C1 Y A 0.25f", "C1 Y A 0.25q");
         assert!(reduce(&mut read_magic(&text, "pad").unwrap().netlist).is_err());
-        let text = LAYOUT.replace("ad=0.15 pd=1.3 as=0.3", "ad=0.15 pd=1.3");
+        let text = LAYOUT.replace("X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3", "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 m=two ad=0.3");
         assert!(reduce(&mut read_magic(&text, "pad").unwrap().netlist).is_err());
     }
 

@@ -41,7 +41,7 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Round trip of every kit gpiov2 library (43, read where they lie), the committed view, the view just built and every file the verbs write from it | `cargo test -p liberty --test kit`, `ark-derate lib roundtrip` | identical groups and values |
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
-| Reduced extraction against the full one at tight numerics (reltol 1e-5), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
+| Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF) against one ngspice run | `ark-derate timed-path` | 10 percent per edge |
 | The view's four `OUT` to `PAD` tables at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it | `ark-derate point-check` | 5 percent or 2 ps |
 | Every file that `lib fmt`, `subset`, `edit` and `merge` write from the view, and the committed sample view, read by OpenSTA (signoff reads the view itself) | `ark-derate sta-read` | no warning or error |
@@ -76,7 +76,7 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 The kit point is characterised on the kit's layout, extracted, because the kit's tables were made with wiring parasitics and the plain schematic is 25 to 38 percent faster than them. `ark-derate extract` runs Magic with the kit's `sky130A.magicrc` on `libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag` where it lies, using `scripts/magic/extract.tcl`: C-only, coupling kept, flattened by ext2spice. Labels that the layout draws on separate pieces get Magic's `_uq` suffix, so a supply left in pieces shows as a net of its own. The tool then
 
 - joins the supply pieces that `config/extraction.toml` names (the pad ring joins them on the chip), and puts the ports in the kit schematic's order;
-- makes only exact reductions: transistor fingers with the same drain, gate, source and bulk nets, model and size become one instance with `m` (the instance carries the mean junction area and perimeter, so that `m` times them gives the sums), zero-valued capacitors go, and so does a capacitor whose other end touches nothing else;
+- makes only exact reductions: transistor fingers with the same drain, gate, source and bulk nets, model, size and junction areas and perimeters become one instance with `m`, so that `m` times its areas and perimeters gives their sums (fingers whose junctions differ stay apart, because merging them at the mean moved the `PAD` capacitance by 0.18 percent), zero-valued capacitors go, and so does a capacitor whose other end touches nothing else;
 - matches the reduced netlist, without its parasitic capacitors, against the kit schematic (`libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`, flattened the same way) in netgen with the kit's `sky130A_setup.tcl`: ports by name, every device by model, size and terminal nets. Known differences are excused in `config/extraction.toml` by device name, model and nets, and each stands in `signoff/pending`;
 - maps the two small ESD clamps as below and writes `build/netlist/gpiov2_extracted.sp` (reduced) and `gpiov2_extracted_full.sp`, only once the match has passed.
 

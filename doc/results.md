@@ -23,12 +23,21 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-3 | d2ecf88 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the Liberty verbs, Yosys mapping and SDF read-back | 10 min 54 s, `SIGNOFF PASS` |
 | ci-8core-4 | 7ead350 | the same, after the three checks took one tool runner | 12 min 23 s, `SIGNOFF PASS` |
 | ci-2core-2 | 452de13 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache (a README line after 7ead350) | 17 min 4 s, `SIGNOFF PASS` |
-| extract-1 | @@C1@@ | `ark-derate extract` (Magic, reduction, netgen match) | 3 min 8 s, of which Magic about 3 min |
-| ci-sample-4 | @@C1@@ | `ark-derate run --jobs 8` on the extracted netlist (kit point, stage 1) | 2 min 43 s, 14 min 53 s of CPU |
-| kit-median-4 | @@C1@@ | `ark-derate compare --kit <kit tt library> build/views/...tt_025C_1v80_3v30.lib` | under 1 s |
-| timed-path-4 | @@C1@@ | `ark-derate timed-path --view ... --netlist build/netlist/tt_025C_1v80_3v30.sp` (extracted) | 3 min 33 s |
-| signoff-arcs-3 | @@C1@@ | `signoff run signoff/gpiov2.toml --only arcs` on the ci-sample-4 view | 25 min 38 s |
-| pad-cap-1 | @@C1@@ | the `PAD` capacitance deck of ci-sample-4 on three netlists | about 2 min |
+| extract-1 | 90424e1 | `ark-derate extract` (Magic, reduction, netgen match) | 3 min 8 s, of which Magic about 3 min |
+| ci-sample-4 | 90424e1 | `ark-derate run --jobs 8` on the extracted netlist (kit point, stage 1) | 2 min 43 s, 14 min 53 s of CPU |
+| kit-median-4 | 90424e1 | `ark-derate compare --kit <kit tt library> build/views/...tt_025C_1v80_3v30.lib` | under 1 s |
+| timed-path-4 | 90424e1 | `ark-derate timed-path --view ... --netlist build/netlist/tt_025C_1v80_3v30.sp` (extracted) | 3 min 33 s |
+| signoff-arcs-3 | 90424e1 | `signoff run signoff/gpiov2.toml --only arcs` on the ci-sample-4 view | 25 min 38 s |
+| pad-cap-1 | 90424e1 | the `PAD` capacitance deck of ci-sample-4 on three netlists | about 2 min |
+| point-check-1 | 90424e1 | `ark-derate point-check --point 0.5:15.6 --point 1.0:3.2` on the ci-sample-4 view | 1 min 41 s |
+| tight-probe-1 | 90424e1 | the `OUT` capacitance deck of the full extraction at reltol 1e-5 (trtol 0.1, 1 and 7; with itl1 1000 and 50 gmin and source steps; with abstol 1e-13 and vntol 1e-7) and at reltol 1e-4 | up to 15 min each |
+| ci-8core-5 | 90424e1 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, kit point on the extracted netlist | 37 min 57 s, `SIGNOFF OPEN` |
+| ci-2core-3 | 90424e1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache; reduce-check-2 and other runs used cores 2 to 7 meanwhile | 47 min 47 s, `SIGNOFF OPEN` |
+| reduce-check-1 | 90424e1 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, fingers merged at their mean junctions | 16 min 37 s |
+| reduce-probe-1 | @@C2@@ | the tight capacitance deck at tt 25 C and the tight `OUT` to `PAD` deck at 100 C 1.60/3.00 V on the full extraction less its zero-valued capacitors, less its dangling ones too, and the reduced netlist, at trtol 1 and 0.3 | about 10 min each |
+| reduce-check-2 | @@C2@@ | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
+| ci-sample-5 | @@C2@@ | `taskset -c 2-7 ark-derate run --jobs 8` on the reduced netlist of reduce-check-2 | 6 min 10 s beside other runs |
+| kit-median-5, timed-path-5, point-check-2 | @@C2@@ | as kit-median-4, timed-path-4 and point-check-1, on the ci-sample-5 view | |
 
 ## Extracted netlist (extract-1)
 
@@ -37,9 +46,9 @@ Magic 8.3.629 extracted the kit's `sky130_fd_io__top_gpiov2.mag` C-only with cou
 | Netlist | Devices | Capacitors | Cards |
 |---|---|---|---|
 | full extraction | 2048 | 18,617 | 20,665 |
-| reduced | 1478 | 11,054 | 12,532 |
+| reduced | 1598 | 11,054 | 12,652 |
 
-The reduction merged 570 transistor fingers, dropped 7474 zero-valued capacitors and 89 capacitors whose other end touched nothing else. 520 capacitors sit on metal islands that ext2spice marks `**FLOATING`; they couple and stay, and `.option rshunt=1e12` in our decks gives them a DC path. The drain junctions on `PAD` add up to 213.4 um2 and 365.4 um of perimeter on each of the nfet and pfet sides, in the full and the reduced netlist alike.
+The reduction merged 450 transistor fingers into instances with `m`, dropped 7474 zero-valued capacitors and 89 capacitors whose other end touched nothing else. Fingers merge only where their junction areas and perimeters are equal too. A first version also merged fingers whose junctions differed, at the mean area and perimeter (570 fingers), and the reduction check below found the `PAD` capacitance 0.18 percent low with it. 520 capacitors sit on metal islands that ext2spice marks `**FLOATING`; they couple and stay, and `.option rshunt=1e12` in our decks gives them a DC path. The drain junctions on `PAD` add up to 213.4 um2 and 365.4 um of perimeter on each of the nfet and pfet sides, in the full and the reduced netlist alike.
 
 ### Match against the kit schematic
 
@@ -55,40 +64,117 @@ netgen 1.5.321 with the kit's `sky130A_setup.tcl` matched the reduced netlist, w
 
 Each stands in `signoff/pending` under `ark:extract:`. The two more `res_generic_m1` on `VDDIO_Q` that signoff's own extraction had reported did not appear here: our extraction holds 131 of them, as the schematic does. The kit's setup allows ESD transistors 7 percent on w, which would cover the clamps, but they are named instead so that the match does not rest on that allowance. The small cases under `tests/cases/extract/` check that a device moved to another net, a device of another size, a supply piece left apart and a missing port each fail (`cargo test -p spice --test lvs`).
 
-### Pin capacitances (ci-sample-4, pad-cap-1)
+### Pin capacitances (ci-sample-5, pad-cap-1)
 
 | Pin | Schematic | Extracted | Kit |
 |---|---|---|---|
 | `OUT` | 0.0112 pF | 0.0460 pF | 0.0368 pF |
-| `PAD`, driver off | 0.611 pF | 2.029 pF | 1.117 pF |
+| `PAD`, driver off | 0.611 pF | 2.033 pF | 1.117 pF |
 
-pad-cap-1 ran the `PAD` capacitance deck on three netlists: the schematic (0.612 pF), the extraction without its capacitors (0.982 pF) and the extraction without its capacitors and with every junction area and perimeter set to 0 (0.613 pF). The schematic gives the output drivers no drain junction areas, which the layout adds (0.37 pF). The remaining 1.05 pF is wiring: 0.575 pF on the net named `PAD` itself, as the probe found, and the rest on the metal that the `res_generic_m1` and `res_generic_m2` links join to it. Our `PAD` capacitance is therefore 1.8 times the kit's. The first load index of the CI sample moved from 1.6 to 2.4 pF, above it.
+pad-cap-1 ran the `PAD` capacitance deck on three netlists: the schematic (0.612 pF), the extraction without its capacitors (0.982 pF) and the extraction without its capacitors and with every junction area and perimeter set to 0 (0.613 pF), on the netlist of reduce-check-1. The schematic gives the output drivers no drain junction areas, which the layout adds (0.37 pF). The remaining 1.05 pF is wiring: 0.575 pF on the net named `PAD` itself, as the probe found, and the rest on the metal that the `res_generic_m1` and `res_generic_m2` links join to it. Our `PAD` capacitance is therefore 1.8 times the kit's. The first load index of the CI sample moved from 1.6 to 2.4 pF, above it.
 
-## Kit median on the extracted netlist (kit-median-4)
+## Reductions against the full extraction (reduce-check-2, reduce-probe-1)
 
-Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) on the extracted netlist against the kit's tt tables of the same arc and `when`, over our 12 entries. Ours are the slower.
+One `OUT` to `PAD` point (slew 0.5 ns, load 4 pF) and both pin capacitances, on the full extraction and on the reduced netlist, at reltol 1e-4 and trtol 1 with the largest step at ten print steps, and again with it halved. Differences are relative to the full extraction.
+
+| Measure | tt 25 C 1.80/3.30 V | tt 65 C 1.80/3.60 V | tt 100 C 1.60/3.00 V |
+|---|---|---|---|
+| `cell_rise` | 0.006 % | 0.001 % | 0.001 % |
+| `cell_fall` | 0.023 % | 0.031 % | 0.050 % |
+| `rise_transition` | 0.002 % | 0.000 % | 0.001 % |
+| `fall_transition` | 0.101 % | 0.118 % | 0.265 % |
+| `OUT` capacitance, rise and fall | 0.034 %, 0.029 % | 0.000 %, 0.005 % | 0.000 %, 0.005 % |
+| `PAD` capacitance, rise and fall | 0.002 %, 0.000 % | 0.001 %, 0.001 % | 0.001 %, 0.002 % |
+
+Halving the largest step moved no measure of the reduced netlist by more than 0.031 percent, and no measure of the full one by more than 0.0513 percent (its `OUT` fall capacitance at tt 25 C), just past the 0.05 percent that the repeat must hold. `fall_transition` misses the 0.1 percent bound at all three nodes. reduce-probe-1 split the reductions at the 100 C node: without the zero-valued capacitors `fall_transition` moved 0.005 percent, and without the dangling ones too 0.002 percent, while the reduced netlist stayed 0.25 percent above the full one at trtol 0.3 as at trtol 1. Merging identical fingers with `m` therefore moves the fall edge by a quarter of a percent in ngspice. Both misses stand in `signoff/pending` (`ark:extract:finger_merge`, `ark:extract:tight_numerics`).
+
+reduce-check-1 had merged fingers whose junctions differed too, at their mean area and perimeter. It put the `PAD` capacitance 0.18 to 0.20 percent low at every node and `fall_transition` 0.18 to 0.43 percent high. reduce-probe-1 ran the `PAD` capacitance deck on both reduced netlists: 2.03302 pF (rise) with the mean junctions and 2.03671 pF with identical fingers only, against 2.03668 pF on the full extraction. The reduction now merges identical fingers only.
+
+At reltol 1e-5, the figure the plan named, ngspice found no operating point of the full extraction (tight-probe-1): gmin stepping, source stepping and the transient operating point all failed with "timestep too small" at trtol 0.1, 1 and 7, with 1000 iterations and 50 gmin and source steps, and with abstol 1e-13 and vntol 1e-7. At reltol 1e-4 the same deck converged.
+
+### Time of one point
+
+One `OUT` to `PAD` point (both edges, 0.5 ns, 4 pF) at signoff's tolerances, run side by side on three netlists in reduce-check-2, each process on its own core of cores 2 to 7 while ci-2core-3 ran on cores 0 and 1:
+
+| Netlist | Wall time | Probe |
+|---|---|---|
+| schematic | 45.6 s | 52 s |
+| full extraction | 124.5 s | 127 s |
+| reduced (identical fingers merged, coupling kept) | 76.7 s | 78 s |
+
+The reduced netlist costs 1.7 times the schematic. reduce-check-1, with every parallel finger merged, gave 53.9, 132.6 and 88.3 s while its other runs still shared the cores.
+
+## Kit median on the extracted netlist (kit-median-5)
+
+Our `OUT` to `PAD` tables (DM = 110, SLOW = 0) on the reduced extracted netlist against the kit's tt tables of the same arc and `when`, over our 12 entries. Ours are the slower.
 
 | Table | Median | Worst | Worst at (slew, load) | Bound |
 |---|---|---|---|---|
 | `cell_rise` | 3.41 % | 6.37 % | 0.01 ns, 8 pF | 10 % |
-| `cell_fall` | 4.25 % | 6.34 % | 1.5 ns, 8 pF | 10 % |
-| `rise_transition` | 4.27 % | 8.37 % | 1.5 ns, 4 pF | 10 % |
-| `fall_transition` | 4.56 % | 8.45 % | 0.01 ns, 2.4 pF | 10 % |
+| `cell_fall` | 4.23 % | 6.33 % | 1.5 ns, 8 pF | 10 % |
+| `rise_transition` | 4.27 % | 8.36 % | 1.5 ns, 4 pF | 10 % |
+| `fall_transition` | 4.53 % | 8.36 % | 0.01 ns, 2.4 pF | 10 % |
 
-Every class passes the 10 percent bound, and `config/kit_median.toml` no longer carries a wider class. The worst `cell_fall` entry by hand: the kit's table, interpolated at 1.5 ns and 8 pF, gives 4.9370 ns, ours is 5.2502 ns, and (5.2502 - 4.9370) / 4.9370 = 6.34 percent.
+Every class passes the 10 percent bound, and `config/kit_median.toml` no longer carries a wider class. The worst `cell_fall` entry by hand: the kit's table, interpolated at 1.5 ns and 8 pF, gives 4.9370 ns, ours is 5.2494 ns, and (5.2494 - 4.9370) / 4.9370 = 6.33 percent. kit-median-4, on the netlist of reduce-check-1, gave the same medians within 0.03 points.
 
-## Timed path on the extracted netlist (timed-path-4)
+## Timed path on the extracted netlist (timed-path-5)
 
 | Edge | OpenSTA | ngspice | Error | Bound |
 |---|---|---|---|---|
-| rise | 5.0053 ns | 5.0110 ns | 0.11 % | 10 % |
-| fall | 5.2876 ns | 5.2843 ns | 0.06 % | 10 % |
+| rise | 5.0056 ns | 5.0113 ns | 0.11 % | 10 % |
+| fall | 5.2872 ns | 5.2850 ns | 0.04 % | 10 % |
 
 OpenSTA puts 10 pF plus our 2.03 pF pin capacitance on the net, and our tables give the delay of the pad with 10 pF outside it, as the direct run does.
 
 ## signoff on the extracted view (signoff-arcs-3)
 
 signoff's `arcs` passed 6 of 9 items and failed three, all on the fall edge: slew at 0.5 ns and 15.6 pF (table 2465 ps, ngspice 2708 ps, -9.0 percent), and delay and slew between points at 1.0 ns and 3.2 pF (4312 against 4692 ps, -8.1 percent, and 1086 against 1243 ps, -12.6 percent). Its decks put the whole index on `PAD` as the external capacitor (`alter cload_pad = 2.4e-12` at index 2.4 pF), on top of the 2.03 pF inside the extracted pad, while OpenSTA and the kit count the pin in the index. The gap was about 5 percent with the schematic's 0.61 pF and is now three times that pin. Tables made signoff's way would be ours shifted by 2.03 pF along the load axis. Compared with the kit's that way (our view with 2.03 pF taken off every load index), three of the four medians miss the 10 percent bound (`cell_fall` 12.03, `cell_rise` 11.02 and `fall_transition` 14.83 percent, `rise_transition` 4.72), against 3.4 to 4.6 percent as built. The kit's tables therefore follow the convention of ours and of OpenSTA. Our tables keep it. The timed path above and the point check below stand in for the three items, which stand in `signoff/pending` as a `tool:` row.
+
+## Point check (point-check-2)
+
+The three items that signoff's `arcs` failed, run directly with our decks, where the load index includes the pad's own capacitance (the view's 2.03 pF, as OpenSTA counts it). The grid point agrees to the last printed digit. Between grid points the gap is the linear interpolation of the table.
+
+| Table | Slew, load | View | ngspice | Gap |
+|---|---|---|---|---|
+| `cell_fall` | 0.5 ns, 15.6 pF | 5.7041 ns | 5.7041 ns | 0.00 % |
+| `fall_transition` | 0.5 ns, 15.6 pF | 2.4645 ns | 2.4645 ns | 0.00 % |
+| `cell_fall` | 1.0 ns, 3.2 pF | 4.3109 ns | 4.3452 ns | -0.79 % |
+| `cell_rise` | 1.0 ns, 3.2 pF | 3.8199 ns | 3.8933 ns | -1.89 % |
+| `fall_transition` | 1.0 ns, 3.2 pF | 1.0853 ns | 1.0914 ns | -0.56 % |
+| `rise_transition` | 1.0 ns, 3.2 pF | 1.3944 ns | 1.4112 ns | -1.19 % |
+
+Where signoff's decks gave 1243 ps for the fall slew between points, ours give 1091 ps at the same index with the pin counted in it. `.ci/run` repeats this check on the view it builds.
+
+## CI on the extracted netlist (ci-8core-5, ci-2core-3)
+
+Both runs were made at 90424e1, whose reduction still merged fingers at their mean junctions (reduce-check-1). Both ended with `SIGNOFF OPEN`: `rebuilt` 1 of 1, `liberty` 7 of 7, `logic` 3 of 3, `faults` 2 of 2, and `arcs` 6 of 9 (1417 s in both) with the three items of signoff-arcs-3 open under their `tool:` row. `.ci/run` exits 0. `cargo test` ran 340 tests with no failure.
+
+| signoff `arcs` item | Table | ngspice | Gap |
+|---|---|---|---|
+| rise delay, 0.5 ns, 8 pF | 4572 ps | 4758 ps | -3.9 % |
+| rise slew, 0.5 ns, 8 pF | 1536 ps | 1583 ps | -3.0 % |
+| rise delay between, 0.255 ns, 11.8 pF | 4822 ps | 5016 ps | -3.9 % |
+| rise slew between, 0.255 ns, 11.8 pF | 1732 ps | 1797 to 1798 ps | -3.7 % |
+| fall delay, 0.5 ns, 15.6 pF | 5705 ps | 5918 to 5963 ps | -3.6 % |
+| fall slew, 0.5 ns, 15.6 pF | 2465 ps | 2708 to 2711 ps | -9.0 %, open |
+| fall delay between, 1.0 ns, 3.2 pF | 4312 ps | 4692 to 4735 ps | -8.1 %, open |
+| fall slew between, 1.0 ns, 3.2 pF | 1086 ps | 1243 ps | -12.6 %, open |
+| `OUT` capacitance | 45.96 fF | 45.89 to 46.23 fF | |
+
+Every item sits below ngspice by about the 2.03 pF that signoff's decks add outside the pad.
+
+| Part | 8 cores | 2 cores |
+|---|---|---|
+| build, with every crate fetched from the registry | 37 s | 121 s |
+| Magic extraction beside `cargo test` | 191 s | 262 s |
+| characterisation of the kit point on the extracted netlist | 243 s | 483 s |
+| our checks (kit median, timed path, point check, Liberty verbs, Yosys, SDF) | 275 s | 272 s |
+| signoff (`logic`, `arcs`, `faults`) | 1531 s (131, 1417, 113) | 1729 s (113, 1417, 311) |
+| whole `.ci/run` | 37 min 57 s | 47 min 47 s |
+
+Both stay under the 60-minute limit. The 8-core run is within the 45-minute aim, the 2-core run over it.
+
+signoff's `arcs` ran its batches one after another on one core, about 10 minutes a batch of six transients on the extracted netlist (signoff-arcs-3), against 376 s for the whole check on the schematic (ci-8core-4). It sets the CI time.
 
 ## Kit median on the plain schematic netlist (kit-median-3)
 
