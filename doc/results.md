@@ -34,10 +34,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-5 | 90424e1 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, kit point on the extracted netlist | 37 min 57 s, `SIGNOFF OPEN` |
 | ci-2core-3 | 90424e1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache; reduce-check-2 and other runs used cores 2 to 7 meanwhile | 47 min 47 s, `SIGNOFF OPEN` |
 | reduce-check-1 | 90424e1 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, fingers merged at their mean junctions | 16 min 37 s |
-| reduce-probe-1 | @@C2@@ | the tight capacitance deck at tt 25 C and the tight `OUT` to `PAD` deck at 100 C 1.60/3.00 V on the full extraction less its zero-valued capacitors, less its dangling ones too, and the reduced netlist, at trtol 1 and 0.3 | about 10 min each |
-| reduce-check-2 | @@C2@@ | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
-| ci-sample-5 | @@C2@@ | `taskset -c 2-7 ark-derate run --jobs 8` on the reduced netlist of reduce-check-2 | 6 min 10 s beside other runs |
-| kit-median-5, timed-path-5, point-check-2 | @@C2@@ | as kit-median-4, timed-path-4 and point-check-1, on the ci-sample-5 view | |
+| reduce-probe-1 | 84d4665 | the tight capacitance deck at tt 25 C and the tight `OUT` to `PAD` deck at 100 C 1.60/3.00 V on the full extraction less its zero-valued capacitors, less its dangling ones too, and the reduced netlist, at trtol 1 and 0.3 | about 10 min each |
+| reduce-check-2 | 84d4665 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
+| ci-sample-5 | 84d4665 | `taskset -c 2-7 ark-derate run --jobs 8` on the reduced netlist of reduce-check-2 | 6 min 10 s beside other runs |
+| kit-median-5, timed-path-5, point-check-2 | 84d4665 | as kit-median-4, timed-path-4 and point-check-1, on the ci-sample-5 view | |
 
 ## Extracted netlist (extract-1)
 
