@@ -85,8 +85,8 @@ The kit point is characterised on the kit's layout, extracted, because the kit's
 For a quick run the plain schematic can still be chosen:
 
 ```
-ark-derate run --netlist schematic
-ark-derate compare --bounds config/kit_median_schematic.toml --kit KIT_LIB build/views/VIEW.lib
+ark-derate run --netlist schematic --build build/schematic
+ark-derate compare --bounds config/kit_median_schematic.toml --kit KIT_LIB build/schematic/views/VIEW.lib
 ```
 
 Its kit median is reported against the 25 percent bound for plain netlists and is expected to miss it (`doc/results.md`). The schematic gives the drivers no drain junction areas and has no wiring, so its `PAD` capacitance is 0.61 pF against 2.03 pF extracted.

@@ -222,7 +222,7 @@ signoff's `arcs` decks put the full index on `PAD` as the external capacitor. At
 | fall slew between, 1.0 ns, 2.8 pF | 790.5 ps | 827.9 to 829.2 ps | 4.5 to 4.7 % |
 | `OUT` capacitance | 11.23 fF | 11.22 to 11.23 fF | |
 
-signoff-2, on the view of the earlier deck time steps, chose the same nine points and passed with gaps within 0.2 percent of these. The fall items between points sit at the 5 percent bound. Most of that is the 0.61 pF that signoff's decks add on top of the index (see the load convention above), and the rest is linear interpolation between 1.6 and 4 pF. The margin is listed as `ark:tool:pad_load_convention` in `signoff/pending`.
+signoff-2, on the view of the earlier deck time steps, chose the same nine points and passed with gaps within 0.2 percent of these. The fall items between points sit at the 5 percent bound. Most of that is the 0.61 pF that signoff's decks add on top of the index (see the load convention above), and the rest is linear interpolation between 1.6 and 4 pF. The margin was then listed as `ark:tool:pad_load_convention`. On the extracted netlist the same convention moves three items past the bound, and the row became the `tool:` row under `gpiov2:arcs` (see signoff on the extracted view above).
 
 ## Liberty round trip (roundtrip-kit-1, roundtrip-probe-1)
 
