@@ -32,7 +32,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | point-check-1 | 90424e1 | `ark-derate point-check --point 0.5:15.6 --point 1.0:3.2` on the ci-sample-4 view | 1 min 41 s |
 | tight-probe-1 | 90424e1 | the `OUT` capacitance deck of the full extraction at reltol 1e-5 (trtol 0.1, 1 and 7; with itl1 1000 and 50 gmin and source steps; with abstol 1e-13 and vntol 1e-7) and at reltol 1e-4 | up to 15 min each |
 | ci-8core-5 | 90424e1 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, kit point on the extracted netlist | 37 min 57 s, `SIGNOFF OPEN` |
+| schematic-1 | 7c94a62 | `taskset -c 4-7 ark-derate run --netlist schematic --build build/schematic --jobs 4`, then `ark-derate compare --bounds config/kit_median_schematic.toml` | 3 min 41 s beside two CI runs |
 | ci-2core-3 | 90424e1 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache; reduce-check-2 and other runs used cores 2 to 7 meanwhile | 47 min 47 s, `SIGNOFF OPEN` |
+| ci-8core-6 | 4a24612 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, identical fingers merged; from its 17th minute ci-2core-4 ran beside it on cores 0 and 1 | 43 min 45 s, `SIGNOFF OPEN` |
+| ci-2core-4 | 7c94a62 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, identical fingers merged; ci-8core-6 and schematic-1 ran beside it in its first 28 minutes | 53 min 3 s, `SIGNOFF OPEN` |
 | reduce-check-1 | 90424e1 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, fingers merged at their mean junctions | 16 min 37 s |
 | reduce-probe-1 | 84d4665 | the tight capacitance deck at tt 25 C and the tight `OUT` to `PAD` deck at 100 C 1.60/3.00 V on the full extraction less its zero-valued capacitors, less its dangling ones too, and the reduced netlist, at trtol 1 and 0.3 | about 10 min each |
 | reduce-check-2 | 84d4665 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
@@ -163,18 +166,31 @@ Both runs were made at 90424e1, whose reduction still merged fingers at their me
 
 Every item sits below ngspice by about the 2.03 pF that signoff's decks add outside the pad.
 
-| Part | 8 cores | 2 cores |
-|---|---|---|
-| build, with every crate fetched from the registry | 37 s | 121 s |
-| Magic extraction beside `cargo test` | 191 s | 262 s |
-| characterisation of the kit point on the extracted netlist | 243 s | 483 s |
-| our checks (kit median, timed path, point check, Liberty verbs, Yosys, SDF) | 275 s | 272 s |
-| signoff (`logic`, `arcs`, `faults`) | 1531 s (131, 1417, 113) | 1729 s (113, 1417, 311) |
-| whole `.ci/run` | 37 min 57 s | 47 min 47 s |
+ci-8core-6, at 4a24612 with the reduction that merges identical fingers only, gave the same verdict with the same three items open (fall slew at 15.6 pF 2465 against 2709 ps, and between points fall delay 4311 against 4695 ps and fall slew 1085 against 1245 ps). `arcs` took 1509 s, `logic` 169 s and `faults` 153 s. The kit median, timed path and point check repeated kit-median-5, timed-path-5 and point-check-2 to within 0.02 percent. The view it built differs from the committed sample by at most 0.019 percent in any table entry, with the same capacitances, which signoff's `rebuilt` accepted.
 
-Both stay under the 60-minute limit. The 8-core run is within the 45-minute aim, the 2-core run over it.
+| Part | ci-8core-5 | ci-2core-3 | ci-8core-6 | ci-2core-4 |
+|---|---|---|---|---|
+| build, with every crate fetched from the registry | 37 s | 121 s | 57 s | 137 s |
+| Magic extraction beside `cargo test` | 191 s | 262 s | 265 s | 287 s |
+| characterisation of the kit point on the extracted netlist | 243 s | 483 s | 313 s | 650 s |
+| our checks (kit median, timed path, point check, Liberty verbs, Yosys, SDF) | 275 s | 272 s | 327 s | 320 s |
+| signoff (`logic`, `arcs`, `faults`) | 1531 s (131, 1417, 113) | 1729 s (113, 1417, 311) | 1663 s (169, 1509, 153) | 1789 s (179, 1507, 281) |
+| whole `.ci/run` | 37 min 57 s | 47 min 47 s | 43 min 45 s | 53 min 3 s |
+
+The last two ran partly side by side, so their times are on the high side. All four stay under the 60-minute limit. On 8 cores CI is within the 45-minute aim, on 2 cores over it. Merging identical fingers only made the characterisation about 30 percent longer than merging every parallel finger.
 
 signoff's `arcs` ran its batches one after another on one core, about 10 minutes a batch of six transients on the extracted netlist (signoff-arcs-3), against 376 s for the whole check on the schematic (ci-8core-4). It sets the CI time.
+
+## Quick run on the schematic netlist (schematic-1)
+
+The plain schematic, characterised at the same index as the extracted kit point (`PAD` 0.610 pF, `OUT` 0.0112 pF), against the kit with the 25 percent bound for plain netlists. Three of the four medians miss it, as the README warns.
+
+| Table | Median | Worst | Bound |
+|---|---|---|---|
+| `cell_rise` | 27.85 % | 30.43 % | 25 % |
+| `cell_fall` | 27.81 % | 31.51 % | 25 % |
+| `rise_transition` | 34.06 % | 34.97 % | 25 % |
+| `fall_transition` | 17.84 % | 21.45 % | 25 % |
 
 ## Kit median on the plain schematic netlist (kit-median-3)
 
