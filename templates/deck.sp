@@ -13,6 +13,7 @@ XDUT {ports} sky130_fd_io__top_gpiov2
 
 .control
 set num_threads=1
+{saves}
 {points}
 .endc
 .end

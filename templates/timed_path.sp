@@ -1,4 +1,4 @@
-* ark-derate timed path sky130_fd_sc_hd__buf_4 to sky130_fd_io__top_gpiov2 OUT to PAD
+* ark-derate timed path sky130_fd_sc_hd__buf_4 to sky130_fd_io__top_gpiov2 OUT to PAD to IN
 .lib {models} {corner}
 .include {cell_netlist}
 .include {pad_netlist}
@@ -20,6 +20,7 @@ VVSSIO_Q vssio_q 0 0
 * STIMULUS AND LOAD
 VA a 0 PULSE(0 {vccd} {t_edge} {ramp} {ramp} {width} {period})
 CLOAD pad 0 {load}
+CIN in 0 {in_load}
 
 * PATH
 XDRIVER a vssd vssd vccd vccd out sky130_fd_sc_hd__buf_4
@@ -33,11 +34,17 @@ XPAD amuxbus_a amuxbus_b 0 0
 .control
 set num_threads=1
 tran {tstep} {tstop}
-meas tran delay_rise trig v(a) val={in_threshold} td={rise_after} rise=1 targ v(pad) val={out_threshold} td={rise_after} rise=1
-meas tran delay_fall trig v(a) val={in_threshold} td={fall_after} fall=1 targ v(pad) val={out_threshold} td={fall_after} fall=1
-let path_rise = delay_rise
-let path_fall = delay_fall
-print path_rise
-print path_fall
+meas tran delay_pad_rise trig v(a) val={a_threshold} td={rise_after} rise=1 targ v(pad) val={pad_threshold} td={rise_after} rise=1
+meas tran delay_pad_fall trig v(a) val={a_threshold} td={fall_after} fall=1 targ v(pad) val={pad_threshold} td={fall_after} fall=1
+meas tran delay_in_rise trig v(a) val={a_threshold} td={rise_after} rise=1 targ v(in) val={in_threshold} td={rise_after} rise=1
+meas tran delay_in_fall trig v(a) val={a_threshold} td={fall_after} fall=1 targ v(in) val={in_threshold} td={fall_after} fall=1
+let path_pad_rise = delay_pad_rise
+let path_pad_fall = delay_pad_fall
+let path_in_rise = delay_in_rise
+let path_in_fall = delay_in_fall
+print path_pad_rise
+print path_pad_fall
+print path_in_rise
+print path_in_fall
 .endc
 .end

@@ -42,25 +42,35 @@ proc ark_read_path_design {libraries verilog top transition load} {
 }
 
 # PATHS
-# Prints ARK_PATH with the A to PAD arrival of each edge, read by the command
-# `arrival` on the path, and exits 2 if an edge has no path. A path end is only
-# valid until the next search, so its arrival is read at once.
+# Arrival of the worst path from A to a port on one edge, read by the command
+# `arrival` on the path, or "" if there is none. A path end is only valid until
+# the next search, so its arrival is read at once.
+proc ark_path_arrival {edge port arrival digits} {
+  set ends [find_timing_paths -${edge}_from [get_ports A] -${edge}_to [get_ports $port] \
+              -path_delay max -unconstrained -group_path_count 1 -endpoint_path_count 1]
+  if {[llength $ends] == 0} {
+    return ""
+  }
+  set value [{*}$arrival [[lindex $ends 0] path]]
+  if {![string is double -strict $value] || $value <= 0.0} {
+    ark_fail "arrival of the $edge path to $port is not a positive number: '$value'"
+  }
+  report_checks -${edge}_from [get_ports A] -${edge}_to [get_ports $port] \
+    -path_delay max -unconstrained -fields {slew cap input_pins} -digits $digits
+  return $value
+}
+
+# Prints ARK_PATH with the A to PAD arrival of each edge and exits 2 if an edge
+# has no path.
 proc ark_report_paths {arrival digits} {
   set missing 0
   foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-                -path_delay max -unconstrained -group_path_count 1 -endpoint_path_count 1]
-    if {[llength $ends] == 0} {
+    set value [ark_path_arrival $edge PAD $arrival $digits]
+    if {$value eq ""} {
       puts "ARK_NO_PATH $edge"
       set missing 1
       continue
     }
-    set value [{*}$arrival [[lindex $ends 0] path]]
-    if {![string is double -strict $value] || $value <= 0.0} {
-      ark_fail "arrival of the $edge path is not a positive number: '$value'"
-    }
-    report_checks -${edge}_from [get_ports A] -${edge}_to [get_ports PAD] \
-      -path_delay max -unconstrained -fields {slew cap input_pins} -digits $digits
     puts "ARK_PATH $edge $value"
   }
   if {$missing} {

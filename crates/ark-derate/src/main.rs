@@ -14,7 +14,7 @@ mod signoff_config;
 
 const DEFAULT_SAMPLE: &str = include_str!("../../../config/ci_sample.toml");
 const DEFAULT_MODES: &str = include_str!("../../../config/gpiov2_modes.toml");
-const DEFAULT_ARCS: &str = include_str!("../../../config/arcs_stage1.toml");
+const DEFAULT_ARCS: &str = include_str!("../../../config/arcs.toml");
 pub const CELL: &str = "sky130_fd_io__top_gpiov2";
 
 #[derive(Parser)]
@@ -111,7 +111,7 @@ enum Command {
         #[arg(short, long)]
         output: PathBuf,
     },
-    /// OpenSTA's delay through buf_4, OUT and PAD against one ngspice run of the same path.
+    /// OpenSTA's delays from buf_4's input to PAD and on to IN against one ngspice run of the same path.
     TimedPath {
         #[arg(long)]
         view: PathBuf,
@@ -119,6 +119,9 @@ enum Command {
         netlist: PathBuf,
         #[arg(long, default_value = "build/timed_path")]
         work: PathBuf,
+        /// Endpoints to judge: PAD, IN or both (repeat the option or separate with commas)
+        #[arg(long = "to", value_delimiter = ',', default_values = ["PAD", "IN"])]
+        to: Vec<check::timed_path::Endpoint>,
         #[arg(long)]
         json: Option<PathBuf>,
     },
@@ -131,6 +134,9 @@ enum Command {
         /// SLEW:LOAD in library units (repeat for more)
         #[arg(long = "point", required = true)]
         points: Vec<String>,
+        /// RELATED:PIN:TIMING_TYPE of the arc, such as OE_N:PAD:three_state_disable; the first arc by default
+        #[arg(long)]
+        arc: Option<String>,
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
@@ -526,7 +532,7 @@ fn main() -> Result<()> {
             let text = signoff_config::generate(&Modes::load(&modes)?, &views)?;
             std::fs::write(&output, text)?;
         }
-        Command::TimedPath { view, netlist, work, json } => {
+        Command::TimedPath { view, netlist, work, to, json } => {
             let repo = std::env::current_dir()?;
             let pdk = pdk_root()?;
             let pdk_parent = pdk.parent().context("PDK_ROOT has no parent")?;
@@ -535,19 +541,20 @@ fn main() -> Result<()> {
             options.pad_liberty = std::fs::canonicalize(&view)?;
             options.pad_netlist = std::fs::canonicalize(&netlist)?;
             options.work_dir = std::fs::canonicalize(&work)?;
+            options.endpoints = to;
             let report = check::timed_path::run_timed_path(&options)?;
-            println!("{:#?}", report);
+            print!("{}", report);
             if let Some(path) = json {
                 std::fs::write(&path, serde_json::to_string_pretty(&report)?)?;
             }
             report.require_pass()?;
         }
-        Command::PointCheck { view, netlist, points, build } => {
+        Command::PointCheck { view, netlist, points, arc, build } => {
             let points = points.iter().map(|text| point_check::parse_point(text)).collect::<Result<Vec<_>>>()?;
             let sample = Sample::from_str(DEFAULT_SAMPLE)?;
             let arcs: ArcSet = toml::from_str(DEFAULT_ARCS).context("embedded arc set")?;
             let modes = Modes::from_str(DEFAULT_MODES)?;
-            let rows = point_check::point_check(&view, &netlist, &sample, &arcs, &modes, &points, &build)?;
+            let rows = point_check::point_check(&view, &netlist, &sample, &arcs, arc.as_deref(), &modes, &points, &build)?;
             point_check::print_and_judge(&rows)?;
             println!("every table within 5 percent or 2 ps of the direct runs");
         }

@@ -18,6 +18,7 @@ pub fn point_check(
     netlist: &Path,
     sample: &Sample,
     arcs: &ArcSet,
+    arc_name: Option<&str>,
     modes: &Modes,
     points: &[(f64, f64)],
     build: &Path,
@@ -27,9 +28,10 @@ pub fn point_check(
     }
     let library = liberty::parse_file(view)?;
     let header = liberty::header_facts(&library)?;
-    let arc = arcs.arc.first().context("the arc set has no arc")?;
-    let tables = arc_tables(&library, CELL, &arc.pin, &arc.related_pin, &arc.when)?;
+    let arc = find_arc(arcs, arc_name)?;
+    let tables = arc_tables(&library, CELL, &arc.pin, &arc.related_pin, &arc.timing_type, &arc.when)?;
 
+    // Only a pad pin carries its own capacitance inside the load index.
     let pin = library
         .group("cell", CELL)
         .and_then(|cell| cell.group("pin", &arc.pin))
@@ -39,7 +41,12 @@ pub fn point_check(
             .and_then(|value| value.number)
             .with_context(|| format!("pin {} of the view has no {}", arc.pin, name))
     };
-    let own_cap = (cap("rise_capacitance")? + cap("fall_capacitance")?) / 2.0 * header.capacitive_load_unit.farads;
+    let is_pad = pin.simple("is_pad").map(|value| value.text.trim() == "true").unwrap_or(false);
+    let own_cap = if is_pad {
+        (cap("rise_capacitance")? + cap("fall_capacitance")?) / 2.0 * header.capacitive_load_unit.farads
+    } else {
+        0.0
+    };
 
     let node = Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age };
     let work = build.join("point_check");
@@ -82,6 +89,23 @@ pub fn print_and_judge(rows: &[PointRow]) -> Result<()> {
     verdict(rows)
 }
 
+/// The arc named RELATED:PIN:TIMING_TYPE, or the set's first arc.
+fn find_arc<'a>(arcs: &'a ArcSet, name: Option<&str>) -> Result<&'a characterise::config::ArcSpec> {
+    let Some(name) = name else {
+        return arcs.arc.first().context("the arc set has no arc");
+    };
+    let found: Vec<_> = arcs
+        .arc
+        .iter()
+        .filter(|arc| format!("{}:{}:{}", arc.related_pin, arc.pin, arc.timing_type) == name)
+        .collect();
+    match found.as_slice() {
+        [single] => Ok(single),
+        [] => bail!("the arc set has no arc {}", name),
+        _ => bail!("the arc set has {} arcs {}; the point check takes one", found.len(), name),
+    }
+}
+
 /// Reads SLEW:LOAD.
 pub fn parse_point(text: &str) -> Result<(f64, f64)> {
     let (slew, load) = text.split_once(':').with_context(|| format!("point '{}' is not SLEW:LOAD", text))?;
@@ -97,7 +121,19 @@ pub fn parse_point(text: &str) -> Result<(f64, f64)> {
 
 #[cfg(test)]
 mod tests {
-    use super::parse_point;
+    use super::{find_arc, parse_point};
+    use characterise::config::ArcSet;
+
+    #[test]
+    fn arcs_by_name() {
+        let arcs = ArcSet::from_str(include_str!("../../../config/arcs.toml")).unwrap();
+        assert_eq!(find_arc(&arcs, None).unwrap().related_pin, "OUT");
+        assert_eq!(find_arc(&arcs, Some("OE_N:PAD:three_state_enable")).unwrap().timing_sense, "negative_unate");
+        assert!(find_arc(&arcs, Some("OE_N:PAD:three_state")).is_err());
+        let missed = ArcSet::from_str(include_str!("../../../config/arcs_missed.toml")).unwrap();
+        assert_eq!(find_arc(&missed, Some("PAD:IN:combinational")).unwrap().pin, "IN");
+        assert!(find_arc(&missed, Some("OE_N:PAD:three_state_enable")).is_err());
+    }
 
     #[test]
     fn points() {

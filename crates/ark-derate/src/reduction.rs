@@ -67,6 +67,7 @@ fn sample(config: &CheckConfig, entry: &NodeEntry, slews: Vec<f64>, loads: Vec<f
         age: 0.0,
         slews,
         loads,
+        grids: Default::default(),
     }
 }
 

@@ -115,7 +115,7 @@ fn edit_of_a_missing_path_writes_nothing() {
 fn edit_that_breaks_a_table_writes_nothing() {
     let folder = scratch("edit_table");
     let output_file = folder.join("out.lib");
-    let path = format!("cell({})/pin(PAD)/timing/cell_rise/index_2=(\"1.6, 4.0\")", CELL);
+    let path = format!("cell({})/pin(PAD)/timing[related_pin=OUT]/cell_rise/index_2=(\"1.6, 4.0\")", CELL);
     let stderr = refused(&ark(&["lib", "edit", text(&view()), "--set", &path, "-o", text(&output_file)]), &output_file);
     assert!(stderr.contains("does not read back"), "{}", stderr);
 }
@@ -127,7 +127,7 @@ fn subset_and_merge_give_back_the_view() {
         (folder.join("pad.lib"), folder.join("rest.lib"), folder.join("merged.lib"), folder.join("fmt.lib"));
     assert!(ark(&["lib", "subset", text(&view()), "--cell", CELL, "--pin", "PAD", "-o", text(&pad)]).status.success());
     assert!(ark(&["lib", "fmt", text(&view()), "-o", text(&formatted)]).status.success());
-    let delete = format!("cell({})/pin(PAD)/timing", CELL);
+    let delete = format!("cell({})/pin(PAD)/timing[*]", CELL);
     assert!(ark(&["lib", "edit", text(&view()), "--delete", &delete, "-o", text(&rest)]).status.success());
     let run = ark(&["lib", "merge", text(&rest), text(&pad), "-o", text(&merged)]);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));

@@ -48,6 +48,27 @@ pub struct ArcSpec {
     pub timing_type: String,
     pub timing_sense: String,
     pub when: String,
+    /// Levels the deck needs besides the when, such as the driver off for an input arc.
+    /// They are not written into the view.
+    #[serde(default)]
+    pub side: Option<String>,
+    /// Named index grid of the sample; the sample's own slews and loads when absent.
+    #[serde(default)]
+    pub grid: Option<String>,
+}
+
+impl ArcSpec {
+    /// Every level the deck holds: the when, then the side levels.
+    pub fn deck_when(&self) -> String {
+        match &self.side {
+            Some(side) => format!("{} & {}", self.when, side),
+            None => self.when.clone(),
+        }
+    }
+
+    pub fn label(&self) -> String {
+        format!("{}:{}:{}:{}", self.related_pin, self.pin, self.timing_type, self.when)
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -68,6 +89,28 @@ pub struct Sample {
     pub age: f64,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    /// Index grids for arcs whose load is not a PAD load, by name.
+    #[serde(default)]
+    pub grids: BTreeMap<String, Grid>,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+fn check_axes(label: &str, slews: &[f64], loads: &[f64]) -> Result<()> {
+    for (name, axis) in [("slews", slews), ("loads", loads)] {
+        if axis.len() < 2 {
+            bail!("{}{} needs at least two points", label, name);
+        }
+        if axis.windows(2).any(|pair| pair[1] <= pair[0]) || axis[0] <= 0.0 {
+            bail!("{}{} must be positive and strictly increasing", label, name);
+        }
+    }
+    Ok(())
 }
 
 fn read_toml<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {
@@ -133,6 +176,26 @@ impl ArcSet {
     pub fn load(path: &Path) -> Result<ArcSet> {
         read_toml(path)
     }
+
+    pub fn from_str(text: &str) -> Result<ArcSet> {
+        toml::from_str(text).context("parsing arc set")
+    }
+}
+
+impl Sample {
+    /// Slews and loads of an arc: its named grid, or the sample's own axes.
+    pub fn axes(&self, arc: &ArcSpec) -> Result<(&[f64], &[f64])> {
+        match &arc.grid {
+            None => Ok((&self.slews, &self.loads)),
+            Some(name) => {
+                let grid = self
+                    .grids
+                    .get(name)
+                    .with_context(|| format!("{} names grid {}, which the sample does not define", arc.label(), name))?;
+                Ok((&grid.slews, &grid.loads))
+            }
+        }
+    }
 }
 
 impl Sample {
@@ -149,13 +212,9 @@ impl Sample {
     }
 
     fn validate(&self) -> Result<()> {
-        for (name, axis) in [("slews", &self.slews), ("loads", &self.loads)] {
-            if axis.len() < 2 {
-                bail!("{} needs at least two points", name);
-            }
-            if axis.windows(2).any(|pair| pair[1] <= pair[0]) || axis[0] <= 0.0 {
-                bail!("{} must be positive and strictly increasing", name);
-            }
+        check_axes("", &self.slews, &self.loads)?;
+        for (name, grid) in &self.grids {
+            check_axes(&format!("grid {} ", name), &grid.slews, &grid.loads)?;
         }
         if self.process != "tt" && self.process != "ss" && self.process != "ff" {
             bail!("process '{}' is not one of tt, ss, ff", self.process);
@@ -215,8 +274,24 @@ mod tests {
         assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0,8.0]\n", base)).is_ok());
         assert!(Sample::from_str(&format!("{}slews=[0.1]\nloads=[2.0,4.0]\n", base)).is_err());
         assert!(Sample::from_str(&format!("{}slews=[0.1,0.1]\nloads=[2.0,4.0]\n", base)).is_err());
+        let gridded = format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n[grids.input]\nslews=[0.1,1.5]\nloads=[0.02]\n", base);
+        assert!(Sample::from_str(&gridded).is_err());
         let wrong_process = base.replace("'tt'", "'nokit'");
         assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n", wrong_process)).is_err());
+    }
+
+    #[test]
+    fn arcs_find_their_grid() {
+        let base = "name='x'\nprocess='tt'\ncore=1.8\nio=3.3\ntemp=25.0\nage=0.0\nslews=[0.1,1.5]\nloads=[2.0,4.0]\n";
+        let sample = Sample::from_str(&format!("{}[grids.input]\nslews=[0.1,0.5]\nloads=[0.02,0.2]\n", base)).unwrap();
+        let text = "[[arc]]\npin='IN'\nrelated_pin='PAD'\ntiming_type='combinational'\ntiming_sense='positive_unate'\n\
+                    when='!IB_MODE_SEL & !VTRIP_SEL'\nside='OE_N'\ngrid='input'\n";
+        let arcs = ArcSet::from_str(text).unwrap();
+        let (slews, loads) = sample.axes(&arcs.arc[0]).unwrap();
+        assert_eq!((slews, loads), (&[0.1, 0.5][..], &[0.02, 0.2][..]));
+        assert_eq!(arcs.arc[0].deck_when(), "!IB_MODE_SEL & !VTRIP_SEL & OE_N");
+        let missing = ArcSet::from_str(&text.replace("grid='input'", "grid='output'")).unwrap();
+        assert!(sample.axes(&missing.arc[0]).is_err());
     }
 
     #[test]

@@ -2,16 +2,28 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Context, Result};
 
+use spice::drivers::{current_sum, DriverDevice};
+
 use crate::config::{ArcSpec, CapSpec, Modes};
 use crate::pad::{net, Direction, Node, Pad};
 
 pub const FRAME: &str = include_str!("../../../templates/deck.sp");
 pub const COMBINATIONAL: &str = include_str!("../../../templates/combinational.sp");
+pub const ENABLE: &str = include_str!("../../../templates/three_state_enable.sp");
+pub const DISABLE: &str = include_str!("../../../templates/three_state_disable.sp");
 pub const CAPACITANCE: &str = include_str!("../../../templates/capacitance.sp");
 
 pub const COMBINATIONAL_MEASURES: [&str; 6] =
     ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_high", "pin_low"];
 pub const COMBINATIONAL_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+pub const ENABLE_MEASURES: [&str; 7] =
+    ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_start", "pin_high", "pin_low"];
+pub const DISABLE_MEASURES: [&str; 6] =
+    ["cell_rise", "cell_fall", "settled_rise", "settled_fall", "share_end_rise", "share_end_fall"];
+pub const DISABLE_TABLES: [&str; 2] = ["cell_rise", "cell_fall"];
+
+/// Instance name of the cell in every deck.
+pub const INSTANCE: &str = "XDUT";
 
 /// Share of the swing by which an output may miss its rail before the next edge.
 pub const SETTLE_SHARE: f64 = 0.005;
@@ -22,13 +34,23 @@ const T_EDGE: f64 = 1e-9;
 /// largest step equals the print step, which doubled the run time for no change above 0.1 percent.
 const STEPS_PER_WINDOW: f64 = 200.0;
 const CAP_RAMP: f64 = 5e-10;
+/// Wait after OE_N disables the driver, and after OUT moves while it is off.
+const DISABLE_WAIT: f64 = 1e-8;
+const OUT_WAIT: f64 = 5e-9;
+const OUT_RAMP: f64 = 1e-10;
+/// Window after a disable edge in which the driver current must have fallen.
+const DISABLE_SPAN: f64 = 1.2e-8;
+const DISABLE_STEPS_PER_WINDOW: f64 = 400.0;
+/// A settled driver current below this share of supply over pull resistance means
+/// that the deck found no conducting driver.
+pub const SETTLED_FLOOR: f64 = 0.01;
 const OFF_RESISTANCE: f64 = 1e12;
 const ON_RESISTANCE: f64 = 1e-3;
 
 #[derive(Clone, Debug)]
 pub enum PointKind {
     /// Slew in the library's time unit, load as total_output_net_capacitance in its capacitance unit.
-    Combinational { arc: ArcSpec, slew: f64, load: f64 },
+    Timing { arc: ArcSpec, slew: f64, load: f64 },
     Capacitance { cap: CapSpec },
 }
 
@@ -69,10 +91,12 @@ pub struct DeckContext<'a> {
     pub netlist: String,
     /// PAD capacitance by node name, in farads; loads of PAD arcs subtract it.
     pub pin_caps: &'a BTreeMap<String, BTreeMap<String, f64>>,
+    /// Transistors whose drains reach each three-state pin, for disable decks.
+    pub drivers: &'a BTreeMap<String, Vec<DriverDevice>>,
 }
 
-fn fields(pairs: &[(&str, String)]) -> BTreeMap<String, String> {
-    pairs.iter().map(|(name, value)| (name.to_string(), value.clone())).collect()
+fn fields<S: AsRef<str>>(pairs: &[(S, String)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(name, value)| (name.as_ref().to_string(), value.clone())).collect()
 }
 
 fn pulse(low: f64, high: f64, delay: f64, rise: f64, fall: f64, width: f64, period: f64) -> String {
@@ -111,10 +135,14 @@ impl<'a> DeckContext<'a> {
                 Direction::Inout => {
                     lines.push(format!("C_{} {} 0 1f", name, name));
                     lines.push(format!("V_{}_DRIVE {}_DRIVE 0 PULSE(0 0 1n 1n 1n 10n 1)", name, name));
-                    lines.push(format!("R_{}_DRIVE {}_DRIVE {} {:e}", name, name, name, OFF_RESISTANCE));
+                    lines.push(format!("R_{}_DRIVE {}_DRIVE {}_HOLD {:e}", name, name, name, OFF_RESISTANCE));
+                    lines.push(format!("S_{}_HOLD {}_HOLD {} {}_HOLD_CONTROL 0 ARK_HOLD", name, name, name, name));
+                    lines.push(format!("V_{}_HOLD_CONTROL {}_HOLD_CONTROL 0 PULSE(1 1 1n 1n 1n 10n 1)", name, name));
                 }
             }
         }
+        // The hold switch lets an enable deck float the pin while the driver takes over.
+        lines.push(".model ARK_HOLD sw vt=0.5 vh=0.1 ron=1 roff=1e12".to_string());
         Ok(lines.join("\n"))
     }
 
@@ -144,6 +172,7 @@ impl<'a> DeckContext<'a> {
                     lines.push(format!("alter c_{} = 0", name));
                     lines.push(format!("alter r_{}_drive = {:e}", name, OFF_RESISTANCE));
                     lines.push(format!("alter @v_{}_drive[pulse] = {}", name, pulse(0.0, 0.0, 1e-9, 1e-9, 1e-9, 1e-8, 1.0)));
+                    lines.push(format!("alter @v_{}_hold_control[pulse] = {}", name, pulse(1.0, 1.0, 1e-9, 1e-9, 1e-9, 1e-8, 1.0)));
                 }
             }
         }
@@ -159,62 +188,53 @@ impl<'a> DeckContext<'a> {
         (threshold_time / rise_share, threshold_time / fall_share)
     }
 
-    pub fn combinational_point(&self, index: usize, point: &Point) -> Result<String> {
-        let PointKind::Combinational { arc, slew, load } = &point.kind else {
-            bail!("point {} is not a combinational point", index);
-        };
-        let header = &self.pad.header;
-        let node = &point.node;
-        if arc.timing_sense != "positive_unate" {
-            bail!("{} to {}: only positive_unate combinational arcs are built", arc.related_pin, arc.pin);
-        }
-        let related_high = self.pin_volts(&arc.related_pin, node)?;
-        let pin_high = self.pin_volts(&arc.pin, node)?;
-        let (ramp_rise, ramp_fall) = self.ramps(*slew);
-        // OpenSTA adds a pad pin's own capacitance to the net, so the deck's capacitor is the rest.
-        let own_cap = match self.pad.pins.get(&arc.pin).map(|info| &info.direction) {
+    /// The deck's capacitor on a pin for a load index: a pad pin's own capacitance is part of
+    /// the index, because OpenSTA adds it to the net.
+    fn external_load(&self, pin: &str, node: &Node, load: f64) -> Result<f64> {
+        let own_cap = match self.pad.pins.get(pin).map(|info| &info.direction) {
             Some(Direction::Inout) => self
                 .pin_caps
                 .get(&node.name())
-                .and_then(|caps| caps.get(&arc.pin))
+                .and_then(|caps| caps.get(pin))
                 .copied()
-                .with_context(|| format!("{} has no measured capacitance at {}", arc.pin, node.name()))?,
+                .with_context(|| format!("{} has no measured capacitance at {}", pin, node.name()))?,
             Some(_) => 0.0,
-            None => bail!("no pin {}", arc.pin),
+            None => bail!("no pin {}", pin),
         };
-        let external = load * header.capacitive_load_unit.farads - own_cap;
+        let external = load * self.pad.header.capacitive_load_unit.farads - own_cap;
         if external <= 0.0 {
             bail!(
                 "load {} of {} at {} is below the pin's own capacitance ({:e} F); no deck gets a negative capacitor",
                 load,
-                arc.pin,
+                pin,
                 node.name(),
                 own_cap
             );
         }
-        let half = (6e-9 + 2.0 * ramp_rise.max(ramp_fall) + 600.0 * load * header.capacitive_load_unit.farads) * point.window;
-        let tstop = T_EDGE + 2.0 * half;
-        let tstep = tstop / STEPS_PER_WINDOW;
-        let mut alters = self.state_alters(node, &arc.when)?;
-        let pin_name = net(&arc.pin).to_lowercase();
-        alters.push(format!("alter c_{} = {:e}", pin_name, external));
-        let related = net(&arc.related_pin).to_lowercase();
-        let stimulus = format!("@v_{}[pulse]", related);
-        alters.push(format!(
-            "alter {} = {}",
-            stimulus,
-            pulse(0.0, related_high, T_EDGE, ramp_rise, ramp_fall, half - ramp_rise, 4.0 * half)
-        ));
+        Ok(external)
+    }
+
+    /// Source that drives a pin in a deck, with the alters that connect it.
+    fn stimulus(&self, pin: &str) -> Result<(String, Vec<String>)> {
+        let name = net(pin).to_lowercase();
+        match self.pad.pins.get(pin).map(|info| &info.direction) {
+            Some(Direction::Input) => Ok((format!("@v_{}[pulse]", name), Vec::new())),
+            Some(Direction::Inout) => Ok((
+                format!("@v_{}_drive[pulse]", name),
+                vec![format!("alter r_{}_drive = {:e}", name, ON_RESISTANCE)],
+            )),
+            Some(Direction::Output) => bail!("{} is an output and cannot be driven", pin),
+            None => bail!("no pin {}", pin),
+        }
+    }
+
+    /// Threshold fields of an arc that `template` uses.
+    fn thresholds(&self, arc: &ArcSpec, node: &Node, template: &str) -> Result<Vec<(&'static str, String)>> {
+        let header = &self.pad.header;
+        let related_high = self.pin_volts(&arc.related_pin, node)?;
+        let pin_high = self.pin_volts(&arc.pin, node)?;
         let pct = |value: f64, high: f64| format!("{:e}", value / 100.0 * high);
-        let values = fields(&[
-            ("index", index.to_string()),
-            ("alters", alters.join("\n")),
-            ("tstep", format!("{:e}", tstep)),
-            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
-            ("tstop", format!("{:e}", tstop)),
-            ("high_at", format!("{:e}", T_EDGE + half)),
-            // A find at exactly tstop can fall outside the last time point.
-            ("low_at", format!("{:e}", tstop - tstep)),
+        let mut fields = vec![
             ("related_node", net(&arc.related_pin)),
             ("pin_node", net(&arc.pin)),
             ("related_rise", pct(header.input_threshold_pct_rise, related_high)),
@@ -225,8 +245,189 @@ impl<'a> DeckContext<'a> {
             ("slew_upper_rise", pct(header.slew_upper_threshold_pct_rise, pin_high)),
             ("slew_lower_fall", pct(header.slew_lower_threshold_pct_fall, pin_high)),
             ("slew_upper_fall", pct(header.slew_upper_threshold_pct_fall, pin_high)),
-        ]);
-        spice::deck::fill(COMBINATIONAL, &values)
+        ];
+        fields.retain(|(name, _)| template.contains(&format!("{{{}}}", name)));
+        Ok(fields)
+    }
+
+    /// Window in which an output settles after an edge.
+    fn settle_window(&self, ramp: f64, load: f64, window: f64) -> f64 {
+        (6e-9 + 2.0 * ramp + 600.0 * load * self.pad.header.capacitive_load_unit.farads) * window
+    }
+
+    pub fn combinational_point(&self, index: usize, point: &Point) -> Result<String> {
+        let PointKind::Timing { arc, slew, load } = &point.kind else {
+            bail!("point {} is not a timing point", index);
+        };
+        let node = &point.node;
+        if arc.timing_sense != "positive_unate" {
+            bail!("{} to {}: only positive_unate combinational arcs are built", arc.related_pin, arc.pin);
+        }
+        let related_high = self.pin_volts(&arc.related_pin, node)?;
+        let (ramp_rise, ramp_fall) = self.ramps(*slew);
+        let external = self.external_load(&arc.pin, node, *load)?;
+        let half = self.settle_window(ramp_rise.max(ramp_fall), *load, point.window);
+        let tstop = T_EDGE + 2.0 * half;
+        let tstep = tstop / STEPS_PER_WINDOW;
+        let mut alters = self.state_alters(node, &arc.deck_when())?;
+        alters.push(format!("alter c_{} = {:e}", net(&arc.pin).to_lowercase(), external));
+        let (stimulus, connect) = self.stimulus(&arc.related_pin)?;
+        alters.extend(connect);
+        alters.push(format!(
+            "alter {} = {}",
+            stimulus,
+            pulse(0.0, related_high, T_EDGE, ramp_rise, ramp_fall, half - ramp_rise, 4.0 * half)
+        ));
+        let mut values = vec![
+            ("index", index.to_string()),
+            ("alters", alters.join("\n")),
+            ("tstep", format!("{:e}", tstep)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
+            ("tstop", format!("{:e}", tstop)),
+            ("high_at", format!("{:e}", T_EDGE + half)),
+            // A find at exactly tstop can fall outside the last time point.
+            ("low_at", format!("{:e}", tstop - tstep)),
+        ];
+        values.extend(self.thresholds(arc, node, COMBINATIONAL)?);
+        spice::deck::fill(COMBINATIONAL, &fields(&values))
+    }
+
+    /// Enable from a disabled pad that still holds the other rail: OE_N rises, OUT moves while
+    /// the driver is off, OE_N falls (the rise is measured), and the same again for the fall.
+    pub fn enable_point(&self, index: usize, point: &Point) -> Result<String> {
+        let PointKind::Timing { arc, slew, load } = &point.kind else {
+            bail!("point {} is not a timing point", index);
+        };
+        let node = &point.node;
+        if arc.timing_sense != "negative_unate" {
+            bail!("{} to {}: a three_state_enable from an active-low enable is negative_unate", arc.related_pin, arc.pin);
+        }
+        let related_high = self.pin_volts(&arc.related_pin, node)?;
+        let data_high = self.pin_volts("OUT", node)?;
+        let (ramp_rise, ramp_fall) = self.ramps(*slew);
+        let external = self.external_load(&arc.pin, node, *load)?;
+        let settle = self.settle_window(ramp_rise.max(ramp_fall), *load, point.window);
+        let disabled = DISABLE_WAIT * point.window;
+        let width = disabled + OUT_WAIT;
+        let period = ramp_rise + width + ramp_fall + settle;
+        let first_enable = T_EDGE + ramp_rise + width;
+        let second_enable = first_enable + period;
+        let tstop = second_enable + ramp_fall + settle;
+        // The step follows one edge's window, as in a combinational deck of the same point.
+        let tstep = (T_EDGE + 2.0 * settle) / STEPS_PER_WINDOW;
+        let mut alters = self.state_alters(node, &arc.deck_when())?;
+        alters.push(format!("alter c_{} = {:e}", net(&arc.pin).to_lowercase(), external));
+        let (stimulus, connect) = self.stimulus(&arc.related_pin)?;
+        alters.extend(connect);
+        alters.push(format!(
+            "alter {} = {}",
+            stimulus,
+            pulse(0.0, related_high, T_EDGE, ramp_rise, ramp_fall, width, period)
+        ));
+        let (data, _) = self.stimulus("OUT")?;
+        alters.push(format!(
+            "alter {} = {}",
+            data,
+            pulse(0.0, data_high, T_EDGE + ramp_rise + disabled, OUT_RAMP, OUT_RAMP, period - OUT_RAMP, 4.0 * period)
+        ));
+
+        // A floating pad is kicked off its rail by the edges around it, so the hold keeps it
+        // at the rail the driver left until each enable edge starts. It is open by the time
+        // OE_N starts to move, because a hold still closed at a fast edge delays the driver.
+        // Its source moves to the high rail while it is open, and it closes again once the
+        // driver is off.
+        let pin = net(&arc.pin).to_lowercase();
+        let pin_high = self.pin_volts(&arc.pin, node)?;
+        let second_disable = T_EDGE + period;
+        let reclose = second_disable + ramp_rise + disabled / 2.0;
+        alters.push(format!("alter r_{}_drive = {:e}", pin, ON_RESISTANCE));
+        alters.push(format!(
+            "alter @v_{}_drive[pulse] = {}",
+            pin,
+            pulse(0.0, pin_high, second_disable + ramp_rise, OUT_RAMP, OUT_RAMP, 4.0 * period, 8.0 * period)
+        ));
+        alters.push(format!(
+            "alter @v_{}_hold_control[pulse] = {}",
+            pin,
+            pulse(1.0, 0.0, first_enable - OUT_RAMP, OUT_RAMP, OUT_RAMP, reclose - first_enable - OUT_RAMP, period)
+        ));
+        let mut values = vec![
+            ("index", index.to_string()),
+            ("alters", alters.join("\n")),
+            ("tstep", format!("{:e}", tstep)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
+            ("tstop", format!("{:e}", tstop)),
+            ("start_at", format!("{:e}", first_enable)),
+            ("high_at", format!("{:e}", second_enable)),
+            ("low_at", format!("{:e}", tstop - tstep)),
+        ];
+        values.extend(self.thresholds(arc, node, ENABLE)?);
+        spice::deck::fill(ENABLE, &fields(&values))
+    }
+
+    /// Disable against the header's pull resistor: one run from low (cell_rise, pulled up) and
+    /// one from high (cell_fall, pulled down), each timed by the driver's own channel current.
+    pub fn disable_point(&self, index: usize, point: &Point) -> Result<String> {
+        let PointKind::Timing { arc, slew, load } = &point.kind else {
+            bail!("point {} is not a timing point", index);
+        };
+        let node = &point.node;
+        let header = &self.pad.header;
+        if arc.timing_sense != "positive_unate" {
+            bail!("{} to {}: a three_state_disable from an active-low enable is positive_unate", arc.related_pin, arc.pin);
+        }
+        let drivers = self
+            .drivers
+            .get(&arc.pin)
+            .with_context(|| format!("no driver transistors were found for {}", arc.pin))?;
+        let related_high = self.pin_volts(&arc.related_pin, node)?;
+        let pin_high = self.pin_volts(&arc.pin, node)?;
+        let data_high = self.pin_volts("OUT", node)?;
+        let (ramp_rise, _) = self.ramps(*slew);
+        let external = self.external_load(&arc.pin, node, *load)?;
+        let span = (ramp_rise + DISABLE_SPAN) * point.window;
+        let tstop = T_EDGE + span;
+        let tstep = span / DISABLE_STEPS_PER_WINDOW;
+        let ohms = |value: f64| value * header.pulling_resistance_unit.scale;
+        let pin = net(&arc.pin).to_lowercase();
+        let (stimulus, _) = self.stimulus(&arc.related_pin)?;
+        let (data, _) = self.stimulus("OUT")?;
+        let flat = |level: f64| pulse(level, level, 1e-9, 1e-9, 1e-9, 1e-8, 1.0);
+        let mut edges = Vec::new();
+        for (data_level, pull_level, pull) in [
+            (0.0, pin_high, ohms(header.three_state_pullup_res)),
+            (data_high, 0.0, ohms(header.three_state_pulldn_res)),
+        ] {
+            if !(pull > 0.0 && pull.is_finite()) {
+                bail!("the header's pull resistance must be positive, found {} ohm", pull);
+            }
+            let mut alters = self.state_alters(node, &arc.deck_when())?;
+            alters.push(format!("alter c_{} = {:e}", pin, external));
+            alters.push(format!("alter r_{}_drive = {:e}", pin, pull));
+            alters.push(format!("alter @v_{}_drive[pulse] = {}", pin, flat(pull_level)));
+            alters.push(format!("alter {} = {}", data, flat(data_level)));
+            alters.push(format!(
+                "alter {} = {}",
+                stimulus,
+                pulse(0.0, related_high, T_EDGE, ramp_rise, ramp_rise, 2.0 * span, 4.0 * span)
+            ));
+            edges.push(alters.join("\n"));
+        }
+        let mut values = vec![
+            ("index", index.to_string()),
+            ("alters_rise", edges[0].clone()),
+            ("alters_fall", edges[1].clone()),
+            ("driver_sum", current_sum(drivers, "driver_current")?),
+            ("tstep", format!("{:e}", tstep)),
+            // The current share collapses within a few steps as the driver turns off.
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor / 10.0)),
+            ("tstop", format!("{:e}", tstop)),
+            ("settled_at", format!("{:e}", T_EDGE / 2.0)),
+            ("end_at", format!("{:e}", tstop - tstep)),
+            ("leak_share", format!("{:e}", header.zstate_leak_threshold_pct / 100.0)),
+        ];
+        values.extend(self.thresholds(arc, node, DISABLE)?);
+        spice::deck::fill(DISABLE, &fields(&values))
     }
 
     pub fn capacitance_point(&self, index: usize, point: &Point) -> Result<String> {
@@ -276,12 +477,18 @@ impl<'a> DeckContext<'a> {
             if point.node.process != first.node.process {
                 bail!("one deck holds one process corner");
             }
-            let block = match point.kind {
-                PointKind::Combinational { .. } => self.combinational_point(index, point)?,
+            let block = match &point.kind {
+                PointKind::Timing { arc, .. } => match arc.timing_type.as_str() {
+                    "combinational" => self.combinational_point(index, point)?,
+                    "three_state_enable" => self.enable_point(index, point)?,
+                    "three_state_disable" => self.disable_point(index, point)?,
+                    other => bail!("{}: timing_type {} is not built", arc.label(), other),
+                },
                 PointKind::Capacitance { .. } => self.capacitance_point(index, point)?,
             };
             blocks.push(block);
         }
+        let saves = self.saves(points)?;
         let ports: Vec<String> = self.pad.ports.iter().map(|port| net(port)).collect();
         let values = fields(&[
             ("batch", batch.to_string()),
@@ -293,9 +500,38 @@ impl<'a> DeckContext<'a> {
             ("trtol", format!("{}", self.numerics.trtol)),
             ("sources", self.sources(&first.node)?),
             ("ports", ports.join(" ")),
+            ("saves", saves),
             ("points", blocks.join("\n")),
         ]);
         spice::deck::fill(FRAME, &values)
+    }
+}
+
+impl<'a> DeckContext<'a> {
+    /// A disable deck keeps only the nodes it measures and its drivers' currents, which
+    /// ngspice does not save by default.
+    fn saves(&self, points: &[Point]) -> Result<String> {
+        let mut arcs: Vec<&ArcSpec> = Vec::new();
+        for point in points {
+            if let PointKind::Timing { arc, .. } = &point.kind {
+                let known = arcs.iter().any(|other| other.pin == arc.pin && other.related_pin == arc.related_pin);
+                if arc.timing_type == "three_state_disable" && !known {
+                    arcs.push(arc);
+                }
+            }
+        }
+        let mut lines = Vec::new();
+        for arc in arcs {
+            let drivers = self
+                .drivers
+                .get(&arc.pin)
+                .with_context(|| format!("no driver transistors were found for {}", arc.pin))?;
+            lines.push(format!("save v({}) v({})", net(&arc.related_pin), net(&arc.pin)));
+            for driver in drivers {
+                lines.push(format!("save {}", driver.vector));
+            }
+        }
+        Ok(lines.join("\n"))
     }
 }
 
@@ -327,6 +563,32 @@ pub fn settle_failures(values: &BTreeMap<String, f64>, rail: f64) -> Vec<(String
             failed.push(("pin_low".to_string(), format!("output at {:.4} V at the end of the window, rail 0 V", low)));
         }
     }
+    if let Some(start) = values.get("pin_start") {
+        if start.abs() > limit {
+            failed.push(("pin_start".to_string(), format!("output at {:.4} V before the enable, rail 0 V", start)));
+        }
+    }
+    failed
+}
+
+/// A disable point whose driver carried almost nothing before the edge found no driver, and
+/// one whose current share is still above the threshold at the end of the window was cut off.
+pub fn disable_failures(values: &BTreeMap<String, f64>, floor: f64, leak_share: f64) -> Vec<(String, String)> {
+    let mut failed = Vec::new();
+    for edge in ["rise", "fall"] {
+        let settled = format!("settled_{}", edge);
+        if let Some(current) = values.get(&settled) {
+            if !(*current >= floor) {
+                failed.push((settled, format!("driver current {:e} A before the disable, below {:e} A", current, floor)));
+            }
+        }
+        let end = format!("share_end_{}", edge);
+        if let Some(share) = values.get(&end) {
+            if !(*share <= leak_share) {
+                failed.push((end, format!("driver current at {:e} of its settled value at the end of the window", share)));
+            }
+        }
+    }
     failed
 }
 
@@ -346,6 +608,34 @@ mod tests {
         assert_eq!(settle_failures(&values(3.3, 0.017), 3.3).len(), 1);
         assert!(settle_failures(&values(3.3, 0.016), 3.3).is_empty());
         assert_eq!(settle_failures(&values(3.0, 0.3), 3.3).len(), 2);
+    }
+
+    #[test]
+    fn enable_starts_at_the_other_rail() {
+        let mut start = values(3.3, 0.0);
+        start.insert("pin_start".to_string(), 0.016);
+        assert!(settle_failures(&start, 3.3).is_empty());
+        start.insert("pin_start".to_string(), 0.017);
+        assert_eq!(settle_failures(&start, 3.3)[0].0, "pin_start");
+    }
+
+    #[test]
+    fn disable_limits() {
+        let point = |settled: f64, share: f64| -> BTreeMap<String, f64> {
+            [
+                ("settled_rise".to_string(), settled),
+                ("settled_fall".to_string(), 3e-3),
+                ("share_end_rise".to_string(), 1e-4),
+                ("share_end_fall".to_string(), share),
+            ]
+            .into_iter()
+            .collect()
+        };
+        assert!(disable_failures(&point(3e-3, 1e-4), 3.3e-5, 1e-3).is_empty());
+        assert!(disable_failures(&point(3.31e-5, 1e-3), 3.3e-5, 1e-3).is_empty());
+        assert_eq!(disable_failures(&point(3.29e-5, 1e-4), 3.3e-5, 1e-3)[0].0, "settled_rise");
+        assert_eq!(disable_failures(&point(3e-3, 1.01e-3), 3.3e-5, 1e-3)[0].0, "share_end_fall");
+        assert_eq!(disable_failures(&point(f64::NAN, f64::NAN), 3.3e-5, 1e-3).len(), 2);
     }
 
     #[test]

@@ -5,9 +5,12 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::config::{ArcSet, ArcSpec, Modes, Sample};
+use spice::drivers::{pin_drivers, DriverDevice};
+
 use crate::decks::{
-    capacitance_from_charges, settle_failures, DeckContext, Numerics, Point, PointKind, CAPACITANCE_MEASURES,
-    COMBINATIONAL_MEASURES, COMBINATIONAL_TABLES,
+    capacitance_from_charges, disable_failures, settle_failures, DeckContext, Numerics, Point, PointKind,
+    CAPACITANCE_MEASURES, COMBINATIONAL_MEASURES, COMBINATIONAL_TABLES, DISABLE_MEASURES, DISABLE_TABLES,
+    ENABLE_MEASURES, INSTANCE, SETTLED_FLOOR,
 };
 use crate::pad::{Node, Pad};
 use crate::run::{cache_key, included_files, ngspice_version, run_pool, Job, Measures};
@@ -96,6 +99,7 @@ impl<'a> Runner<'a> {
         modes: &'a Modes,
         setup: &'a Setup,
         pin_caps: &'a BTreeMap<String, BTreeMap<String, f64>>,
+        drivers: &'a BTreeMap<String, Vec<DriverDevice>>,
         inputs: &[PathBuf],
         ngspice: &str,
     ) -> Runner<'a> {
@@ -107,6 +111,7 @@ impl<'a> Runner<'a> {
                 models: setup.models.display().to_string(),
                 netlist: setup.netlist.display().to_string(),
                 pin_caps,
+                drivers,
             },
             setup,
             inputs: inputs.to_vec(),
@@ -149,9 +154,17 @@ impl<'a> Runner<'a> {
             for (group, measures) in groups.iter().zip(results) {
                 for (&index, measured) in group.iter().zip(measures.points) {
                     let mut failed = measured.failed;
-                    if let PointKind::Combinational { arc, .. } = &points[index].kind {
+                    if let PointKind::Timing { arc, .. } = &points[index].kind {
                         let rail = self.context.pin_volts(&arc.pin, &points[index].node)?;
-                        failed.extend(settle_failures(&measured.values, rail));
+                        if arc.timing_type == "three_state_disable" {
+                            let header = &self.context.pad.header;
+                            let pull = header.three_state_pullup_res.max(header.three_state_pulldn_res)
+                                * header.pulling_resistance_unit.scale;
+                            let leak_share = header.zstate_leak_threshold_pct / 100.0;
+                            failed.extend(disable_failures(&measured.values, SETTLED_FLOOR * rail / pull, leak_share));
+                        } else {
+                            failed.extend(settle_failures(&measured.values, rail));
+                        }
                     }
                     let outcome = PointOutcome { values: measured.values, failed };
                     if !outcome.failed.is_empty() && attempt < RETRIES {
@@ -179,8 +192,30 @@ struct PointOutcome {
     failed: Vec<(String, String)>,
 }
 
-fn arc_label(arc: &ArcSpec) -> String {
-    format!("{}:{}:{}:{}", arc.related_pin, arc.pin, arc.timing_type, arc.when)
+/// Measures of an arc's deck and the tables they fill.
+pub fn arc_measures(arc: &ArcSpec) -> Result<(&'static [&'static str], &'static [&'static str])> {
+    match arc.timing_type.as_str() {
+        "combinational" => Ok((&COMBINATIONAL_MEASURES, &COMBINATIONAL_TABLES)),
+        "three_state_enable" => Ok((&ENABLE_MEASURES, &COMBINATIONAL_TABLES)),
+        "three_state_disable" => Ok((&DISABLE_MEASURES, &DISABLE_TABLES)),
+        other => bail!("{}: timing_type {} is not built", arc.label(), other),
+    }
+}
+
+/// Driver transistors of every pin that a disable arc of the set times.
+pub fn arc_drivers(pad: &Pad, modes: &Modes, arcs: &[ArcSpec], netlist: &Path) -> Result<BTreeMap<String, Vec<DriverDevice>>> {
+    let mut drivers = BTreeMap::new();
+    let supplies: Vec<String> = modes.supplies.keys().cloned().collect();
+    for arc in arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
+        if drivers.contains_key(&arc.pin) {
+            continue;
+        }
+        let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
+        let found = pin_drivers(&text, &pad.cell, &arc.pin, &supplies, INSTANCE)
+            .with_context(|| format!("driver transistors of {} in {}", arc.pin, netlist.display()))?;
+        drivers.insert(arc.pin.clone(), found);
+    }
+    Ok(drivers)
 }
 
 /// Characterises every arc and capacitance of an arc set at one node.
@@ -202,6 +237,7 @@ pub fn characterise_node(
     let ngspice = ngspice_version()?;
     let header = &pad.header;
     let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let drivers = arc_drivers(pad, modes, &arcs.arc, &setup.netlist)?;
     let mut failed = Vec::new();
 
     // CAPACITANCES
@@ -212,7 +248,7 @@ pub fn characterise_node(
         .collect();
     let mut capacitances = Vec::new();
     if !cap_points.is_empty() {
-        let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice);
+        let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
         let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
         for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
             if !outcome.failed.is_empty() {
@@ -241,43 +277,42 @@ pub fn characterise_node(
     }
 
     // ARCS
-    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice);
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
     let mut tables = Vec::new();
     for (number, arc) in arcs.arc.iter().enumerate() {
-        if arc.timing_type != "combinational" {
-            bail!("{}: only combinational arcs are built in this stage", arc_label(arc));
-        }
+        let (measures, kinds) = arc_measures(arc)?;
+        let (slews, loads) = sample.axes(arc)?;
         let mut points = Vec::new();
-        for &slew in &sample.slews {
-            for &load in &sample.loads {
+        for &slew in slews {
+            for &load in loads {
                 points.push(Point {
                     node: node.clone(),
-                    kind: PointKind::Combinational { arc: arc.clone(), slew, load },
+                    kind: PointKind::Timing { arc: arc.clone(), slew, load },
                     window: 1.0,
                 });
             }
         }
-        let outcomes = runner.run(&node, &format!("arc{}", number), points, &COMBINATIONAL_MEASURES)?;
-        let mut values: BTreeMap<String, Vec<Vec<f64>>> = COMBINATIONAL_TABLES
+        let outcomes = runner.run(&node, &format!("arc{}", number), points, measures)?;
+        let mut values: BTreeMap<String, Vec<Vec<f64>>> = kinds
             .iter()
-            .map(|name| (name.to_string(), vec![vec![f64::NAN; sample.loads.len()]; sample.slews.len()]))
+            .map(|name| (name.to_string(), vec![vec![f64::NAN; loads.len()]; slews.len()]))
             .collect();
         let mut arc_failed = false;
         for (index, outcome) in outcomes.iter().enumerate() {
-            let (row, column) = (index / sample.loads.len(), index % sample.loads.len());
+            let (row, column) = (index / loads.len(), index % loads.len());
             for (measure, line) in &outcome.failed {
                 arc_failed = true;
                 failed.push(FailedPoint {
-                    arc: arc_label(arc),
-                    point: format!("slew {} load {}", sample.slews[row], sample.loads[column]),
+                    arc: arc.label(),
+                    point: format!("slew {} load {}", slews[row], loads[column]),
                     measure: measure.clone(),
                     log_line: line.clone(),
                 });
             }
-            for name in COMBINATIONAL_TABLES {
-                if let Some(seconds) = outcome.values.get(name) {
+            for name in kinds {
+                if let Some(seconds) = outcome.values.get(*name) {
                     let scale = if name.ends_with("transition") { header.slew_derate_from_library } else { 1.0 };
-                    values.get_mut(name).context("table kind")?[row][column] = seconds / header.time_unit.scale / scale;
+                    values.get_mut(*name).context("table kind")?[row][column] = seconds / header.time_unit.scale / scale;
                 }
             }
         }
@@ -286,7 +321,7 @@ pub fn characterise_node(
         }
         for (name, table) in &values {
             if table.iter().flatten().any(|value| !value.is_finite() || *value <= 0.0) {
-                bail!("{} {} holds a non-positive or missing value", arc_label(arc), name);
+                bail!("{} {} holds a non-positive or missing value", arc.label(), name);
             }
         }
         tables.push(ArcTables {
@@ -295,8 +330,8 @@ pub fn characterise_node(
             timing_type: arc.timing_type.clone(),
             timing_sense: arc.timing_sense.clone(),
             when: arc.when.clone(),
-            index_1: sample.slews.clone(),
-            index_2: sample.loads.clone(),
+            index_1: slews.to_vec(),
+            index_2: loads.to_vec(),
             tables: values,
         });
     }
@@ -406,12 +441,13 @@ pub fn walk_against_fresh(
         pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
     }
     let inputs = run_inputs(setup)?;
-    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice_version()?);
+    let drivers = BTreeMap::new();
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice_version()?);
     let points: Vec<Point> = nodes
         .iter()
         .map(|node| Point {
             node: node.clone(),
-            kind: PointKind::Combinational { arc: arc.clone(), slew, load },
+            kind: PointKind::Timing { arc: arc.clone(), slew, load },
             window: 1.0,
         })
         .collect();
@@ -457,13 +493,15 @@ pub fn timed_point(
     let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     pin_caps.entry(node.name()).or_default().insert(arc.pin.clone(), own_cap);
     let inputs = run_inputs(setup)?;
-    let runner = Runner::new(pad, modes, setup, &pin_caps, &inputs, &ngspice_version()?);
-    let point = Point { node: node.clone(), kind: PointKind::Combinational { arc: arc.clone(), slew, load }, window: 1.0 };
+    let drivers = arc_drivers(pad, modes, std::slice::from_ref(arc), &setup.netlist)?;
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice_version()?);
+    let point = Point { node: node.clone(), kind: PointKind::Timing { arc: arc.clone(), slew, load }, window: 1.0 };
     let folder = setup.runs.join("timed");
     if folder.exists() {
         std::fs::remove_dir_all(&folder)?;
     }
-    let job = runner.job(folder, "timed", std::slice::from_ref(&point), &COMBINATIONAL_MEASURES)?;
+    let (measures, _) = arc_measures(arc)?;
+    let job = runner.job(folder, "timed", std::slice::from_ref(&point), measures)?;
     let started = std::time::Instant::now();
     let results = run_pool(vec![job], 1)?;
     let seconds = started.elapsed().as_secs_f64();

@@ -88,12 +88,23 @@ pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> 
         .group("cell", &modes.cell)
         .with_context(|| format!("kit library has no cell {}", modes.cell))?;
     let mut library = Group::new("library", vec![Value::quoted(name)]);
-    let first = node.arcs.first().context("a view needs at least one characterised arc")?;
+    if node.arcs.is_empty() {
+        bail!("a view needs at least one characterised arc");
+    }
+    let mut grids: Vec<(&[f64], &[f64])> = Vec::new();
     for arc in &node.arcs {
-        if arc.index_1 != first.index_1 || arc.index_2 != first.index_2 {
-            bail!("arcs of one view share one index grid");
+        let grid = (arc.index_1.as_slice(), arc.index_2.as_slice());
+        if !grids.contains(&grid) {
+            grids.push(grid);
         }
     }
+    let template_of = |arc: &crate::flow::ArcTables| -> Result<String> {
+        grids
+            .iter()
+            .position(|grid| grid.0 == arc.index_1.as_slice() && grid.1 == arc.index_2.as_slice())
+            .map(template_name)
+            .context("an arc's grid is missing from the templates")
+    };
 
     // HEADER
     for item in kit.items.iter().filter(|item| kept_library_item(item)) {
@@ -119,12 +130,14 @@ pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> 
     conditions.push_simple("tree_type", Value::quoted("balanced_tree"));
     library.push_group(conditions);
     library.push_simple("default_operating_conditions", Value::quoted(&conditions_name));
-    let mut template = Group::new("lu_table_template", vec![Value::quoted(TEMPLATE_NAME)]);
-    template.push_simple("variable_1", Value::quoted("input_net_transition"));
-    template.push_complex("index_1", vec![Value::quoted(&join(&first.index_1))]);
-    template.push_simple("variable_2", Value::quoted("total_output_net_capacitance"));
-    template.push_complex("index_2", vec![Value::quoted(&join(&first.index_2))]);
-    library.push_group(template);
+    for (position, (slews, loads)) in grids.iter().enumerate() {
+        let mut template = Group::new("lu_table_template", vec![Value::quoted(&template_name(position))]);
+        template.push_simple("variable_1", Value::quoted("input_net_transition"));
+        template.push_complex("index_1", vec![Value::quoted(&join(slews))]);
+        template.push_simple("variable_2", Value::quoted("total_output_net_capacitance"));
+        template.push_complex("index_2", vec![Value::quoted(&join(loads))]);
+        library.push_group(template);
+    }
 
     // CELL
     let mut cell = Group::new("cell", kit_cell.args.clone());
@@ -162,19 +175,37 @@ pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> 
         timing.push_simple("timing_sense", Value::quoted(&arc.timing_sense));
         timing.push_simple("when", Value::quoted(&arc.when));
         timing.push_simple("sdf_cond", Value::quoted(&sdf_cond(&arc.when)?));
-        for kind in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+        let kinds: &[&str] = if arc.timing_type == "three_state_disable" {
+            &["cell_rise", "cell_fall"]
+        } else {
+            &["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        };
+        if arc.tables.len() != kinds.len() {
+            bail!("{} to {} ({}) has {} tables, expected {}", arc.related_pin, arc.pin, arc.timing_type, arc.tables.len(), kinds.len());
+        }
+        let template = template_of(arc)?;
+        for &kind in kinds {
             let values = arc.tables.get(kind).with_context(|| format!("arc has no {} table", kind))?;
             let table = Table {
                 index_1: arc.index_1.clone(),
                 index_2: arc.index_2.clone(),
                 values: values.iter().map(|row| row.iter().map(|value| round(*value)).collect()).collect(),
             };
-            timing.push_group(table_to_group(kind, TEMPLATE_NAME, &table));
+            timing.push_group(table_to_group(kind, &template, &table));
         }
         pin.push_group(timing);
     }
     library.push_group(cell);
     Ok(library)
+}
+
+/// The first grid keeps the stage 1 name, so a view with PAD arcs only is unchanged.
+fn template_name(position: usize) -> String {
+    if position == 0 {
+        TEMPLATE_NAME.to_string()
+    } else {
+        format!("{}_{}", TEMPLATE_NAME, position + 1)
+    }
 }
 
 fn join(values: &[f64]) -> String {
@@ -217,6 +248,54 @@ mod tests {
     fn sdf_cond_of_when() {
         assert_eq!(sdf_cond("!OE_N & DM[2]").unwrap(), "OE_N==1'b0 & DM[2]==1'b1");
         assert!(sdf_cond("A | B").is_err());
+    }
+
+    #[test]
+    fn each_grid_gets_its_template_and_a_disable_two_tables() {
+        use crate::flow::{ArcTables, NodeTables};
+        let kit = liberty::parse_str(
+            "library (k) { cell (sky130_fd_io__top_gpiov2) { pin (OE_N) { direction : input; } \
+             pin (PAD) { direction : inout; } pin (IN) { direction : output; } } }",
+            "kit",
+        )
+        .unwrap();
+        let modes = Modes::from_str(include_str!("../../../config/gpiov2_modes.toml")).unwrap();
+        let table = |rows: usize, columns: usize| vec![vec![1.0; columns]; rows];
+        let arc = |pin: &str, related: &str, kind: &str, loads: Vec<f64>, names: &[&str]| ArcTables {
+            pin: pin.into(),
+            related_pin: related.into(),
+            timing_type: kind.into(),
+            timing_sense: "positive_unate".into(),
+            when: "DM[2]".into(),
+            index_1: vec![0.01, 1.5],
+            index_2: loads.clone(),
+            tables: names.iter().map(|name| (name.to_string(), table(2, loads.len()))).collect(),
+        };
+        let all = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+        let mut node = NodeTables {
+            node: "tt_025C_1v80_3v30_0y".into(),
+            process: "tt".into(),
+            core: 1.8,
+            io: 3.3,
+            temp: 25.0,
+            age: 0.0,
+            capacitances: Vec::new(),
+            arcs: vec![
+                arc("PAD", "OE_N", "three_state_disable", vec![2.4, 15.6], &["cell_rise", "cell_fall"]),
+                arc("IN", "PAD", "combinational", vec![0.01, 0.05, 0.2], &all),
+            ],
+            failed: Vec::new(),
+        };
+        let view = write_view(&kit, &modes, "v", &node).unwrap();
+        let templates: Vec<&str> = view.groups("lu_table_template").filter_map(|group| group.name()).collect();
+        assert_eq!(templates, vec!["ark_delay_template", "ark_delay_template_2"]);
+        let cell = view.group("cell", "sky130_fd_io__top_gpiov2").unwrap();
+        let disable = cell.group("pin", "PAD").unwrap().groups("timing").next().unwrap();
+        assert_eq!(disable.all_groups().count(), 2);
+        let input = cell.group("pin", "IN").unwrap().groups("timing").next().unwrap();
+        assert_eq!(input.groups("cell_rise").next().unwrap().name(), Some("ark_delay_template_2"));
+        node.arcs[0].tables.remove("cell_fall");
+        assert!(write_view(&kit, &modes, "v", &node).is_err());
     }
 
     #[test]

@@ -43,7 +43,14 @@ fn characterise() -> Result<NodeTables, String> {
         let text = std::fs::read_to_string(&netlist)?;
         let pad = Pad::from_kit(&kit, header, &text, "sky130_fd_io__top_gpiov2")?;
         let modes = Modes::load(&root().join("config/gpiov2_modes.toml"))?;
-        let arcs = ArcSet::load(&root().join("config/arcs_stage1.toml"))?;
+        // The RC pad's OE_N drives ideal switches with no charge, so its capacitance is not
+        // measured. The enable arc takes the sample's own grid.
+        let mut arcs = ArcSet::load(&root().join("config/arcs.toml"))?;
+        arcs.arc.retain(|arc| arc.related_pin == "OUT" || arc.timing_type == "three_state_enable");
+        for arc in arcs.arc.iter_mut() {
+            arc.grid = None;
+        }
+        arcs.capacitance.retain(|cap| cap.pin == "OUT" || cap.pin == "PAD");
         let sample = Sample::from_str(SAMPLE)?;
         let setup = Setup {
             models: pdk.join("libs.tech/combined/sky130.lib.spice"),
@@ -125,11 +132,16 @@ fn every_point_measured() {
     let tables = tables();
     assert!(tables.failed.is_empty(), "failed points: {:?}", tables.failed);
     assert_eq!(tables.node, "tt_025C_1v80_3v30_0y");
-    assert_eq!(tables.arcs.len(), 1, "one arc, OUT to PAD");
-    let arc = &tables.arcs[0];
-    assert_eq!((arc.related_pin.as_str(), arc.pin.as_str()), ("OUT", "PAD"));
-    assert_eq!(arc.index_1, vec![0.01, 0.2]);
-    assert_eq!(arc.index_2, vec![10.0, 20.0, 40.0]);
+    let arcs: Vec<(&str, &str, &str)> = tables
+        .arcs
+        .iter()
+        .map(|arc| (arc.related_pin.as_str(), arc.pin.as_str(), arc.timing_type.as_str()))
+        .collect();
+    assert_eq!(arcs, vec![("OUT", "PAD", "combinational"), ("OE_N", "PAD", "three_state_enable")]);
+    for arc in &tables.arcs {
+        assert_eq!(arc.index_1, vec![0.01, 0.2]);
+        assert_eq!(arc.index_2, vec![10.0, 20.0, 40.0]);
+    }
     let pins: Vec<&str> = tables.capacitances.iter().map(|cap| cap.pin.as_str()).collect();
     assert_eq!(pins, vec!["OUT", "PAD"]);
 }
@@ -154,7 +166,9 @@ fn every_point_measured() {
 //                    ln 4 x 250.2 x 40 / 1000 = 13.874034 ns
 //
 // Both slews give the same values because the switches close at the 50 percent point
-// of OUT, which is where the delay measure starts.
+// of OUT, which is where the delay measure starts. The enable arc gives the same values
+// again: its switches close at the 50 percent point of OE_N falling, with PAD held at the
+// other rail until then.
 //
 // The loads are large so that the 10 ps maximum step of the deck stays small against
 // every delay. The falling edge starts before PAD has fully settled high, which at
@@ -175,18 +189,20 @@ fn expected(kind: &str, load: f64) -> (f64, String) {
 
 fn check_tables(kinds: &[&str]) {
     let tables = tables();
-    let arc = tables.arcs.first().expect("the OUT to PAD arc has tables");
+    assert_eq!(tables.arcs.len(), 2, "the OUT to PAD and enable arcs have tables");
     let mut misses = Vec::new();
-    for kind in kinds {
-        let table = arc.tables.get(*kind).unwrap_or_else(|| panic!("no {} table", kind));
-        assert_eq!(table.len(), arc.index_1.len(), "{} rows", kind);
-        for (row, slew) in table.iter().zip(&arc.index_1) {
-            assert_eq!(row.len(), arc.index_2.len(), "{} columns", kind);
-            for (&measured, &load) in row.iter().zip(&arc.index_2) {
-                let (value, arithmetic) = expected(kind, load);
-                let what = format!("{} at slew {} ns, load {} pF (ns)", kind, slew, load);
-                println!("{}: measured {:.6}, expected {:.6}", what, measured, value);
-                misses.extend(miss(&what, measured, value, &arithmetic));
+    for arc in &tables.arcs {
+        for kind in kinds {
+            let table = arc.tables.get(*kind).unwrap_or_else(|| panic!("no {} table", kind));
+            assert_eq!(table.len(), arc.index_1.len(), "{} rows", kind);
+            for (row, slew) in table.iter().zip(&arc.index_1) {
+                assert_eq!(row.len(), arc.index_2.len(), "{} columns", kind);
+                for (&measured, &load) in row.iter().zip(&arc.index_2) {
+                    let (value, arithmetic) = expected(kind, load);
+                    let what = format!("{} {} at slew {} ns, load {} pF (ns)", arc.timing_type, kind, slew, load);
+                    println!("{}: measured {:.6}, expected {:.6}", what, measured, value);
+                    misses.extend(miss(&what, measured, value, &arithmetic));
+                }
             }
         }
     }

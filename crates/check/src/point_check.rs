@@ -26,12 +26,22 @@ pub struct PointRow {
     pub pass: bool,
 }
 
+/// Tables that a timing group of each type must hold; a disable has no output slew.
+pub fn table_kinds(timing_type: &str) -> Result<&'static [&'static str]> {
+    match timing_type {
+        "combinational" | "three_state_enable" => Ok(&["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+        "three_state_disable" => Ok(&["cell_rise", "cell_fall"]),
+        other => bail!("timing_type {} is not compared", other),
+    }
+}
+
 /// The tables of one timing group of a cell, by kind (cell_rise, ...).
 pub fn arc_tables(
     library: &Group,
     cell: &str,
     pin: &str,
     related_pin: &str,
+    timing_type: &str,
     when: &str,
 ) -> Result<BTreeMap<String, Table>> {
     let cell_group = library.group("cell", cell).with_context(|| format!("the view has no cell {}", cell))?;
@@ -41,11 +51,12 @@ pub fn arc_tables(
         .groups("timing")
         .find(|timing| {
             timing.simple("related_pin").map(|value| value.text.trim()) == Some(related_pin)
+                && timing.simple("timing_type").map(|value| value.text.trim()).unwrap_or("combinational") == timing_type
                 && timing.simple("when").map(|value| normalise_when(&value.text)) == Some(wanted.clone())
         })
-        .with_context(|| format!("pin {} has no timing from {} when {}", pin, related_pin, when))?;
+        .with_context(|| format!("pin {} has no {} timing from {} when {}", pin, timing_type, related_pin, when))?;
     let mut tables = BTreeMap::new();
-    for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+    for kind in table_kinds(timing_type)? {
         let group = timing
             .groups(kind)
             .next()
@@ -175,6 +186,30 @@ mod tests {
         let forward = verdict(&[small[0].clone(), large[0].clone()]).unwrap_err().to_string();
         let backward = verdict(&[large[0].clone(), small[0].clone()]).unwrap_err().to_string();
         assert!(forward.starts_with("large") && backward.starts_with("large"), "{} / {}", forward, backward);
+    }
+
+    const VIEW: &str = "library (v) {
+        lu_table_template (t) { variable_1 : input_net_transition; index_1 (\"0.1, 1\"); variable_2 : total_output_net_capacitance; index_2 (\"2, 4\"); }
+        cell (c) { pin (PAD) {
+            timing () { related_pin : \"OE_N\"; timing_type : three_state_enable; when : \"A\";
+                cell_rise (t) { values (\"1, 2\", \"3, 4\"); } cell_fall (t) { values (\"1, 2\", \"3, 4\"); }
+                rise_transition (t) { values (\"1, 2\", \"3, 4\"); } fall_transition (t) { values (\"1, 2\", \"3, 4\"); } }
+            timing () { related_pin : \"OE_N\"; timing_type : three_state_disable; when : \"A\";
+                cell_rise (t) { values (\"5, 6\", \"7, 8\"); } cell_fall (t) { values (\"5, 6\", \"7, 9\"); } } } } }";
+
+    #[test]
+    fn finds_the_timing_group_of_each_type() {
+        let library = liberty::parse_str(VIEW, "view").unwrap();
+        let disable = arc_tables(&library, "c", "PAD", "OE_N", "three_state_disable", "A").unwrap();
+        assert_eq!(disable.keys().collect::<Vec<_>>(), vec!["cell_fall", "cell_rise"]);
+        assert_eq!(disable["cell_fall"].values[1][1], 9.0);
+        let enable = arc_tables(&library, "c", "PAD", "OE_N", "three_state_enable", "A").unwrap();
+        assert_eq!(enable.len(), 4);
+        assert!(arc_tables(&library, "c", "PAD", "OE_N", "combinational", "A").is_err());
+        assert!(arc_tables(&library, "c", "PAD", "OE_N", "three_state_disable", "B").is_err());
+        let cut = VIEW.replace("cell_fall (t) { values (\"5, 6\", \"7, 9\"); }", "");
+        let library = liberty::parse_str(&cut, "view").unwrap();
+        assert!(arc_tables(&library, "c", "PAD", "OE_N", "three_state_disable", "A").is_err());
     }
 
     #[test]

@@ -290,7 +290,7 @@ fn view_subset(pins: &[&str]) -> Group {
 #[test]
 fn timing_from_one_side_only_restores_the_view() {
     let mut untimed = view();
-    let path = EditPath::parse(&format!("cell({})/pin(PAD)/timing", CELL)).expect("path");
+    let path = EditPath::parse(&format!("cell({})/pin(PAD)/timing[*]", CELL)).expect("path");
     delete(&mut untimed, &path).expect("delete timing");
     let pad_only = view_subset(&["PAD"]);
 

@@ -207,7 +207,8 @@ fn garbled_arc_is_refused() {
 #[test]
 fn subset_of_view_reads_back_checked() {
     let view = view();
-    let result = kept(&view, &["PAD"], &["OUT:PAD:combinational:!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW"]);
+    let arcs = ["OUT:PAD:combinational:!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW", "OE_N:PAD:three_state_enable:*"];
+    let result = kept(&view, &["PAD"], &arcs);
     let names: Vec<&str> = cell(&result).groups("pin").filter_map(|pin| pin.name()).collect();
     assert_eq!(names, ["OUT", "OE_N", "SLOW", "PAD"]);
     assert!(cell(&result).group("bus", "DM").is_some());

@@ -1,4 +1,5 @@
 pub mod deck;
+pub mod drivers;
 pub mod extract;
 pub mod lvs;
 pub mod measure;

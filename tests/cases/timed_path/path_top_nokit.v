@@ -1,6 +1,7 @@
-module path_top_nokit (A, PAD);
+module path_top_nokit (A, PAD, IN);
   input A;
   inout PAD;
+  output IN;
 
   wire out;
 
@@ -9,6 +10,7 @@ module path_top_nokit (A, PAD);
   sky130_fd_io__top_gpiov2 pad (
     .OUT(out),
     .PAD(PAD),
+    .IN(IN),
     .OE_N(1'b0),
     .DM(3'b110),
     .SLOW(1'b0),

@@ -1,7 +1,8 @@
-module path_top_undriven (A, B, PAD);
+module path_top_undriven (A, B, PAD, IN);
   input A;
   input B;
   inout PAD;
+  output IN;
 
   wire spare;
 
@@ -10,6 +11,7 @@ module path_top_undriven (A, B, PAD);
   sky130_fd_io__top_gpiov2 pad (
     .OUT(B),
     .PAD(PAD),
+    .IN(IN),
     .OE_N(1'b0),
     .DM(3'b110),
     .SLOW(1'b0),

@@ -13,7 +13,19 @@ cargo run --release -p ark-derate -- run
 cargo test --release --locked --workspace
 ```
 
-The first command runs the main job on the embedded default: it extracts the pad's layout, characterises stage 1 on it at the kit point (tt, 25 C, 1.80/3.30 V) and writes `build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib`. The second is the test command that `.ci/run` calls.
+The first command runs the main job on the embedded default: it extracts the pad's layout, characterises the arcs of `config/arcs.toml` on it at the kit point (tt, 25 C, 1.80/3.30 V) and writes `build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib`. The second is the test command that `.ci/run` calls.
+
+## Arcs
+
+| Arc | `when` | Deck | In the view |
+|---|---|---|---|
+| `OUT` to `PAD` combinational | `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW` | `templates/combinational.sp` | yes |
+| `OE_N` to `PAD` three_state_enable | `DM[2] & DM[1] & !DM[0] & !SLOW` | `templates/three_state_enable.sp` | yes |
+| `OE_N` to `PAD` three_state_disable | the same | `templates/three_state_disable.sp` | no, its kit median misses |
+| `PAD` to `IN` combinational, `OE_N` high | `!IB_MODE_SEL & !VTRIP_SEL` | `templates/combinational.sp` | no, its kit median misses |
+| pin capacitance of `OUT`, `OE_N` and `PAD` (driver off) | | `templates/capacitance.sp` | yes |
+
+An enable deck starts with the driver on and `PAD` at a rail, disables it, moves `OUT` while the driver is off and enables it again, so `PAD` leaves the other rail. A hold switch keeps the floating pad at the rail the driver left until the enable edge starts, because in a probe without it the edges around the enable moved the floating pad 0.12 to 0.14 V off its rail. A disable deck puts the header's pull resistor (`three_state_pullup_res` for `cell_rise`, `three_state_pulldn_res` for `cell_fall`) and the table's load on `PAD`, and times from `OE_N` crossing its input threshold until the summed channel current of the transistors whose drain or source reaches `PAD` (directly or through resistors, gate not on a supply) has fallen to `zstate_leak_threshold_pct` of its value before the edge. Neither the pin's current nor its voltage serves, because both also carry the pad's own capacitance discharging through the pull resistor. An arc whose tables miss the kit median is left out of the view, kept in `config/arcs_missed.toml` and listed in `signoff/pending` with its error.
 
 ## Runs
 
@@ -30,7 +42,7 @@ Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit
 | Yosys | mapping a small design around the pad with the view and the kit's hd cells |
 | `signoff` | the project's sign-off (`signoff run signoff/gpiov2.toml`) |
 
-`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. signoff's `arcs` decks put the whole load index outside the pad, while OpenSTA and the kit count the pad's own capacitance (2.03 pF extracted) in it. On the extracted view that moves three of its items by 8 to 13 percent, so they stand in `signoff/pending` as a `tool:` row, and `ark-derate point-check` runs the same points with the kit's convention (`doc/results.md`). `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
+`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. signoff's `arcs` decks put the whole load index outside the pad, while OpenSTA and the kit count the pad's own capacitance (2.03 pF extracted) in it. On the extracted view that moves three of its items by 8 to 13 percent, so they stand in `signoff/pending` as a `tool:` row, and `ark-derate point-check` runs the same points with the kit's convention (`doc/results.md`). signoff does not simulate the enable arc or the `OE_N` capacitance on the pad ("no allowed input sequence shows them"), nor any disable arc, so `ark-derate point-check --arc` compares the enable tables with direct runs in CI. signoff's `legal` keeps `OE_N` low, because with `OE_N` free its `logic` check cannot pull the extracted pad's 2 pF to a rail within a step. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
 
 ## Checks
 
@@ -42,14 +54,17 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
-| Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF) against one ngspice run | `ark-derate timed-path` | 10 percent per edge |
-| The view's four `OUT` to `PAD` tables at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it | `ark-derate point-check` | 5 percent or 2 ps |
+| Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF), and on through `IN` (0.05 pF) with `--to IN`, against one ngspice run; CI ends the path at `PAD` while the `PAD` to `IN` arc is left out | `ark-derate timed-path --to PAD` | 10 percent per endpoint and edge |
+| The view's tables of one arc at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it: `OUT` to `PAD`, and the enable arc, which signoff does not simulate | `ark-derate point-check [--arc OE_N:PAD:three_state_enable]` | 5 percent or 2 ps |
+| The disable measure on a stand-in cell with a known switch (2 ns), a 1.2 pF internal capacitor and the pull resistor, at 2, 10 and 100 pF and two slews | `cargo test -p characterise --test disable_standin` | the switch time within 1 percent |
+| Disable in the weak-pull modes (DM = 010 fall, DM = 011 rise), against the kit (not in CI) | `ark-derate characterise --arcs tests/cases/disable/weak_pull.toml`, then `view` and `compare` | kit median 10 percent, a listed miss |
 | Every file that `lib fmt`, `subset`, `edit` and `merge` write from the view, and the committed sample view, read by OpenSTA (signoff reads the view itself) | `ark-derate sta-read` | no warning or error |
 | Yosys maps `tests/cases/yosys/pad_top.v` (the pad and core logic in hd cells) with `read_liberty -lib`, `hierarchy -check` and `stat -liberty` over both libraries | `ark-derate yosys-map` | no error, no warning but two named ABC notices on the hd library, the pad counted once at the view's area, every other cell an hd cell |
 | OpenSTA writes an SDF of the timed-path design and a fresh OpenSTA reads it back with the same Liberty | `ark-derate sdf-check` | no warning or error, every arc annotated, path delay as from Liberty within the SDF's rounding |
 | Bad Liberty input (unbalanced brace, unterminated string, truncated file, a `values` row of the wrong length, an unknown unit) | `cargo test -p liberty --test cases`, `-p ark-derate --test lib_cli` | refused with file, line and column; nothing written |
 | Bounded fuzzing of the reader, fixed seed and count | `cargo test -p liberty --test fuzz` | no panic; every text that parses survives write and re-parse |
-| Delay, slew and capacitance measures against hand calculations on an RC pad | `cargo test -p characterise --test hand_calc` | 1 percent |
+| Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad | `cargo test -p characterise --test hand_calc` | 1 percent |
+| Driver transistors of a pin found through resistors, clamps left out | `cargo test -p spice drivers` | the named devices |
 | One ngspice process walking two nodes against a fresh process per node | `ark-derate walk-check` | 0.1 percent |
 | No accuracy gate on the pending list; signoff's `arcs` only under a `tool:` reason that names its run in `doc/results.md` | `ark-derate pending-check` | none |
 

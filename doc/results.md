@@ -41,6 +41,123 @@ Every figure below names the run that made it. The runs were made on this projec
 | reduce-check-2 | 84d4665 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
 | ci-sample-5 | 84d4665 | `taskset -c 2-7 ark-derate run --jobs 8` on the reduced netlist of reduce-check-2 | 6 min 10 s beside other runs |
 | kit-median-5, timed-path-5, point-check-2 | 84d4665 | as kit-median-4, timed-path-4 and point-check-1, on the ci-sample-5 view | |
+| ci-sample-6 | before A9 | `ark-derate run --jobs 7` with `OUT` to `PAD`, the enable arc (2 slews by 3 loads), the disable arc (2 by 2) and `PAD` to `IN` (2 by 3) in one arc set, while other runs shared the cores | 10 min 47 s, 47 min 29 s of CPU |
+| kit-median-6 | before A9 | `ark-derate compare` on the ci-sample-6 view | under 1 s |
+| timed-path-6 | before A9 | `ark-derate timed-path` to `PAD` and `IN` on the ci-sample-6 view | 3 min 50 s |
+| disable-1 | before A9 | the `cell_fall` deck of ci-sample-6 at 0.01 ns and 2.4 pF, with the crossings of the driver current share at 50, 10, 1, 0.1 and 0.01 percent | 4 min 17 s |
+| disable-weak-1 | before A9 | `ark-derate characterise --arcs tests/cases/disable/weak_pull.toml --sample tests/cases/disable/weak_pull_sample.toml --jobs 4`, then `view` and `compare` | 7 min 12 s |
+| signoff-probe-4 | 14f6d0c | `signoff run --only logic`, `liberty` and `arcs` on a probe copy whose view adds the kit's enable, disable and `PAD` to `IN` groups (cut to small ranges) and an `OE_N` capacitance, with `legal` freeing `OE_N`; kit numbers, so the gaps mean nothing | 236 s, 4 s and 1371 s |
+| point-check-3 | before A9 | `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-6 view | 2 min 37 s, two misses |
+| standin-1 | A9 | `cargo test --release -p characterise --test disable_standin -- --nocapture` | 21 s |
+| ci-sample-7 | A9 | `ark-derate run --jobs 4` with `config/arcs.toml` (`OUT` to `PAD`, and the enable arc at 2 slews by 4 loads) | 5 min 8 s, `OUT` to `PAD` reused |
+| kit-median-7, point-check-4 | A9 | `ark-derate compare` and `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-7 view | under 1 s, 2 min 15 s |
+
+
+## Input and enable arcs at the kit point
+
+Runs marked "before" a commit were made on the working tree that became that commit, with the arc set and grids their row names.
+
+### Kit median of each arc class (kit-median-6, kit-median-7)
+
+| Class | Table | Median | Worst | Bound | Entries | Run |
+|---|---|---|---|---|---|---|
+| `OUT` to `PAD` combinational | `cell_rise` | 3.41 % | 6.37 % | 10 % | 12 | kit-median-7 |
+| | `cell_fall` | 4.23 % | 6.33 % | 10 % | 12 | |
+| | `rise_transition` | 4.27 % | 8.36 % | 10 % | 12 | |
+| | `fall_transition` | 4.53 % | 8.36 % | 10 % | 12 | |
+| `OE_N` to `PAD` three_state_enable | `cell_rise` | 3.22 % | 5.76 % | 10 % | 8 | kit-median-7 |
+| | `cell_fall` | 4.90 % | 6.63 % | 10 % | 8 | |
+| | `rise_transition` | 3.62 % | 7.47 % | 10 % | 8 | |
+| | `fall_transition` | 5.26 % | 7.42 % | 10 % | 8 | |
+| `OE_N` to `PAD` three_state_disable | `cell_rise` | 7.67 % | 8.24 % | 10 % | 4 | kit-median-6 |
+| | `cell_fall` | 18.37 %, miss | 19.55 % | 10 % | 4 | |
+| `PAD` to `IN` combinational | `cell_rise` | 10.67 %, miss | 12.65 % | 10 % | 6 | kit-median-6 |
+| | `cell_fall` | 11.02 %, miss | 12.75 % | 10 % | 6 | |
+| | `rise_transition` | 17.94 %, miss | 21.95 % | 10 % | 6 | |
+| | `fall_transition` | 4.15 % | 9.84 % | 10 % | 6 | |
+
+The disable and `PAD` to `IN` arcs miss, so they are left out of the view (`config/arcs_missed.toml`) and stand in `signoff/pending` with these figures. The `OUT` to `PAD` figures of kit-median-7 equal those of kit-median-5. In kit-median-6 the enable arc had 2 slews by 3 loads, an earlier hold switch that opened only as `OE_N` started to move, and medians of 4.07, 4.19, 2.47 and 3.55 percent.
+
+`PAD` to `IN` is slower than the kit by a nearly constant 0.15 to 0.18 ns in delay (1.297 against 1.152 ns at 0.01 ns and 0.01 pF), and its rise slew is 22 percent slower at the smallest load (0.0913 against 0.0748 ns). The cause was not found.
+
+### Pin capacitance of OE_N (ci-sample-7)
+
+`OE_N` measures 0.0289 pF (rise and fall alike) on the extracted netlist, against the kit's 0.0249 pF. signoff does not judge it (signoff-probe-4). The same deck gives the `OUT` capacitance that signoff's `arcs` does judge, and the hand calculation on the RC pad checks it.
+
+### Disable beside the kit's (ci-sample-6, disable-1)
+
+Our disable tables at DM = 110, SLOW = 0, beside the kit's tt table at the same points. Like the kit's, ours are flat across load.
+
+| Table | Slew | 2.4 pF | 15.6 pF | Kit at 2.4 pF | Kit at 15.6 pF |
+|---|---|---|---|---|---|
+| `cell_rise` (0 to Z, pulled up) | 0.01 ns | 2.115 ns | 2.107 ns | 2.301 ns | 2.301 ns |
+| | 1.5 ns | 2.388 ns | 2.379 ns | 2.573 ns | 2.573 ns |
+| `cell_fall` (1 to Z, pulled down) | 0.01 ns | 1.833 ns | 1.826 ns | 2.278 ns | 2.278 ns |
+| | 1.5 ns | 2.104 ns | 2.098 ns | 2.538 ns | 2.538 ns |
+
+The kit's table stays within 0.01 ns of 2.3 ns from 1.13 to 90 pF at slew 0.01 ns. The deck found 86 transistors whose drains reach `PAD` (44 `pfet_g5v0d10v5`, 42 `nfet_g5v0d10v5`), carrying 3.18 mA before the fall edge and 3.26 mA before the rise edge. The driver turns off sharply. In disable-1 the current share crosses 50 percent 1.507 ns after `OE_N` crosses its threshold, 10 percent at 1.754 ns, 1 percent at 1.803 ns, 0.1 percent at 1.833 ns and 0.01 percent at 1.861 ns. So the choice of threshold moves the result by well under the 20 percent gap to the kit, and the gap lies in the circuit or in the kit's own measure.
+
+### The disable measure on the stand-in cell (standin-1)
+
+`tests/cases/disable_pad.sp` switches its level-1 driver off exactly 2 ns after `OE_N` crosses 0.9 V (a matched lossless line), with 1.2 pF inside and the 1 kohm pull resistor outside.
+
+| Table | Slew | 2 pF | 10 pF | 100 pF |
+|---|---|---|---|---|
+| `cell_rise` | 0.01 ns | 2.0013 ns | 2.0013 ns | 2.0013 ns |
+| | 1.5 ns | 2.0016 ns | 2.0016 ns | 2.0016 ns |
+| `cell_fall` | 0.01 ns | 2.0013 ns | 2.0013 ns | 2.0013 ns |
+| | 1.5 ns | 2.0016 ns | 2.0016 ns | 2.0016 ns |
+
+Every entry is within 0.08 percent of 2 ns against the 1 percent bound. The stand-in's `PAD` capacitance came out at 1.1998 and 1.1977 pF. Timed by the `PAD` pin's current (the planted fault `disable_pin_current`), the same cell gave 14.8 ns at 2 pF and about 50 ns at 10 pF, and at 100 pF the current was still at 0.5 percent of its settled value at the end of the window, so the flow left the arc out and the test failed.
+
+### Weak-pull disable cases (disable-weak-1)
+
+`tests/cases/disable/weak_pull.toml` holds the DM = 010 and DM = 011 disables, where the level before the disable is not a rail. Both are listed misses.
+
+| Case | Ours (0.01 to 1.5 ns, 2.4 and 15.6 pF) | Kit | Kit median over both tables |
+|---|---|---|---|
+| DM = 010 `cell_fall` | 1.62 to 1.90 ns | 3.47 to 3.78 ns | 34.7 % |
+| DM = 011 `cell_rise` | 1.96 to 2.23 ns | 3.79 to 4.05 ns | 26.7 % |
+
+The kit's weak-pull disables are about 1.2 ns longer than its strong one. Ours are as short as the strong one.
+
+### Timed path through the pad (timed-path-6)
+
+From the input of a kit `sky130_fd_sc_hd__buf_4` (0.1 ns) through `OUT`, `PAD` (10 pF outside) and `IN` (0.05 pF), on the ci-sample-6 view, which still held our `PAD` to `IN` tables. OpenSTA times through the bidirect `PAD` only with `sta_internal_bidirect_instance_paths_enabled`, which the script sets.
+
+| End | Edge | OpenSTA | ngspice | Error | Bound |
+|---|---|---|---|---|---|
+| `PAD` | rise | 5.0056 ns | 5.0113 ns | -0.11 % | 10 % |
+| | fall | 5.2872 ns | 5.2849 ns | 0.04 % | 10 % |
+| `IN` | rise | 6.7579 ns | 6.7325 ns | 0.38 % | 10 % |
+| | fall | 7.4059 ns | 7.3892 ns | 0.23 % | 10 % |
+
+Because the `PAD` to `IN` arc is left out of the written view, CI times the path to `PAD` only (`--to PAD`).
+
+### Enable against direct runs (point-check-3, point-check-4)
+
+signoff does not simulate the enable arc (signoff-probe-4), so `.ci/run` compares its tables with direct runs at a grid point and a point between grid points.
+
+| Table | Slew, load | View | ngspice | Gap | Run |
+|---|---|---|---|---|---|
+| `cell_rise` | 0.01 ns, 8 pF | 4.4720 ns | 4.4720 ns | 0.00 % | point-check-4 |
+| `cell_fall` | 0.01 ns, 8 pF | 4.9250 ns | 4.9250 ns | 0.00 % | |
+| `rise_transition` | 0.01 ns, 8 pF | 1.5952 ns | 1.5952 ns | 0.00 % | |
+| `fall_transition` | 0.01 ns, 8 pF | 1.5632 ns | 1.5632 ns | 0.00 % | |
+| `cell_rise` | 0.75 ns, 5.2 pF | 4.4032 ns | 4.4920 ns | -1.98 % | |
+| `cell_fall` | 0.75 ns, 5.2 pF | 4.8486 ns | 4.9119 ns | -1.29 % | |
+| `rise_transition` | 0.75 ns, 5.2 pF | 1.5332 ns | 1.5582 ns | -1.60 % | |
+| `fall_transition` | 0.75 ns, 5.2 pF | 1.3181 ns | 1.2991 ns | 1.46 % | |
+
+With loads of 2.4, 8.0 and 15.6 pF only (point-check-3 on ci-sample-6), the point between grid points missed: `cell_rise` -5.43 and `rise_transition` -5.30 percent, because the rise delay bends between 2.4 and 8.0 pF. The enable grid now has the four loads of `OUT` to `PAD` and two slews.
+
+The enable deck is also checked against the RC pad's hand calculation (`hand_calc`), where it must give the same values as `OUT` to `PAD`. In its first form the hold switch opened only as `OE_N` started to fall, and at a 0.01 ns slew it held the pad for about 0.04 ns after `OE_N` crossed its threshold: `cell_rise` came out 6.0 percent long at 10 pF. The hold now opens one 0.1 ns ramp before the edge, and the enable deck's step follows one edge's window, as a combinational deck's does. All 48 enable and `OUT` to `PAD` values then lie within 1 percent of the hand calculation.
+
+### What signoff does with the new arcs (signoff-probe-4)
+
+- `arcs` simulated only `OUT` to `PAD` and the `OUT` capacitance, in two decks of six transients run one after another, as before. It noted "entry types that are not simulated: three_state_disable" and "not simulated, since no allowed input sequence shows them" for `PAD` to `IN`, both enable edges and the `OE_N` capacitance. So the new arcs add nothing to signoff's time, and our point check stands in for the enable tables.
+- With `OE_N` free in `legal`, `logic` failed `PAD`'s high-impedance step: its pull of about 48.7 kohm moved the extracted pad only to 0.26 and 0.25 V within a step, and with `step_ns = 500` its pull became weaker in proportion with the same result. `legal` therefore keeps `OE_N` low.
+- A disable group with only `cell_rise` and `cell_fall` made OpenSTA warn "missing rise_transition" and "missing fall_transition", so `liberty` failed. The kit writes a scalar zero for each.
 
 ## Extracted netlist (extract-1)
 
