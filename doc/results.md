@@ -41,21 +41,22 @@ Every figure below names the run that made it. The runs were made on this projec
 | reduce-check-2 | 84d4665 | `taskset -c 2-7 ark-derate reduce-check --jobs 6`, only identical fingers merged, while ci-2core-3 ran on cores 0 and 1 | 7 min 34 s (the full netlist's runs reused) |
 | ci-sample-5 | 84d4665 | `taskset -c 2-7 ark-derate run --jobs 8` on the reduced netlist of reduce-check-2 | 6 min 10 s beside other runs |
 | kit-median-5, timed-path-5, point-check-2 | 84d4665 | as kit-median-4, timed-path-4 and point-check-1, on the ci-sample-5 view | |
-| ci-sample-6 | before A9 | `ark-derate run --jobs 7` with `OUT` to `PAD`, the enable arc (2 slews by 3 loads), the disable arc (2 by 2) and `PAD` to `IN` (2 by 3) in one arc set, while other runs shared the cores | 10 min 47 s, 47 min 29 s of CPU |
-| kit-median-6 | before A9 | `ark-derate compare` on the ci-sample-6 view | under 1 s |
-| timed-path-6 | before A9 | `ark-derate timed-path` to `PAD` and `IN` on the ci-sample-6 view | 3 min 50 s |
-| disable-1 | before A9 | the `cell_fall` deck of ci-sample-6 at 0.01 ns and 2.4 pF, with the crossings of the driver current share at 50, 10, 1, 0.1 and 0.01 percent | 4 min 17 s |
-| disable-weak-1 | before A9 | `ark-derate characterise --arcs tests/cases/disable/weak_pull.toml --sample tests/cases/disable/weak_pull_sample.toml --jobs 4`, then `view` and `compare` | 7 min 12 s |
+| ci-sample-6 | before 82a794f | `ark-derate run --jobs 7` with `OUT` to `PAD`, the enable arc (2 slews by 3 loads), the disable arc (2 by 2) and `PAD` to `IN` (2 by 3) in one arc set, while other runs shared the cores | 10 min 47 s, 47 min 29 s of CPU |
+| kit-median-6 | before 82a794f | `ark-derate compare` on the ci-sample-6 view | under 1 s |
+| timed-path-6 | before 82a794f | `ark-derate timed-path` to `PAD` and `IN` on the ci-sample-6 view | 3 min 50 s |
+| disable-1 | before 82a794f | the `cell_fall` deck of ci-sample-6 at 0.01 ns and 2.4 pF, with the crossings of the driver current share at 50, 10, 1, 0.1 and 0.01 percent | 4 min 17 s |
+| disable-weak-1 | before 82a794f | `ark-derate characterise --arcs tests/cases/disable/weak_pull.toml --sample tests/cases/disable/weak_pull_sample.toml --jobs 4`, then `view` and `compare` | 7 min 12 s |
 | signoff-probe-4 | 14f6d0c | `signoff run --only logic`, `liberty` and `arcs` on a probe copy whose view adds the kit's enable, disable and `PAD` to `IN` groups (cut to small ranges) and an `OE_N` capacitance, with `legal` freeing `OE_N`; kit numbers, so the gaps mean nothing | 236 s, 4 s and 1371 s |
-| point-check-3 | before A9 | `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-6 view | 2 min 37 s, two misses |
-| standin-1 | A9 | `cargo test --release -p characterise --test disable_standin -- --nocapture` | 21 s |
-| ci-sample-7 | A9 | `ark-derate run --jobs 4` with `config/arcs.toml` (`OUT` to `PAD`, and the enable arc at 2 slews by 4 loads) | 5 min 8 s, `OUT` to `PAD` reused |
-| kit-median-7, point-check-4 | A9 | `ark-derate compare` and `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-7 view | under 1 s, 2 min 15 s |
+| point-check-3 | before 82a794f | `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-6 view | 2 min 37 s, two misses |
+| standin-1 | 82a794f | `cargo test --release -p characterise --test disable_standin -- --nocapture` | 21 s |
+| ci-sample-7 | 82a794f | `ark-derate run --jobs 4` with `config/arcs.toml` (`OUT` to `PAD`, and the enable arc at 2 slews by 4 loads) | 5 min 8 s, `OUT` to `PAD` reused |
+| kit-median-7, point-check-4 | 82a794f | `ark-derate compare` and `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-7 view | under 1 s, 2 min 15 s |
+| ci-8core-7 | 82a794f | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the enable arc and its point check | 39 min 39 s, `SIGNOFF OPEN` |
 
 
 ## Input and enable arcs at the kit point
 
-Runs marked "before" a commit were made on the working tree that became that commit, with the arc set and grids their row names.
+These runs were made on the working tree that became 82a794f. Those marked "before 82a794f" differ from it in the arc set, grids or enable deck that their rows name. Those marked 82a794f ran its decks and configuration, before its last test and document edits.
 
 ### Kit median of each arc class (kit-median-6, kit-median-7)
 
@@ -152,6 +153,21 @@ signoff does not simulate the enable arc (signoff-probe-4), so `.ci/run` compare
 With loads of 2.4, 8.0 and 15.6 pF only (point-check-3 on ci-sample-6), the point between grid points missed: `cell_rise` -5.43 and `rise_transition` -5.30 percent, because the rise delay bends between 2.4 and 8.0 pF. The enable grid now has the four loads of `OUT` to `PAD` and two slews.
 
 The enable deck is also checked against the RC pad's hand calculation (`hand_calc`), where it must give the same values as `OUT` to `PAD`. In its first form the hold switch opened only as `OE_N` started to fall, and at a 0.01 ns slew it held the pad for about 0.04 ns after `OE_N` crossed its threshold: `cell_rise` came out 6.0 percent long at 10 pF. The hold now opens one 0.1 ns ramp before the edge, and the enable deck's step follows one edge's window, as a combinational deck's does. All 48 enable and `OUT` to `PAD` values then lie within 1 percent of the hand calculation.
+
+### CI with the enable arc (ci-8core-7)
+
+`.ci/run` on a clean clone of 82a794f ended with exit 0 and `SIGNOFF OPEN`: `rebuilt` 1 of 1, `liberty` 7 of 7, `logic` 3 of 3, `faults` 3 of 3, and `arcs` 6 of 9 with the same three `OUT` to `PAD` fall items open under their `tool:` row as in ci-8core-6 (fall slew at 15.6 pF 2464 against 2709 ps, and between points fall delay 4311 against 4695 ps and fall slew 1085 against 1245 ps). The kit median, the timed path to `PAD` and both point checks passed. `cargo test` ran 368 tests with no failure.
+
+| Part | ci-8core-6 (before) | ci-8core-7 |
+|---|---|---|
+| build | 57 s | 53 s |
+| Magic extraction beside `cargo test` | 265 s | 226 s |
+| characterisation of the kit point | 313 s | 469 s |
+| our checks (the timed path and both point checks side by side) | 327 s | 173 s |
+| signoff (`logic`, `arcs`, `faults`) | 1663 s (169, 1509, 153) | 1457 s (133, 1286, 170) |
+| whole `.ci/run` | 43 min 45 s | 39 min 39 s |
+
+The enable arc adds 8 points to the characterisation and two points to the checks, and signoff's time does not change, because it simulates none of the new arcs.
 
 ### What signoff does with the new arcs (signoff-probe-4)
 
