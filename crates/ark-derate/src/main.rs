@@ -7,6 +7,7 @@ use characterise::config::{ArcSet, Modes, Sample};
 use characterise::flow::{characterise_node, read_node, write_node, Setup};
 use characterise::pad::{Node, Pad};
 
+mod derate;
 mod extract;
 mod point_check;
 mod reduction;
@@ -15,6 +16,7 @@ mod signoff_config;
 const DEFAULT_SAMPLE: &str = include_str!("../../../config/ci_sample.toml");
 const DEFAULT_MODES: &str = include_str!("../../../config/gpiov2_modes.toml");
 const DEFAULT_ARCS: &str = include_str!("../../../config/arcs.toml");
+const DEFAULT_GRID: &str = include_str!("../../../config/grid_default.toml");
 pub const CELL: &str = "sky130_fd_io__top_gpiov2";
 
 #[derive(Parser)]
@@ -31,14 +33,19 @@ enum Command {
         /// Netlist to characterise: the kit's extracted layout, or the plain schematic for a quick run
         #[arg(long, value_enum, default_value = "extracted")]
         netlist: NetlistKind,
+        /// Sample node, slews, loads and grids; the embedded config/ci_sample.toml by default
         #[arg(long)]
         sample: Option<PathBuf>,
+        /// Arc set; the embedded config/arcs.toml by default
         #[arg(long)]
         arcs: Option<PathBuf>,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
         #[arg(long)]
         modes: Option<PathBuf>,
+        /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
@@ -47,6 +54,7 @@ enum Command {
         /// Known differences and supply pieces; the embedded config/extraction.toml by default
         #[arg(long)]
         config: Option<PathBuf>,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
         /// Run Magic again even when its key is unchanged
@@ -55,13 +63,16 @@ enum Command {
     },
     /// The reduced extraction against the full one at tight numerics, and one point timed on three netlists.
     ReduceCheck {
+        /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
     /// Write the prepared, flattened pad netlist.
     Prepare {
+        /// File to write
         #[arg(short, long)]
         output: PathBuf,
     },
@@ -70,65 +81,87 @@ enum Command {
         /// Netlist to characterise: the kit's extracted layout, or the plain schematic for a quick run
         #[arg(long, value_enum, default_value = "extracted")]
         netlist: NetlistKind,
+        /// Sample node, slews, loads and grids
         #[arg(long)]
         sample: PathBuf,
+        /// Arc set to characterise
         #[arg(long)]
         arcs: PathBuf,
+        /// Mode table of the pad's pins
         #[arg(long, default_value = "config/gpiov2_modes.toml")]
         modes: PathBuf,
+        /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
     /// Write the Liberty view of one node of the grid store.
     View {
+        /// Node tables (JSON) from the grid store
         #[arg(long)]
         node: PathBuf,
+        /// Library name of the view
         #[arg(long)]
         name: String,
+        /// Mode table of the pad's pins
         #[arg(long, default_value = "config/gpiov2_modes.toml")]
         modes: PathBuf,
+        /// File to write
         #[arg(short, long)]
         output: PathBuf,
     },
     /// Our tables against the kit's: median relative error per table kind.
     Compare {
+        /// Kit Liberty file to compare with
         #[arg(long)]
         kit: PathBuf,
+        /// Our Liberty view
         ours: PathBuf,
+        /// Kit-median bounds
         #[arg(long, default_value = "config/kit_median.toml")]
         bounds: PathBuf,
+        /// Also write the report as JSON to this file
         #[arg(long)]
         json: Option<PathBuf>,
     },
     /// Write signoff's configuration from the mode table and the views.
     SignoffConfig {
+        /// Mode table of the pad's pins
         #[arg(long, default_value = "config/gpiov2_modes.toml")]
         modes: PathBuf,
+        /// Views that signoff judges, with its faults and committed samples
         #[arg(long, default_value = "config/signoff_views.toml")]
         views: PathBuf,
+        /// File to write
         #[arg(short, long)]
         output: PathBuf,
     },
     /// OpenSTA's delays from buf_4's input to PAD and on to IN against one ngspice run of the same path.
     TimedPath {
+        /// Liberty view to check
         #[arg(long)]
         view: PathBuf,
+        /// Flat pad netlist that the direct runs simulate
         #[arg(long)]
         netlist: PathBuf,
+        /// Folder for the runs and logs
         #[arg(long, default_value = "build/timed_path")]
         work: PathBuf,
         /// Endpoints to judge: PAD, IN or both (repeat the option or separate with commas)
         #[arg(long = "to", value_delimiter = ',', default_values = ["PAD", "IN"])]
         to: Vec<check::timed_path::Endpoint>,
+        /// Also write the report as JSON to this file
         #[arg(long)]
         json: Option<PathBuf>,
     },
     /// Points of the view's OUT to PAD tables against direct ngspice runs (5 percent or 2 ps).
     PointCheck {
+        /// Liberty view to check
         #[arg(long)]
         view: PathBuf,
+        /// Flat pad netlist that the direct runs simulate
         #[arg(long)]
         netlist: PathBuf,
         /// SLEW:LOAD in library units (repeat for more)
@@ -137,19 +170,24 @@ enum Command {
         /// RELATED:PIN:TIMING_TYPE of the arc, such as OE_N:PAD:three_state_disable; the first arc by default
         #[arg(long)]
         arc: Option<String>,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
     /// One ngspice process walking two nodes against one fresh process per node (0.1 percent).
     WalkCheck {
+        /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
     /// Read Liberty files in OpenSTA; any warning or error fails.
     StaRead {
+        /// Liberty files to read
         libraries: Vec<PathBuf>,
+        /// OpenSTA script
         #[arg(long, default_value = "scripts/sta/read_view.tcl")]
         script: PathBuf,
     },
@@ -178,7 +216,52 @@ enum Command {
         work: PathBuf,
     },
     /// Check the pending list: every row has a key and a reason, and no accuracy gate stands on it.
-    PendingCheck { path: PathBuf },
+    PendingCheck {
+        /// Pending list to check
+        path: PathBuf,
+    },
+    /// A view at a target point, rebuilt entry by entry from the bracketing nodes of a grid.
+    Derate {
+        /// Process corner (tt, ss or ff); never interpolated
+        #[arg(long, default_value = "tt")]
+        process: String,
+        /// Core supply of the target (V)
+        #[arg(long)]
+        core: f64,
+        /// I/O supply of the target (V)
+        #[arg(long)]
+        io: f64,
+        /// Temperature of the target (C)
+        #[arg(long)]
+        temp: f64,
+        /// Age of the target (years)
+        #[arg(long, default_value_t = 0.0)]
+        age: f64,
+        /// Grid definition; the embedded config/grid_default.toml by default
+        #[arg(long)]
+        grid: Option<PathBuf>,
+        /// Netlist the nodes are characterised on, which sets the cost of a point
+        #[arg(long, value_enum, default_value = "extracted")]
+        netlist: NetlistKind,
+        /// Sample whose arcs, slews and loads each node gets; the embedded config/ci_sample.toml by default
+        #[arg(long)]
+        sample: Option<PathBuf>,
+        /// Arc set; the embedded config/arcs.toml by default
+        #[arg(long)]
+        arcs: Option<PathBuf>,
+        /// Print the nodes, points and core-hours, and run nothing
+        #[arg(long)]
+        plan: bool,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Worker threads, each running one single-threaded ngspice process
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Liberty tools.
     Lib {
         #[command(subcommand)]
@@ -445,13 +528,18 @@ fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()
     let node = read_node(node_path)?;
     let kit = liberty::parse_file(&kit_liberty(&node.process)?)?;
     let library = characterise::view::write_view(&kit, modes, name, &node)?;
+    write_view_file(&library, &node.node, output)
+}
+
+/// Writes a view with a header naming its generator, once it reads back.
+fn write_view_file(library: &liberty::ast::Group, node: &str, output: &Path) -> Result<()> {
     let command: Vec<String> = std::env::args().collect();
     let text = format!(
         "/* Generated by ark-derate {} from our own ngspice runs ({}). Do not edit; run\n   {}\n   again. */\n{}",
         env!("CARGO_PKG_VERSION"),
-        node.node,
+        node,
         command.join(" "),
-        liberty::write(&library)
+        liberty::write(library)
     );
     liberty::parse_checked(&text, &output.display().to_string()).context("the written view does not read back")?;
     if let Some(folder) = output.parent() {
@@ -605,6 +693,54 @@ fn main() -> Result<()> {
             options.work_dir = std::fs::canonicalize(&work)?;
             let report = check::sdf::write_and_read_back(&options)?;
             println!("{}", report);
+        }
+        Command::Derate { process, core, io, temp, age, grid, netlist, sample, arcs, plan, modes, jobs, build } => {
+            let (grid_name, definition) = match &grid {
+                Some(path) => (path.display().to_string(), characterise::grid::GridDefinition::load(path)?),
+                None => ("config/grid_default.toml (embedded)".to_string(), characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?),
+            };
+            let sample = match &sample {
+                Some(path) => Sample::load(path)?,
+                None => Sample::from_str(DEFAULT_SAMPLE)?,
+            };
+            let arcs = match &arcs {
+                Some(path) => ArcSet::load(path)?,
+                None => ArcSet::from_str(DEFAULT_ARCS)?,
+            };
+            let target = characterise::grid::Target { process, core, io, temp, age };
+            let seconds = match netlist {
+                NetlistKind::Extracted => derate::EXTRACTED_POINT_SECONDS,
+                NetlistKind::Schematic => derate::SCHEMATIC_POINT_SECONDS,
+            };
+            let text = derate::plan(&definition, &grid_name, &target, &sample, &arcs, seconds)?;
+            print!("{}", text);
+            for line in text.lines().filter(|line| line.starts_with("extrapolated")) {
+                eprintln!("warning: {}", line);
+            }
+            if plan {
+                return Ok(());
+            }
+            let modes = match &modes {
+                Some(path) => Modes::load(path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let netlist = match netlist {
+                NetlistKind::Extracted => extract::matched_netlist(&build)?,
+                NetlistKind::Schematic => {
+                    let path = build.join("netlist").join("schematic_derate.sp");
+                    prepare(&path)?;
+                    path
+                }
+            };
+            let (pad, setup) = pad_and_setup(&target.process, &netlist, &build, jobs)?;
+            let derated = characterise::derate::derate(&pad, &modes, &arcs, &sample, &definition, &target, &setup, &build.join("grid"))?;
+            eprintln!("nodes characterised: {}; reused from the store: {}", derated.built.len(), derated.reused.len());
+            let name = format!("{}_{}", CELL, derated.tables.node.trim_end_matches("_0y"));
+            let output = build.join("views").join(format!("{}.lib", name));
+            let kit = liberty::parse_file(&kit_liberty(&target.process)?)?;
+            let mut library = characterise::view::write_view(&kit, &modes, &name, &derated.tables)?;
+            characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
+            write_view_file(&library, &derated.tables.node, &output)?;
         }
         Command::PendingCheck { path } => {
             let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;

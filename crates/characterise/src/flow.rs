@@ -70,6 +70,13 @@ pub struct NodeTables {
     pub capacitances: Vec<PinCapacitance>,
     pub arcs: Vec<ArcTables>,
     pub failed: Vec<FailedPoint>,
+    /// Hash of every input that decides the node (see `node_key`); a stored node whose key
+    /// differs from the current one is rebuilt.
+    #[serde(default)]
+    pub key: String,
+    /// Run keys of the batches the node was assembled from.
+    #[serde(default)]
+    pub batches: Vec<String>,
 }
 
 fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
@@ -88,6 +95,7 @@ fn run_inputs(setup: &Setup) -> Result<Vec<PathBuf>> {
 
 struct Runner<'a> {
     context: DeckContext<'a>,
+    keys: std::cell::RefCell<Vec<String>>,
     setup: &'a Setup,
     inputs: Vec<PathBuf>,
     ngspice: String,
@@ -104,6 +112,7 @@ impl<'a> Runner<'a> {
         ngspice: &str,
     ) -> Runner<'a> {
         Runner {
+            keys: std::cell::RefCell::new(Vec::new()),
             context: DeckContext {
                 numerics: setup.numerics,
                 pad,
@@ -122,6 +131,7 @@ impl<'a> Runner<'a> {
     fn job(&self, folder: PathBuf, batch: &str, points: &[Point], expected: &[&str]) -> Result<(Job, String)> {
         let deck = self.context.deck(batch, points)?;
         let key = cache_key(&deck, &self.inputs, &[], &self.ngspice)?;
+        self.keys.borrow_mut().push(key.clone());
         let job = Job {
             folder,
             deck,
@@ -235,10 +245,12 @@ pub fn characterise_node(
     };
     let inputs = run_inputs(setup)?;
     let ngspice = ngspice_version()?;
+    let key = node_key(pad, modes, arcs, sample, setup)?;
     let header = &pad.header;
     let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let drivers = arc_drivers(pad, modes, &arcs.arc, &setup.netlist)?;
     let mut failed = Vec::new();
+    let mut batches = Vec::new();
 
     // CAPACITANCES
     let cap_points: Vec<Point> = arcs
@@ -250,6 +262,7 @@ pub fn characterise_node(
     if !cap_points.is_empty() {
         let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
         let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
+        batches.extend(runner.keys.take());
         for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
             if !outcome.failed.is_empty() {
                 for (measure, line) in &outcome.failed {
@@ -335,6 +348,7 @@ pub fn characterise_node(
             tables: values,
         });
     }
+    batches.extend(runner.keys.take());
     Ok(NodeTables {
         node: node.name(),
         process: node.process.clone(),
@@ -345,7 +359,40 @@ pub fn characterise_node(
         capacitances,
         arcs: tables,
         failed,
+        key,
+        batches,
     })
+}
+
+/// Hash of every input that decides a node's tables: the deck templates, the arcs with their
+/// slews and loads, the mode table, the kit header, the numerics, the node itself and the
+/// contents of the netlist, model and other input files.
+pub fn node_key(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sample, setup: &Setup) -> Result<String> {
+    use crate::decks::{CAPACITANCE, COMBINATIONAL, DISABLE, ENABLE, FRAME};
+    let mut description = vec![FRAME, COMBINATIONAL, ENABLE, DISABLE, CAPACITANCE].join("\0");
+    for arc in &arcs.arc {
+        let (slews, loads) = sample.axes(arc)?;
+        description.push_str(&format!("\0{:?}\0{:?}\0{:?}", arc, slews, loads));
+    }
+    for cap in &arcs.capacitance {
+        description.push_str(&format!("\0{:?}", cap));
+    }
+    let node = Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age };
+    description.push_str(&format!("\0{:?}\0{:?}\0{:?}\0{:?}\0{}", modes, pad.header, pad.ports, setup.numerics, node.name()));
+    cache_key(&description, &run_inputs(setup)?, &[], &ngspice_version()?)
+}
+
+/// A stored node, when its key equals `key`; a node stored under other inputs is not reused.
+pub fn stored_node(store: &Path, node: &Node, key: &str) -> Result<Option<NodeTables>> {
+    let path = store.join(&node.process).join(format!("{}.json", node.name()));
+    if !path.exists() {
+        return Ok(None);
+    }
+    let tables = read_node(&path)?;
+    if tables.key != key || tables.node != node.name() {
+        return Ok(None);
+    }
+    Ok(Some(tables))
 }
 
 pub fn write_node(tables: &NodeTables, store: &Path) -> Result<PathBuf> {

@@ -1,6 +1,8 @@
 pub mod config;
 pub mod decks;
+pub mod derate;
 pub mod flow;
+pub mod grid;
 pub mod pad;
 pub mod reduction;
 pub mod run;

@@ -1,5 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::io::Write;
+use std::io::{IsTerminal, Write};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::{mpsc, Arc, Mutex};
@@ -162,6 +162,40 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
     Ok(measures)
 }
 
+/// Batch counter on standard error: one line redrawn in place on a terminal, and in a log
+/// only the finished count, on a line of its own.
+struct Progress {
+    total: usize,
+    terminal: bool,
+    last: Option<(usize, usize)>,
+}
+
+impl Progress {
+    fn new(total: usize) -> Progress {
+        Progress { total, terminal: std::io::stderr().is_terminal(), last: None }
+    }
+
+    fn line(&self, batches: usize, points: usize) -> String {
+        format!("batches {}/{}, points {}", batches, self.total, points)
+    }
+
+    fn show(&mut self, batches: usize, points: usize) {
+        self.last = Some((batches, points));
+        if self.terminal {
+            eprint!("\r{}\x1b[K", self.line(batches, points));
+            let _ = std::io::stderr().flush();
+        }
+    }
+
+    fn finish(&self) {
+        match (self.terminal, self.last) {
+            (true, Some(_)) => eprintln!(),
+            (false, Some((batches, points))) => eprintln!("{}", self.line(batches, points)),
+            (_, None) => {}
+        }
+    }
+}
+
 /// Runs jobs on a fixed pool of worker threads, one ngspice process each.
 pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures>> {
     let total = jobs.len();
@@ -183,13 +217,13 @@ pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures
     drop(sender);
     let mut results: Vec<Option<Result<Measures>>> = (0..total).map(|_| None).collect();
     let mut done_points = 0;
+    let mut progress = Progress::new(total);
     for (count, (index, points, result)) in receiver.iter().enumerate() {
         done_points += points;
-        eprint!("\rbatches {}/{}, points {}", count + 1, total, done_points);
-        let _ = std::io::stderr().flush();
+        progress.show(count + 1, done_points);
         results[index] = Some(result);
     }
-    eprintln!();
+    progress.finish();
     for handle in handles {
         handle.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
     }

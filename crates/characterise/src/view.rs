@@ -199,6 +199,38 @@ pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> 
     Ok(library)
 }
 
+/// Marks a view whose target lies outside its grid on some axis, or outside the kit's
+/// temperature range: `ark_extrapolated` names each such axis and its distance from the last
+/// node. The attribute is declared with `define`, so OpenSTA reads it without a warning.
+pub fn mark_extrapolated(library: &mut Group, marks: &[(&str, f64)]) -> Result<()> {
+    if marks.is_empty() {
+        return Ok(());
+    }
+    let text: Vec<String> = marks
+        .iter()
+        .map(|(axis, distance)| format!("{} {}", axis, crate::grid::distance_text(*distance)))
+        .collect();
+    let mut scratch = Group::new("scratch", Vec::new());
+    scratch.push_complex("define", vec![Value::word("ark_extrapolated"), Value::word("library"), Value::word("string")]);
+    scratch.push_simple("ark_extrapolated", Value::quoted(&text.join(", ")));
+    let mut items = scratch.items.into_iter();
+    let (define, attribute) = (items.next().context("define")?, items.next().context("attribute")?);
+    let after_defines = library
+        .items
+        .iter()
+        .rposition(|item| matches!(item, Item::Complex(complex) if complex.name == "define"))
+        .map(|position| position + 1)
+        .unwrap_or(0);
+    library.items.insert(after_defines, define);
+    let before_cells = library
+        .items
+        .iter()
+        .position(|item| matches!(item, Item::Group(group) if group.kind == "cell"))
+        .unwrap_or(library.items.len());
+    library.items.insert(before_cells, attribute);
+    Ok(())
+}
+
 /// The first grid keeps the stage 1 name, so a view with PAD arcs only is unchanged.
 fn template_name(position: usize) -> String {
     if position == 0 {
@@ -285,6 +317,8 @@ mod tests {
                 arc("IN", "PAD", "combinational", vec![0.01, 0.05, 0.2], &all),
             ],
             failed: Vec::new(),
+            key: String::new(),
+            batches: Vec::new(),
         };
         let view = write_view(&kit, &modes, "v", &node).unwrap();
         let templates: Vec<&str> = view.groups("lu_table_template").filter_map(|group| group.name()).collect();
@@ -296,6 +330,19 @@ mod tests {
         assert_eq!(input.groups("cell_rise").next().unwrap().name(), Some("ark_delay_template_2"));
         node.arcs[0].tables.remove("cell_fall");
         assert!(write_view(&kit, &modes, "v", &node).is_err());
+    }
+
+    #[test]
+    fn extrapolated_views_declare_their_mark() {
+        let mut library = liberty::parse_str("library (v) { define (other, library, string); time_unit : \"1ns\"; cell (c) { } }", "v").unwrap();
+        mark_extrapolated(&mut library, &[("temp", 30.0), ("core", 1.9 - 1.95)]).unwrap();
+        let text = liberty::write::write(&library);
+        let define = text.find("define(ark_extrapolated").expect("define");
+        let attribute = text.find("ark_extrapolated : \"temp 30, core -0.05\"").expect("attribute");
+        assert!(define < attribute && attribute < text.find("cell (c)").unwrap(), "{}", text);
+        let mut clean = liberty::parse_str("library (v) { cell (c) { } }", "v").unwrap();
+        mark_extrapolated(&mut clean, &[]).unwrap();
+        assert!(!liberty::write::write(&clean).contains("ark_extrapolated"));
     }
 
     #[test]

@@ -1,0 +1,124 @@
+use std::fmt::Write;
+
+use anyhow::{bail, Result};
+
+use characterise::config::{ArcSet, Sample};
+use characterise::grid::{distance_text, stencil, GridDefinition, Target};
+
+/// Wall time of one timing point on one core: an OUT to PAD point of the CI sample
+/// (doc/results.md, "Time of one point", reduce-check-2).
+pub const EXTRACTED_POINT_SECONDS: f64 = 76.7;
+pub const SCHEMATIC_POINT_SECONDS: f64 = 45.6;
+
+/// What a derate needs before anything runs: the stencil, its nodes, the points each node
+/// holds and the core-hours they cost, and the axes on which the target is extrapolated.
+pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sample, arcs: &ArcSet, point_seconds: f64) -> Result<String> {
+    if !matches!(target.process.as_str(), "tt" | "ss" | "ff") {
+        bail!("process '{}' is not one of tt, ss, ff", target.process);
+    }
+    let stencil = stencil(grid, target)?;
+    let mut text = String::new();
+    writeln!(
+        text,
+        "target {} {} C {:.2}/{:.2} V, age {} y, grid {}",
+        target.process, target.temp, target.core, target.io, target.age, grid_name
+    )?;
+    for (name, axis) in [
+        ("core supply (V)", &stencil.core),
+        ("I/O supply (V)", &stencil.io),
+        ("temperature (C)", &stencil.temp),
+        ("age (years)", &stencil.age),
+    ] {
+        let values: Vec<String> = axis.nodes.iter().map(|value| value.to_string()).collect();
+        writeln!(text, "  {:<16} {}", name, values.join(" "))?;
+    }
+
+    let nodes = stencil.nodes();
+    writeln!(text, "{} nodes", nodes.len())?;
+    for node in &nodes {
+        writeln!(text, "  {}", node.name())?;
+    }
+
+    let mut timing_points = 0;
+    let mut parts = Vec::new();
+    for arc in &arcs.arc {
+        let (slews, loads) = sample.axes(arc)?;
+        let count = slews.len() * loads.len();
+        timing_points += count;
+        parts.push(format!("{} to {} {} {}", arc.related_pin, arc.pin, arc.timing_type, count));
+    }
+    writeln!(
+        text,
+        "points per node: {} timing ({}), {} capacitance",
+        timing_points,
+        parts.join(", "),
+        arcs.capacitance.len()
+    )?;
+    let hours = nodes.len() as f64 * timing_points as f64 * point_seconds / 3600.0;
+    writeln!(
+        text,
+        "estimate: {} nodes x {} timing points x {} s = {:.2} core-hours",
+        nodes.len(),
+        timing_points,
+        point_seconds,
+        hours
+    )?;
+
+    let marks = stencil.extrapolated(target);
+    if marks.is_empty() {
+        writeln!(text, "inside the grid on every axis")?;
+    }
+    for (axis, distance) in marks {
+        writeln!(text, "extrapolated on {} by {} beyond its last node", axis, distance_text(distance))?;
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inputs() -> (Sample, ArcSet) {
+        (
+            Sample::from_str(include_str!("../../../config/ci_sample.toml")).unwrap(),
+            ArcSet::from_str(include_str!("../../../config/arcs.toml")).unwrap(),
+        )
+    }
+
+    fn target(core: f64, io: f64, temp: f64) -> Target {
+        Target { process: "tt".into(), core, io, temp, age: 0.0 }
+    }
+
+    #[test]
+    fn ci_grid_plans_six_nodes() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 100.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+        assert!(text.contains("\n6 nodes\n"), "{}", text);
+        assert!(text.contains("tt_100C_1v60_3v00_0y") && text.contains("tt_100C_1v80_3v60_0y"), "{}", text);
+        // 12 OUT to PAD points and 8 enable points a node
+        assert!(text.contains("points per node: 20 timing"), "{}", text);
+        assert!(text.contains("6 nodes x 20 timing points x 76.7 s = 2.56 core-hours"), "{}", text);
+        assert!(text.contains("inside the grid on every axis"), "{}", text);
+    }
+
+    #[test]
+    fn default_grid_plans_sixteen_nodes_off_every_list() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        let text = plan(&grid, "grid_default", &target(1.70, 3.15, 50.0), &sample, &arcs, SCHEMATIC_POINT_SECONDS).unwrap();
+        assert!(text.contains("\n16 nodes\n"), "{}", text);
+    }
+
+    #[test]
+    fn extrapolation_is_named() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 130.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+        assert!(text.contains("extrapolated on temp by 30 beyond its last node"), "{}", text);
+        assert!(plan(&grid, "grid_ci", &Target { age: 5.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0).is_ok());
+        assert!(plan(&grid, "grid_ci", &target(f64::NAN, 3.15, 100.0), &sample, &arcs, 1.0).is_err());
+        let unknown = Target { process: "nokit".into(), ..target(1.7, 3.15, 100.0) };
+        assert!(plan(&grid, "grid_ci", &unknown, &sample, &arcs, 1.0).is_err());
+    }
+}

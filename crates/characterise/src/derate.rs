@@ -1,0 +1,174 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+
+use crate::config::{ArcSet, Modes, Sample};
+use crate::flow::{characterise_node, node_key, stored_node, write_node, ArcTables, NodeTables, PinCapacitance, Setup};
+use crate::grid::{interpolate_entry, stencil, GridDefinition, Stencil, Target};
+use crate::pad::{Node, Pad};
+
+/// The tables of a target and where its nodes came from.
+pub struct Derated {
+    pub tables: NodeTables,
+    pub built: Vec<String>,
+    pub reused: Vec<String>,
+    pub extrapolated: Vec<(&'static str, f64)>,
+}
+
+/// The sample's arcs, slews and loads at another node.
+pub fn node_sample(sample: &Sample, node: &Node) -> Sample {
+    Sample {
+        name: node.name(),
+        process: node.process.clone(),
+        core: node.core,
+        io: node.io,
+        temp: node.temp,
+        age: node.age,
+        ..sample.clone()
+    }
+}
+
+/// Characterises the stencil nodes that the store lacks or holds under other inputs, then
+/// rebuilds every entry of every table at the target from the nodes.
+pub fn derate(
+    pad: &Pad,
+    modes: &Modes,
+    arcs: &ArcSet,
+    sample: &Sample,
+    grid: &GridDefinition,
+    target: &Target,
+    setup: &Setup,
+    store: &Path,
+) -> Result<Derated> {
+    let stencil = stencil(grid, target)?;
+    let mut nodes = BTreeMap::new();
+    let (mut built, mut reused) = (Vec::new(), Vec::new());
+    let mut missing = Vec::new();
+    for node in stencil.nodes() {
+        let at_node = node_sample(sample, &node);
+        let key = node_key(pad, modes, arcs, &at_node, setup)?;
+        match stored_node(store, &node, &key)? {
+            Some(tables) => {
+                reused.push(node.name());
+                nodes.insert(node.name(), tables);
+            }
+            None => missing.push(at_node),
+        }
+    }
+
+    // Missing nodes run side by side, each on its share of the workers.
+    let side_by_side = missing.len().clamp(1, setup.jobs.max(1));
+    let node_setup = Setup { jobs: (setup.jobs / side_by_side).max(1), ..setup.clone() };
+    for wave in missing.chunks(side_by_side) {
+        let results: Vec<Result<NodeTables>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = wave
+                .iter()
+                .map(|at_node| scope.spawn(|| characterise_node(pad, modes, arcs, at_node, &node_setup)))
+                .collect();
+            handles
+                .into_iter()
+                .map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a node's thread panicked"))))
+                .collect()
+        });
+        for (at_node, result) in wave.iter().zip(results) {
+            let tables = result.with_context(|| format!("node {}", at_node.name))?;
+            if let Some(failure) = tables.failed.first() {
+                bail!(
+                    "node {} has {} failed points, first {} at {} ({}: {}); it is not stored and no view is written",
+                    at_node.name,
+                    tables.failed.len(),
+                    failure.arc,
+                    failure.point,
+                    failure.measure,
+                    failure.log_line
+                );
+            }
+            write_node(&tables, store)?;
+            built.push(tables.node.clone());
+            nodes.insert(tables.node.clone(), tables);
+        }
+    }
+    let tables = interpolate_tables(&stencil, target, &nodes)?;
+    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target) })
+}
+
+fn same_arc(one: &ArcTables, other: &ArcTables) -> bool {
+    one.pin == other.pin
+        && one.related_pin == other.related_pin
+        && one.timing_type == other.timing_type
+        && one.when == other.when
+}
+
+/// Every entry of every table and capacitance at the target, from the stencil's nodes.
+pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<String, NodeTables>) -> Result<NodeTables> {
+    let first = stencil.nodes().first().map(Node::name).context("the stencil has no node")?;
+    let template = nodes.get(&first).with_context(|| format!("node {} is missing", first))?;
+    let node_of = |node: &Node| -> Result<&NodeTables> {
+        nodes.get(&node.name()).with_context(|| format!("node {} is missing", node.name()))
+    };
+
+    let mut arcs = Vec::new();
+    for arc in &template.arcs {
+        let mut tables = BTreeMap::new();
+        for (kind, values) in &arc.tables {
+            let mut rebuilt = values.clone();
+            for (row, entries) in values.iter().enumerate() {
+                for column in 0..entries.len() {
+                    rebuilt[row][column] = interpolate_entry(stencil, target, |node| {
+                        let other = node_of(node)?
+                            .arcs
+                            .iter()
+                            .find(|other| same_arc(arc, other))
+                            .with_context(|| format!("{} to {} is missing", arc.related_pin, arc.pin))?;
+                        if other.index_1 != arc.index_1 || other.index_2 != arc.index_2 {
+                            bail!("{} to {} has another index", arc.related_pin, arc.pin);
+                        }
+                        other
+                            .tables
+                            .get(kind)
+                            .and_then(|table| table.get(row))
+                            .and_then(|entries| entries.get(column))
+                            .copied()
+                            .with_context(|| format!("{} to {} has no {} entry", arc.related_pin, arc.pin, kind))
+                    })?;
+                }
+            }
+            if rebuilt.iter().flatten().any(|value| !value.is_finite() || *value <= 0.0) {
+                bail!("{} to {} {} is not positive everywhere at the target", arc.related_pin, arc.pin, kind);
+            }
+            tables.insert(kind.clone(), rebuilt);
+        }
+        arcs.push(ArcTables { tables, ..arc.clone() });
+    }
+
+    let mut capacitances = Vec::new();
+    for cap in &template.capacitances {
+        let value = |pick: fn(&PinCapacitance) -> f64| {
+            interpolate_entry(stencil, target, |node| {
+                node_of(node)?
+                    .capacitances
+                    .iter()
+                    .find(|other| other.pin == cap.pin && other.when == cap.when)
+                    .map(pick)
+                    .with_context(|| format!("capacitance of {} is missing", cap.pin))
+            })
+        };
+        capacitances.push(PinCapacitance { rise: value(|cap| cap.rise)?, fall: value(|cap| cap.fall)?, ..cap.clone() });
+    }
+
+    let node = Node { process: target.process.clone(), core: target.core, io: target.io, temp: target.temp, age: target.age };
+    Ok(NodeTables {
+        node: node.name(),
+        process: node.process.clone(),
+        core: node.core,
+        io: node.io,
+        temp: node.temp,
+        age: node.age,
+        capacitances,
+        arcs,
+        failed: Vec::new(),
+        key: String::new(),
+        batches: Vec::new(),
+    })
+}

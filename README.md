@@ -65,6 +65,8 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Bounded fuzzing of the reader, fixed seed and count | `cargo test -p liberty --test fuzz` | no panic; every text that parses survives write and re-parse |
 | Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad | `cargo test -p characterise --test hand_calc` | 1 percent |
 | Driver transistors of a pin found through resistors, clamps left out | `cargo test -p spice drivers` | the named devices |
+| Stencils and interpolation against hand-computed values on a curved entry whose corners all differ (off the grid in two axes, last interval, at a node, extrapolated on both sides, PCHIP by hand and without overshoot) | `cargo test -p characterise grid` | 1e-9 relative |
+| A derate of the RC pad between two core-supply nodes: the view OpenSTA reads clean, a second derate from the store with no ngspice run, a target beyond the grid marked, and a rebuild after an input changed at the same path | `cargo test -p ark-derate --test derate_rc` | the mean of the two nodes within 1e-12 |
 | One ngspice process walking two nodes against a fresh process per node | `ark-derate walk-check` | 0.1 percent |
 | No accuracy gate on the pending list; signoff's `arcs` only under a `tool:` reason that names its run in `doc/results.md` | `ark-derate pending-check` | none |
 
@@ -85,6 +87,12 @@ The reader keeps every group, simple and complex attribute, `define`, `bus`, `bu
 A path starts inside the library and names groups by kind and arguments, for example `cell(sky130_fd_io__top_gpiov2)/pin(PAD)/capacitance`. A step that matches several groups needs a selector: `[2]` (counted from 1), `[related_pin=OUT]` or `[when="!OE_N & DM[2]"]`, or `[*]` for all of them. A path that matches nothing is an error. A value in quotes is a string, a value in parentheses sets a complex attribute, and a replaced value keeps its quoting.
 
 The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA warns. A round trip of a kit file keeps that value as read, so OpenSTA still warns on such a file. Our views write 1.0, as "Changes to the kit header" lists. The reader also refuses the kit's `top_sio_macro` and `top_pwrdetv2` libraries, which carry stray comment lines after their licence header; OpenSTA refuses them at the same line.
+
+## Derating to a new point
+
+`ark-derate derate --core V --io V --temp C [--age Y] [--grid FILE]` writes a view at a point that the kit never characterised. A grid definition (`config/grid_default.toml`, or `config/grid_ci.toml` for CI) lists the allowed node values of each axis. The target's stencil takes the two bracketing nodes on core supply, temperature and age, and on the I/O supply the two bracketing nodes with one more on each side where the list has one. On an axis where the target is a node, that node alone is taken. `derate --plan` prints the stencil, its nodes, the points a node holds and the core-hours they cost at the measured time of one point, and runs nothing.
+
+Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist, model and other input files) and the run keys of its batches. A stored node is reused only when its key is the current one, so a changed netlist or ageing input at the same path rebuilds it. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The nodes of a stencil are characterised one after another, each over all workers.
 
 ## Netlists
 

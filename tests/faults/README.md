@@ -1,6 +1,6 @@
 # Planted faults
 
-Each patch in this folder plants one known bug in the characterisation flow, so that we can see a test catch it. Two target `crates/characterise/tests/hand_calc.rs`, which runs the flow on the linear pad `tests/cases/rc_pad.sp` and compares every table value and pin capacitance with its hand calculation within 1 percent. A caught fault makes that test fail with `hand calculation` in its output. The third targets `crates/characterise/tests/disable_standin.rs`, which times the disable arc on `tests/cases/disable_pad.sp`, whose driver switches off exactly 2 ns after `OE_N` crosses its threshold.
+Each patch in this folder plants one known bug in the characterisation flow, so that we can see a test catch it. Two target `crates/characterise/tests/hand_calc.rs`, which runs the flow on the linear pad `tests/cases/rc_pad.sp` and compares every table value and pin capacitance with its hand calculation within 1 percent. A caught fault makes that test fail with `hand calculation` in its output. The third targets `crates/characterise/tests/disable_standin.rs`, which times the disable arc on `tests/cases/disable_pad.sp`, whose driver switches off exactly 2 ns after `OE_N` crosses its threshold. The fourth targets the interpolator's tests in `crates/characterise/src/grid.rs`, which compare interpolated entries with hand-computed values.
 
 The patches are applied to a copy of the tree, never to the working tree:
 
@@ -16,6 +16,7 @@ Give every copy its own target directory. Cargo names the build of a path packag
 |-------|-------------|----------------------------|
 | `swap_rise_fall.patch` | rise and fall measures swapped in `templates/combinational.sp` | `delays_are_ln2_rc`, `transitions_are_ln4_rc` |
 | `slew_from_input_thresholds.patch` | slew measures at the input thresholds in `crates/characterise/src/decks.rs` | all four tests that read the tables |
+| `interpolation_wrong_bracket.patch` | the temperature stencil ignores the grid's last temperature node | `exactly_at_a_node`, `in_the_last_interval_of_temperature`, `extrapolated_on_both_sides_of_temperature` and two stencil tests of `grid` |
 | `disable_pin_current.patch` | the disable measure times the current into the `PAD` port in place of the drivers' channel current | `disable_arc_present`, `disable_delays_are_the_line_delay` of `disable_standin` |
 
 ## swap_rise_fall.patch
@@ -29,3 +30,7 @@ The patch takes both thresholds of each transition measure from `input_threshold
 ## disable_pin_current.patch
 
 The patch puts a zero-volt source between the deck's `PAD` fixtures and the cell's port and times the disable by that source's current. The pin's current also carries the stand-in's 1.2 pF discharging through the 1 kohm pull resistor, so its tail is about R x (C_load + 1.2 pF) x ln(1000) long. At 2 pF the measure gave 14.8 ns against 2 ns, and at 100 pF the current was still above 0.1 percent of its settled value at the end of every window, so the flow left the arc out. The test fails with "disable arc was left out". `make_disable_pin_current.sh` writes the patch from the current sources and stops if a line it edits is not found exactly once.
+
+## interpolation_wrong_bracket.patch
+
+The patch hands the temperature stencil the grid's temperature list without its last node. A target between the last two nodes is then interpolated from the interval below and extended past its end, and a target at the last node is extrapolated to it. On the curved test entry, 90 C gives 1.92 in place of 2.32 at 1.8 V and 3.3 V, and the tests fail with "against the hand value". `make_interpolation_wrong_bracket.sh` writes the patch and stops if the line it edits is not found exactly once.
