@@ -52,6 +52,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-sample-7 | 82a794f | `ark-derate run --jobs 4` with `config/arcs.toml` (`OUT` to `PAD`, and the enable arc at 2 slews by 4 loads) | 5 min 8 s, `OUT` to `PAD` reused |
 | kit-median-7, point-check-4 | 82a794f | `ark-derate compare` and `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:8.0 --point 0.75:5.2` on the ci-sample-7 view | under 1 s, 2 min 15 s |
 | ci-8core-7 | 82a794f | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the enable arc and its point check | 39 min 39 s, `SIGNOFF OPEN` |
+| plan-1 | d51b6b1 | `ark-derate derate --plan --grid config/grid_ci.toml --core 1.70 --io 3.15 --temp 100`, and `--plan --core 1.70 --io 3.15 --temp 50` on the default grid | under 1 s |
+| derate-rc-1 | d51b6b1 | `cargo test --release -p ark-derate --test derate_rc` on cores 2 to 7 beside ci-2core-5 | 52 s |
+| store-write-1 | d51b6b1 | `cargo run --release -p ark-derate --example store_write -- build/grid/tt/tt_025C_1v80_3v30_0y.json` | under 1 s |
+| bracket-fault-1 | d51b6b1 | `tests/faults/interpolation_wrong_bracket.patch` applied to a copy, then `cargo test --release --locked -p characterise --lib grid` | 5 of 16 tests fail |
 
 
 ## Input and enable arcs at the kit point
@@ -174,6 +178,16 @@ The enable arc adds 8 points to the characterisation and two points to the check
 - `arcs` simulated only `OUT` to `PAD` and the `OUT` capacitance, in two decks of six transients run one after another, as before. It noted "entry types that are not simulated: three_state_disable" and "not simulated, since no allowed input sequence shows them" for `PAD` to `IN`, both enable edges and the `OE_N` capacitance. So the new arcs add nothing to signoff's time, and our point check stands in for the enable tables.
 - With `OE_N` free in `legal`, `logic` failed `PAD`'s high-impedance step: its pull of about 48.7 kohm moved the extracted pad only to 0.26 and 0.25 V within a step, and with `step_ns = 500` its pull became weaker in proportion with the same result. `legal` therefore keeps `OE_N` low.
 - A disable group with only `cell_rise` and `cell_fall` made OpenSTA warn "missing rise_transition" and "missing fall_transition", so `liberty` failed. The kit writes a scalar zero for each.
+
+## Derating from the grid store (plan-1, derate-rc-1, store-write-1, bracket-fault-1)
+
+`derate --plan` at tt 100 C 1.70/3.15 V on the CI grid takes core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V, 100 C and age 0, so 6 nodes. At tt 50 C 1.70/3.15 V on the default grid it takes 1.60 and 1.80 V, 2.50, 3.00, 3.30 and 3.60 V, and 25 and 65 C, so 16 nodes. With the CI sample's arcs a node holds 20 timing points (12 `OUT` to `PAD`, 8 enable) and 3 capacitances, which the plan prices at 76.7 s a point on the extracted netlist (reduce-check-2), 2.56 core-hours for the 6 nodes. At 130 C the plan names the temperature as extrapolated by 30 C and warns on standard error.
+
+The RC pad derated between core-supply nodes 1.60 and 1.80 V at 3.30 V and 25 C gave, at 1.70 V, the mean of the two nodes in every entry to within 1e-12. OpenSTA read the view with no warning. A second derate ran no ngspice and reused both nodes, and a target at 1.90 V came from the same two nodes, marked `ark_extrapolated : "core 0.1"` (OpenSTA read it clean too). After an input file of the setup changed at the same path, both nodes were characterised again. Stored numbers come back from JSON to within the last bit, so the second derate's entries equal the first's to 1e-12 rather than exactly.
+
+A view written from a full store of 16 nodes (copies of the kit-point node, scaled per node so that every corner differs), with 80 table entries, took 0.009 s to read, interpolate, write and read back (store-write-1), against an aim of one second.
+
+With the wrong-bracket fault planted, 5 of the 16 interpolator tests failed, among them the last temperature interval (90 C gave 1.922578 against the hand value 2.324231) and the node at 100 C (2.115372 against 2.677686).
 
 ## Extracted netlist (extract-1)
 
