@@ -56,6 +56,8 @@ Every figure below names the run that made it. The runs were made on this projec
 | derate-rc-1 | d51b6b1 | `cargo test --release -p ark-derate --test derate_rc` on cores 2 to 7 beside ci-2core-5 | 52 s |
 | store-write-1 | d51b6b1 | `cargo run --release -p ark-derate --example store_write -- build/grid/tt/tt_025C_1v80_3v30_0y.json` | under 1 s |
 | bracket-fault-1 | d51b6b1 | `tests/faults/interpolation_wrong_bracket.patch` applied to a copy, then `cargo test --release --locked -p characterise --lib grid` | 5 of 16 tests fail |
+| ci-2core-5 | bfd96a0 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the enable arc; other work used cores 2 to 7 meanwhile, ci-6core-1 among it | 61 min 35 s, `SIGNOFF OPEN` |
+| ci-6core-1 | 5b3d41f | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the derate tests and the fourth planted fault, beside ci-2core-5 | 41 min 34 s, `SIGNOFF OPEN` |
 
 
 ## Input and enable arcs at the kit point
@@ -158,20 +160,20 @@ With loads of 2.4, 8.0 and 15.6 pF only (point-check-3 on ci-sample-6), the poin
 
 The enable deck is also checked against the RC pad's hand calculation (`hand_calc`), where it must give the same values as `OUT` to `PAD`. In its first form the hold switch opened only as `OE_N` started to fall, and at a 0.01 ns slew it held the pad for about 0.04 ns after `OE_N` crossed its threshold: `cell_rise` came out 6.0 percent long at 10 pF. The hold now opens one 0.1 ns ramp before the edge, and the enable deck's step follows one edge's window, as a combinational deck's does. All 48 enable and `OUT` to `PAD` values then lie within 1 percent of the hand calculation.
 
-### CI with the enable arc (ci-8core-7)
+### CI with the enable arc (ci-8core-7, ci-2core-5, ci-6core-1)
 
 `.ci/run` on a clean clone of 82a794f ended with exit 0 and `SIGNOFF OPEN`: `rebuilt` 1 of 1, `liberty` 7 of 7, `logic` 3 of 3, `faults` 3 of 3, and `arcs` 6 of 9 with the same three `OUT` to `PAD` fall items open under their `tool:` row as in ci-8core-6 (fall slew at 15.6 pF 2464 against 2709 ps, and between points fall delay 4311 against 4695 ps and fall slew 1085 against 1245 ps). The kit median, the timed path to `PAD` and both point checks passed. `cargo test` ran 368 tests with no failure.
 
-| Part | ci-8core-6 (before) | ci-8core-7 |
-|---|---|---|
-| build | 57 s | 53 s |
-| Magic extraction beside `cargo test` | 265 s | 226 s |
-| characterisation of the kit point | 313 s | 469 s |
-| our checks (the timed path and both point checks side by side) | 327 s | 173 s |
-| signoff (`logic`, `arcs`, `faults`) | 1663 s (169, 1509, 153) | 1457 s (133, 1286, 170) |
-| whole `.ci/run` | 43 min 45 s | 39 min 39 s |
+| Part | ci-8core-6 (before) | ci-8core-7 | ci-2core-5 | ci-6core-1 |
+|---|---|---|---|---|
+| build | 57 s | 53 s | 115 s | 46 s |
+| Magic extraction beside `cargo test` | 265 s | 226 s | 280 s | 217 s |
+| characterisation of the kit point | 313 s | 469 s | 1106 s | 521 s |
+| our checks (the timed path and both point checks side by side) | 327 s | 173 s | 334 s | 179 s |
+| signoff (`logic`, `arcs`, `faults`) | 1663 s (169, 1509, 153) | 1457 s (133, 1286, 170) | 1860 s (151, 1335, 523) | 1531 s (133, 1269, 261) |
+| whole `.ci/run` | 43 min 45 s | 39 min 39 s | 61 min 35 s | 41 min 34 s |
 
-The enable arc adds 8 points to the characterisation and two points to the checks, and signoff's time does not change, because it simulates none of the new arcs.
+The enable arc adds 8 points to the characterisation and two points to the checks, and signoff's time does not change, because it simulates none of the new arcs. On 8 cores CI is within the 45-minute aim. On 2 cores it took 61 min 35 s, over the 60-minute limit, and `ark:budget:ci_two_cores` in `signoff/pending` carries that figure. There the characterisation (18 minutes, 20 points on 2 workers) and signoff's faults (4 copies of the tree built and tested on 2 cores) grew the most. ci-6core-1, on 5b3d41f with the derate tests and a fourth planted fault, passed the same way (`faults` 4 of 4, 388 tests with no failure).
 
 ### What signoff does with the new arcs (signoff-probe-4)
 
