@@ -331,20 +331,19 @@ impl<'a> DeckContext<'a> {
             pulse(0.0, data_high, T_EDGE + ramp_rise + disabled, OUT_RAMP, OUT_RAMP, period - OUT_RAMP, 4.0 * period)
         ));
 
-        // A floating pad is kicked off its rail by the edges around it, so the hold keeps it
-        // at the rail the driver left until each enable edge starts. It is open by the time
-        // OE_N starts to move, because a hold still closed at a fast edge delays the driver.
-        // Its source moves to the high rail while it is open, and it closes again once the
-        // driver is off.
+        // A floating pad is kicked off its rail by the edges around it, and one run stopped
+        // with "timestep too small" as a floating high pad was disabled. The hold therefore keeps
+        // the pad at the rail the driver left from a quarter window before each disable until
+        // the next enable edge starts, and is open from before OE_N moves, because a hold still
+        // closed at a fast edge delays the driver. Its source follows the rail while it is open.
         let pin = net(&arc.pin).to_lowercase();
         let pin_high = self.pin_volts(&arc.pin, node)?;
-        let second_disable = T_EDGE + period;
-        let reclose = second_disable + ramp_rise + disabled / 2.0;
+        let reclose = first_enable + ramp_fall + 0.75 * settle;
         alters.push(format!("alter r_{}_drive = {:e}", pin, ON_RESISTANCE));
         alters.push(format!(
             "alter @v_{}_drive[pulse] = {}",
             pin,
-            pulse(0.0, pin_high, second_disable + ramp_rise, OUT_RAMP, OUT_RAMP, 4.0 * period, 8.0 * period)
+            pulse(0.0, pin_high, first_enable + ramp_fall + settle / 4.0, settle / 8.0, settle / 8.0, period - settle / 8.0, 4.0 * period)
         ));
         alters.push(format!(
             "alter @v_{}_hold_control[pulse] = {}",
@@ -357,9 +356,10 @@ impl<'a> DeckContext<'a> {
             ("tstep", format!("{:e}", tstep)),
             ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
             ("tstop", format!("{:e}", tstop)),
-            ("start_at", format!("{:e}", first_enable)),
-            ("high_at", format!("{:e}", second_enable)),
-            ("low_at", format!("{:e}", tstop - tstep)),
+            ("start_at", format!("{:e}", first_enable - OUT_RAMP)),
+            // Just before the hold closes again, so each edge must have settled by itself.
+            ("high_at", format!("{:e}", reclose - tstep)),
+            ("low_at", format!("{:e}", reclose + period - tstep)),
         ];
         values.extend(self.thresholds(arc, node, ENABLE)?);
         spice::deck::fill(ENABLE, &fields(&values))

@@ -108,6 +108,12 @@ pub fn cache_key(deck: &str, inputs: &[PathBuf], extra: &[String], ngspice: &str
     Ok(format!("{:x}", hasher.finalize()))
 }
 
+/// Whether a transient stopped on its time step. Its measures after the stop fail, so the
+/// point is retried with a longer window like any failed point, instead of failing the run.
+fn transient_aborted(log: &str) -> bool {
+    log.lines().any(|line| line.contains("Timestep too small")) && log.lines().any(|line| line.contains("simulation(s) aborted"))
+}
+
 /// Runs one job, or reuses its folder when measures.json carries the same key.
 pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
     let stored = job.folder.join("measures.json");
@@ -135,7 +141,8 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
         .status()
         .context("starting ngspice")?;
     let text = std::fs::read_to_string(&log_path)?;
-    if !status.success() {
+    let aborted = transient_aborted(&text);
+    if !status.success() && !aborted {
         let tail: Vec<&str> = text.lines().rev().take(5).collect();
         bail!("ngspice failed in {} ({}): {}", job.folder.display(), status, tail.join(" | "));
     }
@@ -150,6 +157,9 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
         .with_context(|| format!("measures of {}", job.folder.display()))?;
     if parsed.len() != job.points {
         bail!("{} printed {} points, expected {}", job.folder.display(), parsed.len(), job.points);
+    }
+    if aborted && parsed.iter().all(|point| point.failed.is_empty()) {
+        bail!("a transient in {} was aborted, yet every measure has a value", job.folder.display());
     }
     let measures = Measures {
         key: key.to_string(),
@@ -232,6 +242,20 @@ pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures
         .enumerate()
         .map(|(index, result)| result.with_context(|| format!("job {} never finished", index))?)
         .collect()
+}
+
+#[cfg(test)]
+mod abort_tests {
+    use super::transient_aborted;
+
+    #[test]
+    fn only_a_time_step_abort_counts() {
+        let stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.35e-08\ntran simulation(s) aborted\n";
+        assert!(transient_aborted(stopped));
+        assert!(!transient_aborted("tran simulation(s) aborted\n"));
+        assert!(!transient_aborted("doAnalyses: TRAN:  Timestep too small\n"));
+        assert!(!transient_aborted("Error on line 3\n"));
+    }
 }
 
 #[cfg(test)]

@@ -25,7 +25,7 @@ The first command runs the main job on the embedded default: it extracts the pad
 | `PAD` to `IN` combinational, `OE_N` high | `!IB_MODE_SEL & !VTRIP_SEL` | `templates/combinational.sp` | no, its kit median misses |
 | pin capacitance of `OUT`, `OE_N` and `PAD` (driver off) | | `templates/capacitance.sp` | yes |
 
-An enable deck starts with the driver on and `PAD` at a rail, disables it, moves `OUT` while the driver is off and enables it again, so `PAD` leaves the other rail. A hold switch keeps the floating pad at the rail the driver left until the enable edge starts, because in a probe without it the edges around the enable moved the floating pad 0.12 to 0.14 V off its rail. A disable deck puts the header's pull resistor (`three_state_pullup_res` for `cell_rise`, `three_state_pulldn_res` for `cell_fall`) and the table's load on `PAD`, and times from `OE_N` crossing its input threshold until the summed channel current of the transistors whose drain or source reaches `PAD` (directly or through resistors, gate not on a supply) has fallen to `zstate_leak_threshold_pct` of its value before the edge. Neither the pin's current nor its voltage serves, because both also carry the pad's own capacitance discharging through the pull resistor. An arc whose tables miss the kit median is left out of the view, kept in `config/arcs_missed.toml` and listed in `signoff/pending` with its error.
+An enable deck starts with the driver on and `PAD` at a rail, disables it, moves `OUT` while the driver is off and enables it again, so `PAD` leaves the other rail. A hold switch keeps the pad at the rail the driver left, from a quarter window before each disable until the next enable edge starts, because in a probe without it the edges around the enable moved the floating pad 0.12 to 0.14 V off its rail, and in one CI run a floating high pad stopped ngspice at the disable edge. A transient that stops on its time step counts as a failed point and is run again with a doubled window. A disable deck puts the header's pull resistor (`three_state_pullup_res` for `cell_rise`, `three_state_pulldn_res` for `cell_fall`) and the table's load on `PAD`, and times from `OE_N` crossing its input threshold until the summed channel current of the transistors whose drain or source reaches `PAD` (directly or through resistors, gate not on a supply) has fallen to `zstate_leak_threshold_pct` of its value before the edge. Neither the pin's current nor its voltage serves, because both also carry the pad's own capacitance discharging through the pull resistor. An arc whose tables miss the kit median is left out of the view, kept in `config/arcs_missed.toml` and listed in `signoff/pending` with its error.
 
 ## Runs
 
