@@ -58,6 +58,8 @@ Every figure below names the run that made it. The runs were made on this projec
 | bracket-fault-1 | d51b6b1 | `tests/faults/interpolation_wrong_bracket.patch` applied to a copy, then `cargo test --release --locked -p characterise --lib grid` | 5 of 16 tests fail |
 | ci-2core-5 | bfd96a0 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the enable arc; other work used cores 2 to 7 meanwhile, ci-6core-1 among it | 61 min 35 s, `SIGNOFF OPEN` |
 | ci-6core-1 | 5b3d41f | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the derate tests and the fourth planted fault, beside ci-2core-5 | 41 min 34 s, `SIGNOFF OPEN` |
+| ci-8core-8 | 8cc35aa | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores | failed after 10 min 53 s: the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" at its second disable edge |
+| enable-fix-1 | 10d593f | that point, with the hold through the disable edge, on ci-8core-8's own netlist: `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:2.4 --point 1.5:15.6` | about 2 min, within 0.01 percent of the view |
 
 
 ## Input and enable arcs at the kit point
@@ -174,6 +176,10 @@ The enable deck is also checked against the RC pad's hand calculation (`hand_cal
 | whole `.ci/run` | 43 min 45 s | 39 min 39 s | 61 min 35 s | 41 min 34 s |
 
 The enable arc adds 8 points to the characterisation and two points to the checks, and signoff's time does not change, because it simulates none of the new arcs. On 8 cores CI is within the 45-minute aim. On 2 cores it took 61 min 35 s, over the 60-minute limit, and `ark:budget:ci_two_cores` in `signoff/pending` carries that figure. There the characterisation (18 minutes, 20 points on 2 workers) and signoff's faults (4 copies of the tree built and tested on 2 cores) grew the most. ci-6core-1, on 5b3d41f with the derate tests and a fourth planted fault, passed the same way (`faults` 4 of 4, 388 tests with no failure).
+
+### A stopped enable run (ci-8core-8, enable-fix-1)
+
+Magic writes the same extraction with its capacitors in another order on every run, so each CI run simulates a slightly different matrix. In ci-8core-8 the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" on a driver transistor's drain junction, just as the floating high pad was disabled. The same deck stopped again on that run's netlist. The hold switch now keeps the pad at its rail from a quarter window before each disable, and the settle checks moved to just before it closes. On ci-8core-8's netlist that point then gave 3.3746 ns `cell_rise` and 3.9989 ns `cell_fall`, within 0.01 percent of the committed view, and the RC pad's hand calculation still holds. A transient that stops on its time step now counts as a failed point and is run again with a doubled window. The card order is listed in `signoff/pending` (`ark:extract:magic_order`).
 
 ### What signoff does with the new arcs (signoff-probe-4)
 
