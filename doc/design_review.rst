@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice. The first review hunted failures in ordinary operation, in limits and errors, and in budgets, and each finding came with a failing case. The second review read the plan and the specification and gave six cases, which nobody had simulated. This table is our record of both: what failed, how bad it is, what we did about it, and the test or run that covers it. A finding whose part is not built yet names the stage that will build it, and its rule stands here so that the stage starts from it. Every such case also has a row in ``signoff/pending``.
+The plan was reviewed five times. The first review hunted failures in ordinary operation, in limits and errors, and in budgets, and each finding came with a failing case. The second review read the plan and the specification and gave six cases, which nobody had simulated. The three later reviews checked the revised plan, the move of characterisation to the extracted layout, and the budgets and limits of the held-out views, ageing and CI on two cores (the architecture's design review, in the order given there). This file is our record of all five: what failed, how bad it is, what we did about it, and the test or run that covers it today. A finding whose part is not built yet says so and names its row in ``signoff/pending``, and its rule stands here so that the issue that builds it starts from it.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The wrong-bracket fault cannot fail the held-out check: a two-node temperature axis or near-linear data hides it.
      - serious
      - The fault must fail a unit test of the interpolator on a strongly curved table whose corners all differ, off the grid in both axes and in the last interval.
-     - Not built yet (interpolation stage); ``ark:fault:interpolation_wrong_bracket``. The bilinear lookup of the kit-median check has such a test now (``crates/check/tests/median_interp.rs``).
+     - ``characterise::grid`` tests (``cargo test -p characterise --lib grid``) on a curved entry whose corners all differ, off the grid in both axes and in the last interval, against hand values; the signoff ``[[fault]]`` ``interpolation_wrong_bracket`` (``tests/faults/interpolation_wrong_bracket.patch``) must fail them. The bilinear lookup of the kit-median check has such a test too (``crates/check/tests/median_interp.rs``).
    * - 3
      - The timed path needs ``PAD`` to ``IN``, which stage 1 did not build, so the gate could never run.
      - serious
@@ -49,7 +49,7 @@ First review
      - The full default grid is thousands of core-hours.
      - serious
      - Nodes are made on demand from each target's stencil and the cost is printed first.
-     - Not built yet (grid stage); ``ark:feature:grid_store``.
+     - ``ark-derate derate --plan`` prints the stencil's nodes and their cost before any run; ``crates/ark-derate/tests/derate_rc.rs`` builds only the two bracketing nodes of a target and derates a second time from the store with no ngspice run.
    * - 8
      - The three-state disable arc timed the test resistor charging the load; in weak-pull modes the measure never fires.
      - serious
@@ -127,7 +127,7 @@ Second review
      - The grid store reuses aged nodes made from another ageing file or netlist, because nodes are keyed by their point alone.
      - not built yet
      - Each stored node carries the run keys of the batches it was assembled from, and a node whose keys differ from the current ones is rebuilt.
-     - ``ark:feature:grid_store_keys``
+     - Built: ``NodeTables::key`` (``flow::node_key``); ``crates/ark-derate/tests/derate_rc.rs`` rebuilds a node after an input changed at the same path. Keys per point rather than per batch are not built yet (``ark:run:point_keys``).
    * - 4
      - Derated ``PAD`` to ``IN`` and disable tables are never compared with SPICE, because CI characterises them at the kit point only.
      - not built yet
@@ -136,10 +136,130 @@ Second review
    * - 5
      - The disable measure stops the clock when ``PAD`` has moved by a share of the swing, so it adds RC ln(1/(1-p)) of the pull resistor and the load.
      - not built yet
-     - The disable delay ends when the current into the cell's ``PAD`` pin has fallen to ``zstate_leak_threshold_pct`` of its value before the disable, with the pull resistor connected.
-     - ``ark:feature:disable_point_check`` and the disable arc rows
+     - The disable delay ends when the current into the cell's ``PAD`` pin has fallen to ``zstate_leak_threshold_pct`` of its value before the disable, with the pull resistor connected. The review of the revised plan (finding 2) replaced the pin's current with the summed channel current of the driver's own transistors.
+     - Built: ``crates/characterise/tests/disable_standin.rs`` and the ``[[fault]]`` ``disable_pin_current``; the arc stays out of the views for its kit median (``ark:arc:OE_N/PAD/three_state_disable/...``), and its held-out direct-run check is not built yet (``ark:feature:disable_point_check``).
    * - 6
      - The planned held-out points lie on nodes of the default grid (the aged one on all four axes), and no gated comparison covers PCHIP along the I/O supply.
      - not built yet
      - Held-out points lie off the default lists on every axis, for example 1.70 V, 3.15 V, 80 C and 5 years, and each release signs them off from the default grid.
      - ``ark:feature:held_out_off_default_grid``
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after stage 1 and the second review (held-out points off the default lists, grid-store keys, a new disable measure, the larger of the two ageing terms, the mixed-process corners). One reviewer hunted failures across the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 12 nodes of the held-out fresh view share netlist, corner and age, so one batch per grid put them in one single-threaded process of about 56 core-minutes, and the batch key covered every node in it: a second target sharing 12 of 16 nodes reran all 16, and a cut-off batch restarted from zero.
+     - serious
+     - A batch is one arc kind at one node, or a share of its points, keyed by its own deck and files. Walking nodes would save only the 14 s set-up.
+     - Built per node and arc kind: ``Runner::run`` in ``crates/characterise/src/flow.rs`` splits a node's points over the workers; ``run::tests::key_follows_included_contents``. A key per point and one pool of points over all workers are not built yet (``ark:run:point_keys``, ``ark:run:one_pool``).
+   * - 2
+     - With the driver already off, the current into the ``PAD`` pin is the pad's own capacitance discharging through the pull resistor, which needs 9.5 ns more at 0.61 pF, 1.6 pF and 1 kohm, so the table rose and fell across the loads where the kit's is flat at 2.3 ns; the direct-run check used the same measure and would agree.
+     - serious
+     - Time the summed channel current of the output driver's own transistors, and check the measure on a stand-in cell with a known switch, an internal capacitor and the pull resistor.
+     - ``crates/characterise/tests/disable_standin.rs`` (the switch time within 1 percent at 2, 10 and 100 pF); the ``[[fault]]`` ``disable_pin_current`` must fail it; ``cargo test -p spice drivers``.
+   * - 3
+     - A CI node carries 12 driver points and 2 input points, about 500 s at 40 s a driver point, not 280 s; 12 fresh nodes alone took 100 core-minutes, and signoff on the added views was left out: about 46 minutes on 8 cores and 81 or more on 2.
+     - serious
+     - The held-out views split the axes (fresh at 100 C 1.70/3.15 V over 6 nodes, aged at 80 C 1.80/3.30 V 5 years over 4, one shared); every point is priced at its measured cost with signoff included; CI prints its own wall time and core count; a 2-core run over 60 minutes stands as ``ark:budget:ci_two_cores``.
+     - ``.ci/run`` prints its wall time and core count; the CI runs in ``doc/results.md``; ``ark:budget:ci_two_cores``. The held-out views are not built yet (``ark:view:tt_065C_1v70_3v30_0y``, ``ark:view:tt_100C_1v80_3v60_3y``).
+   * - 4
+     - Once the held-out views were signed off, CI still wrote the kit-point view and gated on it, but signoff no longer read it, and our own OpenSTA read judged again what signoff judges.
+     - serious
+     - Every view CI writes is a ``[[corner]]`` of the one configuration; our own OpenSTA read covers only files that signoff does not judge (outputs of the ``lib`` verbs, SDF, SPEF).
+     - ``signoff/gpiov2.toml`` (the kit point is a ``[[corner]]``, generated by ``ark-derate signoff-config``); ``ark-derate sta-read`` in ``.ci/run`` reads only what the verbs write and the committed sample. The held-out corners are not built yet (``ark:view:*``).
+   * - 5
+     - A report that subtracts the hot node from the cold one calls every rise a fall, and nothing in CI would notice: CI builds no ss or ff pair, and the kit comparison only lists disagreements.
+     - serious
+     - CI runs ``OUT`` to ``PAD`` directly at one load at 1.80/3.30 V, 65 and 100 C, outside the grid store, and fails unless the report's sign matches; a unit test covers a table whose halves move in opposite directions, with the nodes in both orders.
+     - Not built yet: ``ark:feature:temperature_report``.
+
+Review of the move to the extracted layout
+------------------------------------------
+
+Characterisation moved from the schematic to a C-only Magic extraction of the kit's layout after a probe put the extraction within 4.9 to 9.0 percent of the kit's delays at tt. One reviewer checked that move against the rest of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - signoff simulates the same netlist as we characterise, so CI scales with the extraction's cost ratio k; 60 minutes needs k at most 1.5, and the first measured k was 3.0, about 120 minutes on 8 cores.
+     - serious
+     - Merge identical fingers, keep coupling (k = 1.5 measured); the held-out views in CI stay on the schematic netlist, the kit-point view moves to the extracted one, and release runs sign off extracted held-out views.
+     - ``ark-derate reduce-check`` (not in CI; ``doc/results.md``, reduce-check runs) and the CI runs there; ``ark:extract:finger_merge`` lists the reduction's one miss; ``ark:release:held_out_extracted``.
+   * - 2
+     - Device counts, gate widths and port names do not change when a group of driver nfets sits on a ``VSSIO`` piece that the decks never source; the operating point looks normal and signoff agrees, because it simulates the same file.
+     - serious
+     - The extracted netlist must match the schematic in netgen with the kit's setup, every known difference excused by device and net.
+     - ``ark-derate extract`` in CI (the netlist is written only after the match); ``crates/spice/tests/lvs.rs`` (a device on another net, another size, a supply piece left apart and a missing port must fail); ``ark:extract:join:*`` and ``ark:extract:excuse:*``.
+   * - 3
+     - The 0.5 percent reduction gate equalled the deck's own numerical error, so it could fail an exact reduction and pass an inexact one by chance.
+     - serious
+     - Only exact reductions, compared at tight numerics (a repeat with the step halved moves under 0.05 percent) at one point of every arc kind and pin capacitance at the CI grid's extreme nodes, within 0.1 percent.
+     - ``ark-derate reduce-check`` (not in CI; ``doc/results.md``); its misses stand as ``ark:extract:finger_merge`` and ``ark:extract:tight_numerics``.
+   * - 4
+     - Moved onto the pad, the swapped rise and fall fault swaps both sides and passes, and the disable and capacitance measures keep no closed-form reference.
+     - serious
+     - The RC pad, the linear capacitor and the stand-in cell stay independent of any netlist; only the kit-point view, signoff's netlist and the timed path move.
+     - ``crates/characterise/tests/hand_calc.rs`` (RC pad and linear capacitor) and ``disable_standin.rs``; the ``[[fault]]`` entries ``swap_rise_fall``, ``slew_from_input_thresholds`` and ``disable_pin_current``.
+   * - 5
+     - With two load points a CI table's chord over 1.6 to 15.6 pF is near 9 percent off between points, where signoff judges at 5.
+     - serious
+     - The CI nodes carry 2 slews x 3 loads for ``OUT`` to ``PAD`` and the enable arc, priced at 660 s a node on the schematic netlist.
+     - The kit-point view carries 2 slews x 4 loads (``config/ci_sample.toml``) and signoff's between-point items judge it in CI. The held-out nodes are not built yet (``ark:view:tt_065C_1v70_3v30_0y``).
+
+Review of the budgets and limits
+--------------------------------
+
+After the grid store landed, the CI section was priced again from measured runs and four work orders were drafted. One reviewer hunted failures against the budgets and at limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both disable and ``PAD`` to ``IN`` miss the kit median and stay out of the written views, so a held-out check that fails on a view without the table fails every CI run, and writing the tables to pass it would ship arcs with standing kit errors.
+     - serious
+     - The direct-run check reads the tables that ``derate`` computes for the held-out point, whether or not the writer puts the arc into the Liberty file; a derate that yields no such table fails. The cause of the two kit misses gets a probe of its own.
+     - Not built yet: ``ark:feature:held_out_input_disable`` and ``ark:feature:disable_point_check``; the kit misses stand as the ``ark:arc:`` rows of the two arcs.
+   * - 2
+     - Four extracted ss and ff kit points as CI corners cost about 100 core-minutes and four more signoff corners of about 21 minutes each, 55 to 65 minutes on 8 cores, and on 2 cores one deck would pass signoff's 30-minute ngspice time-out.
+     - serious
+     - CI keeps the tt kit point as its fixed sample; the ss and ff kit medians come from the inversion study's recorded runs and gate the release of ss and ff views.
+     - ``.ci/run`` compares the tt kit point only (``ark-derate compare``); the ss and ff medians are not built yet (``ark:feature:kit_median_ss_ff``).
+   * - 3
+     - The plan priced today's 2-core run at 50 minutes where 61 min 35 s was measured and left out the two ageing faults' builds; corrected, the aged views reach about 155 minutes on 2 cores, past the 120-minute hard limit.
+     - serious
+     - Per-point run keys so that no point runs twice and a fault's build reruns only the points its check reads; CI phases side by side; ``trtol=1`` measured at every arc kind before it is taken; the 2-core run under 100 minutes from the held-out fresh view on.
+     - ``.ci/run`` runs its direct-run checks side by side; ``ark:budget:ci_two_cores`` carries the 2-core figure. Per-point keys and one pool are not built yet (``ark:run:point_keys``, ``ark:run:one_pool``).
+   * - 4
+     - A point that stops on 'Timestep too small' at 2 ns of a 50 ns window stops at the same place with 100 and 200 ns windows, because the largest step follows the same path; with a byte-identical netlist the stop repeats on every run, and the other points of the deck are counted as failed.
+     - serious
+     - A stop is told apart by ngspice's message and retried with the largest step halved, then quartered, stored with the point; points that a stop left unfinished run again in a new process as first attempts.
+     - ``crates/characterise/tests/stopped.rs`` (a stop at the first and the last of three points, one that ends the process, one the halved step clears, one on every retry that leaves the table unwritten, ngspice crashing); ``parse_run`` tests in ``crates/spice/tests/measure_log.rs``; the planted ``tests/faults/stop_doubles_window.patch`` fails five of the seven (``doc/results.md``, stop-fault-1). Magic's card order, which made each run a different matrix, is made canonical (``crates/spice/tests/canonical.rs``).
+   * - 5
+     - A node's arc kinds are split into shares on 8 workers and not on 2, so a grid cut off on an 8-core host and resumed on a 2-core one reruns about 6 finished core-hours; a node shared by two CI views is characterised once for each arc set; a changed ageing input reruns fresh nodes.
+     - serious
+     - Every point has its own key and is stored as it prints; a batch only groups points for one process; the ageing input reaches a key only through the aged netlist.
+     - Not built yet: ``ark:run:point_keys``.

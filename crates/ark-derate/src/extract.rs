@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
-use spice::extract::{join_pieces, read_magic, reduce, reorder_ports, Join, Reductions};
+use spice::extract::{prepare_extraction, Join, PreparedExtraction, Reductions, CAPACITOR_FIGURES};
 use spice::lvs::{apply_excuses, netgen_match, Excuse};
 use spice::netlist::{esd_note, flatten, map_small_esd, FlatNetlist};
 
@@ -157,10 +157,15 @@ fn header(config: &ExtractConfig, substitutions: &[String], reductions: Option<&
     for join in &config.join {
         text.push_str(&format!("* {} joins its separately drawn pieces {}\n", join.net, join.pieces.join(", ")));
     }
+    text.push_str(&format!(
+        "* Cards in canonical order and numbered in it; capacitors rounded to {} significant figures,\n\
+         * zero-valued ones left out (spice::extract::canonical).\n",
+        CAPACITOR_FIGURES
+    ));
     match reductions {
         Some(reductions) => text.push_str(&format!(
-            "* Exact reductions: {} parallel fingers merged, {} zero-valued and {} dangling capacitors dropped.\n",
-            reductions.merged_fingers, reductions.zero_capacitors, reductions.dangling_capacitors
+            "* Exact reductions: {} parallel fingers merged, {} dangling capacitors dropped.\n",
+            reductions.merged_fingers, reductions.dangling_capacitors
         )),
         None => text.push_str("* Full extraction, no reduction.\n"),
     }
@@ -175,24 +180,19 @@ fn header(config: &ExtractConfig, substitutions: &[String], reductions: Option<&
 pub fn extract(config: &ExtractConfig, build: &Path, force: bool) -> Result<ExtractReport> {
     let work = build.join("extract");
     let (spice, magic_key, magic_seconds) = run_magic(&config.cell, &work, force)?;
-    let magic = read_magic(&std::fs::read_to_string(&spice)?, &config.cell)?;
-
     let kit_text = std::fs::read_to_string(kit_spice()?)?;
     let schematic = flatten(&kit_text, &config.cell)?;
-    let mut full = magic.netlist;
-    join_pieces(&mut full, &config.join)?;
-    reorder_ports(&mut full, &schematic.ports)?;
-    let mut reduced = full.clone();
-    let reductions = reduce(&mut reduced)?;
+    let PreparedExtraction { mut full, mut reduced, reductions, floating, zero_capacitors } =
+        prepare_extraction(&std::fs::read_to_string(&spice)?, &config.cell, &config.join, &schematic.ports)?;
 
     let layout_copy = apply_excuses(&reduced, &config.excuse)?;
     let matched = netgen_match(&layout_copy, &schematic, &netgen_setup()?, &work.join("match"))?;
     let mut report = ExtractReport {
         magic_key,
         magic_seconds,
-        floating_capacitors: magic.floating,
+        floating_capacitors: floating,
         merged_fingers: reductions.merged_fingers,
-        zero_capacitors: reductions.zero_capacitors,
+        zero_capacitors,
         dangling_capacitors: reductions.dangling_capacitors,
         full_counts: full.device_counts(),
         reduced_counts: reduced.device_counts(),

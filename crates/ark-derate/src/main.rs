@@ -521,6 +521,8 @@ fn run_extract(config: Option<&Path>, build: &Path, force: bool) -> Result<()> {
         "extracted netlist matched the kit schematic: {} fingers merged, {} zero and {} dangling capacitors dropped, {} floating",
         report.merged_fingers, report.zero_capacitors, report.dangling_capacitors, report.floating_capacitors
     );
+    let sha = report.reduced_sha256.as_deref().context("the extraction report holds no netlist hash")?;
+    eprintln!("reduced netlist {} sha256 {}", build.join("netlist").join(extract::REDUCED).display(), sha);
     Ok(())
 }
 

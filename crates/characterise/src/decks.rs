@@ -6,6 +6,7 @@ use spice::drivers::{current_sum, DriverDevice};
 
 use crate::config::{ArcSpec, CapSpec, Modes};
 use crate::pad::{net, Direction, Node, Pad};
+use crate::run::Try;
 
 pub const FRAME: &str = include_str!("../../../templates/deck.sp");
 pub const COMBINATIONAL: &str = include_str!("../../../templates/combinational.sp");
@@ -58,8 +59,9 @@ pub enum PointKind {
 pub struct Point {
     pub node: Node,
     pub kind: PointKind,
-    /// Window multiplier: 1, then 2 and 4 on the retries.
-    pub window: f64,
+    /// Window and largest-step multipliers: both 1 at first; the window doubles on a retry
+    /// after a missed measure, the step halves on one after a stopped transient.
+    pub tried: Try,
 }
 
 /// Solver tolerances and the largest internal step, as a multiple of the print step.
@@ -266,7 +268,7 @@ impl<'a> DeckContext<'a> {
         let related_high = self.pin_volts(&arc.related_pin, node)?;
         let (ramp_rise, ramp_fall) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let half = self.settle_window(ramp_rise.max(ramp_fall), *load, point.window);
+        let half = self.settle_window(ramp_rise.max(ramp_fall), *load, point.tried.window);
         let tstop = T_EDGE + 2.0 * half;
         let tstep = tstop / STEPS_PER_WINDOW;
         let mut alters = self.state_alters(node, &arc.deck_when())?;
@@ -282,7 +284,7 @@ impl<'a> DeckContext<'a> {
             ("index", index.to_string()),
             ("alters", alters.join("\n")),
             ("tstep", format!("{:e}", tstep)),
-            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor * point.tried.step)),
             ("tstop", format!("{:e}", tstop)),
             ("high_at", format!("{:e}", T_EDGE + half)),
             // A find at exactly tstop can fall outside the last time point.
@@ -306,8 +308,8 @@ impl<'a> DeckContext<'a> {
         let data_high = self.pin_volts("OUT", node)?;
         let (ramp_rise, ramp_fall) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let settle = self.settle_window(ramp_rise.max(ramp_fall), *load, point.window);
-        let disabled = DISABLE_WAIT * point.window;
+        let settle = self.settle_window(ramp_rise.max(ramp_fall), *load, point.tried.window);
+        let disabled = DISABLE_WAIT * point.tried.window;
         let width = disabled + OUT_WAIT;
         let period = ramp_rise + width + ramp_fall + settle;
         let first_enable = T_EDGE + ramp_rise + width;
@@ -354,7 +356,7 @@ impl<'a> DeckContext<'a> {
             ("index", index.to_string()),
             ("alters", alters.join("\n")),
             ("tstep", format!("{:e}", tstep)),
-            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor * point.tried.step)),
             ("tstop", format!("{:e}", tstop)),
             ("start_at", format!("{:e}", first_enable - OUT_RAMP)),
             // Just before the hold closes again, so each edge must have settled by itself.
@@ -385,7 +387,7 @@ impl<'a> DeckContext<'a> {
         let data_high = self.pin_volts("OUT", node)?;
         let (ramp_rise, _) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let span = (ramp_rise + DISABLE_SPAN) * point.window;
+        let span = (ramp_rise + DISABLE_SPAN) * point.tried.window;
         let tstop = T_EDGE + span;
         let tstep = span / DISABLE_STEPS_PER_WINDOW;
         let ohms = |value: f64| value * header.pulling_resistance_unit.scale;
@@ -420,7 +422,7 @@ impl<'a> DeckContext<'a> {
             ("driver_sum", current_sum(drivers, "driver_current")?),
             ("tstep", format!("{:e}", tstep)),
             // The current share collapses within a few steps as the driver turns off.
-            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor / 10.0)),
+            ("tmax", format!("{:e}", tstep * self.numerics.max_step_factor / 10.0 * point.tried.step)),
             ("tstop", format!("{:e}", tstop)),
             ("settled_at", format!("{:e}", T_EDGE / 2.0)),
             ("end_at", format!("{:e}", tstop - tstep)),
@@ -437,7 +439,7 @@ impl<'a> DeckContext<'a> {
         let node = &point.node;
         let high = self.pin_volts(&cap.pin, node)?;
         let info = self.pad.pins.get(&cap.pin).with_context(|| format!("no pin {}", cap.pin))?;
-        let half = 1e-8 * point.window;
+        let half = 1e-8 * point.tried.window;
         let tstop = T_EDGE + 2.0 * half;
         let mut alters = self.state_alters(node, &cap.when)?;
         let name = net(&cap.pin).to_lowercase();
@@ -459,7 +461,7 @@ impl<'a> DeckContext<'a> {
             ("alters", alters.join("\n")),
             ("source", source.clone()),
             ("tstep", format!("{:e}", tstop / STEPS_PER_WINDOW)),
-            ("tmax", format!("{:e}", tstop / STEPS_PER_WINDOW * self.numerics.max_step_factor)),
+            ("tmax", format!("{:e}", tstop / STEPS_PER_WINDOW * self.numerics.max_step_factor * point.tried.step)),
             ("tstop", format!("{:e}", tstop)),
             ("rise_from", format!("{:e}", T_EDGE)),
             ("rise_to", format!("{:e}", T_EDGE + half)),

@@ -170,5 +170,6 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
         failed: Vec::new(),
         key: String::new(),
         batches: Vec::new(),
+        retried: Vec::new(),
     })
 }

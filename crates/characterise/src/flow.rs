@@ -13,9 +13,9 @@ use crate::decks::{
     ENABLE_MEASURES, INSTANCE, SETTLED_FLOOR,
 };
 use crate::pad::{Node, Pad};
-use crate::run::{cache_key, included_files, ngspice_version, run_pool, Job, Measures};
+use crate::run::{cache_key, included_files, ngspice_version, run_points, run_pool, Job, PointMeasures, PointOutcome, Try};
 
-pub const RETRIES: usize = 2;
+pub use crate::run::RETRIES;
 
 /// Where a characterisation reads its inputs and writes its runs.
 #[derive(Clone, Debug)]
@@ -77,12 +77,9 @@ pub struct NodeTables {
     /// Run keys of the batches the node was assembled from.
     #[serde(default)]
     pub batches: Vec<String>,
-}
-
-fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
-    let count = count.max(1).min(items.len().max(1));
-    let size = items.len().div_ceil(count);
-    items.chunks(size.max(1)).map(|chunk| chunk.to_vec()).collect()
+    /// Points that took a retry, with the window and largest step that stand.
+    #[serde(default)]
+    pub retried: Vec<RetriedPoint>,
 }
 
 /// Files whose contents enter every run key: the model files, the netlist and other inputs.
@@ -137,69 +134,111 @@ impl<'a> Runner<'a> {
             deck,
             inputs: self.inputs.clone(),
             expected: expected.iter().map(|name| name.to_string()).collect(),
-            points: points.len(),
+            tries: points.iter().map(|point| point.tried).collect(),
         };
         Ok((job, key))
     }
 
-    /// Runs points in chunks over the workers; a point with a failed measure is run
-    /// again with a doubled window, at most RETRIES times.
+    /// Runs the points of one batch with their retries (`run_points`). Besides its failed
+    /// measures, a timing point fails when its output has not settled at its rail, or, for
+    /// a disable point, when the driver current has not fallen within the window.
     fn run(&self, node: &Node, batch: &str, points: Vec<Point>, expected: &[&str]) -> Result<Vec<PointOutcome>> {
-        let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
-        let mut pending: Vec<usize> = (0..points.len()).collect();
-        for attempt in 0..=RETRIES {
-            let window = f64::powi(2.0, attempt as i32);
-            let groups = chunks(&pending, if attempt == 0 { self.setup.jobs } else { 1 });
-            let mut jobs = Vec::new();
-            for (number, group) in groups.iter().enumerate() {
-                let group_points: Vec<Point> = group
-                    .iter()
-                    .map(|&index| Point { window, ..points[index].clone() })
-                    .collect();
-                let folder = self.setup.runs.join(node.name()).join(format!("{}_{}_try{}", batch, number, attempt));
-                jobs.push(self.job(folder, batch, &group_points, expected)?);
+        let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| {
+            let group: Vec<Point> =
+                chosen.iter().map(|&(index, tried)| Point { tried, ..points[index].clone() }).collect();
+            let folder = self.setup.runs.join(node.name()).join(format!("{}_{}_round{}", batch, number, round));
+            self.job(folder, batch, &group, expected)
+        };
+        let judge = |index: usize, measured: &PointMeasures| -> Result<Vec<(String, String)>> {
+            let PointKind::Timing { arc, .. } = &points[index].kind else {
+                return Ok(Vec::new());
+            };
+            let rail = self.context.pin_volts(&arc.pin, &points[index].node)?;
+            if arc.timing_type == "three_state_disable" {
+                let header = &self.context.pad.header;
+                let pull =
+                    header.three_state_pullup_res.max(header.three_state_pulldn_res) * header.pulling_resistance_unit.scale;
+                let leak_share = header.zstate_leak_threshold_pct / 100.0;
+                Ok(disable_failures(&measured.values, SETTLED_FLOOR * rail / pull, leak_share))
+            } else {
+                Ok(settle_failures(&measured.values, rail))
             }
-            let results: Vec<Measures> = run_pool(jobs, self.setup.jobs)?;
-            let mut still_failing = Vec::new();
-            for (group, measures) in groups.iter().zip(results) {
-                for (&index, measured) in group.iter().zip(measures.points) {
-                    let mut failed = measured.failed;
-                    if let PointKind::Timing { arc, .. } = &points[index].kind {
-                        let rail = self.context.pin_volts(&arc.pin, &points[index].node)?;
-                        if arc.timing_type == "three_state_disable" {
-                            let header = &self.context.pad.header;
-                            let pull = header.three_state_pullup_res.max(header.three_state_pulldn_res)
-                                * header.pulling_resistance_unit.scale;
-                            let leak_share = header.zstate_leak_threshold_pct / 100.0;
-                            failed.extend(disable_failures(&measured.values, SETTLED_FLOOR * rail / pull, leak_share));
-                        } else {
-                            failed.extend(settle_failures(&measured.values, rail));
-                        }
-                    }
-                    let outcome = PointOutcome { values: measured.values, failed };
-                    if !outcome.failed.is_empty() && attempt < RETRIES {
-                        still_failing.push(index);
-                    }
-                    outcomes[index] = Some(outcome);
-                }
-            }
-            if still_failing.is_empty() {
-                break;
-            }
-            pending = still_failing;
-        }
-        outcomes
-            .into_iter()
-            .enumerate()
-            .map(|(index, outcome)| outcome.with_context(|| format!("point {} of {} has no result", index, batch)))
-            .collect()
+        };
+        run_points(points.len(), self.setup.jobs, &make_job, &judge)
     }
 }
 
-#[derive(Clone, Debug)]
-struct PointOutcome {
-    values: BTreeMap<String, f64>,
-    failed: Vec<(String, String)>,
+/// A point that took more than its first attempt, with the window and largest step of the
+/// attempt whose measures stand (or that failed last).
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct RetriedPoint {
+    pub arc: String,
+    pub point: String,
+    pub tried: Try,
+}
+
+/// The tables of one arc from its points' outcomes, in slew-major order, in library units
+/// (`time_unit` seconds a unit; transitions divided by `slew_derate`). A table with a failed
+/// point is not written: the failures go to `failed` and the result is None. Points that
+/// took a retry go to `retried`.
+#[allow(clippy::too_many_arguments)]
+pub fn arc_tables(
+    arc: &ArcSpec,
+    slews: &[f64],
+    loads: &[f64],
+    kinds: &[&str],
+    outcomes: &[PointOutcome],
+    time_unit: f64,
+    slew_derate: f64,
+    failed: &mut Vec<FailedPoint>,
+    retried: &mut Vec<RetriedPoint>,
+) -> Result<Option<ArcTables>> {
+    if outcomes.len() != slews.len() * loads.len() {
+        bail!("{}: {} outcomes for {} x {} points", arc.label(), outcomes.len(), slews.len(), loads.len());
+    }
+    let mut values: BTreeMap<String, Vec<Vec<f64>>> =
+        kinds.iter().map(|name| (name.to_string(), vec![vec![f64::NAN; loads.len()]; slews.len()])).collect();
+    let mut arc_failed = false;
+    for (index, outcome) in outcomes.iter().enumerate() {
+        let (row, column) = (index / loads.len(), index % loads.len());
+        let point = format!("slew {} load {}", slews[row], loads[column]);
+        if outcome.tried != Try::FIRST {
+            retried.push(RetriedPoint { arc: arc.label(), point: point.clone(), tried: outcome.tried });
+        }
+        for (measure, line) in &outcome.failed {
+            arc_failed = true;
+            failed.push(FailedPoint {
+                arc: arc.label(),
+                point: point.clone(),
+                measure: measure.clone(),
+                log_line: line.clone(),
+            });
+        }
+        for name in kinds {
+            if let Some(seconds) = outcome.values.get(*name) {
+                let scale = if name.ends_with("transition") { slew_derate } else { 1.0 };
+                values.get_mut(*name).context("table kind")?[row][column] = seconds / time_unit / scale;
+            }
+        }
+    }
+    if arc_failed {
+        return Ok(None);
+    }
+    for (name, table) in &values {
+        if table.iter().flatten().any(|value| !value.is_finite() || *value <= 0.0) {
+            bail!("{} {} holds a non-positive or missing value", arc.label(), name);
+        }
+    }
+    Ok(Some(ArcTables {
+        pin: arc.pin.clone(),
+        related_pin: arc.related_pin.clone(),
+        timing_type: arc.timing_type.clone(),
+        timing_sense: arc.timing_sense.clone(),
+        when: arc.when.clone(),
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        tables: values,
+    }))
 }
 
 /// Measures of an arc's deck and the tables they fill.
@@ -250,13 +289,14 @@ pub fn characterise_node(
     let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let drivers = arc_drivers(pad, modes, &arcs.arc, &setup.netlist)?;
     let mut failed = Vec::new();
+    let mut retried = Vec::new();
     let mut batches = Vec::new();
 
     // CAPACITANCES
     let cap_points: Vec<Point> = arcs
         .capacitance
         .iter()
-        .map(|cap| Point { node: node.clone(), kind: PointKind::Capacitance { cap: cap.clone() }, window: 1.0 })
+        .map(|cap| Point { node: node.clone(), kind: PointKind::Capacitance { cap: cap.clone() }, tried: Try::FIRST })
         .collect();
     let mut capacitances = Vec::new();
     if !cap_points.is_empty() {
@@ -264,6 +304,13 @@ pub fn characterise_node(
         let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
         batches.extend(runner.keys.take());
         for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
+            if outcome.tried != Try::FIRST {
+                retried.push(RetriedPoint {
+                    arc: format!("capacitance:{}", cap.pin),
+                    point: node.name(),
+                    tried: outcome.tried,
+                });
+            }
             if !outcome.failed.is_empty() {
                 for (measure, line) in &outcome.failed {
                     failed.push(FailedPoint {
@@ -301,52 +348,24 @@ pub fn characterise_node(
                 points.push(Point {
                     node: node.clone(),
                     kind: PointKind::Timing { arc: arc.clone(), slew, load },
-                    window: 1.0,
+                    tried: Try::FIRST,
                 });
             }
         }
         let outcomes = runner.run(&node, &format!("arc{}", number), points, measures)?;
-        let mut values: BTreeMap<String, Vec<Vec<f64>>> = kinds
-            .iter()
-            .map(|name| (name.to_string(), vec![vec![f64::NAN; loads.len()]; slews.len()]))
-            .collect();
-        let mut arc_failed = false;
-        for (index, outcome) in outcomes.iter().enumerate() {
-            let (row, column) = (index / loads.len(), index % loads.len());
-            for (measure, line) in &outcome.failed {
-                arc_failed = true;
-                failed.push(FailedPoint {
-                    arc: arc.label(),
-                    point: format!("slew {} load {}", slews[row], loads[column]),
-                    measure: measure.clone(),
-                    log_line: line.clone(),
-                });
-            }
-            for name in kinds {
-                if let Some(seconds) = outcome.values.get(*name) {
-                    let scale = if name.ends_with("transition") { header.slew_derate_from_library } else { 1.0 };
-                    values.get_mut(*name).context("table kind")?[row][column] = seconds / header.time_unit.scale / scale;
-                }
-            }
+        if let Some(arc_tables) = arc_tables(
+            arc,
+            slews,
+            loads,
+            kinds,
+            &outcomes,
+            header.time_unit.scale,
+            header.slew_derate_from_library,
+            &mut failed,
+            &mut retried,
+        )? {
+            tables.push(arc_tables);
         }
-        if arc_failed {
-            continue;
-        }
-        for (name, table) in &values {
-            if table.iter().flatten().any(|value| !value.is_finite() || *value <= 0.0) {
-                bail!("{} {} holds a non-positive or missing value", arc.label(), name);
-            }
-        }
-        tables.push(ArcTables {
-            pin: arc.pin.clone(),
-            related_pin: arc.related_pin.clone(),
-            timing_type: arc.timing_type.clone(),
-            timing_sense: arc.timing_sense.clone(),
-            when: arc.when.clone(),
-            index_1: slews.to_vec(),
-            index_2: loads.to_vec(),
-            tables: values,
-        });
     }
     batches.extend(runner.keys.take());
     Ok(NodeTables {
@@ -361,8 +380,13 @@ pub fn characterise_node(
         failed,
         key,
         batches,
+        retried,
     })
 }
+
+/// Version of the retry rules and of the stored node. Format 2 retries a stopped transient
+/// with a smaller step and lists the retried points; a node stored under format 1 is rebuilt.
+const NODE_FORMAT: u32 = 2;
 
 /// Hash of every input that decides a node's tables: the deck templates, the arcs with their
 /// slews and loads, the mode table, the kit header, the numerics, the node itself and the
@@ -370,6 +394,7 @@ pub fn characterise_node(
 pub fn node_key(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sample, setup: &Setup) -> Result<String> {
     use crate::decks::{CAPACITANCE, COMBINATIONAL, DISABLE, ENABLE, FRAME};
     let mut description = vec![FRAME, COMBINATIONAL, ENABLE, DISABLE, CAPACITANCE].join("\0");
+    description.push_str(&format!("\0node format {}", NODE_FORMAT));
     for arc in &arcs.arc {
         let (slews, loads) = sample.axes(arc)?;
         description.push_str(&format!("\0{:?}\0{:?}\0{:?}", arc, slews, loads));
@@ -410,7 +435,7 @@ pub fn read_node(path: &Path) -> Result<NodeTables> {
 
 #[cfg(test)]
 mod tests {
-    use super::{chunks, walk_verdict, WalkComparison};
+    use super::{walk_verdict, WalkComparison};
 
     fn row(relative: f64) -> WalkComparison {
         WalkComparison { node: "n".into(), measure: "cell_rise".into(), walked: 1.0, fresh: 1.0, relative }
@@ -426,16 +451,6 @@ mod tests {
         assert!(walk_verdict(&[row(f64::NAN)]).is_err());
     }
 
-    #[test]
-    fn chunks_cover_every_item_once() {
-        let items: Vec<usize> = (0..12).collect();
-        for count in [1, 2, 5, 8, 12, 20] {
-            let parts = chunks(&items, count);
-            assert!(parts.len() <= count);
-            let joined: Vec<usize> = parts.into_iter().flatten().collect();
-            assert_eq!(joined, items);
-        }
-    }
 }
 
 /// One measure of one node, from a process that walked several nodes and from a fresh one.
@@ -495,7 +510,7 @@ pub fn walk_against_fresh(
         .map(|node| Point {
             node: node.clone(),
             kind: PointKind::Timing { arc: arc.clone(), slew, load },
-            window: 1.0,
+            tried: Try::FIRST,
         })
         .collect();
     let mut jobs = vec![runner.job(setup.runs.join("walk").join("walked"), "walked", &points, &COMBINATIONAL_MEASURES)?];
@@ -542,7 +557,7 @@ pub fn timed_point(
     let inputs = run_inputs(setup)?;
     let drivers = arc_drivers(pad, modes, std::slice::from_ref(arc), &setup.netlist)?;
     let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice_version()?);
-    let point = Point { node: node.clone(), kind: PointKind::Timing { arc: arc.clone(), slew, load }, window: 1.0 };
+    let point = Point { node: node.clone(), kind: PointKind::Timing { arc: arc.clone(), slew, load }, tried: Try::FIRST };
     let folder = setup.runs.join("timed");
     if folder.exists() {
         std::fs::remove_dir_all(&folder)?;

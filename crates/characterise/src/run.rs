@@ -6,10 +6,28 @@ use std::sync::{mpsc, Arc, Mutex};
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use spice::measure::PointEnd;
 use sha2::{Digest, Sha256};
 
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 pub const TOOL_VERSION: &str = env!("CARGO_PKG_VERSION");
+
+/// Retries of a point, by count: a measure that missed its window is run again with a
+/// doubled window, and a transient that ngspice stopped on its time step with the largest
+/// step halved, each at most this many times.
+pub const RETRIES: usize = 2;
+
+/// The window and the largest internal step of one attempt at a point, as multiples of
+/// those of its first attempt.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Try {
+    pub window: f64,
+    pub step: f64,
+}
+
+impl Try {
+    pub const FIRST: Try = Try { window: 1.0, step: 1.0 };
+}
 
 /// One ngspice process: a deck in its own run folder.
 #[derive(Clone, Debug)]
@@ -19,7 +37,8 @@ pub struct Job {
     /// Files the deck includes; their contents enter the cache key.
     pub inputs: Vec<PathBuf>,
     pub expected: Vec<String>,
-    pub points: usize,
+    /// The attempt that the deck makes at each of its points, in deck order.
+    pub tries: Vec<Try>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -34,6 +53,12 @@ pub struct PointMeasures {
     pub values: BTreeMap<String, f64>,
     /// Measure name and the ngspice line that says why it failed.
     pub failed: Vec<(String, String)>,
+    /// ngspice's line when it stopped this point's transient on its time step.
+    pub stopped: Option<String>,
+    /// The process never finished this point, because a transient before it stopped.
+    pub not_reached: bool,
+    /// The window and largest step this point was run with.
+    pub tried: Try,
 }
 
 pub fn ngspice_version() -> Result<String> {
@@ -108,18 +133,15 @@ pub fn cache_key(deck: &str, inputs: &[PathBuf], extra: &[String], ngspice: &str
     Ok(format!("{:x}", hasher.finalize()))
 }
 
-/// Whether a transient stopped on its time step. Its measures after the stop fail, so the
-/// point is retried with a longer window like any failed point, instead of failing the run.
-fn transient_aborted(log: &str) -> bool {
-    log.lines().any(|line| line.contains("Timestep too small")) && log.lines().any(|line| line.contains("simulation(s) aborted"))
-}
-
-/// Runs one job, or reuses its folder when measures.json carries the same key.
+/// Runs one job, or reuses its folder when measures.json carries the same key. A
+/// transient that ngspice stopped on its time step leaves its point marked, and the points
+/// after it that the process did not finish marked as not reached; ngspice ending on a
+/// signal, an error line, or a log that cannot be read fails the job.
 pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
     let stored = job.folder.join("measures.json");
     if let Ok(text) = std::fs::read_to_string(&stored) {
         if let Ok(measures) = serde_json::from_str::<Measures>(&text) {
-            if measures.key == key && measures.points.len() == job.points {
+            if measures.key == key && measures.points.len() == job.tries.len() {
                 return Ok(measures);
             }
         }
@@ -141,10 +163,8 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
         .status()
         .context("starting ngspice")?;
     let text = std::fs::read_to_string(&log_path)?;
-    let aborted = transient_aborted(&text);
-    if !status.success() && !aborted {
-        let tail: Vec<&str> = text.lines().rev().take(5).collect();
-        bail!("ngspice failed in {} ({}): {}", job.folder.display(), status, tail.join(" | "));
+    if status.code().is_none() {
+        bail!("ngspice ended on a signal in {} ({})", job.folder.display(), status);
     }
     for line in text.lines() {
         let lower = line.to_ascii_lowercase();
@@ -153,23 +173,149 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
         }
     }
     let expected: Vec<&str> = job.expected.iter().map(String::as_str).collect();
-    let parsed = spice::measure::parse_points(&text, &expected)
+    let ends = spice::measure::parse_run(&text, &expected, job.tries.len())
         .with_context(|| format!("measures of {}", job.folder.display()))?;
-    if parsed.len() != job.points {
-        bail!("{} printed {} points, expected {}", job.folder.display(), parsed.len(), job.points);
+    let stopped = ends.iter().any(|end| matches!(end, PointEnd::Stopped { .. }));
+    // ngspice exits with 1 when the last transient of a deck stopped; nothing else excuses it.
+    if !status.success() && !stopped {
+        let tail: Vec<&str> = text.lines().rev().take(5).collect();
+        bail!("ngspice failed in {} ({}): {}", job.folder.display(), status, tail.join(" | "));
     }
-    if aborted && parsed.iter().all(|point| point.failed.is_empty()) {
-        bail!("a transient in {} was aborted, yet every measure has a value", job.folder.display());
-    }
-    let measures = Measures {
-        key: key.to_string(),
-        points: parsed
-            .into_iter()
-            .map(|point| PointMeasures { index: point.index, values: point.values, failed: point.failed })
-            .collect(),
-    };
+    let points = ends
+        .into_iter()
+        .zip(&job.tries)
+        .map(|(end, &tried)| match end {
+            PointEnd::Ran(point) => PointMeasures {
+                index: point.index,
+                values: point.values,
+                failed: point.failed,
+                stopped: None,
+                not_reached: false,
+                tried,
+            },
+            PointEnd::Stopped { index, line } => PointMeasures {
+                index,
+                values: BTreeMap::new(),
+                failed: Vec::new(),
+                stopped: Some(line),
+                not_reached: false,
+                tried,
+            },
+            PointEnd::NotReached { index } => PointMeasures {
+                index,
+                values: BTreeMap::new(),
+                failed: Vec::new(),
+                stopped: None,
+                not_reached: true,
+                tried,
+            },
+        })
+        .collect();
+    let measures = Measures { key: key.to_string(), points };
     std::fs::write(&stored, serde_json::to_string_pretty(&measures)?)?;
     Ok(measures)
+}
+
+/// What a point came to after its retries. A point that still fails carries the measure
+/// and the ngspice line; a transient stopped on every try fails on `transient`.
+#[derive(Clone, Debug)]
+pub struct PointOutcome {
+    pub values: BTreeMap<String, f64>,
+    pub failed: Vec<(String, String)>,
+    pub tried: Try,
+}
+
+fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
+    let count = count.max(1).min(items.len().max(1));
+    let size = items.len().div_ceil(count);
+    items.chunks(size.max(1)).map(|chunk| chunk.to_vec()).collect()
+}
+
+/// Runs `count` points with their retries on `workers` processes at a time.
+///
+/// First attempts are split over the workers, and each retry runs in a process of its own.
+/// A point whose measures fail, or whom `judge` fails, is run again with a doubled window; a
+/// point whose transient ngspice stopped on its time step, with its largest step halved and
+/// then quartered, because a longer window follows the same path to the same stop; each at
+/// most RETRIES times. A point that a stop before it left unfinished runs again in a new
+/// process as a first attempt. `make_job` writes the deck of one process for points with
+/// their tries, given the round and the process's number in it.
+pub fn run_points(
+    count: usize,
+    workers: usize,
+    make_job: &dyn Fn(&[(usize, Try)], usize, usize) -> Result<(Job, String)>,
+    judge: &dyn Fn(usize, &PointMeasures) -> Result<Vec<(String, String)>>,
+) -> Result<Vec<PointOutcome>> {
+    #[derive(Clone, Copy)]
+    struct State {
+        tried: Try,
+        widened: usize,
+        halved: usize,
+    }
+    let mut states = vec![State { tried: Try::FIRST, widened: 0, halved: 0 }; count];
+    let mut outcomes: Vec<Option<PointOutcome>> = vec![None; count];
+    let mut due: Vec<usize> = (0..count).collect();
+    // Every round finishes or advances the first point of each process, so this many rounds
+    // end every point.
+    let rounds = 1 + count * (2 * RETRIES + 1);
+    for round in 0.. {
+        if due.is_empty() {
+            break;
+        }
+        if round >= rounds {
+            bail!("points {:?} were still due after {} rounds", due, rounds);
+        }
+        let (first, retried): (Vec<usize>, Vec<usize>) =
+            due.iter().partition(|&&index| states[index].tried == Try::FIRST);
+        let mut groups = chunks(&first, workers);
+        groups.retain(|group| !group.is_empty());
+        groups.extend(retried.into_iter().map(|index| vec![index]));
+        let mut jobs = Vec::new();
+        for (number, group) in groups.iter().enumerate() {
+            let points: Vec<(usize, Try)> = group.iter().map(|&index| (index, states[index].tried)).collect();
+            jobs.push(make_job(&points, round, number)?);
+        }
+        let results = run_pool(jobs, workers)?;
+        let mut next = Vec::new();
+        for (group, measures) in groups.iter().zip(results) {
+            for (&index, measured) in group.iter().zip(measures.points) {
+                let state = &mut states[index];
+                if measured.not_reached {
+                    next.push(index);
+                    continue;
+                }
+                if let Some(line) = measured.stopped {
+                    if state.halved < RETRIES {
+                        state.halved += 1;
+                        state.tried.step /= 2.0;
+                        next.push(index);
+                    } else {
+                        outcomes[index] = Some(PointOutcome {
+                            values: BTreeMap::new(),
+                            failed: vec![("transient".to_string(), line)],
+                            tried: state.tried,
+                        });
+                    }
+                    continue;
+                }
+                let mut failed = measured.failed.clone();
+                failed.extend(judge(index, &measured)?);
+                if !failed.is_empty() && state.widened < RETRIES {
+                    state.widened += 1;
+                    state.tried.window *= 2.0;
+                    next.push(index);
+                    continue;
+                }
+                outcomes[index] = Some(PointOutcome { values: measured.values, failed, tried: state.tried });
+            }
+        }
+        due = next;
+    }
+    outcomes
+        .into_iter()
+        .enumerate()
+        .map(|(index, outcome)| outcome.with_context(|| format!("point {} has no result", index)))
+        .collect()
 }
 
 /// Batch counter on standard error: one line redrawn in place on a terminal, and in a log
@@ -219,7 +365,7 @@ pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures
             let next = queue.lock().map(|mut queue| queue.pop()).unwrap_or(None);
             let Some((index, (job, key))) = next else { break };
             let result = run_job(&job, &key);
-            if sender.send((index, job.points, result)).is_err() {
+            if sender.send((index, job.tries.len(), result)).is_err() {
                 break;
             }
         }));
@@ -245,22 +391,19 @@ pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures
 }
 
 #[cfg(test)]
-mod abort_tests {
-    use super::transient_aborted;
-
-    #[test]
-    fn only_a_time_step_abort_counts() {
-        let stopped = "doAnalyses: TRAN:  Timestep too small; time = 2.35e-08\ntran simulation(s) aborted\n";
-        assert!(transient_aborted(stopped));
-        assert!(!transient_aborted("tran simulation(s) aborted\n"));
-        assert!(!transient_aborted("doAnalyses: TRAN:  Timestep too small\n"));
-        assert!(!transient_aborted("Error on line 3\n"));
-    }
-}
-
-#[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn chunks_cover_every_item_once() {
+        let items: Vec<usize> = (0..12).collect();
+        for count in [1, 2, 5, 8, 12, 20] {
+            let parts = chunks(&items, count);
+            assert!(parts.len() <= count);
+            let joined: Vec<usize> = parts.into_iter().flatten().collect();
+            assert_eq!(joined, items);
+        }
+    }
 
     #[test]
     fn key_follows_included_contents() {

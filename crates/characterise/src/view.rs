@@ -319,6 +319,7 @@ mod tests {
             failed: Vec::new(),
             key: String::new(),
             batches: Vec::new(),
+            retried: Vec::new(),
         };
         let view = write_view(&kit, &modes, "v", &node).unwrap();
         let templates: Vec<&str> = view.groups("lu_table_template").filter_map(|group| group.name()).collect();

@@ -22,7 +22,7 @@ fn changed_netlist_contents_force_a_rerun() {
         deck: text.clone(),
         inputs: vec![netlist.clone()],
         expected: vec!["delay".to_string()],
-        points: 1,
+        tries: vec![characterise::run::Try::FIRST],
     };
 
     let key = cache_key(&text, &job.inputs, &[], "ngspice-test").unwrap();

@@ -286,6 +286,106 @@ pub fn reduce(netlist: &mut FlatNetlist) -> Result<Reductions> {
     Ok(reductions)
 }
 
+// CANONICAL ORDER
+
+/// Place of a card kind in the canonical order: subcircuit devices, resistors, capacitors.
+fn kind_rank(kind: char) -> u8 {
+    match kind {
+        'X' => 0,
+        'R' => 1,
+        'C' => 2,
+        _ => 3,
+    }
+}
+
+/// Significant figures kept of every extracted capacitor.
+pub const CAPACITOR_FIGURES: usize = 4;
+
+/// A capacitance in farads, rounded to CAPACITOR_FIGURES significant figures and written in
+/// femtofarads.
+pub fn capacitor_value(farads: f64) -> Result<String> {
+    if !farads.is_finite() || farads <= 0.0 {
+        bail!("capacitance {} is not a positive number", farads);
+    }
+    let rounded: f64 = format!("{:.*e}", CAPACITOR_FIGURES - 1, farads * 1e15).parse()?;
+    Ok(format!("{}f", rounded))
+}
+
+/// Puts the cards into an order, and gives them names, that depend only on what each card
+/// connects and carries, never on the order in which Magic wrote them. Magic writes the
+/// same extraction with its capacitors in another order on every run, and ngspice numbers
+/// its matrix by card order, so each order was a slightly different simulation.
+///
+/// Magic's sums also differ between runs in the last figure it writes (1e-5 fF) where a
+/// value lies on a rounding midpoint (9 of 18618 capacitors over 7 runs), and a capacitor of
+/// zero value is written in some runs and not in others. So every capacitor is rounded to
+/// CAPACITOR_FIGURES significant figures, which moves none by more than 0.05 percent, and a
+/// zero-valued one is left out, which changes nothing. The two ends of a capacitor or a
+/// resistor card are put in name order, since neither has a sense. Cards are then sorted
+/// by kind, model, nodes and the rest of the card, and numbered per kind from 0 (X0, R0,
+/// C0). Cards that tie are identical, so their order cannot show. Returns the number of
+/// zero-valued capacitors left out.
+pub fn canonical(netlist: &mut FlatNetlist) -> Result<usize> {
+    let mut zero = 0;
+    let mut kept = Vec::with_capacity(netlist.elements.len());
+    for mut element in std::mem::take(&mut netlist.elements) {
+        if element.kind() == 'C' {
+            let value = capacitance(&element)?;
+            if value == 0.0 {
+                zero += 1;
+                continue;
+            }
+            element.tail[0] = capacitor_value(value).with_context(|| format!("value of {}", element.name))?;
+        }
+        if matches!(element.kind(), 'C' | 'R') && element.nodes.len() == 2 && element.nodes[0] > element.nodes[1] {
+            element.nodes.swap(0, 1);
+        }
+        kept.push(element);
+    }
+    kept.sort_by(|a, b| {
+        (kind_rank(a.kind()), a.kind(), a.model(), &a.nodes, &a.tail)
+            .cmp(&(kind_rank(b.kind()), b.kind(), b.model(), &b.nodes, &b.tail))
+    });
+    let mut counts: HashMap<char, usize> = HashMap::new();
+    for element in &mut kept {
+        let kind = element.kind();
+        let count = counts.entry(kind).or_insert(0);
+        element.name = format!("{}{}", kind, count);
+        *count += 1;
+    }
+    netlist.elements = kept;
+    Ok(zero)
+}
+
+/// An extraction as `ark-derate extract` writes it, before the ESD mapping and the match.
+#[derive(Debug, Clone)]
+pub struct PreparedExtraction {
+    /// Supply pieces joined, ports in the kit's order, cards in canonical order.
+    pub full: FlatNetlist,
+    /// The full netlist after the exact reductions, numbered again in canonical order, so
+    /// that a zero-valued capacitor that one Magic run writes and another does not leaves
+    /// its names unchanged. A card's name here need not be its name in `full`.
+    pub reduced: FlatNetlist,
+    pub reductions: Reductions,
+    pub floating: usize,
+    /// Zero-valued capacitors that Magic wrote and the canonical form leaves out.
+    pub zero_capacitors: usize,
+}
+
+/// Reads Magic's netlist, joins the supply pieces, takes the kit's port order, puts the
+/// cards in canonical form and reduces a copy exactly, which is put in canonical form again.
+pub fn prepare_extraction(text: &str, top: &str, joins: &[Join], kit_ports: &[String]) -> Result<PreparedExtraction> {
+    let magic = read_magic(text, top)?;
+    let mut full = magic.netlist;
+    join_pieces(&mut full, joins)?;
+    reorder_ports(&mut full, kit_ports)?;
+    let zero_capacitors = canonical(&mut full)?;
+    let mut reduced = full.clone();
+    let reductions = reduce(&mut reduced)?;
+    canonical(&mut reduced)?;
+    Ok(PreparedExtraction { full, reduced, reductions, floating: magic.floating, zero_capacitors })
+}
+
 /// Parasitic capacitors removed, for a match against a schematic that has none.
 pub fn without_capacitors(netlist: &FlatNetlist) -> FlatNetlist {
     FlatNetlist {

@@ -62,12 +62,16 @@ struct Block<'a> {
     index: usize,
     values: BTreeMap<String, f64>,
     failures: BTreeMap<String, &'a str>,
+    /// ngspice's line when it stopped this point's transient on its time step.
+    stop: Option<&'a str>,
 }
 
-/// Reads a batch log in which each table point k starts with `ARK_POINT k`.
-/// Points must run 0, 1, 2, ... and every expected measure must have a value
-/// or a failure line at each point.
-pub fn parse_points(log: &str, expected: &[&str]) -> Result<Vec<PointResult>> {
+/// What ngspice prints when it stops a transient because the time step fell below its
+/// floor. A stop is told apart from a measure that missed its window by this line alone.
+pub const STOP_MESSAGE: &str = "Timestep too small";
+
+/// Splits a batch log into its points. Points must run 0, 1, 2, ...
+fn blocks<'a>(log: &'a str, expected: &[&str]) -> Result<Vec<Block<'a>>> {
     let wanted: BTreeMap<String, &str> = expected
         .iter()
         .map(|name| (name.to_ascii_lowercase(), *name))
@@ -102,10 +106,18 @@ pub fn parse_points(log: &str, expected: &[&str]) -> Result<Vec<PointResult>> {
                 index,
                 values: BTreeMap::new(),
                 failures: BTreeMap::new(),
+                stop: None,
             });
             continue;
         }
 
+        if line.contains(STOP_MESSAGE) {
+            let Some(block) = blocks.last_mut() else {
+                bail!("log line {line_number}: a transient stopped before the first {POINT_MARK}");
+            };
+            block.stop.get_or_insert(line);
+            continue;
+        }
         let Some(block) = blocks.last_mut() else {
             continue;
         };
@@ -128,33 +140,92 @@ pub fn parse_points(log: &str, expected: &[&str]) -> Result<Vec<PointResult>> {
             }
         }
     }
+    Ok(blocks)
+}
 
+/// The measures of a block that ran to its end, or the name of one that has neither a
+/// value nor a failure line.
+fn complete(block: Block, expected: &[&str]) -> std::result::Result<PointResult, String> {
+    let mut failed = Vec::new();
+    for name in expected {
+        if block.values.contains_key(*name) {
+            continue;
+        }
+        let Some(line) = block.failures.get(*name) else {
+            return Err(name.to_string());
+        };
+        failed.push((name.to_string(), line.trim().to_string()));
+    }
+    Ok(PointResult { index: block.index, values: block.values, failed })
+}
+
+/// Reads a batch log in which each table point k starts with `ARK_POINT k`.
+/// Points must run 0, 1, 2, ... and every expected measure must have a value
+/// or a failure line at each point. A transient that stopped on its time step is an error
+/// here; `parse_run` tells such points apart.
+pub fn parse_points(log: &str, expected: &[&str]) -> Result<Vec<PointResult>> {
+    let blocks = blocks(log, expected)?;
     if blocks.is_empty() {
         bail!("the log has no {POINT_MARK} lines");
     }
-
     let mut points = Vec::with_capacity(blocks.len());
     for block in blocks {
-        let mut failed = Vec::new();
-        for name in expected {
-            if block.values.contains_key(*name) {
-                continue;
-            }
-            let line = block.failures.get(*name).ok_or_else(|| {
-                anyhow!(
-                    "measure {name} at point {} has neither a value nor a failure line",
-                    block.index
-                )
-            })?;
-            failed.push((name.to_string(), line.trim().to_string()));
+        let index = block.index;
+        if let Some(line) = block.stop {
+            bail!("the transient of point {index} stopped: {}", line.trim());
         }
-        points.push(PointResult {
-            index: block.index,
-            values: block.values,
-            failed,
-        });
+        let point = complete(block, expected)
+            .map_err(|name| anyhow!("measure {name} at point {index} has neither a value nor a failure line"))?;
+        points.push(point);
     }
     Ok(points)
+}
+
+/// How one point of a batch ended.
+#[derive(Debug, Clone, PartialEq)]
+pub enum PointEnd {
+    /// Its transient ran to the end: the measures with values and those that failed.
+    Ran(PointResult),
+    /// ngspice stopped its transient on the time step; the line says where.
+    Stopped { index: usize, line: String },
+    /// The process never finished the point, because a transient before it in the same
+    /// process had stopped: its block is missing or cut short.
+    NotReached { index: usize },
+}
+
+/// Reads the log of a batch of `count` points. A point whose block holds ngspice's stop
+/// line stopped; after a stop, a point with no block or a block cut short was not reached.
+/// Without a stop, a missing block, a block cut short or a block too many is an error, as
+/// is a log that is garbled in any way `parse_points` refuses.
+pub fn parse_run(log: &str, expected: &[&str], count: usize) -> Result<Vec<PointEnd>> {
+    let blocks = blocks(log, expected)?;
+    if blocks.len() > count {
+        bail!("the log holds {} points, expected {count}", blocks.len());
+    }
+    let mut ends = Vec::with_capacity(count);
+    let mut stopped = false;
+    for block in blocks {
+        let index = block.index;
+        if let Some(line) = block.stop {
+            stopped = true;
+            ends.push(PointEnd::Stopped { index, line: line.trim().to_string() });
+            continue;
+        }
+        match complete(block, expected) {
+            Ok(point) => ends.push(PointEnd::Ran(point)),
+            Err(_) if stopped => ends.push(PointEnd::NotReached { index }),
+            Err(name) => bail!("measure {name} at point {index} has neither a value nor a failure line"),
+        }
+    }
+    if ends.len() < count {
+        if !stopped {
+            bail!("the log holds {} points, expected {count}, and no transient stopped", ends.len());
+        }
+        for index in ends.len()..count {
+            ends.push(PointEnd::NotReached { index });
+        }
+    }
+    Ok(ends)
 }
 
 /// Last value of every `name = value` line whose name is a plain identifier.

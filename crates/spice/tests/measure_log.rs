@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::time::Duration;
 
-use spice::measure::{parse_named, parse_points, PointResult};
+use spice::measure::{parse_named, parse_points, parse_run, PointEnd, PointResult};
 
 const EXPECTED: [&str; 6] = ["Rise_Delay", "slew", "never", "vmax", "tcross", "bad"];
 const NEVER_LINE: &str =
@@ -182,4 +182,59 @@ fn live_run_matches_stored_log() {
         }
     }
     fs::remove_dir_all(&dir).unwrap();
+}
+
+// STOPPED TRANSIENTS
+// Lines as ngspice 45 printed them for tests/cases/stop/frame.sp, stdout and stderr in one file.
+
+const STOP_LINE: &str =
+    "doAnalyses: TRAN:  Timestep too small; time = 2.05e-09, timestep = 1.25e-22: trouble with node \"x\"";
+
+fn stop_log(points: &[&str]) -> String {
+    let mut text = String::from("Circuit: * stop test\n");
+    for (index, kind) in points.iter().enumerate() {
+        text.push_str(&format!("ARK_POINT {}\n", index));
+        match *kind {
+            "ran" => text.push_str("vm                  =  5.000000e-01\n"),
+            "stopped" => text.push_str(&format!(
+                "{}\ntran simulation(s) aborted\nError: measure  vm  find(AT) : out of interval\n meas tran vm find v(m) at=4n failed!\n",
+                STOP_LINE
+            )),
+            "cut" => text.push_str("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"),
+            other => panic!("{}", other),
+        }
+    }
+    text
+}
+
+#[test]
+fn a_stopped_point_is_told_apart_from_a_missed_measure() {
+    let ends = parse_run(&stop_log(&["ran", "stopped", "ran"]), &["vm"], 3).unwrap();
+    assert!(matches!(&ends[0], PointEnd::Ran(point) if point.values["vm"] == 0.5));
+    assert_eq!(ends[1], PointEnd::Stopped { index: 1, line: STOP_LINE.to_string() });
+    assert!(matches!(&ends[2], PointEnd::Ran(_)));
+    // a measure that missed its window without a stop is a failed measure of a point that ran
+    let missed = stop_log(&["ran"]).replace("vm                  =  5.000000e-01", " meas tran vm find v(m) at=9n failed!");
+    let ends = parse_run(&missed, &["vm"], 1).unwrap();
+    assert!(matches!(&ends[0], PointEnd::Ran(point) if point.failed.len() == 1));
+    // parse_points refuses a stopped point
+    assert!(parse_points(&stop_log(&["ran", "stopped"]), &["vm"]).is_err());
+}
+
+#[test]
+fn points_after_a_stop_that_never_finished_are_not_reached() {
+    let ends = parse_run(&stop_log(&["stopped", "cut"]), &["vm"], 3).unwrap();
+    assert!(matches!(ends[0], PointEnd::Stopped { index: 0, .. }));
+    assert_eq!(ends[1], PointEnd::NotReached { index: 1 });
+    assert_eq!(ends[2], PointEnd::NotReached { index: 2 });
+}
+
+#[test]
+fn a_log_cut_short_without_a_stop_fails() {
+    assert!(parse_run(&stop_log(&["ran", "cut"]), &["vm"], 2).is_err());
+    assert!(parse_run(&stop_log(&["ran"]), &["vm"], 2).is_err());
+    assert!(parse_run(&stop_log(&["ran", "ran", "ran"]), &["vm"], 2).is_err());
+    let early = format!("{}\n{}", STOP_LINE, stop_log(&["ran"]));
+    assert!(parse_run(&early, &["vm"], 1).is_err());
+    assert!(parse_run("", &["vm"], 1).is_err());
 }

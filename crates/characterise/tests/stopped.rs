@@ -1,0 +1,213 @@
+//! Transients that ngspice stops on its time step, on the small decks of
+//! tests/cases/stop/: a stop at the first and at the last of three points, a stop that
+//! ends the process, a stop that the halved step clears, a stop on every retry (the table
+//! is not written), a missed window, and ngspice crashing outright (the run fails).
+
+use std::cell::RefCell;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::Result;
+use characterise::config::ArcSpec;
+use characterise::flow::arc_tables;
+use characterise::run::{cache_key, run_points, Job, PointOutcome, Try};
+
+/// Largest step of a first attempt, and window end; a deck's largest step follows its window.
+const LARGEST: f64 = 1e-10;
+const WINDOW: f64 = 5e-9;
+
+#[derive(Clone, Copy)]
+struct Spec {
+    /// The point's transient stops while its largest step exceeds this.
+    stop_above: f64,
+    /// Time of the measure.
+    at: f64,
+    /// Control line after the measure.
+    after: After,
+}
+
+#[derive(Clone, Copy, PartialEq)]
+enum After {
+    Nothing,
+    Quit,
+    Crash,
+}
+
+const RUNS: Spec = Spec { stop_above: 1.0, at: 4e-9, after: After::Nothing };
+/// Stops at the first step (1e-10 s) and runs at the halved one (5e-11 s).
+const CLEARS_AT_HALF: Spec = Spec { stop_above: 7.5e-11, ..RUNS };
+const ALWAYS_STOPS: Spec = Spec { stop_above: 0.0, ..RUNS };
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/stop").join(name)
+}
+
+fn read(name: &str) -> String {
+    std::fs::read_to_string(case(name)).unwrap()
+}
+
+fn deck(specs: &[Spec], chosen: &[(usize, Try)]) -> Result<String> {
+    let point = read("point.sp");
+    let mut blocks = Vec::new();
+    for (position, &(index, tried)) in chosen.iter().enumerate() {
+        let spec = specs[index];
+        let after = match spec.after {
+            After::Nothing => String::new(),
+            After::Quit => "quit".to_string(),
+            After::Crash => format!("shell sh {}", case("crash.sh").display()),
+        };
+        let fields: BTreeMap<String, String> = [
+            ("index", position.to_string()),
+            ("tmax", format!("{:e}", LARGEST * tried.window * tried.step)),
+            ("stop_above", format!("{:e}", spec.stop_above)),
+            ("tstop", format!("{:e}", WINDOW * tried.window)),
+            ("at", format!("{:e}", spec.at)),
+            ("after", after),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        blocks.push(spice::deck::fill(&point, &fields)?);
+    }
+    let fields: BTreeMap<String, String> = [("points".to_string(), blocks.join("\n"))].into_iter().collect();
+    spice::deck::fill(&read("frame.sp"), &fields)
+}
+
+/// The processes of a run: round, then each point with its try.
+type Calls = Vec<(usize, Vec<(usize, Try)>)>;
+
+fn run(name: &str, specs: &[Spec]) -> (Result<Vec<PointOutcome>>, Calls) {
+    let folder = std::env::temp_dir().join(format!("ark_stopped_{}_{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let calls = RefCell::new(Vec::new());
+    let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| -> Result<(Job, String)> {
+        calls.borrow_mut().push((round, chosen.to_vec()));
+        let text = deck(specs, chosen)?;
+        let key = cache_key(&text, &[], &[], "ngspice-test")?;
+        let job = Job {
+            folder: folder.join(format!("round{}_{}", round, number)),
+            deck: text,
+            inputs: Vec::new(),
+            expected: vec!["vm".to_string()],
+            tries: chosen.iter().map(|&(_, tried)| tried).collect(),
+        };
+        Ok((job, key))
+    };
+    let judge = |_: usize, _: &characterise::run::PointMeasures| Ok(Vec::new());
+    let result = run_points(specs.len(), 1, &make_job, &judge);
+    let _ = std::fs::remove_dir_all(&folder);
+    (result, calls.into_inner())
+}
+
+const FIRST: Try = Try::FIRST;
+const HALF: Try = Try { window: 1.0, step: 0.5 };
+const QUARTER: Try = Try { window: 1.0, step: 0.25 };
+
+fn assert_ran(outcome: &PointOutcome, tried: Try) {
+    assert!(outcome.failed.is_empty(), "{:?}", outcome.failed);
+    assert_eq!(outcome.tried, tried);
+    // m is half of a, which is 1 V from 2.1 ns on
+    assert!((outcome.values["vm"] - 0.5).abs() < 1e-6, "{:?}", outcome.values);
+}
+
+#[test]
+fn a_stop_at_the_first_point_is_cleared_by_the_halved_step() {
+    let (result, calls) = run("first", &[CLEARS_AT_HALF, RUNS, RUNS]);
+    let outcomes = result.unwrap();
+    assert_ran(&outcomes[0], HALF);
+    assert_ran(&outcomes[1], FIRST);
+    assert_ran(&outcomes[2], FIRST);
+    // ngspice 45 goes on after a stop, so only the stopped point runs again
+    assert_eq!(calls, vec![(0, vec![(0, FIRST), (1, FIRST), (2, FIRST)]), (1, vec![(0, HALF)])]);
+}
+
+#[test]
+fn a_stop_at_the_last_point_is_cleared_by_the_halved_step() {
+    // ngspice exits with 1 when the last transient of its deck stopped
+    let (result, calls) = run("last", &[RUNS, RUNS, CLEARS_AT_HALF]);
+    let outcomes = result.unwrap();
+    assert_ran(&outcomes[0], FIRST);
+    assert_ran(&outcomes[1], FIRST);
+    assert_ran(&outcomes[2], HALF);
+    assert_eq!(calls[1], (1, vec![(2, HALF)]));
+}
+
+#[test]
+fn points_that_a_stop_left_unrun_run_again_as_first_attempts() {
+    let stops_and_quits = Spec { after: After::Quit, ..CLEARS_AT_HALF };
+    let (result, calls) = run("unrun", &[stops_and_quits, RUNS, RUNS]);
+    let outcomes = result.unwrap();
+    assert_ran(&outcomes[0], HALF);
+    assert_ran(&outcomes[1], FIRST);
+    assert_ran(&outcomes[2], FIRST);
+    assert_eq!(
+        calls,
+        vec![(0, vec![(0, FIRST), (1, FIRST), (2, FIRST)]), (1, vec![(1, FIRST), (2, FIRST)]), (1, vec![(0, HALF)])]
+    );
+}
+
+fn arc() -> ArcSpec {
+    ArcSpec {
+        pin: "PAD".into(),
+        related_pin: "OUT".into(),
+        timing_type: "combinational".into(),
+        timing_sense: "positive_unate".into(),
+        when: "!OE_N".into(),
+        side: None,
+        grid: None,
+    }
+}
+
+#[test]
+fn a_stop_on_every_retry_leaves_the_table_unwritten() {
+    let (result, calls) = run("always", &[RUNS, ALWAYS_STOPS, RUNS]);
+    let outcomes = result.unwrap();
+    let stopped = &outcomes[1];
+    assert_eq!(stopped.tried, QUARTER);
+    assert_eq!(stopped.failed.len(), 1);
+    assert_eq!(stopped.failed[0].0, "transient");
+    assert!(stopped.failed[0].1.contains("Timestep too small"), "{:?}", stopped.failed);
+    assert_eq!(calls.len(), 3);
+
+    let (mut failed, mut retried) = (Vec::new(), Vec::new());
+    let table = arc_tables(&arc(), &[0.01], &[1.0, 2.0, 4.0], &["vm"], &outcomes, 1e-9, 1.0, &mut failed, &mut retried)
+        .unwrap();
+    assert!(table.is_none(), "a table with a stopped point was written");
+    assert_eq!(failed.len(), 1);
+    assert_eq!(failed[0].point, "slew 0.01 load 2");
+    assert!(failed[0].log_line.contains("Timestep too small"));
+    assert_eq!(retried.len(), 1);
+    assert_eq!(retried[0].tried, QUARTER);
+}
+
+#[test]
+fn a_table_whose_points_ran_is_written() {
+    let (result, _) = run("clean", &[RUNS, CLEARS_AT_HALF, RUNS]);
+    let outcomes = result.unwrap();
+    let (mut failed, mut retried) = (Vec::new(), Vec::new());
+    let table = arc_tables(&arc(), &[0.01], &[1.0, 2.0, 4.0], &["vm"], &outcomes, 1e-9, 1.0, &mut failed, &mut retried)
+        .unwrap()
+        .expect("the table is written");
+    assert!(failed.is_empty());
+    assert_eq!(retried.len(), 1);
+    assert_eq!(retried[0].tried, HALF);
+    // 0.5 (volts here) over a time unit of 1e-9
+    assert!((table.tables["vm"][0][1] - 0.5e9).abs() < 1e-3);
+}
+
+#[test]
+fn a_missed_window_doubles_the_window_and_keeps_the_step() {
+    let late = Spec { at: 6e-9, ..RUNS };
+    let (result, calls) = run("window", &[late]);
+    let outcomes = result.unwrap();
+    assert_ran(&outcomes[0], Try { window: 2.0, step: 1.0 });
+    assert_eq!(calls.len(), 2);
+}
+
+#[test]
+fn ngspice_crashing_fails_the_run() {
+    let crash = Spec { after: After::Crash, ..RUNS };
+    let (result, _) = run("crash", &[RUNS, crash, RUNS]);
+    let error = format!("{:#}", result.unwrap_err());
+    assert!(error.contains("signal"), "{}", error);
+}

@@ -25,11 +25,11 @@ The first command runs the main job on the embedded default: it extracts the pad
 | `PAD` to `IN` combinational, `OE_N` high | `!IB_MODE_SEL & !VTRIP_SEL` | `templates/combinational.sp` | no, its kit median misses |
 | pin capacitance of `OUT`, `OE_N` and `PAD` (driver off) | | `templates/capacitance.sp` | yes |
 
-An enable deck starts with the driver on and `PAD` at a rail, disables it, moves `OUT` while the driver is off and enables it again, so `PAD` leaves the other rail. A hold switch keeps the pad at the rail the driver left, from a quarter window before each disable until the next enable edge starts, because in a probe without it the edges around the enable moved the floating pad 0.12 to 0.14 V off its rail, and in one CI run a floating high pad stopped ngspice at the disable edge. A transient that stops on its time step counts as a failed point and is run again with a doubled window. A disable deck puts the header's pull resistor (`three_state_pullup_res` for `cell_rise`, `three_state_pulldn_res` for `cell_fall`) and the table's load on `PAD`, and times from `OE_N` crossing its input threshold until the summed channel current of the transistors whose drain or source reaches `PAD` (directly or through resistors, gate not on a supply) has fallen to `zstate_leak_threshold_pct` of its value before the edge. Neither the pin's current nor its voltage serves, because both also carry the pad's own capacitance discharging through the pull resistor. An arc whose tables miss the kit median is left out of the view, kept in `config/arcs_missed.toml` and listed in `signoff/pending` with its error.
+An enable deck starts with the driver on and `PAD` at a rail, disables it, moves `OUT` while the driver is off and enables it again, so `PAD` leaves the other rail. A hold switch keeps the pad at the rail the driver left, from a quarter window before each disable until the next enable edge starts, because in a probe without it the edges around the enable moved the floating pad 0.12 to 0.14 V off its rail, and in one CI run a floating high pad stopped ngspice at the disable edge. A disable deck puts the header's pull resistor (`three_state_pullup_res` for `cell_rise`, `three_state_pulldn_res` for `cell_fall`) and the table's load on `PAD`, and times from `OE_N` crossing its input threshold until the summed channel current of the transistors whose drain or source reaches `PAD` (directly or through resistors, gate not on a supply) has fallen to `zstate_leak_threshold_pct` of its value before the edge. Neither the pin's current nor its voltage serves, because both also carry the pad's own capacitance discharging through the pull resistor. An arc whose tables miss the kit median is left out of the view, kept in `config/arcs_missed.toml` and listed in `signoff/pending` with its error.
 
 ## Runs
 
-Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit`, log and `measures.json`, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks the table points of one arc by `alter` on the sources and the load and runs one `tran` a point. When a node has fewer decks than workers, its points are split over the workers, and each part pays the netlist set-up (about 16 s) once. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A table with a point that still fails is not written, and the failing ngspice line is printed. A folder whose `measures.json` carries the same run key is reused. The key hashes the deck text, the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version.
+Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit`, log and `measures.json`, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks the table points of one arc by `alter` on the sources and the load and runs one `tran` a point. When a node has fewer decks than workers, its points are split over the workers, and each part pays the netlist set-up (about 16 s) once. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A folder whose `measures.json` carries the same run key is reused. The key hashes the deck text, the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version.
 
 ## Tools the project needs
 
@@ -52,6 +52,8 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 |---|---|---|
 | Round trip of every kit gpiov2 library (43, read where they lie), the committed view, the view just built and every file the verbs write from it | `cargo test -p liberty --test kit`, `ark-derate lib roundtrip` | identical groups and values |
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
+| Canonical extracted netlist: a small committed extraction in two card orders, with a capacitor's ends swapped, the zero-valued capacitor left out and a sum that differs in its last figures, gives the same full and reduced files; a value past the rounding gives another file; a garbled value fails | `cargo test -p spice --test canonical` | byte-identical |
+| Stopped transients on small committed decks (`tests/cases/stop/`): a stop at the first and at the last of three points and one that ends the process, cleared by the halved step; a stop on every retry leaves the table unwritten; a missed window doubles the window and keeps the step; ngspice crashing fails the run | `cargo test -p characterise --test stopped`, `cargo test -p spice --test measure_log` | as listed |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF), and on through `IN` (0.05 pF) with `--to IN`, against one ngspice run; CI ends the path at `PAD` while the `PAD` to `IN` arc is left out | `ark-derate timed-path --to PAD` | 10 percent per endpoint and edge |
@@ -99,7 +101,8 @@ Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a 
 The kit point is characterised on the kit's layout, extracted, because the kit's tables were made with wiring parasitics and the plain schematic is 25 to 38 percent faster than them. `ark-derate extract` runs Magic with the kit's `sky130A.magicrc` on `libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag` where it lies, using `scripts/magic/extract.tcl`: C-only, coupling kept, flattened by ext2spice. Labels that the layout draws on separate pieces get Magic's `_uq` suffix, so a supply left in pieces shows as a net of its own. The tool then
 
 - joins the supply pieces that `config/extraction.toml` names (the pad ring joins them on the chip), and puts the ports in the kit schematic's order;
-- makes only exact reductions: transistor fingers with the same drain, gate, source and bulk nets, model, size and junction areas and perimeters become one instance with `m`, so that `m` times its areas and perimeters gives their sums (fingers whose junctions differ stay apart, because merging them at the mean moved the `PAD` capacitance by 0.18 percent), zero-valued capacitors go, and so does a capacitor whose other end touches nothing else;
+- puts the cards in a canonical form (`spice::extract::canonical`), because Magic writes the same extraction with its capacitors in another order on every run and ngspice numbers its matrix by card order: the two ends of each capacitor and resistor in name order, the cards sorted by kind, model, nodes and values and numbered in that order (`X0`, `R0`, `C0`). Magic's sums also differ between runs in the last figure it writes where a value lies on a rounding midpoint (9 of 18618 capacitors over 7 runs, magic-order-1 in `doc/results.md`), and a zero-valued capacitor is written in some runs and not in others, so every capacitor is rounded to 4 significant figures (0.05 percent at most) and zero-valued ones are left out. The reduced netlist is numbered again after the reductions. `extract` prints the SHA-256 of the reduced netlist, and CI prints it too;
+- makes only exact reductions: transistor fingers with the same drain, gate, source and bulk nets, model, size and junction areas and perimeters become one instance with `m`, so that `m` times its areas and perimeters gives their sums (fingers whose junctions differ stay apart, because merging them at the mean moved the `PAD` capacitance by 0.18 percent), and a capacitor whose other end touches nothing else goes;
 - matches the reduced netlist, without its parasitic capacitors, against the kit schematic (`libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`, flattened the same way) in netgen with the kit's `sky130A_setup.tcl`: ports by name, every device by model, size and terminal nets. Known differences are excused in `config/extraction.toml` by device name, model and nets, and each stands in `signoff/pending`;
 - maps the two small ESD clamps as below and writes `build/netlist/gpiov2_extracted.sp` (reduced) and `gpiov2_extracted_full.sp`, only once the match has passed.
 
