@@ -42,7 +42,7 @@ Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit
 | Yosys | mapping a small design around the pad with the view and the kit's hd cells |
 | `signoff` | the project's sign-off (`signoff run signoff/gpiov2.toml`) |
 
-`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. signoff's `arcs` decks put the whole load index outside the pad, while OpenSTA and the kit count the pad's own capacitance (2.03 pF extracted) in it. On the extracted view that moves three of its items by 8 to 13 percent, so they stand in `signoff/pending` as a `tool:` row, and `ark-derate point-check` runs the same points with the kit's convention (`doc/results.md`). signoff does not simulate the enable arc or the `OE_N` capacitance on the pad ("no allowed input sequence shows them"), nor any disable arc, so `ark-derate point-check --arc` compares the enable tables with direct runs in CI. signoff's `legal` keeps `OE_N` low, because with `OE_N` free its `logic` check cannot pull the extracted pad's 2 pF to a rail within a step. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
+`signoff` is the sign-off of this project. Only a last line of `SIGNOFF PASS` is signed off. signoff's `arcs` decks put the whole load index outside the pad, while OpenSTA and the kit count the pad's own capacitance (2.03 pF extracted) in it. On the extracted view that moves three of its items by 8 to 13 percent, so they stand in `signoff/pending` as three `tool:` rows, one for each item by its full key, and `ark-derate point-check` runs the same points with the kit's convention (`doc/results.md`). signoff does not simulate the enable arc or the `OE_N` capacitance on the pad ("no allowed input sequence shows them"), nor any disable arc, so `ark-derate point-check --arc` compares the enable tables with direct runs in CI. signoff's `legal` keeps `OE_N` low, because with `OE_N` free its `logic` check cannot pull the extracted pad's 2 pF to a rail within a step. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
 
 ## Checks
 

@@ -60,6 +60,12 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-6core-1 | 5b3d41f | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the derate tests and the fourth planted fault, beside ci-2core-5 | 41 min 34 s, `SIGNOFF OPEN` |
 | ci-8core-8 | 8cc35aa | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores | failed after 10 min 53 s: the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" at its second disable edge |
 | enable-fix-1 | 10d593f | that point, with the hold through the disable edge, on ci-8core-8's own netlist: `ark-derate point-check --arc OE_N:PAD:three_state_enable --point 0.01:2.4 --point 1.5:15.6` | about 2 min, within 0.01 percent of the view |
+| ci-8core-9 | d8d425e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores | 39 min 47 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under its `tool:` row, `faults` 4 of 4), 389 tests with no failure |
+| magic-order-1 | d8d425e to f412bc9 | Magic on the pad ten times (`ark-derate extract`, and `magic -dnull -noconsole -rcfile <kit magicrc> extract.tcl` under `setarch -R`, with and without `env -i`), then `ark-derate extract --build <folder>` at f412bc9 on each file | about 3 min a Magic run |
+| fresh-run-1, fresh-run-2 | f412bc9 | `ark-derate run --jobs 4 --build /tmp/fresh1` and `/tmp/fresh2`, side by side from empty folders | 917 s, 912 s |
+| tests-2 | f412bc9 | `cargo test --release --locked --workspace`, beside fresh-run-1 and fresh-run-2 | 403 tests, no failure |
+| stop-fault-1 | f412bc9 | `tests/faults/stop_doubles_window.patch` applied to a copy, then `cargo test --release -p characterise --test stopped` | 5 of 7 tests fail |
+| signoff-arcs-4 | f412bc9 | `signoff run signoff/gpiov2.toml --only arcs` on fresh-run-1's view and netlist, beside a derate run on 7 workers | 32 min 30 s, `arcs` 6 of 9 |
 
 
 ## Input and enable arcs at the kit point
@@ -179,7 +185,41 @@ The enable arc adds 8 points to the characterisation and two points to the check
 
 ### A stopped enable run (ci-8core-8, enable-fix-1)
 
-Magic writes the same extraction with its capacitors in another order on every run, so each CI run simulates a slightly different matrix. In ci-8core-8 the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" on a driver transistor's drain junction, just as the floating high pad was disabled. The same deck stopped again on that run's netlist. The hold switch now keeps the pad at its rail from a quarter window before each disable, and the settle checks moved to just before it closes. On ci-8core-8's netlist that point then gave 3.3746 ns `cell_rise` and 3.9989 ns `cell_fall`, within 0.01 percent of the committed view, and the RC pad's hand calculation still holds. A transient that stops on its time step now counts as a failed point and is run again with a doubled window. The card order is listed in `signoff/pending` (`ark:extract:magic_order`).
+Magic writes the same extraction with its capacitors in another order on every run, so each CI run simulates a slightly different matrix. In ci-8core-8 the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" on a driver transistor's drain junction, just as the floating high pad was disabled. The same deck stopped again on that run's netlist. The hold switch now keeps the pad at its rail from a quarter window before each disable, and the settle checks moved to just before it closes. On ci-8core-8's netlist that point then gave 3.3746 ns `cell_rise` and 3.9989 ns `cell_fall`, within 0.01 percent of the committed view, and the RC pad's hand calculation still holds. A transient that stops on its time step now counts as a failed point and is run again with a doubled window. The card order is listed in `signoff/pending` (`ark:extract:magic_order`). Both were replaced in f412bc9: see "Canonical netlist and stopped transients" below.
+
+## Canonical netlist and stopped transients (magic-order-1, fresh-run-1, fresh-run-2, stop-fault-1, tests-2)
+
+### Magic's runs (magic-order-1)
+
+Ten Magic extractions of the pad with `scripts/magic/extract.tcl` and the kit's `sky130A.magicrc` gave ten different files: two by `ark-derate extract` (b1, b2), two with address randomisation off (`setarch -R`), four with it off, an environment of four variables and relative paths (one in a folder with a longer name), and the two of fresh-run-1 and fresh-run-2. Each holds 18616 to 18618 capacitor cards. Put side by side by their two nodes, 13 capacitors differ between runs, each by one unit in the last place Magic writes (1e-5 fF, for example `16.25849f` against `16.2585f`), and two zero-valued capacitors are written in some runs only. Every other card is the same, in another order. On one cell (`sky130_fd_io__com_cclat`), three runs with randomisation off and the same environment gave identical `.ext` files, and runs without it or with another environment did not, so Magic's order follows memory addresses. On the whole pad even the four runs with a fixed environment differ, so Magic cannot be made to repeat itself from outside.
+
+`ark-derate extract` at f412bc9 put all ten into one reduced netlist, SHA-256 `92337564f72132b8d4ce5b47c1692b3e90fbec03808504b9ee528ead393e2cb8`, and one full netlist, `0d09295b07376003e3fc17bb02ab16ddbbb4e41de9b80c3dd352b2be0a374a89` (11054 capacitors in the reduced one). The netgen match passed on each, with the two ESD excuses now named by their canonical names `X0` and `X1`. None of the 13 capacitors lies near a 4-figure rounding boundary. A capacitor whose sum lay on one, within Magic's rounding, would still give another file, so identical files are what ten runs showed, not a certainty; CI prints the hash of every run.
+
+### Two runs in fresh build folders (fresh-run-1, fresh-run-2)
+
+`ark-derate run --jobs 4 --build /tmp/fresh1` and the same with `/tmp/fresh2`, side by side from empty build folders, Magic included, with the f412bc9 binary: both printed the reduced netlist hash above, and the two views hold the same groups and values to the last digit; the files differ only in line 2, the command that wrote them. Each took about 15 minutes (917 s and 912 s). Against the view committed at d8d425e, from one earlier Magic run, no entry moved by more than 0.06 percent (the enable arc's `fall_transition` at 0.01 ns and 8 pF, 1.5632 to 1.56227 ns). `doc/samples/` now holds fresh-run-1's view.
+
+### signoff's items on the canonical netlist (signoff-arcs-4)
+
+On fresh-run-1's view, `arcs` gave these items (ngspice lists one figure per side state it tried; the gap is the table's against each):
+
+| Item (`sky130_fd_io__top_gpiov2/tt_025C_1v80_3v30/...`) | Table | ngspice | Gap | Status |
+|---|---|---|---|---|
+| `delay/OUT-PAD@.../rise`, 0.5 ns, 8 pF | 4572 ps | 4759 ps | -3.9 % | pass |
+| `slew/OUT-PAD@.../rise`, 0.5 ns, 8 pF | 1536 ps | 1584 ps | -3.0 % | pass |
+| `delay/OUT-PAD@.../rise/between`, 0.255 ns, 11.8 pF | 4822 ps | 5016 ps | -3.9 % | pass |
+| `slew/OUT-PAD@.../rise/between` | 1732 ps | 1798 ps | -3.7 % | pass |
+| `delay/OUT-PAD@.../fall`, 0.5 ns, 15.6 pF | 5704 ps | 5918 to 5998 ps | -3.6 to -4.9 % | pass |
+| `slew/OUT-PAD@.../fall`, 0.5 ns, 15.6 pF | 2464 ps | 2709 to 2717 ps | -9.0 to -9.3 % | fail, `tool:` row |
+| `delay/OUT-PAD@.../fall/between`, 1.0 ns, 3.2 pF | 4311 ps | 4693 to 4768 ps | -8.1 to -9.6 % | fail, `tool:` row |
+| `slew/OUT-PAD@.../fall/between`, 1.0 ns, 3.2 pF | 1085 ps | 1243 to 1280 ps | -12.7 to -15.2 % | fail, `tool:` row |
+| `capacitance/OUT` | 45.99 fF | 46.06 to 46.24 fF | | pass |
+
+The three that fail are those of signoff-arcs-3, each now a row of its own in `signoff/pending` under its full key (`@...` stands for `!OE_N&DM[2]&DM[1]&!DM[0]&!SLOW`), so a new miss of any other item fails CI. The fall delay at 15.6 pF passes 0.1 percentage points inside the bound on its slower side state; it is the item closest to the bound and stands on no row.
+
+### Stopped transients (tests-2, stop-fault-1)
+
+The tests run ngspice on small committed decks (`tests/cases/stop/`), in which a behavioural source has no solution once a point's largest step is above the point's limit, so that ngspice stops with "Timestep too small" as on the pad. In ngspice 45 a stop does not end the process: the points after it run, and ngspice exits with 1 when the stop was at the last point. A deck whose process ends after the stop (by `quit`) covers points left unfinished. All 7 tests in `crates/characterise/tests/stopped.rs` and the 3 new `parse_run` tests in `crates/spice/tests/measure_log.rs` pass (tests-2). With `tests/faults/stop_doubles_window.patch` applied to a copy, which retries a stopped point with a doubled window as before, 5 of the 7 fail (stop-fault-1): a doubled window stops again, because the deck's largest step follows its window as the pad's decks do. The two that pass under it are the missed-window test and the crash test, which no stop reaches.
 
 ### What signoff does with the new arcs (signoff-probe-4)
 
