@@ -94,7 +94,12 @@ fn merge_clash_writes_nothing_until_a_side_is_named() {
     let stderr = refused(&ark(&["lib", "merge", text(&view()), text(&edited), "-o", text(&output_file)]), &output_file);
     assert!(stderr.contains(&format!("cell({})/pin(OUT)/capacitance", CELL)), "{}", stderr);
 
-    for (side, expected) in [("first", "capacitance : 0.0459852;"), ("second", "capacitance : 0.0125;")] {
+    // the first side keeps the view's own OUT capacitance, whatever run wrote the view
+    let source = std::fs::read_to_string(view()).expect("view");
+    let out_pin = source.find("pin (OUT) {").expect("the view has pin (OUT)");
+    let own = source[out_pin..].lines().find(|line| line.trim().starts_with("capacitance :")).expect("OUT capacitance").trim();
+    assert_ne!(own, "capacitance : 0.0125;");
+    for (side, expected) in [("first", own), ("second", "capacitance : 0.0125;")] {
         let run = ark(&["lib", "merge", text(&view()), text(&edited), "--prefer", side, "-o", text(&output_file)]);
         assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
         let merged = std::fs::read_to_string(&output_file).expect("merged");
