@@ -3,6 +3,9 @@
 .include {cell_netlist}
 .include {pad_netlist}
 .option klu method=gear reltol=1e-3 trtol=0.15 seed=1
+* Metal islands of an extracted layout couple only; rshunt gives them a DC path, as in
+* every characterisation deck (templates/deck.sp).
+.option rshunt=1e12
 .temp {temp}
 
 * SUPPLIES
