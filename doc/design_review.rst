@@ -127,7 +127,7 @@ Second review
      - The grid store reuses aged nodes made from another ageing file or netlist, because nodes are keyed by their point alone.
      - not built yet
      - Each stored node carries the run keys of the batches it was assembled from, and a node whose keys differ from the current ones is rebuilt.
-     - Built: ``NodeTables::key`` (``flow::node_key``); ``crates/ark-derate/tests/derate_rc.rs`` rebuilds a node after an input changed at the same path. Keys per point rather than per batch are not built yet (``ark:run:point_keys``).
+     - Built: ``NodeTables::key`` (``flow::node_key``); ``crates/ark-derate/tests/derate_rc.rs`` rebuilds a node after an input changed at the same path. Since then every point has its own key (``crates/characterise/tests/point_keys.rs``).
    * - 4
      - Derated ``PAD`` to ``IN`` and disable tables are never compared with SPICE, because CI characterises them at the kit point only.
      - not built yet
@@ -162,7 +162,7 @@ The plan was revised after stage 1 and the second review (held-out points off th
      - The 12 nodes of the held-out fresh view share netlist, corner and age, so one batch per grid put them in one single-threaded process of about 56 core-minutes, and the batch key covered every node in it: a second target sharing 12 of 16 nodes reran all 16, and a cut-off batch restarted from zero.
      - serious
      - A batch is one arc kind at one node, or a share of its points, keyed by its own deck and files. Walking nodes would save only the 14 s set-up.
-     - Built per node and arc kind: ``Runner::run`` in ``crates/characterise/src/flow.rs`` splits a node's points over the workers; ``run::tests::key_follows_included_contents``. A key per point and one pool of points over all workers are not built yet (``ark:run:point_keys``, ``ark:run:one_pool``).
+     - Built per node and arc kind: ``Runner::run`` in ``crates/characterise/src/flow.rs`` splits a node's points over the workers; ``run::tests::key_follows_included_contents``. A key per point and one pool over all workers replaced it: ``Runner::point_key`` and ``run::run_points``, tested in ``crates/characterise/tests/point_keys.rs``.
    * - 2
      - With the driver already off, the current into the ``PAD`` pin is the pad's own capacitance discharging through the pull resistor, which needs 9.5 ns more at 0.61 pF, 1.6 pF and 1 kohm, so the table rose and fell across the loads where the kit's is flat at 2.3 ns; the direct-run check used the same measure and would agree.
      - serious
@@ -252,7 +252,7 @@ After the grid store landed, the CI section was priced again from measured runs 
      - The plan priced today's 2-core run at 50 minutes where 61 min 35 s was measured and left out the two ageing faults' builds; corrected, the aged views reach about 155 minutes on 2 cores, past the 120-minute hard limit.
      - serious
      - Per-point run keys so that no point runs twice and a fault's build reruns only the points its check reads; CI phases side by side; ``trtol=1`` measured at every arc kind before it is taken; the 2-core run under 100 minutes from the held-out fresh view on.
-     - ``.ci/run`` runs its direct-run checks side by side; ``ark:budget:ci_two_cores`` carries the 2-core figure. Per-point keys and one pool are not built yet (``ark:run:point_keys``, ``ark:run:one_pool``).
+     - ``.ci/run`` runs its direct-run checks side by side; ``ark:budget:ci_two_cores`` carries the 2-core figure. Per-point keys and one pool: ``crates/characterise/tests/point_keys.rs`` and the planted ``tests/faults/keys_by_batch.patch`` (``doc/results.md``, keys-fault-1).
    * - 4
      - A point that stops on 'Timestep too small' at 2 ns of a 50 ns window stops at the same place with 100 and 200 ns windows, because the largest step follows the same path; with a byte-identical netlist the stop repeats on every run, and the other points of the deck are counted as failed.
      - serious
@@ -262,4 +262,4 @@ After the grid store landed, the CI section was priced again from measured runs 
      - A node's arc kinds are split into shares on 8 workers and not on 2, so a grid cut off on an 8-core host and resumed on a 2-core one reruns about 6 finished core-hours; a node shared by two CI views is characterised once for each arc set; a changed ageing input reruns fresh nodes.
      - serious
      - Every point has its own key and is stored as it prints; a batch only groups points for one process; the ageing input reaches a key only through the aged netlist.
-     - Not built yet: ``ark:run:point_keys``.
+     - ``crates/characterise/tests/point_keys.rs``: a store built on 8 workers is reused whole on 2, a run cut off resumes with the points it printed, a node asked for by two arc sets runs each point once, one changed deck line reruns only its points, an input beside the netlist enters no key; the planted ``tests/faults/keys_by_batch.patch`` fails them (``doc/results.md``, keys-fault-1). The aged netlist that is to carry the ageing input is not built yet (``ark:feature:ageing``).

@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
 use characterise::config::{ArcSet, Modes, Sample};
-use characterise::flow::{characterise_node, read_node, write_node, Setup};
+use characterise::flow::{characterise_nodes, read_node, write_node, Setup};
 use characterise::pad::{Node, Pad};
 
 mod derate;
@@ -470,7 +470,6 @@ pub fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -
         netlist: std::fs::canonicalize(netlist)?,
         runs: build.join("runs"),
         jobs,
-        extra_inputs: Vec::new(),
         numerics: characterise::decks::Numerics::SIGNOFF,
     };
     Ok((pad, setup))
@@ -499,7 +498,9 @@ fn characterise(
         }
     }
     let (pad, setup) = pad_and_setup(&sample.process, &netlist, build, jobs)?;
-    let tables = characterise_node(&pad, modes, arcs, sample, &setup)?;
+    let (mut nodes, stats) = characterise_nodes(&pad, modes, arcs, std::slice::from_ref(sample), &setup)?;
+    eprintln!("{}", run_summary(&stats));
+    let tables = nodes.pop().context("no node was characterised")?;
     for failure in &tables.failed {
         eprintln!(
             "failed point: {} at {} measure {}: {}",
@@ -509,6 +510,17 @@ fn characterise(
     let path = write_node(&tables, &build.join("grid"))?;
     eprintln!("wrote {}", path.display());
     Ok(path)
+}
+
+/// One line on how a request's points ran: how many ran and were reused, how many took a
+/// retry, and the wall time against the process time spread over the workers.
+fn run_summary(stats: &characterise::run::RunStats) -> String {
+    let spread = stats.process_seconds / stats.workers.max(1) as f64;
+    let ratio = if spread > 0.0 { format!("{:.2}", stats.wall_seconds / spread) } else { "n/a (nothing ran)".to_string() };
+    format!(
+        "points run {} (retried {}), reused {}; {} processes, {:.0} s of process time on {} workers; wall {:.0} s, {} times the process time over the workers",
+        stats.run, stats.retried, stats.reused, stats.processes, stats.process_seconds, stats.workers, stats.wall_seconds, ratio
+    )
 }
 
 fn run_extract(config: Option<&Path>, build: &Path, force: bool) -> Result<()> {
@@ -727,7 +739,10 @@ fn main() -> Result<()> {
                 None => Modes::from_str(DEFAULT_MODES)?,
             };
             let netlist = match netlist {
-                NetlistKind::Extracted => extract::matched_netlist(&build)?,
+                NetlistKind::Extracted => {
+                    run_extract(None, &build, false)?;
+                    extract::matched_netlist(&build)?
+                }
                 NetlistKind::Schematic => {
                     let path = build.join("netlist").join("schematic_derate.sp");
                     prepare(&path)?;
@@ -737,6 +752,7 @@ fn main() -> Result<()> {
             let (pad, setup) = pad_and_setup(&target.process, &netlist, &build, jobs)?;
             let derated = characterise::derate::derate(&pad, &modes, &arcs, &sample, &definition, &target, &setup, &build.join("grid"))?;
             eprintln!("nodes characterised: {}; reused from the store: {}", derated.built.len(), derated.reused.len());
+            eprintln!("{}", run_summary(&derated.stats));
             let name = format!("{}_{}", CELL, derated.tables.node.trim_end_matches("_0y"));
             let output = build.join("views").join(format!("{}.lib", name));
             let kit = liberty::parse_file(&kit_liberty(&target.process)?)?;

@@ -101,7 +101,6 @@ fn setup_for(netlist: &Path, runs: PathBuf, numerics: Numerics) -> Result<Setup>
         netlist: std::fs::canonicalize(netlist)?,
         runs,
         jobs: 1,
-        extra_inputs: Vec::new(),
         numerics,
     })
 }

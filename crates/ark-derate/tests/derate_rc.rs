@@ -31,14 +31,18 @@ fn pdk() -> PathBuf {
 }
 
 /// A derate of the RC pad between two core-supply nodes, the same again from the store, a
-/// target beyond the grid from the same nodes, and a derate after an input file changed at
-/// the same path.
+/// target beyond the grid from the same nodes, and a derate after the netlist changed at the
+/// same path.
 #[test]
 fn derate_builds_reuses_and_rebuilds() {
     let kit_lib = pdk().join("libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib");
     let kit = liberty::parse_file(&kit_lib).unwrap();
     let header = liberty::header_facts(&kit).unwrap();
-    let netlist = root().join("tests/cases/rc_pad.sp");
+    let work = std::env::temp_dir().join(format!("ark_derate_rc_{}", std::process::id()));
+    std::fs::create_dir_all(&work).unwrap();
+    // a copy of the netlist, which the last derate changes at the same path
+    let netlist = work.join("rc_pad.sp");
+    std::fs::copy(root().join("tests/cases/rc_pad.sp"), &netlist).unwrap();
     let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(&netlist).unwrap(), CELL).unwrap();
     let modes = Modes::load(&root().join("config/gpiov2_modes.toml")).unwrap();
     let mut arcs = ArcSet::load(&root().join("config/arcs.toml")).unwrap();
@@ -48,16 +52,11 @@ fn derate_builds_reuses_and_rebuilds() {
     let grid = GridDefinition::from_str(GRID).unwrap();
     let target = Target { process: "tt".into(), core: 1.70, io: 3.30, temp: 25.0, age: 0.0 };
 
-    let work = std::env::temp_dir().join(format!("ark_derate_rc_{}", std::process::id()));
-    let input = work.join("input.txt");
-    std::fs::create_dir_all(&work).unwrap();
-    std::fs::write(&input, "first").unwrap();
     let setup = Setup {
         models: pdk().join("libs.tech/combined/sky130.lib.spice"),
         netlist: netlist.clone(),
         runs: work.join("runs"),
         jobs: 2,
-        extra_inputs: vec![input.clone()],
         numerics: Numerics::SIGNOFF,
     };
     let store = work.join("grid");
@@ -121,10 +120,13 @@ fn derate_builds_reuses_and_rebuilds() {
     assert!(std::fs::read_to_string(&file).unwrap().contains("ark_extrapolated : \"core 0.1\""));
     check::sta_read::read_in_sta(&root().join("scripts/sta/read_view.tcl"), &[file.as_path()]).unwrap();
 
-    // AN INPUT CHANGED AT THE SAME PATH
-    std::fs::write(&input, "second").unwrap();
+    // THE NETLIST CHANGED AT THE SAME PATH
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    std::fs::write(&netlist, format!("{}* changed\n", text)).unwrap();
     let third = derate(&pad, &modes, &arcs, &sample, &grid, &target, &setup, &store).unwrap();
-    assert_eq!(third.built.len(), 2, "nodes stored under other inputs must be rebuilt");
+    assert_eq!(third.built.len(), 2, "nodes stored under another netlist must be rebuilt");
+    assert_eq!(third.stats.reused, 0, "no point may be reused from another netlist");
+    assert_eq!(third.stats.run, first.stats.run);
 
     std::fs::remove_dir_all(&work).unwrap();
 }

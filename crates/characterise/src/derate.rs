@@ -4,7 +4,8 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use crate::config::{ArcSet, Modes, Sample};
-use crate::flow::{characterise_node, node_key, stored_node, write_node, ArcTables, NodeTables, PinCapacitance, Setup};
+use crate::flow::{characterise_nodes, node_key, stored_node, write_node, ArcTables, NodeTables, PinCapacitance, Setup};
+use crate::run::RunStats;
 use crate::grid::{interpolate_entry, stencil, GridDefinition, Stencil, Target};
 use crate::pad::{Node, Pad};
 
@@ -14,6 +15,8 @@ pub struct Derated {
     pub built: Vec<String>,
     pub reused: Vec<String>,
     pub extrapolated: Vec<(&'static str, f64)>,
+    /// How the missing nodes' points were run.
+    pub stats: RunStats,
 }
 
 /// The sample's arcs, slews and loads at another node.
@@ -57,22 +60,12 @@ pub fn derate(
         }
     }
 
-    // Missing nodes run side by side, each on its share of the workers.
-    let side_by_side = missing.len().clamp(1, setup.jobs.max(1));
-    let node_setup = Setup { jobs: (setup.jobs / side_by_side).max(1), ..setup.clone() };
-    for wave in missing.chunks(side_by_side) {
-        let results: Vec<Result<NodeTables>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = wave
-                .iter()
-                .map(|at_node| scope.spawn(|| characterise_node(pad, modes, arcs, at_node, &node_setup)))
-                .collect();
-            handles
-                .into_iter()
-                .map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a node's thread panicked"))))
-                .collect()
-        });
-        for (at_node, result) in wave.iter().zip(results) {
-            let tables = result.with_context(|| format!("node {}", at_node.name))?;
+    // Every point of every missing node goes into one pool over all the workers.
+    let mut stats = RunStats::default();
+    if !missing.is_empty() {
+        let (results, run) = characterise_nodes(pad, modes, arcs, &missing, setup)?;
+        stats = run;
+        for (at_node, tables) in missing.iter().zip(results) {
             if let Some(failure) = tables.failed.first() {
                 bail!(
                     "node {} has {} failed points, first {} at {} ({}: {}); it is not stored and no view is written",
@@ -90,7 +83,7 @@ pub fn derate(
         }
     }
     let tables = interpolate_tables(&stencil, target, &nodes)?;
-    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target) })
+    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats })
 }
 
 fn same_arc(one: &ArcTables, other: &ArcTables) -> bool {
@@ -169,7 +162,7 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
         arcs,
         failed: Vec::new(),
         key: String::new(),
-        batches: Vec::new(),
+        points: Vec::new(),
         retried: Vec::new(),
     })
 }

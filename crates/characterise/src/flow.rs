@@ -13,7 +13,9 @@ use crate::decks::{
     ENABLE_MEASURES, INSTANCE, SETTLED_FLOOR,
 };
 use crate::pad::{Node, Pad};
-use crate::run::{cache_key, included_files, ngspice_version, run_points, run_pool, Job, PointMeasures, PointOutcome, Try};
+use crate::run::{
+    cache_key, included_files, ngspice_version, run_points, run_pool, Job, Plan, PointMeasures, PointOutcome, RunStats, Try,
+};
 
 pub use crate::run::RETRIES;
 
@@ -24,8 +26,6 @@ pub struct Setup {
     pub netlist: PathBuf,
     pub runs: PathBuf,
     pub jobs: usize,
-    /// Other inputs whose contents decide the result (such as an ageing file).
-    pub extra_inputs: Vec<PathBuf>,
     pub numerics: Numerics,
 }
 
@@ -74,25 +74,48 @@ pub struct NodeTables {
     /// differs from the current one is rebuilt.
     #[serde(default)]
     pub key: String,
-    /// Run keys of the batches the node was assembled from.
+    /// Run keys of the points the node was assembled from, as they stand (after retries).
     #[serde(default)]
-    pub batches: Vec<String>,
+    pub points: Vec<String>,
     /// Points that took a retry, with the window and largest step that stand.
     #[serde(default)]
     pub retried: Vec<RetriedPoint>,
 }
 
-/// Files whose contents enter every run key: the model files, the netlist and other inputs.
+/// Files whose contents enter every run key: the model files and the netlist. An ageing
+/// input reaches a key only through the aged netlist that carries its shifts.
 fn run_inputs(setup: &Setup) -> Result<Vec<PathBuf>> {
     let mut inputs = included_files(&setup.models)?;
     inputs.push(setup.netlist.clone());
-    inputs.extend(setup.extra_inputs.iter().cloned());
     Ok(inputs)
+}
+
+/// The points of one phase of a request: every node's capacitances, or every node's timing
+/// points, with the measures each one's deck prints and the group of points that may
+/// share a process (one arc, or the capacitances, at one node).
+struct Phase {
+    points: Vec<Point>,
+    groups: Vec<usize>,
+    expected: Vec<&'static [&'static str]>,
+}
+
+/// Relative cost of a point's run, from the process times of a derate of six schematic nodes
+/// at 100 C (after17-1 in doc/results.md): 37 to 46 s an `OUT` to `PAD` point, 63 to 80 s an
+/// enable point, set-up shared, and 35 to 43 s a capacitance alone in its process. A disable
+/// deck runs one transient with a smaller step and is taken at the enable's cost until it is
+/// measured.
+pub fn point_cost(point: &Point) -> f64 {
+    match &point.kind {
+        PointKind::Capacitance { .. } => 0.8,
+        PointKind::Timing { arc, .. } => match arc.timing_type.as_str() {
+            "three_state_enable" | "three_state_disable" => 1.7,
+            _ => 1.0,
+        },
+    }
 }
 
 struct Runner<'a> {
     context: DeckContext<'a>,
-    keys: std::cell::RefCell<Vec<String>>,
     setup: &'a Setup,
     inputs: Vec<PathBuf>,
     ngspice: String,
@@ -109,7 +132,6 @@ impl<'a> Runner<'a> {
         ngspice: &str,
     ) -> Runner<'a> {
         Runner {
-            keys: std::cell::RefCell::new(Vec::new()),
             context: DeckContext {
                 numerics: setup.numerics,
                 pad,
@@ -125,29 +147,44 @@ impl<'a> Runner<'a> {
         }
     }
 
-    fn job(&self, folder: PathBuf, batch: &str, points: &[Point], expected: &[&str]) -> Result<(Job, String)> {
-        let deck = self.context.deck(batch, points)?;
-        let key = cache_key(&deck, &self.inputs, &[], &self.ngspice)?;
-        self.keys.borrow_mut().push(key.clone());
-        let job = Job {
+    /// The job of one process; `run_points` fills in its keys and store.
+    fn job(&self, folder: PathBuf, batch: &str, points: &[Point], expected: &[&str]) -> Result<Job> {
+        Ok(Job {
             folder,
-            deck,
-            inputs: self.inputs.clone(),
+            deck: self.context.deck(batch, points)?,
             expected: expected.iter().map(|name| name.to_string()).collect(),
             tries: points.iter().map(|point| point.tried).collect(),
-        };
-        Ok((job, key))
+            keys: Vec::new(),
+            store: None,
+        })
     }
 
-    /// Runs the points of one batch with their retries (`run_points`). Besides its failed
-    /// measures, a timing point fails when its output has not settled at its rail, or, for
-    /// a disable point, when the driver current has not fallen within the window.
-    fn run(&self, node: &Node, batch: &str, points: Vec<Point>, expected: &[&str]) -> Result<Vec<PointOutcome>> {
+    /// The run key of one point: its own deck lines in the deck frame, as a deck of that
+    /// point alone writes them, with the contents of every included file, `.spiceinit`, the
+    /// ngspice version and the tool version. Neither the other points of its process nor
+    /// the worker count enter it.
+    fn point_key(&self, point: &Point) -> Result<String> {
+        let deck = self.context.deck("point", std::slice::from_ref(point))?;
+        cache_key(&deck, &self.inputs, &[], &self.ngspice)
+    }
+
+    /// Runs the points of a phase in one pool over all workers (`run_points`). Besides its
+    /// failed measures, a timing point fails when its output has not settled at its rail,
+    /// or, for a disable point, when the driver current has not fallen within the window.
+    fn run(&self, phase: &Phase, kind: &str) -> Result<(Vec<PointOutcome>, RunStats)> {
+        let points = &phase.points;
+        let store = self.setup.runs.join("points");
+        let key = |index: usize, tried: Try| self.point_key(&Point { tried, ..points[index].clone() });
         let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| {
+            let first = chosen.first().context("a process needs a point")?.0;
             let group: Vec<Point> =
                 chosen.iter().map(|&(index, tried)| Point { tried, ..points[index].clone() }).collect();
-            let folder = self.setup.runs.join(node.name()).join(format!("{}_{}_round{}", batch, number, round));
-            self.job(folder, batch, &group, expected)
+            let folder = self
+                .setup
+                .runs
+                .join(points[first].node.name())
+                .join(format!("{}_group{}_round{}_{}", kind, phase.groups[first], round, number));
+            self.job(folder, &format!("{} group {}", kind, phase.groups[first]), &group, phase.expected[first])
         };
         let judge = |index: usize, measured: &PointMeasures| -> Result<Vec<(String, String)>> {
             let PointKind::Timing { arc, .. } = &points[index].kind else {
@@ -164,7 +201,18 @@ impl<'a> Runner<'a> {
                 Ok(settle_failures(&measured.values, rail))
             }
         };
-        run_points(points.len(), self.setup.jobs, &make_job, &judge)
+        let group = |index: usize| phase.groups[index];
+        let cost = |index: usize| point_cost(&points[index]);
+        let plan = Plan {
+            workers: self.setup.jobs,
+            group: &group,
+            cost: &cost,
+            key: &key,
+            store: Some(&store),
+            make_job: &make_job,
+            judge: &judge,
+        };
+        run_points(points.len(), &plan)
     }
 }
 
@@ -267,53 +315,70 @@ pub fn arc_drivers(pad: &Pad, modes: &Modes, arcs: &[ArcSpec], netlist: &Path) -
     Ok(drivers)
 }
 
-/// Characterises every arc and capacitance of an arc set at one node.
-pub fn characterise_node(
+/// Characterises every arc and capacitance of an arc set at one node (`characterise_nodes`).
+pub fn characterise_node(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sample, setup: &Setup) -> Result<NodeTables> {
+    let (mut tables, _) = characterise_nodes(pad, modes, arcs, std::slice::from_ref(sample), setup)?;
+    tables.pop().context("no node was characterised")
+}
+
+fn node_of(sample: &Sample) -> Node {
+    Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age }
+}
+
+/// Characterises every arc and capacitance of an arc set at each node, with all their points
+/// in one pool over the workers: first every node's capacitances (a `PAD` arc's load is the
+/// index less the pad's own capacitance), then every node's timing points. A point stored
+/// under its key by any earlier run is reused. Returns the tables of each node in order, and
+/// how the points were run.
+pub fn characterise_nodes(
     pad: &Pad,
     modes: &Modes,
     arcs: &ArcSet,
-    sample: &Sample,
+    samples: &[Sample],
     setup: &Setup,
-) -> Result<NodeTables> {
-    let node = Node {
-        process: sample.process.clone(),
-        core: sample.core,
-        io: sample.io,
-        temp: sample.temp,
-        age: sample.age,
-    };
+) -> Result<(Vec<NodeTables>, RunStats)> {
     let inputs = run_inputs(setup)?;
     let ngspice = ngspice_version()?;
-    let key = node_key(pad, modes, arcs, sample, setup)?;
     let header = &pad.header;
-    let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let drivers = arc_drivers(pad, modes, &arcs.arc, &setup.netlist)?;
-    let mut failed = Vec::new();
-    let mut retried = Vec::new();
-    let mut batches = Vec::new();
+    let nodes: Vec<Node> = samples.iter().map(node_of).collect();
+    for (number, node) in nodes.iter().enumerate() {
+        if nodes[..number].iter().any(|other| other.name() == node.name()) {
+            bail!("node {} is asked for twice", node.name());
+        }
+    }
+    let mut stats = RunStats::default();
+    let mut failed: Vec<Vec<FailedPoint>> = vec![Vec::new(); nodes.len()];
+    let mut retried: Vec<Vec<RetriedPoint>> = vec![Vec::new(); nodes.len()];
+    let mut keys: Vec<Vec<String>> = vec![Vec::new(); nodes.len()];
 
-    // CAPACITANCES
-    let cap_points: Vec<Point> = arcs
-        .capacitance
-        .iter()
-        .map(|cap| Point { node: node.clone(), kind: PointKind::Capacitance { cap: cap.clone() }, tried: Try::FIRST })
-        .collect();
-    let mut capacitances = Vec::new();
-    if !cap_points.is_empty() {
-        let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
-        let outcomes = runner.run(&node, "capacitance", cap_points, &CAPACITANCE_MEASURES)?;
-        batches.extend(runner.keys.take());
-        for (cap, outcome) in arcs.capacitance.iter().zip(outcomes) {
+    // CAPACITANCES OF EVERY NODE
+    let mut phase = Phase { points: Vec::new(), groups: Vec::new(), expected: Vec::new() };
+    for (number, node) in nodes.iter().enumerate() {
+        for cap in &arcs.capacitance {
+            phase.points.push(Point { node: node.clone(), kind: PointKind::Capacitance { cap: cap.clone() }, tried: Try::FIRST });
+            phase.groups.push(number);
+            phase.expected.push(&CAPACITANCE_MEASURES);
+        }
+    }
+    let mut pin_caps: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let mut capacitances: Vec<Vec<PinCapacitance>> = vec![Vec::new(); nodes.len()];
+    {
+        let empty = BTreeMap::new();
+        let runner = Runner::new(pad, modes, setup, &empty, &drivers, &inputs, &ngspice);
+        let (outcomes, run) = runner.run(&phase, "capacitance")?;
+        stats.add(&run);
+        for (index, outcome) in outcomes.into_iter().enumerate() {
+            let number = phase.groups[index];
+            let node = &nodes[number];
+            let PointKind::Capacitance { cap } = &phase.points[index].kind else { bail!("a capacitance point of another kind") };
+            keys[number].push(runner.point_key(&Point { tried: outcome.tried, ..phase.points[index].clone() })?);
             if outcome.tried != Try::FIRST {
-                retried.push(RetriedPoint {
-                    arc: format!("capacitance:{}", cap.pin),
-                    point: node.name(),
-                    tried: outcome.tried,
-                });
+                retried[number].push(RetriedPoint { arc: format!("capacitance:{}", cap.pin), point: node.name(), tried: outcome.tried });
             }
             if !outcome.failed.is_empty() {
                 for (measure, line) in &outcome.failed {
-                    failed.push(FailedPoint {
+                    failed[number].push(FailedPoint {
                         arc: format!("capacitance:{}", cap.pin),
                         point: node.name(),
                         measure: measure.clone(),
@@ -323,11 +388,10 @@ pub fn characterise_node(
                 continue;
             }
             let swing = modes.supply_voltage(pad.power_of(&cap.pin)?, node.core, node.io)?;
-            let (rise, fall) =
-                capacitance_from_charges(outcome.values["charge_rise"], outcome.values["charge_fall"], swing)
-                    .with_context(|| format!("capacitance of {}", cap.pin))?;
+            let (rise, fall) = capacitance_from_charges(outcome.values["charge_rise"], outcome.values["charge_fall"], swing)
+                .with_context(|| format!("capacitance of {} at {}", cap.pin, node.name()))?;
             pin_caps.entry(node.name()).or_default().insert(cap.pin.clone(), (rise + fall) / 2.0);
-            capacitances.push(PinCapacitance {
+            capacitances[number].push(PinCapacitance {
                 pin: cap.pin.clone(),
                 when: cap.when.clone(),
                 rise: rise / header.capacitive_load_unit.farads,
@@ -336,57 +400,76 @@ pub fn characterise_node(
         }
     }
 
-    // ARCS
-    let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
-    let mut tables = Vec::new();
-    for (number, arc) in arcs.arc.iter().enumerate() {
-        let (measures, kinds) = arc_measures(arc)?;
-        let (slews, loads) = sample.axes(arc)?;
-        let mut points = Vec::new();
-        for &slew in slews {
-            for &load in loads {
-                points.push(Point {
-                    node: node.clone(),
-                    kind: PointKind::Timing { arc: arc.clone(), slew, load },
-                    tried: Try::FIRST,
-                });
+    // TIMING POINTS OF EVERY NODE AND ARC
+    let mut phase = Phase { points: Vec::new(), groups: Vec::new(), expected: Vec::new() };
+    // (node, arc, first point, slews, loads, table kinds) of every table set
+    let mut sets = Vec::new();
+    for (number, (node, sample)) in nodes.iter().zip(samples).enumerate() {
+        for (arc_number, arc) in arcs.arc.iter().enumerate() {
+            let (measures, kinds) = arc_measures(arc)?;
+            let (slews, loads) = sample.axes(arc)?;
+            sets.push((number, arc, phase.points.len(), slews, loads, kinds));
+            for &slew in slews {
+                for &load in loads {
+                    phase.points.push(Point {
+                        node: node.clone(),
+                        kind: PointKind::Timing { arc: arc.clone(), slew, load },
+                        tried: Try::FIRST,
+                    });
+                    phase.groups.push(number * arcs.arc.len() + arc_number);
+                    phase.expected.push(measures);
+                }
             }
         }
-        let outcomes = runner.run(&node, &format!("arc{}", number), points, measures)?;
+    }
+    let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
+    let (outcomes, run) = runner.run(&phase, "timing")?;
+    stats.add(&run);
+    let mut tables: Vec<Vec<ArcTables>> = vec![Vec::new(); nodes.len()];
+    for (number, arc, first, slews, loads, kinds) in sets {
+        let count = slews.len() * loads.len();
+        for (offset, outcome) in outcomes[first..first + count].iter().enumerate() {
+            keys[number].push(runner.point_key(&Point { tried: outcome.tried, ..phase.points[first + offset].clone() })?);
+        }
         if let Some(arc_tables) = arc_tables(
             arc,
             slews,
             loads,
             kinds,
-            &outcomes,
+            &outcomes[first..first + count],
             header.time_unit.scale,
             header.slew_derate_from_library,
-            &mut failed,
-            &mut retried,
+            &mut failed[number],
+            &mut retried[number],
         )? {
-            tables.push(arc_tables);
+            tables[number].push(arc_tables);
         }
     }
-    batches.extend(runner.keys.take());
-    Ok(NodeTables {
-        node: node.name(),
-        process: node.process.clone(),
-        core: node.core,
-        io: node.io,
-        temp: node.temp,
-        age: node.age,
-        capacitances,
-        arcs: tables,
-        failed,
-        key,
-        batches,
-        retried,
-    })
+
+    let mut result = Vec::with_capacity(nodes.len());
+    for (number, (node, sample)) in nodes.iter().zip(samples).enumerate() {
+        result.push(NodeTables {
+            node: node.name(),
+            process: node.process.clone(),
+            core: node.core,
+            io: node.io,
+            temp: node.temp,
+            age: node.age,
+            capacitances: std::mem::take(&mut capacitances[number]),
+            arcs: std::mem::take(&mut tables[number]),
+            failed: std::mem::take(&mut failed[number]),
+            key: node_key(pad, modes, arcs, sample, setup)?,
+            points: std::mem::take(&mut keys[number]),
+            retried: std::mem::take(&mut retried[number]),
+        });
+    }
+    Ok((result, stats))
 }
 
 /// Version of the retry rules and of the stored node. Format 2 retries a stopped transient
-/// with a smaller step and lists the retried points; a node stored under format 1 is rebuilt.
-const NODE_FORMAT: u32 = 2;
+/// with a smaller step and lists the retried points; format 3 lists the keys of its points.
+/// A node stored under another format is rebuilt.
+const NODE_FORMAT: u32 = 3;
 
 /// Hash of every input that decides a node's tables: the deck templates, the arcs with their
 /// slews and loads, the mode table, the kit header, the numerics, the node itself and the

@@ -1,5 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::io::{IsTerminal, Write};
+use std::io::{BufRead, IsTerminal, Write};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::{mpsc, Arc, Mutex};
@@ -34,17 +34,21 @@ impl Try {
 pub struct Job {
     pub folder: PathBuf,
     pub deck: String,
-    /// Files the deck includes; their contents enter the cache key.
-    pub inputs: Vec<PathBuf>,
     pub expected: Vec<String>,
     /// The attempt that the deck makes at each of its points, in deck order.
     pub tries: Vec<Try>,
+    /// The run key of each point (see `cache_key`), under which its measures are stored as
+    /// soon as the process has printed them.
+    pub keys: Vec<String>,
+    /// Folder of stored points; None stores nothing (a walk check, a timed point).
+    pub store: Option<PathBuf>,
 }
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
+/// What one process printed, point by point, and its wall time.
+#[derive(Clone, Debug)]
 pub struct Measures {
-    pub key: String,
     pub points: Vec<PointMeasures>,
+    pub seconds: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -133,18 +137,85 @@ pub fn cache_key(deck: &str, inputs: &[PathBuf], extra: &[String], ngspice: &str
     Ok(format!("{:x}", hasher.finalize()))
 }
 
-/// Runs one job, or reuses its folder when measures.json carries the same key. A
-/// transient that ngspice stopped on its time step leaves its point marked, and the points
-/// after it that the process did not finish marked as not reached; ngspice ending on a
-/// signal, an error line, or a log that cannot be read fails the job.
-pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
-    let stored = job.folder.join("measures.json");
-    if let Ok(text) = std::fs::read_to_string(&stored) {
-        if let Ok(measures) = serde_json::from_str::<Measures>(&text) {
-            if measures.key == key && measures.points.len() == job.tries.len() {
-                return Ok(measures);
-            }
+/// Where a point's measures are stored under its key.
+fn stored_path(store: &Path, key: &str) -> PathBuf {
+    store.join(&key[..2.min(key.len())]).join(format!("{}.json", key))
+}
+
+/// The measures stored under a key, if any. A stored file that cannot be read fails.
+pub fn stored_point(store: &Path, key: &str) -> Result<Option<PointMeasures>> {
+    let path = stored_path(store, key);
+    if !path.exists() {
+        return Ok(None);
+    }
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let point: PointMeasures = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    Ok(Some(point))
+}
+
+/// Stores a point's measures under its key, through a temporary file, so that a run cut
+/// off while writing leaves no half-written point.
+fn store_point(store: &Path, key: &str, point: &PointMeasures) -> Result<()> {
+    let path = stored_path(store, key);
+    let folder = path.parent().context("a stored point has no folder")?;
+    std::fs::create_dir_all(folder)?;
+    let temporary = folder.join(format!(".{}.{}.tmp", key, std::process::id()));
+    std::fs::write(&temporary, serde_json::to_string_pretty(point)?)?;
+    std::fs::rename(&temporary, &path)?;
+    Ok(())
+}
+
+fn point_measures(end: PointEnd, tried: Try) -> PointMeasures {
+    match end {
+        PointEnd::Ran(point) => PointMeasures {
+            index: point.index,
+            values: point.values,
+            failed: point.failed,
+            stopped: None,
+            not_reached: false,
+            tried,
+        },
+        PointEnd::Stopped { index, line } => PointMeasures {
+            index,
+            values: BTreeMap::new(),
+            failed: Vec::new(),
+            stopped: Some(line),
+            not_reached: false,
+            tried,
+        },
+        PointEnd::NotReached { index } => PointMeasures {
+            index,
+            values: BTreeMap::new(),
+            failed: Vec::new(),
+            stopped: None,
+            not_reached: true,
+            tried,
+        },
+    }
+}
+
+/// Stores every point of `ends` from `from` on that ran or stopped.
+fn store_ends(job: &Job, ends: Vec<PointEnd>, from: usize) -> Result<()> {
+    let Some(store) = &job.store else { return Ok(()) };
+    for (index, end) in ends.into_iter().enumerate().skip(from) {
+        if matches!(end, PointEnd::NotReached { .. }) {
+            continue;
         }
+        let key = job.keys.get(index).with_context(|| format!("point {} of {} has no key", index, job.folder.display()))?;
+        store_point(store, key, &point_measures(end, job.tries[index]))?;
+    }
+    Ok(())
+}
+
+/// Runs one job in its folder. Each point's measures are stored under its key as soon as the
+/// next point begins, so a run cut off part-way keeps what it printed; the whole log is read
+/// again when ngspice ends, and its reading stands. A transient that ngspice stopped on its
+/// time step leaves its point marked, and the points after it that the process did not finish
+/// marked as not reached; ngspice ending on a signal, an error line, or a log that cannot be
+/// read fails the job.
+pub fn run_job(job: &Job) -> Result<Measures> {
+    if job.store.is_some() && job.keys.len() != job.tries.len() {
+        bail!("{} has {} keys for {} points", job.folder.display(), job.keys.len(), job.tries.len());
     }
     if job.folder.exists() {
         std::fs::remove_dir_all(&job.folder).with_context(|| format!("clearing {}", job.folder.display()))?;
@@ -153,16 +224,62 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
     std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
     std::fs::write(job.folder.join(".spiceinit"), SPICEINIT)?;
     let log_path = job.folder.join("ngspice.log");
-    let log = std::fs::File::create(&log_path)?;
-    let status = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(&job.folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .context("starting ngspice")?;
-    let text = std::fs::read_to_string(&log_path)?;
+    let mut log = std::fs::File::create(&log_path)?;
+    let expected: Vec<&str> = job.expected.iter().map(String::as_str).collect();
+    let started = std::time::Instant::now();
+    let (reader, writer) = std::io::pipe().context("opening a pipe for ngspice's output")?;
+    let mut child = {
+        let mut command = Command::new("ngspice");
+        command
+            .args(["-b", "deck.sp"])
+            .current_dir(&job.folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdout(writer.try_clone()?)
+            .stderr(writer);
+        command.spawn().context("starting ngspice")?
+    };
+    let read = |reader: std::io::PipeReader, log: &mut std::fs::File| -> Result<String> {
+        let mut text = String::new();
+        let mut stored = 0;
+        let mut reader = std::io::BufReader::new(reader);
+        let mut bytes = Vec::new();
+        loop {
+            bytes.clear();
+            if reader.read_until(b'\n', &mut bytes)? == 0 {
+                return Ok(text);
+            }
+            let line = String::from_utf8_lossy(&bytes);
+            // A new point has begun, so the ones before it have printed everything.
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let begun = match words.as_slice() {
+                [mark, index, ..] if *mark == spice::measure::POINT_MARK => index.parse::<usize>().ok(),
+                _ => None,
+            };
+            if let Some(index) = begun {
+                if index > stored && index <= job.tries.len() {
+                    if let Ok(ends) = spice::measure::parse_run(&text, &expected, index) {
+                        store_ends(job, ends, stored)?;
+                        stored = index;
+                    }
+                }
+            }
+            text.push_str(&line);
+            if !line.ends_with('\n') {
+                text.push('\n');
+            }
+            log.write_all(&bytes)?;
+        }
+    };
+    let text = match read(reader, &mut log) {
+        Ok(text) => text,
+        Err(error) => {
+            let _ = child.kill();
+            let _ = child.wait();
+            return Err(error.context(format!("reading ngspice's output in {}", job.folder.display())));
+        }
+    };
+    let status = child.wait().context("waiting for ngspice")?;
+    let seconds = started.elapsed().as_secs_f64();
     if status.code().is_none() {
         bail!("ngspice ended on a signal in {} ({})", job.folder.display(), status);
     }
@@ -172,7 +289,6 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
             bail!("ngspice error in {}: {}", job.folder.display(), line.trim());
         }
     }
-    let expected: Vec<&str> = job.expected.iter().map(String::as_str).collect();
     let ends = spice::measure::parse_run(&text, &expected, job.tries.len())
         .with_context(|| format!("measures of {}", job.folder.display()))?;
     let stopped = ends.iter().any(|end| matches!(end, PointEnd::Stopped { .. }));
@@ -181,39 +297,11 @@ pub fn run_job(job: &Job, key: &str) -> Result<Measures> {
         let tail: Vec<&str> = text.lines().rev().take(5).collect();
         bail!("ngspice failed in {} ({}): {}", job.folder.display(), status, tail.join(" | "));
     }
-    let points = ends
-        .into_iter()
-        .zip(&job.tries)
-        .map(|(end, &tried)| match end {
-            PointEnd::Ran(point) => PointMeasures {
-                index: point.index,
-                values: point.values,
-                failed: point.failed,
-                stopped: None,
-                not_reached: false,
-                tried,
-            },
-            PointEnd::Stopped { index, line } => PointMeasures {
-                index,
-                values: BTreeMap::new(),
-                failed: Vec::new(),
-                stopped: Some(line),
-                not_reached: false,
-                tried,
-            },
-            PointEnd::NotReached { index } => PointMeasures {
-                index,
-                values: BTreeMap::new(),
-                failed: Vec::new(),
-                stopped: None,
-                not_reached: true,
-                tried,
-            },
-        })
-        .collect();
-    let measures = Measures { key: key.to_string(), points };
-    std::fs::write(&stored, serde_json::to_string_pretty(&measures)?)?;
-    Ok(measures)
+    store_ends(job, ends.clone(), 0)?;
+    let points: Vec<PointMeasures> =
+        ends.into_iter().zip(&job.tries).map(|(end, &tried)| point_measures(end, tried)).collect();
+    std::fs::write(job.folder.join("measures.json"), serde_json::to_string_pretty(&points)?)?;
+    Ok(Measures { points, seconds })
 }
 
 /// What a point came to after its retries. A point that still fails carries the measure
@@ -231,27 +319,106 @@ fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
     items.chunks(size.max(1)).map(|chunk| chunk.to_vec()).collect()
 }
 
-/// Runs `count` points with their retries on `workers` processes at a time.
+/// Processes of first attempts that each worker takes, about. A derate of six schematic nodes
+/// on 7 workers took 1.19 times its process time over the workers with two (its 24 timing
+/// processes of equal cost ran in four waves, the last of three) and 1.12 with four (one
+/// process ended 108 s after the others), after17-1 and after17-2 in doc/results.md.
+/// Smaller processes leave a shorter tail, for one more set-up (about 10 s on the schematic
+/// netlist) each.
+const PROCESSES_PER_WORKER: usize = 8;
+
+/// First attempts split into processes. Points of one group share a process (one arc at one
+/// node). Each group is cut into as many processes as its cost holds a share of the whole
+/// worth an eighth of one worker's (PROCESSES_PER_WORKER), so that no process is much larger
+/// than another; the costliest go first, so that the workers finish together. On one worker
+/// a group stays whole.
+fn first_processes(first: &[usize], group: &dyn Fn(usize) -> usize, cost: &dyn Fn(usize) -> f64, workers: usize) -> Vec<Vec<usize>> {
+    let total: f64 = first.iter().map(|&index| cost(index)).sum();
+    let target = total / (PROCESSES_PER_WORKER * workers.max(1)) as f64;
+    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for &index in first {
+        groups.entry(group(index)).or_default().push(index);
+    }
+    let mut processes: Vec<(f64, Vec<usize>)> = Vec::new();
+    for members in groups.values() {
+        let group_cost: f64 = members.iter().map(|&index| cost(index)).sum();
+        // one worker gains nothing from a cut, which would only pay the set-up again
+        let count = if workers > 1 && target > 0.0 { (group_cost / target).ceil() as usize } else { 1 };
+        for chunk in chunks(members, count.clamp(1, members.len())) {
+            let chunk_cost = chunk.iter().map(|&index| cost(index)).sum();
+            processes.push((chunk_cost, chunk));
+        }
+    }
+    // stable: among equal costs the request's order stands
+    processes.sort_by(|one, other| other.0.total_cmp(&one.0));
+    processes.into_iter().map(|(_, chunk)| chunk).collect()
+}
+
+/// How a set of points was run.
+#[derive(Clone, Debug, Default, PartialEq, Serialize)]
+pub struct RunStats {
+    /// Points that ngspice ran, retries included, and points taken from the store.
+    pub run: usize,
+    pub reused: usize,
+    /// Points whose outcome took more than a first attempt.
+    pub retried: usize,
+    pub processes: usize,
+    /// Wall time of every process, summed, and of the whole run.
+    pub process_seconds: f64,
+    pub wall_seconds: f64,
+    pub workers: usize,
+}
+
+impl RunStats {
+    pub fn add(&mut self, other: &RunStats) {
+        self.run += other.run;
+        self.reused += other.reused;
+        self.retried += other.retried;
+        self.processes += other.processes;
+        self.process_seconds += other.process_seconds;
+        self.wall_seconds += other.wall_seconds;
+        self.workers = self.workers.max(other.workers);
+    }
+}
+
+/// What `run_points` needs besides the point count.
+pub struct Plan<'a> {
+    pub workers: usize,
+    /// Points with the same group may share a process.
+    pub group: &'a dyn Fn(usize) -> usize,
+    /// Relative cost of a point's run, by which first attempts are split over the workers.
+    pub cost: &'a dyn Fn(usize) -> f64,
+    /// The run key of a point at a try.
+    pub key: &'a dyn Fn(usize, Try) -> Result<String>,
+    /// Folder of stored points; None runs every point and stores nothing.
+    pub store: Option<&'a Path>,
+    /// The job of one process for points with their tries, given the round and the
+    /// process's number in it; `run_points` fills in its keys and store.
+    pub make_job: &'a dyn Fn(&[(usize, Try)], usize, usize) -> Result<Job>,
+    /// Failures that the measures alone do not show (an output that has not settled).
+    pub judge: &'a dyn Fn(usize, &PointMeasures) -> Result<Vec<(String, String)>>,
+}
+
+/// Runs `count` points with their retries on `plan.workers` processes at a time.
 ///
-/// First attempts are split over the workers, and each retry runs in a process of its own.
+/// Every point at every try has its own key; a point whose measures are stored under its
+/// key is not run again, whatever process, worker count or request stored it. The points
+/// that remain go into one queue over all workers: first attempts are split into processes
+/// by group (`first_processes`), and each retry runs in a process of its own.
 /// A point whose measures fail, or whom `judge` fails, is run again with a doubled window; a
 /// point whose transient ngspice stopped on its time step, with its largest step halved and
 /// then quartered, because a longer window follows the same path to the same stop; each at
 /// most RETRIES times. A point that a stop before it left unfinished runs again in a new
-/// process as a first attempt. `make_job` writes the deck of one process for points with
-/// their tries, given the round and the process's number in it.
-pub fn run_points(
-    count: usize,
-    workers: usize,
-    make_job: &dyn Fn(&[(usize, Try)], usize, usize) -> Result<(Job, String)>,
-    judge: &dyn Fn(usize, &PointMeasures) -> Result<Vec<(String, String)>>,
-) -> Result<Vec<PointOutcome>> {
+/// process as a first attempt.
+pub fn run_points(count: usize, plan: &Plan) -> Result<(Vec<PointOutcome>, RunStats)> {
     #[derive(Clone, Copy)]
     struct State {
         tried: Try,
         widened: usize,
         halved: usize,
     }
+    let started = std::time::Instant::now();
+    let mut stats = RunStats { workers: plan.workers.max(1), ..RunStats::default() };
     let mut states = vec![State { tried: Try::FIRST, widened: 0, halved: 0 }; count];
     let mut outcomes: Vec<Option<PointOutcome>> = vec![None; count];
     let mut due: Vec<usize> = (0..count).collect();
@@ -265,57 +432,88 @@ pub fn run_points(
         if round >= rounds {
             bail!("points {:?} were still due after {} rounds", due, rounds);
         }
-        let (first, retried): (Vec<usize>, Vec<usize>) =
-            due.iter().partition(|&&index| states[index].tried == Try::FIRST);
-        let mut groups = chunks(&first, workers);
-        groups.retain(|group| !group.is_empty());
-        groups.extend(retried.into_iter().map(|index| vec![index]));
-        let mut jobs = Vec::new();
-        for (number, group) in groups.iter().enumerate() {
-            let points: Vec<(usize, Try)> = group.iter().map(|&index| (index, states[index].tried)).collect();
-            jobs.push(make_job(&points, round, number)?);
-        }
-        let results = run_pool(jobs, workers)?;
-        let mut next = Vec::new();
-        for (group, measures) in groups.iter().zip(results) {
-            for (&index, measured) in group.iter().zip(measures.points) {
-                let state = &mut states[index];
-                if measured.not_reached {
-                    next.push(index);
-                    continue;
+        let mut measured: Vec<(usize, PointMeasures)> = Vec::new();
+        let mut keys: BTreeMap<usize, String> = BTreeMap::new();
+        let mut to_run = Vec::new();
+        for &index in &due {
+            let key = (plan.key)(index, states[index].tried)?;
+            let stored = match plan.store {
+                Some(store) => stored_point(store, &key)?,
+                None => None,
+            };
+            match stored {
+                Some(point) if !point.not_reached && point.tried == states[index].tried => {
+                    stats.reused += 1;
+                    measured.push((index, point));
                 }
-                if let Some(line) = measured.stopped {
-                    if state.halved < RETRIES {
-                        state.halved += 1;
-                        state.tried.step /= 2.0;
-                        next.push(index);
-                    } else {
-                        outcomes[index] = Some(PointOutcome {
-                            values: BTreeMap::new(),
-                            failed: vec![("transient".to_string(), line)],
-                            tried: state.tried,
-                        });
-                    }
-                    continue;
-                }
-                let mut failed = measured.failed.clone();
-                failed.extend(judge(index, &measured)?);
-                if !failed.is_empty() && state.widened < RETRIES {
-                    state.widened += 1;
-                    state.tried.window *= 2.0;
-                    next.push(index);
-                    continue;
-                }
-                outcomes[index] = Some(PointOutcome { values: measured.values, failed, tried: state.tried });
+                _ => to_run.push(index),
             }
+            keys.insert(index, key);
+        }
+        let (first, retried): (Vec<usize>, Vec<usize>) =
+            to_run.iter().partition(|&&index| states[index].tried == Try::FIRST);
+        let mut processes = first_processes(&first, plan.group, plan.cost, plan.workers);
+        processes.extend(retried.into_iter().map(|index| vec![index]));
+        let mut jobs = Vec::new();
+        for (number, process) in processes.iter().enumerate() {
+            let points: Vec<(usize, Try)> = process.iter().map(|&index| (index, states[index].tried)).collect();
+            let mut job = (plan.make_job)(&points, round, number)?;
+            job.keys = process.iter().map(|index| keys[index].clone()).collect();
+            job.store = plan.store.map(Path::to_path_buf);
+            jobs.push(job);
+        }
+        for (process, result) in processes.iter().zip(run_pool(jobs, plan.workers)?) {
+            stats.processes += 1;
+            stats.process_seconds += result.seconds;
+            for (&index, point) in process.iter().zip(result.points) {
+                if !point.not_reached {
+                    stats.run += 1;
+                }
+                measured.push((index, point));
+            }
+        }
+        measured.sort_by_key(|(index, _)| *index);
+        let mut next = Vec::new();
+        for (index, point) in measured {
+            let state = &mut states[index];
+            if point.not_reached {
+                next.push(index);
+                continue;
+            }
+            if let Some(line) = point.stopped {
+                if state.halved < RETRIES {
+                    state.halved += 1;
+                    state.tried.step /= 2.0;
+                    next.push(index);
+                } else {
+                    outcomes[index] = Some(PointOutcome {
+                        values: BTreeMap::new(),
+                        failed: vec![("transient".to_string(), line)],
+                        tried: state.tried,
+                    });
+                }
+                continue;
+            }
+            let mut failed = point.failed.clone();
+            failed.extend((plan.judge)(index, &point)?);
+            if !failed.is_empty() && state.widened < RETRIES {
+                state.widened += 1;
+                state.tried.window *= 2.0;
+                next.push(index);
+                continue;
+            }
+            outcomes[index] = Some(PointOutcome { values: point.values, failed, tried: state.tried });
         }
         due = next;
     }
-    outcomes
+    stats.retried = outcomes.iter().flatten().filter(|outcome| outcome.tried != Try::FIRST).count();
+    stats.wall_seconds = started.elapsed().as_secs_f64();
+    let outcomes = outcomes
         .into_iter()
         .enumerate()
         .map(|(index, outcome)| outcome.with_context(|| format!("point {} has no result", index)))
-        .collect()
+        .collect::<Result<Vec<_>>>()?;
+    Ok((outcomes, stats))
 }
 
 /// Batch counter on standard error: one line redrawn in place on a terminal, and in a log
@@ -352,19 +550,20 @@ impl Progress {
     }
 }
 
-/// Runs jobs on a fixed pool of worker threads, one ngspice process each.
-pub fn run_pool(jobs: Vec<(Job, String)>, workers: usize) -> Result<Vec<Measures>> {
+/// Runs jobs on a fixed pool of worker threads, one ngspice process each, taking them in
+/// the order given. The results come back in that order.
+pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
     let total = jobs.len();
-    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
+    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<std::collections::VecDeque<_>>()));
     let (sender, receiver) = mpsc::channel();
     let mut handles = Vec::new();
     for _ in 0..workers.max(1).min(total.max(1)) {
         let queue = Arc::clone(&queue);
         let sender = sender.clone();
         handles.push(std::thread::spawn(move || loop {
-            let next = queue.lock().map(|mut queue| queue.pop()).unwrap_or(None);
-            let Some((index, (job, key))) = next else { break };
-            let result = run_job(&job, &key);
+            let next = queue.lock().map(|mut queue| queue.pop_front()).unwrap_or(None);
+            let Some((index, job)) = next else { break };
+            let result = run_job(&job);
             if sender.send((index, job.tries.len(), result)).is_err() {
                 break;
             }

@@ -318,7 +318,7 @@ mod tests {
             ],
             failed: Vec::new(),
             key: String::new(),
-            batches: Vec::new(),
+            points: Vec::new(),
             retried: Vec::new(),
         };
         let view = write_view(&kit, &modes, "v", &node).unwrap();

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use characterise::run::{cache_key, run_job, Job};
+use characterise::run::{cache_key, run_job, stored_point, Job, Try};
 
 fn deck(netlist: &PathBuf) -> String {
     format!(
@@ -9,7 +9,7 @@ fn deck(netlist: &PathBuf) -> String {
     )
 }
 
-/// Same path, new contents: the run key changes and the batch runs again.
+/// Same path, new contents: the point's key changes and it runs again.
 #[test]
 fn changed_netlist_contents_force_a_rerun() {
     let folder = std::env::temp_dir().join(format!("ark_cache_{}", std::process::id()));
@@ -17,33 +17,35 @@ fn changed_netlist_contents_force_a_rerun() {
     let netlist = folder.join("rc.sp");
     std::fs::write(&netlist, "R1 in out 1k\nC1 out 0 1p\n").unwrap();
     let text = deck(&netlist);
-    let job = Job {
+    let store = folder.join("points");
+    let inputs = vec![netlist.clone()];
+    let job = |key: &str| Job {
         folder: folder.join("run"),
         deck: text.clone(),
-        inputs: vec![netlist.clone()],
         expected: vec!["delay".to_string()],
-        tries: vec![characterise::run::Try::FIRST],
+        tries: vec![Try::FIRST],
+        keys: vec![key.to_string()],
+        store: Some(store.clone()),
     };
 
-    let key = cache_key(&text, &job.inputs, &[], "ngspice-test").unwrap();
-    let first = run_job(&job, &key).unwrap();
+    let key = cache_key(&text, &inputs, &[], "ngspice-test").unwrap();
+    assert!(stored_point(&store, &key).unwrap().is_none());
+    let first = run_job(&job(&key)).unwrap();
     let first_delay = first.points[0].values["delay"];
     assert!((first_delay - 0.693e-9).abs() < 0.02e-9, "RC delay {}", first_delay);
-
-    // A marker shows whether the folder was reused or made again.
-    let marker = job.folder.join("marker");
-    std::fs::write(&marker, "reused").unwrap();
-    let again = run_job(&job, &key).unwrap();
-    assert_eq!(again.points[0].values["delay"], first_delay);
-    assert!(marker.exists(), "an unchanged batch must be reused");
+    // the point is stored under its key as it ran
+    let stored = stored_point(&store, &key).unwrap().expect("the point is stored");
+    assert_eq!(stored.values["delay"], first_delay);
+    assert_eq!(cache_key(&text, &inputs, &[], "ngspice-test").unwrap(), key);
 
     std::fs::write(&netlist, "R1 in out 2k\nC1 out 0 1p\n").unwrap();
-    let new_key = cache_key(&text, &job.inputs, &[], "ngspice-test").unwrap();
+    let new_key = cache_key(&text, &inputs, &[], "ngspice-test").unwrap();
     assert_ne!(key, new_key);
-    let rerun = run_job(&job, &new_key).unwrap();
-    assert!(!marker.exists(), "a changed netlist must run again");
+    assert!(stored_point(&store, &new_key).unwrap().is_none(), "a changed netlist must run again");
+    let rerun = run_job(&job(&new_key)).unwrap();
     let new_delay = rerun.points[0].values["delay"];
     assert!((new_delay / first_delay - 2.0).abs() < 0.03, "delay {} after doubling R", new_delay);
+    assert_eq!(stored_point(&store, &new_key).unwrap().unwrap().values["delay"], new_delay);
 
     std::fs::remove_dir_all(&folder).unwrap();
 }

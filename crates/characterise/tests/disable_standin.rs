@@ -61,7 +61,6 @@ fn characterise() -> Result<NodeTables, String> {
             netlist: netlist.clone(),
             runs: runs.clone(),
             jobs: 2,
-            extra_inputs: Vec::new(),
             numerics: Numerics::SIGNOFF,
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)

@@ -57,7 +57,6 @@ fn characterise() -> Result<NodeTables, String> {
             netlist: netlist.clone(),
             runs: runs.clone(),
             jobs: 4,
-            extra_inputs: Vec::new(),
             numerics: Numerics::SIGNOFF,
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)

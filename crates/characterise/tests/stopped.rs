@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 use characterise::config::ArcSpec;
 use characterise::flow::arc_tables;
-use characterise::run::{cache_key, run_points, Job, PointOutcome, Try};
+use characterise::run::{cache_key, run_points, Job, Plan, PointOutcome, Try};
 
 /// Largest step of a first attempt, and window end; a deck's largest step follows its window.
 const LARGEST: f64 = 1e-10;
@@ -80,21 +80,25 @@ fn run(name: &str, specs: &[Spec]) -> (Result<Vec<PointOutcome>>, Calls) {
     let folder = std::env::temp_dir().join(format!("ark_stopped_{}_{}", name, std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     let calls = RefCell::new(Vec::new());
-    let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| -> Result<(Job, String)> {
+    let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| -> Result<Job> {
         calls.borrow_mut().push((round, chosen.to_vec()));
-        let text = deck(specs, chosen)?;
-        let key = cache_key(&text, &[], &[], "ngspice-test")?;
-        let job = Job {
+        Ok(Job {
             folder: folder.join(format!("round{}_{}", round, number)),
-            deck: text,
-            inputs: Vec::new(),
+            deck: deck(specs, chosen)?,
             expected: vec!["vm".to_string()],
             tries: chosen.iter().map(|&(_, tried)| tried).collect(),
-        };
-        Ok((job, key))
+            keys: Vec::new(),
+            store: None,
+        })
     };
+    let key = |index: usize, tried: Try| cache_key(&deck(specs, &[(index, tried)])?, &[], &[], "ngspice-test");
     let judge = |_: usize, _: &characterise::run::PointMeasures| Ok(Vec::new());
-    let result = run_points(specs.len(), 1, &make_job, &judge);
+    let group = |_: usize| 0;
+    let cost = |_: usize| 1.0;
+    // every point in one process at first (one group on one worker stays whole), and
+    // nothing stored, so that each case runs afresh
+    let plan = Plan { workers: 1, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge };
+    let result = run_points(specs.len(), &plan).map(|(outcomes, _)| outcomes);
     let _ = std::fs::remove_dir_all(&folder);
     (result, calls.into_inner())
 }

@@ -29,7 +29,7 @@ An enable deck starts with the driver on and `PAD` at a rail, disables it, moves
 
 ## Runs
 
-Each deck runs in its own folder under `build/runs/<node>/` with its `.spiceinit`, log and `measures.json`, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks the table points of one arc by `alter` on the sources and the load and runs one `tran` a point. When a node has fewer decks than workers, its points are split over the workers, and each part pays the netlist set-up (about 16 s) once. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A folder whose `measures.json` carries the same run key is reused. The key hashes the deck text, the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version.
+Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed.
 
 ## Tools the project needs
 
@@ -68,7 +68,8 @@ CI (`.ci/run`) builds, runs the tests, characterises the CI sample, runs our own
 | Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad | `cargo test -p characterise --test hand_calc` | 1 percent |
 | Driver transistors of a pin found through resistors, clamps left out | `cargo test -p spice drivers` | the named devices |
 | Stencils and interpolation against hand-computed values on a curved entry whose corners all differ (off the grid in two axes, last interval, at a node, extrapolated on both sides, PCHIP by hand and without overshoot) | `cargo test -p characterise grid` | 1e-9 relative |
-| A derate of the RC pad between two core-supply nodes: the view OpenSTA reads clean, a second derate from the store with no ngspice run, a target beyond the grid marked, and a rebuild after an input changed at the same path | `cargo test -p ark-derate --test derate_rc` | the mean of the two nodes within 1e-12 |
+| Point keys and one pool, on the RC pad and the stop decks: a store built on 8 workers is reused whole on 2, a run cut off part-way resumes with the points it printed, a node asked for by two arc sets runs each point once, one changed deck line reruns only its points and a changed netlist every point, an input file beside the netlist enters no key, a garbled stored point fails, and first attempts are spread over the workers largest first | `cargo test -p characterise --test point_keys` | as listed |
+| A derate of the RC pad between two core-supply nodes: the view OpenSTA reads clean, a second derate from the store with no ngspice run, a target beyond the grid marked, and a rebuild after the netlist changed at the same path | `cargo test -p ark-derate --test derate_rc` | the mean of the two nodes within 1e-12 |
 | One ngspice process walking two nodes against a fresh process per node | `ark-derate walk-check` | 0.1 percent |
 | No accuracy gate on the pending list; signoff's `arcs` only under a `tool:` reason that names its run in `doc/results.md` | `ark-derate pending-check` | none |
 
@@ -94,7 +95,7 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 `ark-derate derate --core V --io V --temp C [--age Y] [--grid FILE]` writes a view at a point that the kit never characterised. A grid definition (`config/grid_default.toml`, or `config/grid_ci.toml` for CI) lists the allowed node values of each axis. The target's stencil takes the two bracketing nodes on core supply, temperature and age, and on the I/O supply the two bracketing nodes with one more on each side where the list has one. On an axis where the target is a node, that node alone is taken. `derate --plan` prints the stencil, its nodes, the points a node holds and the core-hours they cost at the measured time of one point, and runs nothing.
 
-Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist, model and other input files) and the run keys of its batches. A stored node is reused only when its key is the current one, so a changed netlist or ageing input at the same path rebuilds it. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The nodes of a stencil are characterised one after another, each over all workers.
+Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does.
 
 ## Netlists
 

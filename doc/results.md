@@ -66,6 +66,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | tests-2 | f412bc9 | `cargo test --release --locked --workspace`, beside fresh-run-1 and fresh-run-2 | 403 tests, no failure |
 | stop-fault-1 | f412bc9 | `tests/faults/stop_doubles_window.patch` applied to a copy, then `cargo test --release -p characterise --test stopped` | 5 of 7 tests fail |
 | signoff-arcs-4 | f412bc9 | `signoff run signoff/gpiov2.toml --only arcs` on fresh-run-1's view and netlist, beside a derate run on 7 workers | 32 min 30 s, `arcs` 6 of 9 |
+| before17-1 | f412bc9 | `ark-derate derate --grid config/grid_ci.toml --core 1.70 --io 3.15 --temp 100 --netlist schematic --jobs 7 --build /tmp/before17`, beside signoff-arcs-4 | 1322.9 s |
+| after17-1, after17-2, after17-3 | this change, with 2, 4 and 8 processes a worker | the same command in fresh folders, alone on the machine | 1248.8 s, 1131.3 s, 1304.0 s |
+| tests-3 | this change, with 2 processes a worker | `cargo test --release --locked --workspace` | 411 tests, no failure |
+| keys-fault-1 | this change | `tests/faults/keys_by_batch.patch` applied to a copy, then `cargo test --release -p characterise --test point_keys` | 2 of 7 tests fail |
 
 
 ## Input and enable arcs at the kit point
@@ -186,6 +190,23 @@ The enable arc adds 8 points to the characterisation and two points to the check
 ### A stopped enable run (ci-8core-8, enable-fix-1)
 
 Magic writes the same extraction with its capacitors in another order on every run, so each CI run simulates a slightly different matrix. In ci-8core-8 the enable point at 0.01 ns and 2.4 pF stopped with "timestep too small" on a driver transistor's drain junction, just as the floating high pad was disabled. The same deck stopped again on that run's netlist. The hold switch now keeps the pad at its rail from a quarter window before each disable, and the settle checks moved to just before it closes. On ci-8core-8's netlist that point then gave 3.3746 ns `cell_rise` and 3.9989 ns `cell_fall`, within 0.01 percent of the committed view, and the RC pad's hand calculation still holds. A transient that stops on its time step now counts as a failed point and is run again with a doubled window. The card order is listed in `signoff/pending` (`ark:extract:magic_order`). Both were replaced in f412bc9: see "Canonical netlist and stopped transients" below.
+
+## Point keys and one pool (before17-1, after17-1, after17-2, after17-3, tests-3, keys-fault-1)
+
+The stencil of the held-out fresh view, tt 100 C 1.70/3.15 V on the CI grid (6 nodes: core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V), on the schematic netlist, from an empty build folder with 7 workers: `ark-derate derate --grid config/grid_ci.toml --core 1.70 --io 3.15 --temp 100 --netlist schematic --jobs 7 --build <folder>`. Each node holds 3 capacitances, 12 `OUT` to `PAD` points and 8 enable points, 138 points in all. Process time is the wall time of every ngspice process, set-up included, summed; the ratio is the run's wall time over the process time spread over the workers, 1.0 when no worker idles.
+
+| Run | Code | Processes | Process time | Wall time | Ratio | Points that took a retry |
+|---|---|---|---|---|---|---|
+| before17-1 | f412bc9: one worker a node, nodes side by side | 18 | 7823 s | 1322.9 s | 1.18 | 0 of 138 |
+| after17-1 | point keys, one pool, about 2 processes a worker | 42 | 7270 s | 1236 s | 1.19 | 0 of 138 |
+| after17-2 | the same, about 4 processes a worker | 54 | 7025 s | 1121 s | 1.12 | 0 of 138 |
+| after17-3 | the same, about 8 processes a worker | 66 | 8598 s | 1292 s | 1.05 | 0 of 138 |
+
+before17-1 ran beside signoff-arcs-4 on the eighth core; its figures come from the run folders' file times. In before17-1 six workers each took one node, and the seventh idled throughout. In after17-1 the 24 timing processes of nearly equal cost ran in four waves on 7 workers, the last of three, so four workers idled for most of a wave. after17-2 left one process ending 108 s after the others. after17-3 is the code as it stands (`run::PROCESSES_PER_WORKER`). Its processes ran about a third slower than after17-2's point for point, the 18 capacitance processes too, which are the same in both (39.6 s against 28.9 s a point), so the machine was slower during it; its ratio, which such a slowdown leaves alone, is the figure to compare, and its wall time is not. In every run the capacitances, 18 processes of one point, take about 86 s at the start in three waves on 7 workers, before any timing point can run, because a `PAD` arc's load is its index less the pad's measured capacitance.
+
+No point needed a retry on the schematic netlist at these nodes, before or after the first window was sized by the node (`decks::window_share`, 1.49 at 3.00 V and 100 C). The review stencil that showed 2 or 3 of 6 enable points a node run twice was on the extracted netlist at 65 and 100 C; no extracted stencil was run here, so the window share is not shown to remove those retries. The per-point times above (37 to 46 s an `OUT` to `PAD` point, 63 to 80 s an enable point, 35 to 43 s a lone capacitance, after17-1) set the relative costs by which the pool cuts its processes (`flow::point_cost`).
+
+`cargo test --release --locked --workspace` ran 411 tests with no failure (tests-3, with 2 processes a worker; the CI runs below ran them on the code as it stands), among them the 7 of `crates/characterise/tests/point_keys.rs`: a store built on 8 workers reused whole on 2 with no process, a run ended by a signal at the third of four points resumed with the first two reused, a node asked for by two arc sets running only the enable arc's points the second time, a changed load rerunning only its points and a changed netlist every point, an input file beside the netlist entering no key, a garbled stored point failing, and first attempts cut by cost. With `tests/faults/keys_by_batch.patch` applied to a copy, which keys every point by the deck of its whole arc at its node with the worker count, 2 of the 7 tests fail (keys-fault-1): the store built on 8 workers is not reused on 2, and the changed load reruns its whole arc. The other five pass under it, because the patch keeps a key per arc, node and request.
 
 ## Canonical netlist and stopped transients (magic-order-1, fresh-run-1, fresh-run-2, stop-fault-1, tests-2)
 
