@@ -70,6 +70,8 @@ Every figure below names the run that made it. The runs were made on this projec
 | after17-1, after17-2, after17-3 | this change, with 2, 4 and 8 processes a worker | the same command in fresh folders, alone on the machine | 1248.8 s, 1131.3 s, 1304.0 s |
 | tests-3 | this change, with 2 processes a worker | `cargo test --release --locked --workspace` | 411 tests, no failure |
 | keys-fault-1 | this change | `tests/faults/keys_by_batch.patch` applied to a copy, then `cargo test --release -p characterise --test point_keys` | 2 of 7 tests fail |
+| ci-6core-2 | be0b8d5 | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-2core-6 on cores 0 and 1 | 59 min 46 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
+| ci-2core-6 | be0b8d5 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-6core-2 | reached signoff at 47 min 46 s; see "CI with point keys" |
 
 
 ## Input and enable arcs at the kit point
@@ -207,6 +209,21 @@ before17-1 ran beside signoff-arcs-4 on the eighth core; its figures come from t
 No point needed a retry on the schematic netlist at these nodes, before or after the first window was sized by the node (`decks::window_share`, 1.49 at 3.00 V and 100 C). The review stencil that showed 2 or 3 of 6 enable points a node run twice was on the extracted netlist at 65 and 100 C; no extracted stencil was run here, so the window share is not shown to remove those retries. The per-point times above (37 to 46 s an `OUT` to `PAD` point, 63 to 80 s an enable point, 35 to 43 s a lone capacitance, after17-1) set the relative costs by which the pool cuts its processes (`flow::point_cost`).
 
 `cargo test --release --locked --workspace` ran 411 tests with no failure (tests-3, with 2 processes a worker; the CI runs below ran them on the code as it stands), among them the 7 of `crates/characterise/tests/point_keys.rs`: a store built on 8 workers reused whole on 2 with no process, a run ended by a signal at the third of four points resumed with the first two reused, a node asked for by two arc sets running only the enable arc's points the second time, a changed load rerunning only its points and a changed netlist every point, an input file beside the netlist entering no key, a garbled stored point failing, and first attempts cut by cost. With `tests/faults/keys_by_batch.patch` applied to a copy, which keys every point by the deck of its whole arc at its node with the worker count, 2 of the 7 tests fail (keys-fault-1): the store built on 8 workers is not reused on 2, and the changed load reruns its whole arc. The other five pass under it, because the patch keeps a key per arc, node and request.
+
+## CI with point keys (ci-6core-2, ci-2core-6)
+
+Both runs were made side by side on clean clones of be0b8d5, so neither had the machine to itself; no 8-core run of this commit was made. Both printed the reduced netlist hash `92337564f72132b8d4ce5b47c1692b3e90fbec03808504b9ee528ead393e2cb8`, that of magic-order-1 and the fresh runs, from their own Magic runs.
+
+| Part | ci-6core-2 | ci-2core-6 |
+|---|---|---|
+| build | 47 s | 116 s |
+| extraction beside the tests | 8 min 36 s | 16 min 33 s |
+| characterise (23 points) | 8 min 40 s: 23 processes, ratio 1.23 | 23 min 0 s: 17 processes, ratio 1.03 |
+| our checks | 3 min 10 s | 6 min 17 s |
+| signoff | 38 min 33 s: `logic` 153 s, `arcs` 1960 s, `faults` 352 s | started at 47 min 46 s |
+| whole `.ci/run` | 59 min 46 s | not recorded when this was written |
+
+On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
 
 ## Canonical netlist and stopped transients (magic-order-1, fresh-run-1, fresh-run-2, stop-fault-1, tests-2)
 
