@@ -220,7 +220,7 @@ Both runs were made side by side on clean clones of be0b8d5, so neither had the 
 | extraction beside the tests | 8 min 36 s | 16 min 33 s |
 | characterise (23 points) | 8 min 40 s: 23 processes, ratio 1.23 | 23 min 0 s: 17 processes, ratio 1.03 |
 | our checks | 3 min 10 s | 6 min 17 s |
-| signoff | 38 min 33 s: `logic` 153 s, `arcs` 1960 s, `faults` 352 s | 47 min 17 s: `logic` 152 s, `arcs` 1901 s, the rest mostly `faults` |
+| signoff | 38 min 33 s: `logic` 153 s, `arcs` 1960 s, `faults` 352 s | 47 min 17 s: `logic` 152 s, `arcs` 1901 s, `faults` 934 s |
 | whole `.ci/run` | 59 min 46 s | 95 min 3 s |
 
 On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
