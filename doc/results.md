@@ -72,6 +72,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | keys-fault-1 | this change | `tests/faults/keys_by_batch.patch` applied to a copy, then `cargo test --release -p characterise --test point_keys` | 2 of 7 tests fail |
 | ci-6core-2 | be0b8d5 | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-2core-6 on cores 0 and 1 | 59 min 46 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 | ci-2core-6 | be0b8d5 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-6core-2 | 95 min 3 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4) |
+| ci-8core-10 | f66be66 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but several `cargo build` and unit-test compiles of the next change and a 25-second one-worker smoke run in its first 15 minutes | 53 min 40 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 
 
 ## Input and enable arcs at the kit point
@@ -224,6 +225,21 @@ Both runs were made side by side on clean clones of be0b8d5, so neither had the 
 | whole `.ci/run` | 59 min 46 s | 95 min 3 s |
 
 On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
+
+## CI with point keys on 8 cores (ci-8core-10)
+
+The 8-core run of the point keys and one pool, on a clean clone of f66be66 (the code of be0b8d5 with result rows only). It printed the same reduced netlist hash as ci-6core-2.
+
+| Part | ci-8core-10 |
+|---|---|
+| build | 43 s |
+| extraction beside the tests | 10 min 17 s |
+| characterise (23 points) | 6 min 52 s: 23 processes, 2429 s of process time, ratio 1.34 |
+| our checks | 2 min 50 s |
+| signoff | 32 min 58 s: `logic` 146 s, `arcs` 1660 s, `faults` 317 s |
+| whole `.ci/run` | 53 min 40 s |
+
+CI stayed under 60 minutes on 8 cores, but not under the 45-minute aim. signoff's `arcs` took 27 min 40 s on its own, where ci-8core-9 (d8d425e, before the canonical netlist) took about 21.5 minutes; its three missed items are those of signoff-arcs-4. The tests took longer than in ci-6core-2 (10 min 17 s against 8 min 36 s), with the compiles of the next change beside them.
 
 ## Canonical netlist and stopped transients (magic-order-1, fresh-run-1, fresh-run-2, stop-fault-1, tests-2)
 
