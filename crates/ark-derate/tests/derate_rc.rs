@@ -53,7 +53,7 @@ fn derate_builds_reuses_and_rebuilds() {
     let target = Target { process: "tt".into(), core: 1.70, io: 3.30, temp: 25.0, age: 0.0 };
 
     let setup = Setup {
-        models: pdk().join("libs.tech/combined/sky130.lib.spice"),
+        models: root().join("tests/cases/stub_models.lib"),
         netlist: netlist.clone(),
         runs: work.join("runs"),
         jobs: 2,

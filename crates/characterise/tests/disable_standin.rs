@@ -57,7 +57,7 @@ fn characterise() -> Result<NodeTables, String> {
         let arcs = ArcSet::from_str(ARCS)?;
         let sample = Sample::from_str(SAMPLE)?;
         let setup = Setup {
-            models: pdk.join("libs.tech/combined/sky130.lib.spice"),
+            models: root().join("tests/cases/stub_models.lib"),
             netlist: netlist.clone(),
             runs: runs.clone(),
             jobs: 2,

@@ -63,7 +63,7 @@ impl Rc {
 
     fn run(&self, arcs: &ArcSet, samples: &[Sample], jobs: usize) -> (Vec<NodeTables>, RunStats) {
         let setup = Setup {
-            models: pdk().join("libs.tech/combined/sky130.lib.spice"),
+            models: root().join("tests/cases/stub_models.lib"),
             netlist: self.work.join("rc_pad.sp"),
             runs: self.work.join("runs"),
             jobs,

@@ -72,6 +72,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | keys-fault-1 | this change | `tests/faults/keys_by_batch.patch` applied to a copy, then `cargo test --release -p characterise --test point_keys` | 2 of 7 tests fail |
 | ci-6core-2 | be0b8d5 | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-2core-6 on cores 0 and 1 | 59 min 46 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 | ci-2core-6 | be0b8d5 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-6core-2 | 95 min 3 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4) |
+| stub-models-1 | 1bbf613 with the stub library | one disable stand-in deck of `disable_standin` (4 measures) in ngspice with the kit's `libs.tech/combined` library and with `tests/cases/stub_models.lib`; then the four test suites of the stand-in pads on both | 9.99 s and 0.04 s, the same measures to the last figure printed; see "Stand-in pads without the kit's models" |
 | ci-8core-10 | f66be66 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but several `cargo build` and unit-test compiles of the next change and a 25-second one-worker smoke run in its first 15 minutes | 53 min 40 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 
 
@@ -225,6 +226,19 @@ Both runs were made side by side on clean clones of be0b8d5, so neither had the 
 | whole `.ci/run` | 59 min 46 s | 95 min 3 s |
 
 On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
+
+## Stand-in pads without the kit's models (stub-models-1)
+
+The RC pad (`tests/cases/rc_pad.sp`) and the disable stand-in (`tests/cases/disable_pad.sp`) hold no kit device, but their decks loaded the kit's model library, and ngspice parses it for about 10 s before the first point of every process. One disable stand-in deck took 9.99 s with the kit's library and 0.04 s with `tests/cases/stub_models.lib`, a library with an empty `tt` section, and printed the same four measures to the last figure. The tests of the stand-in pads now load that file:
+
+| Test suite | ci-8core-10 (kit models, 8 cores) | ci-2core-6 (kit models, 2 cores) | stub-models-1 (8 cores, two derates beside it) |
+|---|---|---|---|
+| `hand_calc` | 91.5 s | 111.3 s | 0.56 s |
+| `disable_standin` | 44.4 s | 30.4 s | 0.27 s |
+| `point_keys` | 157.5 s | 442.8 s | 0.88 s |
+| `derate_rc` | 225.8 s | 241.8 s | 1.07 s |
+
+The three planted faults that these suites catch (`swap_rise_fall`, `slew_from_input_thresholds`, `disable_pin_current`) were applied to a copy with the stub library and each still failed its suite with its text. Tests that simulate kit devices (the timed-path deck, the kit netlist) still load the kit's library.
 
 ## CI with point keys on 8 cores (ci-8core-10)
 
