@@ -99,12 +99,20 @@ const MOBILITY_EXPONENT: f64 = 1.5;
 /// I growing as (V - VT)^1.3 with the I/O supply V and falling with temperature as T^-1.5,
 /// so a node at a lower I/O supply or a higher temperature gets a longer first window and
 /// retries less. It is never below 1, and exactly 1 at 3.30 V and 25 C, whose decks it
-/// leaves as they were. A window that still proves short is doubled on a retry.
-pub fn window_share(node: &Node) -> f64 {
+/// leaves as they were. A window that still proves short is doubled on a retry. An I/O
+/// supply at or below the driver's threshold, or a temperature at or below absolute zero,
+/// has no drive to size from and fails.
+pub fn window_share(node: &Node) -> Result<f64> {
     let kelvin = |celsius: f64| celsius + 273.15;
+    if !(node.io.is_finite() && node.io > DRIVER_VT) {
+        bail!("node {}: I/O supply {} V is not above the driver threshold {} V", node.name(), node.io, DRIVER_VT);
+    }
+    if !(node.temp.is_finite() && kelvin(node.temp) > 0.0) {
+        bail!("node {}: temperature {} C has no window", node.name(), node.temp);
+    }
     let supply = (node.io / WINDOW_IO) * ((WINDOW_IO - DRIVER_VT) / (node.io - DRIVER_VT)).powf(OVERDRIVE_EXPONENT);
     let heat = (kelvin(node.temp) / kelvin(WINDOW_TEMP)).powf(MOBILITY_EXPONENT);
-    (supply * heat).max(1.0)
+    Ok((supply * heat).max(1.0))
 }
 
 /// What a deck needs besides its points.
@@ -276,8 +284,8 @@ impl<'a> DeckContext<'a> {
     }
 
     /// Window in which an output settles after an edge, at the node's first-window share.
-    fn settle_window(&self, ramp: f64, load: f64, node: &Node, window: f64) -> f64 {
-        (6e-9 + 2.0 * ramp + 600.0 * load * self.pad.header.capacitive_load_unit.farads) * window_share(node) * window
+    fn settle_window(&self, ramp: f64, load: f64, node: &Node, window: f64) -> Result<f64> {
+        Ok((6e-9 + 2.0 * ramp + 600.0 * load * self.pad.header.capacitive_load_unit.farads) * window_share(node)? * window)
     }
 
     pub fn combinational_point(&self, index: usize, point: &Point) -> Result<String> {
@@ -291,7 +299,7 @@ impl<'a> DeckContext<'a> {
         let related_high = self.pin_volts(&arc.related_pin, node)?;
         let (ramp_rise, ramp_fall) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let half = self.settle_window(ramp_rise.max(ramp_fall), *load, node, point.tried.window);
+        let half = self.settle_window(ramp_rise.max(ramp_fall), *load, node, point.tried.window)?;
         let tstop = T_EDGE + 2.0 * half;
         let tstep = tstop / STEPS_PER_WINDOW;
         let mut alters = self.state_alters(node, &arc.deck_when())?;
@@ -331,7 +339,7 @@ impl<'a> DeckContext<'a> {
         let data_high = self.pin_volts("OUT", node)?;
         let (ramp_rise, ramp_fall) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let settle = self.settle_window(ramp_rise.max(ramp_fall), *load, node, point.tried.window);
+        let settle = self.settle_window(ramp_rise.max(ramp_fall), *load, node, point.tried.window)?;
         let disabled = DISABLE_WAIT * point.tried.window;
         let width = disabled + OUT_WAIT;
         let period = ramp_rise + width + ramp_fall + settle;
@@ -410,7 +418,7 @@ impl<'a> DeckContext<'a> {
         let data_high = self.pin_volts("OUT", node)?;
         let (ramp_rise, _) = self.ramps(*slew);
         let external = self.external_load(&arc.pin, node, *load)?;
-        let span = (ramp_rise + DISABLE_SPAN * window_share(node)) * point.tried.window;
+        let span = (ramp_rise + DISABLE_SPAN * window_share(node)?) * point.tried.window;
         let tstop = T_EDGE + span;
         let tstep = span / DISABLE_STEPS_PER_WINDOW;
         let ohms = |value: f64| value * header.pulling_resistance_unit.scale;
@@ -628,19 +636,25 @@ mod tests {
     #[test]
     fn window_share_follows_supply_and_temperature() {
         // exactly 1 where the windows were sized, so those decks stay as they were
-        assert_eq!(window_share(&node(3.3, 25.0)), 1.0);
+        assert_eq!(window_share(&node(3.3, 25.0)).unwrap(), 1.0);
         // by hand: (3.0 / 3.3) (2.6 / 2.3)^1.3 (373.15 / 298.15)^1.5 = 0.90909 x 1.17268 x 1.40017
         let hand = (3.0 / 3.3) * (2.6f64 / 2.3).powf(1.3) * (373.15f64 / 298.15).powf(1.5);
         assert!((hand - 1.4927).abs() < 1e-3, "{}", hand);
-        assert!((window_share(&node(3.0, 100.0)) - hand).abs() < 1e-12);
+        assert!((window_share(&node(3.0, 100.0)).unwrap() - hand).abs() < 1e-12);
         // heat alone and a low supply alone both lengthen it
-        assert!((window_share(&node(3.3, 100.0)) - (373.15f64 / 298.15).powf(1.5)).abs() < 1e-12);
-        assert!(window_share(&node(1.65, 25.0)) > 1.5);
+        assert!((window_share(&node(3.3, 100.0)).unwrap() - (373.15f64 / 298.15).powf(1.5)).abs() < 1e-12);
+        assert!(window_share(&node(1.65, 25.0)).unwrap() > 1.5);
         // a faster node keeps the sized window: never below 1, in either direction
-        assert_eq!(window_share(&node(5.5, 25.0)), 1.0);
-        assert_eq!(window_share(&node(3.3, -40.0)), 1.0);
-        assert!(window_share(&node(3.3, 25.1)) > 1.0);
-        assert!(window_share(&node(3.29, 25.0)) > 1.0);
+        assert_eq!(window_share(&node(5.5, 25.0)).unwrap(), 1.0);
+        assert_eq!(window_share(&node(3.3, -40.0)).unwrap(), 1.0);
+        assert!(window_share(&node(3.3, 25.1)).unwrap() > 1.0);
+        assert!(window_share(&node(3.29, 25.0)).unwrap() > 1.0);
+        // no drive at or below the threshold, nor below absolute zero: refused, never a share
+        assert!(window_share(&node(0.7, 25.0)).is_err());
+        assert!(window_share(&node(0.69, 25.0)).is_err());
+        assert!(window_share(&node(0.71, 25.0)).unwrap() > 1.0);
+        assert!(window_share(&node(f64::NAN, 25.0)).is_err());
+        assert!(window_share(&node(3.3, -273.15)).is_err());
     }
 
     fn values(high: f64, low: f64) -> BTreeMap<String, f64> {

@@ -65,21 +65,28 @@ pub fn derate(
     if !missing.is_empty() {
         let (results, run) = characterise_nodes(pad, modes, arcs, &missing, setup)?;
         stats = run;
+        // Every node without a failed point is stored, so that a derate asked for again
+        // rebuilds only the nodes that failed.
+        let mut failures = Vec::new();
         for (at_node, tables) in missing.iter().zip(results) {
             if let Some(failure) = tables.failed.first() {
-                bail!(
-                    "node {} has {} failed points, first {} at {} ({}: {}); it is not stored and no view is written",
+                failures.push(format!(
+                    "node {} has {} failed points, first {} at {} ({}: {})",
                     at_node.name,
                     tables.failed.len(),
                     failure.arc,
                     failure.point,
                     failure.measure,
                     failure.log_line
-                );
+                ));
+                continue;
             }
             write_node(&tables, store)?;
             built.push(tables.node.clone());
             nodes.insert(tables.node.clone(), tables);
+        }
+        if !failures.is_empty() {
+            bail!("{}; the failed nodes are not stored and no view is written", failures.join("; "));
         }
     }
     let tables = interpolate_tables(&stencil, target, &nodes)?;
