@@ -1,9 +1,14 @@
 use std::fmt::Write;
+use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
-use characterise::config::{ArcSet, Sample};
+use characterise::config::{ArcSet, Modes, Sample};
+use characterise::decks::Numerics;
 use characterise::grid::{distance_text, stencil, GridDefinition, Target};
+use characterise::pad::Node;
+
+use crate::{kit_liberty, pad_and_setup, run_summary, write_view_file, CELL};
 
 /// Wall time of one timing point on one core: an OUT to PAD point of the CI sample
 /// (doc/results.md, "Time of one point", reduce-check-2).
@@ -72,6 +77,94 @@ pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sa
         writeln!(text, "extrapolated on {} by {} beyond its last node", axis, distance_text(distance))?;
     }
     Ok(text)
+}
+
+/// A view to derate and where its inputs lie.
+pub struct ViewRequest<'a> {
+    pub target: Target,
+    pub grid: &'a GridDefinition,
+    pub sample: &'a Sample,
+    /// Arcs characterised at every node and derated.
+    pub arcs: &'a ArcSet,
+    /// Arcs the Liberty file holds; every derated arc when None.
+    pub written: Option<&'a ArcSet>,
+    pub modes: &'a Modes,
+    /// The netlist the nodes are characterised on.
+    pub netlist: &'a Path,
+    pub numerics: Numerics,
+    pub jobs: usize,
+    pub build: &'a Path,
+}
+
+/// What a derate wrote.
+pub struct ViewFiles {
+    pub view: PathBuf,
+    /// Every derated table, written or not.
+    pub tables: PathBuf,
+    /// The netlist signoff simulates at the view's corner (`build/netlist/{corner}.sp`).
+    pub netlist: PathBuf,
+}
+
+/// Derates the nodes of the target's stencil into a view. Writes the view (only the arcs of
+/// `written`), every derated table beside it as `{name}.tables.json`, and a copy of the
+/// characterised netlist under the view's corner name for signoff.
+pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
+    let (pad, mut setup) = pad_and_setup(&request.target.process, request.netlist, request.build, request.jobs)?;
+    setup.numerics = request.numerics;
+    let derated = characterise::derate::derate(
+        &pad,
+        request.modes,
+        request.arcs,
+        request.sample,
+        request.grid,
+        &request.target,
+        &setup,
+        &request.build.join("grid"),
+    )?;
+    eprintln!(
+        "{}: nodes characterised {}, reused from the store {}",
+        derated.tables.node,
+        derated.built.len(),
+        derated.reused.len()
+    );
+    eprintln!("{}: {}", derated.tables.node, run_summary(&derated.stats));
+
+    let target = &request.target;
+    let node = Node { process: target.process.clone(), core: target.core, io: target.io, temp: target.temp, age: target.age };
+    let corner = crate::held_out::corner_name(&node);
+    let name = format!("{}_{}", CELL, corner);
+    let views = request.build.join("views");
+    std::fs::create_dir_all(&views)?;
+    let tables_path = views.join(format!("{}.tables.json", name));
+    std::fs::write(&tables_path, serde_json::to_string_pretty(&derated.tables)?)?;
+
+    let mut written = derated.tables.clone();
+    if let Some(set) = request.written {
+        written.arcs.retain(|arc| {
+            set.arc.iter().any(|spec| {
+                spec.pin == arc.pin
+                    && spec.related_pin == arc.related_pin
+                    && spec.timing_type == arc.timing_type
+                    && spec.when == arc.when
+            })
+        });
+        written.capacitances.retain(|cap| set.capacitance.iter().any(|spec| spec.pin == cap.pin && spec.when == cap.when));
+        if written.arcs.len() != set.arc.len() {
+            bail!("the derate of {} yields {} of the {} arcs the view writes", name, written.arcs.len(), set.arc.len());
+        }
+    }
+    let kit = liberty::parse_file(&kit_liberty(&target.process)?)?;
+    let mut library = characterise::view::write_view(&kit, request.modes, &name, &written)?;
+    characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
+    let view = views.join(format!("{}.lib", name));
+    write_view_file(&library, &derated.tables.node, &view)?;
+
+    let netlist = request.build.join("netlist").join(format!("{}.sp", corner));
+    let source = std::fs::canonicalize(request.netlist)?;
+    if std::fs::canonicalize(&netlist).ok().as_deref() != Some(source.as_path()) {
+        std::fs::copy(&source, &netlist).with_context(|| format!("copying {} to {}", source.display(), netlist.display()))?;
+    }
+    Ok(ViewFiles { view, tables: tables_path, netlist })
 }
 
 #[cfg(test)]

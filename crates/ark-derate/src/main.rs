@@ -9,6 +9,8 @@ use characterise::pad::{Node, Pad};
 
 mod derate;
 mod extract;
+mod held_out;
+mod node_diff;
 mod point_check;
 mod reduction;
 mod signoff_config;
@@ -28,7 +30,8 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Prepare the netlist, characterise the sample node and write its view.
+    /// Prepare the netlist, characterise the sample node and write its view; with --held-out,
+    /// derate the held-out views in the same pool of workers.
     Run {
         /// Netlist to characterise: the kit's extracted layout, or the plain schematic for a quick run
         #[arg(long, value_enum, default_value = "extracted")]
@@ -42,12 +45,57 @@ enum Command {
         /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
         #[arg(long)]
         modes: Option<PathBuf>,
+        /// Held-out views to derate beside the sample node, such as tests/cases/held_out.toml
+        #[arg(long)]
+        held_out: Option<PathBuf>,
         /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
         /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
+    },
+    /// Derate the held-out views alone, without the sample node.
+    HeldOut {
+        /// Held-out views
+        #[arg(long, default_value = "tests/cases/held_out.toml")]
+        held_out: PathBuf,
+        /// ngspice's trtol at every view's nodes instead of the file's, for measuring its effect
+        #[arg(long)]
+        trtol: Option<f64>,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Worker threads, each running one single-threaded ngspice process
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Build folder for netlists, runs, the grid store and views
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Run each check point of the held-out views directly at the view's own point, against
+    /// the tables that `derate` computed for it, written into the view or not (5 percent or 2 ps).
+    HeldOutCheck {
+        /// Held-out views and their check points
+        #[arg(long, default_value = "tests/cases/held_out.toml")]
+        held_out: PathBuf,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Worker threads, each running one single-threaded ngspice process
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Build folder that the held-out views were written to
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Two grid-store folders of the same nodes side by side (such as two trtol values): the
+    /// largest relative difference of each arc kind and of the capacitances.
+    NodeDiff {
+        /// Store folder of the reference, such as build/grid/tt
+        first: PathBuf,
+        /// Store folder compared with it
+        second: PathBuf,
     },
     /// Extract the kit's pad layout with Magic, reduce it exactly and match it against the kit schematic in netgen.
     Extract {
@@ -170,6 +218,15 @@ enum Command {
         /// RELATED:PIN:TIMING_TYPE of the arc, such as OE_N:PAD:three_state_disable; the first arc by default
         #[arg(long)]
         arc: Option<String>,
+        /// Core supply of the direct runs (V); the embedded sample's by default
+        #[arg(long)]
+        core: Option<f64>,
+        /// I/O supply of the direct runs (V); the embedded sample's by default
+        #[arg(long)]
+        io: Option<f64>,
+        /// Temperature of the direct runs (C); the embedded sample's by default
+        #[arg(long)]
+        temp: Option<f64>,
         /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -438,7 +495,7 @@ pub fn kit_spice() -> Result<PathBuf> {
     Ok(pdk_root()?.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"))
 }
 
-fn kit_liberty(process: &str) -> Result<PathBuf> {
+pub(crate) fn kit_liberty(process: &str) -> Result<PathBuf> {
     let name = match process {
         "tt" => "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib",
         other => bail!("no kit header library is chosen for process {}", other),
@@ -514,7 +571,7 @@ fn characterise(
 
 /// One line on how a request's points ran: how many ran and were reused, how many took a
 /// retry, and the wall time against the process time spread over the workers.
-fn run_summary(stats: &characterise::run::RunStats) -> String {
+pub(crate) fn run_summary(stats: &characterise::run::RunStats) -> String {
     let spread = stats.process_seconds / stats.workers.max(1) as f64;
     let ratio = if spread > 0.0 { format!("{:.2}", stats.wall_seconds / spread) } else { "n/a (nothing ran)".to_string() };
     format!(
@@ -546,7 +603,7 @@ fn view(node_path: &Path, name: &str, modes: &Modes, output: &Path) -> Result<()
 }
 
 /// Writes a view with a header naming its generator, once it reads back.
-fn write_view_file(library: &liberty::ast::Group, node: &str, output: &Path) -> Result<()> {
+pub(crate) fn write_view_file(library: &liberty::ast::Group, node: &str, output: &Path) -> Result<()> {
     let command: Vec<String> = std::env::args().collect();
     let text = format!(
         "/* Generated by ark-derate {} from our own ngspice runs ({}). Do not edit; run\n   {}\n   again. */\n{}",
@@ -564,10 +621,96 @@ fn write_view_file(library: &liberty::ast::Group, node: &str, output: &Path) -> 
     Ok(())
 }
 
+/// The prepared schematic netlist that schematic nodes are characterised on, in `build/netlist/`.
+const SCHEMATIC: &str = "schematic.sp";
+
+/// Characterises the sample node and writes its view, and derates every held-out view beside
+/// it, all in one set of worker slots: the held-out nodes start at once, and the sample's
+/// points join them once its netlist is there (after Magic, for the extracted netlist).
+fn run_all(
+    sample: &Sample,
+    arcs: &ArcSet,
+    modes: &Modes,
+    views: &[held_out::LoadedView],
+    netlist: NetlistKind,
+    jobs: usize,
+    build: &Path,
+) -> Result<()> {
+    characterise::run::share_workers(jobs)?;
+    let wants_extracted = views.iter().any(|view| view.spec.netlist == "extracted");
+    let (sender, receiver) = std::sync::mpsc::channel::<std::result::Result<PathBuf, String>>();
+    std::thread::scope(|scope| -> Result<()> {
+        let held = (!views.is_empty()).then(|| scope.spawn(move || derate_held_out(views, modes, jobs, build, receiver)));
+        let sample_run = (|| -> Result<()> {
+            if netlist == NetlistKind::Extracted || wants_extracted {
+                let extracted = run_extract(None, build, false).and_then(|_| extract::matched_netlist(build));
+                let _ = sender.send(extracted.as_ref().map(PathBuf::clone).map_err(|error| format!("{:#}", error)));
+                extracted?;
+            }
+            drop(sender);
+            let node = characterise(sample, arcs, modes, jobs, build, netlist)?;
+            let output = build.join("views").join(format!("{}.lib", sample.name));
+            view(&node, &sample.name, modes, &output)
+        })();
+        let held_run = match held {
+            Some(handle) => handle.join().map_err(|_| anyhow::anyhow!("the held-out thread panicked"))?,
+            None => Ok(()),
+        };
+        match (sample_run, held_run) {
+            (Ok(()), Ok(())) => Ok(()),
+            (Err(error), Ok(())) => Err(error.context(format!("the view of {}", sample.name))),
+            (Ok(()), Err(error)) => Err(error.context("the held-out views")),
+            (Err(first), Err(second)) => {
+                eprintln!("the held-out views failed too: {:#}", second);
+                Err(first.context(format!("the view of {}", sample.name)))
+            }
+        }
+    })
+}
+
+/// Derates each held-out view on its own netlist kind, one view after another.
+fn derate_held_out(
+    views: &[held_out::LoadedView],
+    modes: &Modes,
+    jobs: usize,
+    build: &Path,
+    extracted: std::sync::mpsc::Receiver<std::result::Result<PathBuf, String>>,
+) -> Result<()> {
+    let mut matched: Option<PathBuf> = None;
+    for view in views {
+        let netlist = if view.spec.netlist == "extracted" {
+            if matched.is_none() {
+                let received = extracted.recv().context("no extraction was run for the held-out views")?;
+                matched = Some(received.map_err(|error| anyhow::anyhow!("the extraction failed: {}", error))?);
+            }
+            matched.clone().context("the extracted netlist")?
+        } else {
+            let path = build.join("netlist").join(SCHEMATIC);
+            prepare(&path)?;
+            path
+        };
+        let request = derate::ViewRequest {
+            target: view.target.clone(),
+            grid: &view.grid,
+            sample: &view.sample,
+            arcs: &view.arcs,
+            written: Some(&view.written),
+            modes,
+            netlist: &netlist,
+            numerics: characterise::decks::Numerics { trtol: view.spec.trtol, ..characterise::decks::Numerics::SIGNOFF },
+            jobs,
+            build,
+        };
+        let files = derate::derate_view(&request).with_context(|| format!("held-out view {}", view.spec.corner))?;
+        eprintln!("held-out view {}: derated tables in {}", files.view.display(), files.tables.display());
+    }
+    Ok(())
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { netlist, sample, arcs, modes, jobs, build } => {
+        Command::Run { netlist, sample, arcs, modes, held_out, jobs, build } => {
             let sample = match sample {
                 Some(path) => Sample::load(&path)?,
                 None => Sample::from_str(DEFAULT_SAMPLE)?,
@@ -580,12 +723,58 @@ fn main() -> Result<()> {
                 Some(path) => Modes::load(&path)?,
                 None => Modes::from_str(DEFAULT_MODES)?,
             };
-            if netlist == NetlistKind::Extracted {
-                run_extract(None, &build, false)?;
+            let views = match &held_out {
+                Some(path) => {
+                    let default_grid = characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?;
+                    held_out::load(path, &std::env::current_dir()?, &default_grid)?
+                }
+                None => Vec::new(),
+            };
+            run_all(&sample, &arcs, &modes, &views, netlist, jobs, &build)?;
+        }
+        Command::NodeDiff { first, second } => {
+            let found = node_diff::compare(&node_diff::read_store(&first)?, &node_diff::read_store(&second)?)?;
+            println!("{:<34} {:>9} {:>8}  {}", "arc kind", "diff %", "entries", "where");
+            for largest in &found {
+                println!("{:<34} {:>9.3} {:>8}  {}", largest.kind, 100.0 * largest.relative, largest.entries, largest.at);
             }
-            let node = characterise(&sample, &arcs, &modes, jobs, &build, netlist)?;
-            let output = build.join("views").join(format!("{}.lib", sample.name));
-            view(&node, &sample.name, &modes, &output)?;
+        }
+        Command::HeldOut { held_out, trtol, modes, jobs, build } => {
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let default_grid = characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?;
+            let mut views = held_out::load(&held_out, &std::env::current_dir()?, &default_grid)?;
+            if let Some(trtol) = trtol {
+                if !(trtol.is_finite() && trtol > 0.0) {
+                    bail!("trtol {} must be positive", trtol);
+                }
+                for view in &mut views {
+                    view.spec.trtol = trtol;
+                }
+            }
+            let (sender, receiver) = std::sync::mpsc::channel();
+            if views.iter().any(|view| view.spec.netlist == "extracted") {
+                let extracted = run_extract(None, &build, false).and_then(|_| extract::matched_netlist(&build));
+                sender.send(extracted.map_err(|error| format!("{:#}", error)))?;
+            }
+            drop(sender);
+            derate_held_out(&views, &modes, jobs, &build, receiver)?;
+        }
+        Command::HeldOutCheck { held_out, modes, jobs, build } => {
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let default_grid = characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?;
+            let views = held_out::load(&held_out, &std::env::current_dir()?, &default_grid)?;
+            let mut rows = Vec::new();
+            for view in &views {
+                rows.extend(held_out::direct_checks(view, &modes, jobs, &build)?);
+            }
+            point_check::print_and_judge(&rows)?;
+            println!("every checked table of {} held-out views within 5 percent or 2 ps of the direct runs", views.len());
         }
         Command::Extract { config, build, force } => run_extract(config.as_deref(), &build, force)?,
         Command::Prepare { output } => prepare(&output)?,
@@ -651,9 +840,12 @@ fn main() -> Result<()> {
             }
             report.require_pass()?;
         }
-        Command::PointCheck { view, netlist, points, arc, build } => {
+        Command::PointCheck { view, netlist, points, arc, core, io, temp, build } => {
             let points = points.iter().map(|text| point_check::parse_point(text)).collect::<Result<Vec<_>>>()?;
-            let sample = Sample::from_str(DEFAULT_SAMPLE)?;
+            let mut sample = Sample::from_str(DEFAULT_SAMPLE)?;
+            sample.core = core.unwrap_or(sample.core);
+            sample.io = io.unwrap_or(sample.io);
+            sample.temp = temp.unwrap_or(sample.temp);
             let arcs: ArcSet = toml::from_str(DEFAULT_ARCS).context("embedded arc set")?;
             let modes = Modes::from_str(DEFAULT_MODES)?;
             let rows = point_check::point_check(&view, &netlist, &sample, &arcs, arc.as_deref(), &modes, &points, &build)?;
@@ -744,21 +936,25 @@ fn main() -> Result<()> {
                     extract::matched_netlist(&build)?
                 }
                 NetlistKind::Schematic => {
-                    let path = build.join("netlist").join("schematic_derate.sp");
+                    let path = build.join("netlist").join(SCHEMATIC);
                     prepare(&path)?;
                     path
                 }
             };
-            let (pad, setup) = pad_and_setup(&target.process, &netlist, &build, jobs)?;
-            let derated = characterise::derate::derate(&pad, &modes, &arcs, &sample, &definition, &target, &setup, &build.join("grid"))?;
-            eprintln!("nodes characterised: {}; reused from the store: {}", derated.built.len(), derated.reused.len());
-            eprintln!("{}", run_summary(&derated.stats));
-            let name = format!("{}_{}", CELL, derated.tables.node.trim_end_matches("_0y"));
-            let output = build.join("views").join(format!("{}.lib", name));
-            let kit = liberty::parse_file(&kit_liberty(&target.process)?)?;
-            let mut library = characterise::view::write_view(&kit, &modes, &name, &derated.tables)?;
-            characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
-            write_view_file(&library, &derated.tables.node, &output)?;
+            let request = derate::ViewRequest {
+                target,
+                grid: &definition,
+                sample: &sample,
+                arcs: &arcs,
+                written: None,
+                modes: &modes,
+                netlist: &netlist,
+                numerics: characterise::decks::Numerics::SIGNOFF,
+                jobs,
+                build: &build,
+            };
+            let files = derate::derate_view(&request)?;
+            eprintln!("derated tables in {}; signoff's netlist {}", files.tables.display(), files.netlist.display());
         }
         Command::PendingCheck { path } => {
             let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;

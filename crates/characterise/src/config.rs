@@ -103,8 +103,9 @@ pub struct Grid {
 
 fn check_axes(label: &str, slews: &[f64], loads: &[f64]) -> Result<()> {
     for (name, axis) in [("slews", slews), ("loads", loads)] {
-        if axis.len() < 2 {
-            bail!("{}{} needs at least two points", label, name);
+        // One point is a table one row or column deep, such as PAD to IN at one slew.
+        if axis.is_empty() {
+            bail!("{}{} needs at least one point", label, name);
         }
         if axis.windows(2).any(|pair| pair[1] <= pair[0]) || axis[0] <= 0.0 {
             bail!("{}{} must be positive and strictly increasing", label, name);
@@ -211,7 +212,7 @@ impl Sample {
         Ok(sample)
     }
 
-    fn validate(&self) -> Result<()> {
+    pub fn validate(&self) -> Result<()> {
         check_axes("", &self.slews, &self.loads)?;
         for (name, grid) in &self.grids {
             check_axes(&format!("grid {} ", name), &grid.slews, &grid.loads)?;
@@ -272,10 +273,13 @@ mod tests {
     fn sample_axes_checked() {
         let base = "name='x'\nprocess='tt'\ncore=1.8\nio=3.3\ntemp=25.0\nage=0.0\n";
         assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0,8.0]\n", base)).is_ok());
-        assert!(Sample::from_str(&format!("{}slews=[0.1]\nloads=[2.0,4.0]\n", base)).is_err());
+        assert!(Sample::from_str(&format!("{}slews=[0.1]\nloads=[2.0,4.0]\n", base)).is_ok());
+        assert!(Sample::from_str(&format!("{}slews=[]\nloads=[2.0,4.0]\n", base)).is_err());
+        assert!(Sample::from_str(&format!("{}slews=[-0.1]\nloads=[2.0,4.0]\n", base)).is_err());
         assert!(Sample::from_str(&format!("{}slews=[0.1,0.1]\nloads=[2.0,4.0]\n", base)).is_err());
-        let gridded = format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n[grids.input]\nslews=[0.1,1.5]\nloads=[0.02]\n", base);
+        let gridded = format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n[grids.input]\nslews=[0.1,1.5]\nloads=[]\n", base);
         assert!(Sample::from_str(&gridded).is_err());
+        assert!(Sample::from_str(&gridded.replace("loads=[]", "loads=[0.2,0.02]")).is_err());
         let wrong_process = base.replace("'tt'", "'nokit'");
         assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n", wrong_process)).is_err());
     }

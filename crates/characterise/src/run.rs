@@ -550,8 +550,67 @@ impl Progress {
     }
 }
 
+/// Worker slots that every pool of the process draws on, once `share_workers` has set them:
+/// requests that run side by side in threads of one process (the kit point and the held-out
+/// views of `run --held-out`) then never run more ngspice processes at once than there are
+/// slots, and a slot that one request leaves free is taken by the other.
+struct Slots {
+    total: usize,
+    free: Mutex<usize>,
+    freed: std::sync::Condvar,
+}
+
+impl Slots {
+    fn new(total: usize) -> Slots {
+        Slots { total, free: Mutex::new(total), freed: std::sync::Condvar::new() }
+    }
+
+    /// Waits for a free slot and takes it. A poisoned lock takes no slot.
+    fn take(&self) -> Slot<'_> {
+        let Ok(mut free) = self.free.lock() else { return Slot(None) };
+        while *free == 0 {
+            free = match self.freed.wait(free) {
+                Ok(free) => free,
+                Err(_) => return Slot(None),
+            };
+        }
+        *free -= 1;
+        Slot(Some(self))
+    }
+}
+
+static SHARED_SLOTS: std::sync::OnceLock<Slots> = std::sync::OnceLock::new();
+
+/// Makes every later pool of this process share `count` worker slots. Fails when slots were
+/// already shared with another count.
+pub fn share_workers(count: usize) -> Result<()> {
+    if count == 0 {
+        bail!("the shared pool needs at least one worker");
+    }
+    let slots = SHARED_SLOTS.get_or_init(|| Slots::new(count));
+    if slots.total != count {
+        bail!("the shared pool already has {} workers", slots.total);
+    }
+    Ok(())
+}
+
+/// A taken slot, given back when dropped.
+struct Slot<'a>(Option<&'a Slots>);
+
+impl Drop for Slot<'_> {
+    fn drop(&mut self) {
+        if let Some(slots) = self.0 {
+            if let Ok(mut free) = slots.free.lock() {
+                *free += 1;
+                slots.freed.notify_one();
+            }
+        }
+    }
+}
+
 /// Runs jobs on a fixed pool of worker threads, one ngspice process each, taking them in
-/// the order given. The results come back in that order.
+/// the order given, each worker in a shared slot when slots are shared. The results come
+/// back in that order.
 pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
     let total = jobs.len();
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<std::collections::VecDeque<_>>()));
@@ -561,9 +620,11 @@ pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
         let queue = Arc::clone(&queue);
         let sender = sender.clone();
         handles.push(std::thread::spawn(move || loop {
+            let slot = SHARED_SLOTS.get().map(Slots::take);
             let next = queue.lock().map(|mut queue| queue.pop_front()).unwrap_or(None);
             let Some((index, job)) = next else { break };
             let result = run_job(&job);
+            drop(slot);
             if sender.send((index, job.tries.len(), result)).is_err() {
                 break;
             }
@@ -592,6 +653,35 @@ pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn shared_slots_cap_the_processes_of_two_pools() {
+        use std::sync::atomic::{AtomicUsize, Ordering};
+        let slots = Arc::new(Slots::new(2));
+        let running = Arc::new(AtomicUsize::new(0));
+        let most = Arc::new(AtomicUsize::new(0));
+        let threads: Vec<_> = (0..6)
+            .map(|_| {
+                let (slots, running, most) = (Arc::clone(&slots), Arc::clone(&running), Arc::clone(&most));
+                std::thread::spawn(move || {
+                    for _ in 0..3 {
+                        let _slot = slots.take();
+                        let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+                        most.fetch_max(now, Ordering::SeqCst);
+                        std::thread::sleep(std::time::Duration::from_millis(5));
+                        running.fetch_sub(1, Ordering::SeqCst);
+                    }
+                })
+            })
+            .collect();
+        for thread in threads {
+            thread.join().unwrap();
+        }
+        // six threads wanted a slot at once; two ran at a time, and every slot came back
+        assert_eq!(most.load(Ordering::SeqCst), 2);
+        assert_eq!(*slots.free.lock().unwrap(), 2);
+        assert!(share_workers(0).is_err());
+    }
 
     #[test]
     fn chunks_cover_every_item_once() {

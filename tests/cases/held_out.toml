@@ -1,0 +1,54 @@
+# Held-out views of CI. Each is derated to a point that no grid, stencil or refinement uses
+# and that lies off the default node lists on every axis it interpolates, written as
+# build/views/sky130_fd_io__top_gpiov2_{corner}.lib with its derated tables beside it
+# ({corner}.tables.json) and the netlist it was characterised on (build/netlist/{corner}.sp).
+# signoff judges it as a [[corner]] (config/signoff_views.toml), and `ark-derate
+# held-out-check` runs each check point directly at the view's own point. Paths are taken
+# from the repository root.
+
+# The fresh view interpolates core supply linearly over 1.60 and 1.80 V, and I/O supply by
+# PCHIP over 3.00, 3.30 and 3.60 V, at 100 C and 0 years: 6 nodes.
+[[view]]
+corner = "tt_100C_1v70_3v15"
+process = "tt"
+core = 1.70
+io = 3.15
+temp = 100.0
+age = 0.0
+netlist = "schematic"
+grid = "config/grid_ci.toml"
+arcs = ["config/arcs.toml", "config/arcs_missed.toml"]
+written = "config/arcs.toml"
+trtol = 0.15
+# OUT to PAD: 2 slews x 3 loads. Loads are total_output_net_capacitance and lie above the
+# schematic pad's own 0.61 pF.
+slews = [0.01, 1.5]
+loads = [2.4, 6.0, 15.6]
+
+[view.grids.enable]
+slews = [0.01, 1.5]
+loads = [2.4, 6.0, 15.6]
+
+[view.grids.disable]
+slews = [0.01, 1.5]
+loads = [2.4, 15.6]
+
+[view.grids.input]
+slews = [0.5]
+loads = [0.01, 0.2]
+
+# signoff simulates the written combinational arc; every other arc gets one point here.
+[[view.check]]
+arc = "OE_N:PAD:three_state_enable"
+slew = 1.5
+load = 6.0
+
+[[view.check]]
+arc = "OE_N:PAD:three_state_disable"
+slew = 1.5
+load = 15.6
+
+[[view.check]]
+arc = "PAD:IN:combinational"
+slew = 0.5
+load = 0.2
