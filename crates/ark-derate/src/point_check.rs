@@ -72,10 +72,11 @@ pub fn point_check(
 }
 
 pub fn print_and_judge(rows: &[PointRow]) -> Result<()> {
-    println!("{:<16} {:>6} {:>6} {:>10} {:>10} {:>8} {:>9}", "table", "slew", "load", "view", "ngspice", "diff %", "allowed");
+    let width = rows.iter().map(|row| row.table.len()).max().unwrap_or(0).max(16);
+    println!("{:<width$} {:>6} {:>6} {:>10} {:>10} {:>8} {:>9}", "table", "slew", "load", "view", "ngspice", "diff %", "allowed");
     for row in rows {
         println!(
-            "{:<16} {:>6} {:>6} {:>10.5} {:>10.5} {:>8.2} {:>9.5}{}",
+            "{:<width$} {:>6} {:>6} {:>10.5} {:>10.5} {:>8.2} {:>9.5}{}",
             row.table,
             row.slew,
             row.load,

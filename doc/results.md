@@ -73,6 +73,13 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-6core-2 | be0b8d5 | `taskset -c 2-7 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-2core-6 on cores 0 and 1 | 59 min 46 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 | ci-2core-6 | be0b8d5 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, beside ci-6core-2 | 95 min 3 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4) |
 | stub-models-1 | 1bbf613 with the stub library | one disable stand-in deck of `disable_standin` (4 measures) in ngspice with the kit's `libs.tech/combined` library and with `tests/cases/stub_models.lib`; then the four test suites of the stand-in pads on both | 9.99 s and 0.04 s, the same measures to the last figure printed; see "Stand-in pads without the kit's models" |
+| held-out-1 | cfb756b | `ark-derate held-out --jobs 4 --build build` (the held-out fresh view, trtol 0.15 as in `tests/cases/held_out.toml`), beside held-out-trtol1-1 | 30 min 38 s: 126 points in 66 processes, 7234 s of process time |
+| held-out-trtol1-1 | cfb756b | `ark-derate held-out --trtol 1 --jobs 4 --build /tmp/trtol1`, beside held-out-1 | 22 min 12 s: 126 points in 66 processes, 5140 s of process time |
+| trtol-diff-1 | cfb756b | `ark-derate node-diff build/grid/tt /tmp/trtol1/grid/tt` on the nodes of held-out-1 and held-out-trtol1-1 | under 1 s |
+| held-out-check-1 | cfb756b | `ark-derate held-out-check --build build --jobs 2` in a clone whose `build` is the folder of held-out-trtol1-1 | 1 min 53 s |
+| held-out-check-2 | cfb756b, with the table column widened | `ark-derate held-out-check --build build --jobs 4` on the view of held-out-1 | 2 min 9 s |
+| signoff-held-1 | cfb756b | `signoff run build/held_out_only.toml --only liberty,logic,arcs`, on a configuration that holds the held-out corner alone (signoff/gpiov2.toml less the kit corner, faults and samples), on the view of held-out-1 | about 17 minutes: `liberty` 7 of 7, `logic` 3 of 3, `arcs` 13 of 15 (897 s) |
+| point-held-1 | cfb756b, with the table column widened | `ark-derate point-check --view <held-out view> --netlist build/netlist/tt_100C_1v70_3v15.sp --core 1.70 --io 3.15 --temp 100 --point 0.01:6.0 --point 0.755:10.8` | 55 s |
 | ci-8core-10 | f66be66 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but several `cargo build` and unit-test compiles of the next change and a 25-second one-worker smoke run in its first 15 minutes | 53 min 40 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 
 
@@ -226,6 +233,91 @@ Both runs were made side by side on clean clones of be0b8d5, so neither had the 
 | whole `.ci/run` | 59 min 46 s | 95 min 3 s |
 
 On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
+
+## Held-out fresh view (held-out-1, held-out-trtol1-1, trtol-diff-1, held-out-check-1, held-out-check-2, signoff-held-1)
+
+The held-out fresh view of `tests/cases/held_out.toml` is derated to tt 100 C 1.70/3.15 V from the 6 nodes of `config/grid_ci.toml` at 100 C (core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V) on the schematic netlist. Each node holds `OUT` to `PAD` and the enable arc at 2 slews x 3 loads, disable at 2 x 2, `PAD` to `IN` at 1 x 2, and the capacitances of `OUT`, `OE_N` and `PAD`: 18 timing points and 3 capacitances, 126 points in all.
+
+### trtol 1 against signoff's tolerances (trtol-diff-1)
+
+The same 6 nodes were characterised at signoff's tolerances (reltol 1e-3, trtol 0.15; held-out-1) and at trtol 1 (held-out-trtol1-1), side by side on 4 workers each. The largest difference of trtol 1 from trtol 0.15 over every node, table and entry:
+
+| Arc kind | Entries | Largest difference | Where |
+|---|---|---|---|
+| `OUT` to `PAD` | 144 | +0.86 percent | 1.80/3.00 V, `fall_transition`, 0.01 ns, 6.0 pF |
+| `OE_N` to `PAD` enable | 144 | +0.78 percent | 1.60/3.60 V, `rise_transition`, 1.5 ns, 15.6 pF |
+| `OE_N` to `PAD` disable | 48 | +1.11 percent | 1.60/3.60 V, `cell_rise`, 0.01 ns, 15.6 pF |
+| `PAD` to `IN` | 48 | +3.94 percent | 1.60/3.30 V, `rise_transition`, 0.5 ns, 0.01 pF |
+| capacitances | 36 | -3.58 percent | 1.60/3.30 V, `OUT` fall |
+
+Process time by arc kind (a process's log time less its deck's, summed; both runs shared the 8 cores):
+
+| Arc kind | trtol 0.15 | trtol 1 |
+|---|---|---|
+| `OUT` to `PAD` (36 points) | 1500 s | 1034 s |
+| enable (36) | 2991 s | 1986 s |
+| disable (24) | 1318 s | 1113 s |
+| `PAD` to `IN` (12) | 337 s | 199 s |
+| capacitances (18) | 1081 s | 801 s |
+| all | 7234 s | 5140 s |
+
+trtol 1 saved 29 percent of the process time here, not the 48 percent of the architecture's single-point probe, and it moved `PAD` to `IN` and the capacitances by up to 3.9 and 3.6 percent. At the view's own point the `PAD` to `IN` transitions then missed the direct runs (at signoff's tolerances) by 2.80 and 1.87 percent (held-out-check-1), where the view made at signoff's tolerances missed by 1.13 and 1.34 percent (held-out-check-2): trtol 1 takes more than half of the 5 percent bound from the check's margin at one arc kind. The held-out nodes therefore keep signoff's tolerances (`trtol = 0.15` in `tests/cases/held_out.toml`).
+
+### Direct runs at the view's point (held-out-check-2)
+
+`ark-derate held-out-check` ran one point of each arc that signoff does not simulate directly at 1.70/3.15 V, 100 C, on `build/netlist/tt_100C_1v70_3v15.sp` at signoff's tolerances, with the pad's capacitance measured there, against the derated tables of held-out-1 (`build/views/sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15.tables.json`); disable and `PAD` to `IN` are not in the written view.
+
+| Arc, table | Slew (ns) | Load (pF) | Derated (ns) | ngspice (ns) | Difference |
+|---|---|---|---|---|---|
+| enable `cell_fall` | 1.5 | 6.0 | 4.29891 | 4.28924 | +0.23 percent |
+| enable `cell_rise` | 1.5 | 6.0 | 3.95789 | 3.94875 | +0.23 percent |
+| enable `fall_transition` | 1.5 | 6.0 | 1.36215 | 1.36169 | +0.03 percent |
+| enable `rise_transition` | 1.5 | 6.0 | 1.28357 | 1.28483 | -0.10 percent |
+| disable `cell_fall` | 1.5 | 15.6 | 1.83609 | 1.82889 | +0.39 percent |
+| disable `cell_rise` | 1.5 | 15.6 | 2.07795 | 2.06800 | +0.48 percent |
+| `PAD` to `IN` `cell_fall` | 0.5 | 0.2 | 1.36957 | 1.36136 | +0.60 percent |
+| `PAD` to `IN` `cell_rise` | 0.5 | 0.2 | 1.23924 | 1.23414 | +0.41 percent |
+| `PAD` to `IN` `fall_transition` | 0.5 | 0.2 | 0.20083 | 0.19857 | +1.13 percent |
+| `PAD` to `IN` `rise_transition` | 0.5 | 0.2 | 0.21062 | 0.20783 | +1.34 percent |
+
+Every table lies within the 5 percent or 2 ps bound; the largest difference is 1.34 percent.
+
+### signoff at the held-out corner (signoff-held-1, point-held-1)
+
+signoff judged the view of held-out-1 on the schematic netlist that its nodes ran on (`build/netlist/tt_100C_1v70_3v15.sp`), as a corner of a configuration that holds it alone. `liberty` passed 7 of 7 items and `logic` 3 of 3; `arcs` passed 13 of 15. Its items, with the gap of the table from signoff's own ngspice run (negative where the table is faster):
+
+| Item (`OUT` to `PAD`) | Slew (ps) | Load (fF) | Table (ps) | signoff's ngspice (ps) | Gap | Verdict |
+|---|---|---|---|---|---|---|
+| delay rise | 10 | 6000 | 3490.7 | 3555.7 | -1.83 percent | pass |
+| slew rise | 10 | 6000 | 1242.4 | 1280.1 | -2.94 percent | pass |
+| delay rise between | 755 | 10800 | 4086.4 | 4216.7 | -3.09 percent | pass |
+| slew rise between | 755 | 10800 | 1745.7 | 1742.7 | +0.17 percent | pass |
+| delay rise bend 1 | 10 | 2400 | 2917.9 | 3055.1 | -4.49 percent | pass |
+| slew rise bend 1 | 10 | 2400 | 1080.6 | 1127.2 | -4.13 percent | pass |
+| delay rise bend 2 | 10 | 6000 | 3490.7 | 3555.7 | -1.83 percent | pass |
+| slew rise bend 2 | 10 | 6000 | 1242.4 | 1280.1 | -2.94 percent | pass |
+| delay rise bend 3 | 10 | 15600 | 4394.4 | 4443.1 | -1.10 percent | pass |
+| slew rise bend 3 | 10 | 15600 | 2249.0 | 2324.9 | -3.27 percent | pass |
+| delay fall | 10 | 6000 | 3540.2 | 3631.9 | -2.53 percent | pass |
+| slew fall | 10 | 6000 | 1335.7 | 1420.2 | -5.95 percent | miss |
+| delay fall between | 755 | 10800 | 4400.0 | 4544.6 | -3.18 percent | pass |
+| slew fall between | 755 | 10800 | 2065.0 | 2197.2 | -6.02 percent | miss |
+| capacitance of `OUT` | | | 11.37 fF | 11.39 to 11.40 fF | | pass |
+
+signoff's decks put the whole load index on `PAD` as the external capacitor (`alter cload_pad = 6e-12` at 6000 fF in its `arcs1-0.sp`), while our tables, OpenSTA and the kit count the pad's own capacitance (0.616 pF in this view) in the index, so every signoff run here sees 0.6 pF more than the table's load and every gap is negative but one. The same two points run directly with the pad's capacitance in the index (point-held-1):
+
+| Table | Slew (ns) | Load (pF) | View (ns) | ngspice (ns) | Difference |
+|---|---|---|---|---|---|
+| `cell_fall` | 0.01 | 6.0 | 3.54021 | 3.53657 | +0.10 percent |
+| `cell_rise` | 0.01 | 6.0 | 3.49071 | 3.48750 | +0.09 percent |
+| `fall_transition` | 0.01 | 6.0 | 1.33565 | 1.33540 | +0.02 percent |
+| `rise_transition` | 0.01 | 6.0 | 1.24242 | 1.24338 | -0.08 percent |
+| `cell_fall` | 0.755 | 10.8 | 4.40001 | 4.45512 | -1.24 percent |
+| `cell_rise` | 0.755 | 10.8 | 4.08639 | 4.16086 | -1.79 percent |
+| `fall_transition` | 0.755 | 10.8 | 2.06505 | 2.09815 | -1.58 percent |
+| `rise_transition` | 0.755 | 10.8 | 1.74569 | 1.67505 | +4.22 percent |
+
+Both missed items pass by this convention, the grid point by 0.02 percent, so each stands in `signoff/pending` as a `tool:` row of its own, and `.ci/run` runs these two points with `ark-derate point-check` at the held-out corner, which gates CI. The rise slew between points is 4.22 percent off by our convention: linear interpolation between 6.0 and 15.6 pF leaves it inside the bound with 0.78 percent to spare.
 
 ## Stand-in pads without the kit's models (stub-models-1)
 
