@@ -140,14 +140,7 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
 
     let mut written = derated.tables.clone();
     if let Some(set) = request.written {
-        written.arcs.retain(|arc| {
-            set.arc.iter().any(|spec| {
-                spec.pin == arc.pin
-                    && spec.related_pin == arc.related_pin
-                    && spec.timing_type == arc.timing_type
-                    && spec.when == arc.when
-            })
-        });
+        written.arcs.retain(|arc| set.arc.iter().any(|spec| arc.is_of(spec)));
         written.capacitances.retain(|cap| set.capacitance.iter().any(|spec| spec.pin == cap.pin && spec.when == cap.when));
         if written.arcs.len() != set.arc.len() {
             bail!("the derate of {} yields {} of the {} arcs the view writes", name, written.arcs.len(), set.arc.len());

@@ -242,12 +242,7 @@ pub fn derated_tables(tables: &NodeTables, arc: &ArcSpec) -> Result<BTreeMap<Str
     let found = tables
         .arcs
         .iter()
-        .find(|other| {
-            other.pin == arc.pin
-                && other.related_pin == arc.related_pin
-                && other.timing_type == arc.timing_type
-                && other.when == arc.when
-        })
+        .find(|other| other.is_of(arc))
         .with_context(|| format!("the derate of {} yields no {} table", tables.node, arc_name(arc)))?;
     let mut result = BTreeMap::new();
     for kind in table_kinds(&arc.timing_type)? {

@@ -79,12 +79,7 @@ pub fn compare(first: &BTreeMap<String, NodeTables>, second: &BTreeMap<String, N
             let twin = other
                 .arcs
                 .iter()
-                .find(|twin| {
-                    twin.pin == arc.pin
-                        && twin.related_pin == arc.related_pin
-                        && twin.timing_type == arc.timing_type
-                        && twin.when == arc.when
-                })
+                .find(|twin| twin.same_arc(arc))
                 .with_context(|| format!("node {} of the second store has no {}", name, kind))?;
             if twin.index_1 != arc.index_1 || twin.index_2 != arc.index_2 || twin.tables.len() != arc.tables.len() {
                 bail!("{} at node {} has other indexes or tables in the two stores", kind, name);

@@ -93,13 +93,6 @@ pub fn derate(
     Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats })
 }
 
-fn same_arc(one: &ArcTables, other: &ArcTables) -> bool {
-    one.pin == other.pin
-        && one.related_pin == other.related_pin
-        && one.timing_type == other.timing_type
-        && one.when == other.when
-}
-
 /// Every entry of every table and capacitance at the target, from the stencil's nodes.
 pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<String, NodeTables>) -> Result<NodeTables> {
     let first = stencil.nodes().first().map(Node::name).context("the stencil has no node")?;
@@ -119,7 +112,7 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
                         let other = node_of(node)?
                             .arcs
                             .iter()
-                            .find(|other| same_arc(arc, other))
+                            .find(|other| arc.same_arc(other))
                             .with_context(|| format!("{} to {} is missing", arc.related_pin, arc.pin))?;
                         if other.index_1 != arc.index_1 || other.index_2 != arc.index_2 {
                             bail!("{} to {} has another index", arc.related_pin, arc.pin);

@@ -42,6 +42,24 @@ pub struct ArcTables {
     pub tables: BTreeMap<String, Vec<Vec<f64>>>,
 }
 
+impl ArcTables {
+    /// Whether these tables belong to the arc of `spec`: the same pins, timing type and `when`.
+    pub fn is_of(&self, spec: &ArcSpec) -> bool {
+        self.pin == spec.pin
+            && self.related_pin == spec.related_pin
+            && self.timing_type == spec.timing_type
+            && self.when == spec.when
+    }
+
+    /// Whether two table sets belong to the same arc.
+    pub fn same_arc(&self, other: &ArcTables) -> bool {
+        self.pin == other.pin
+            && self.related_pin == other.related_pin
+            && self.timing_type == other.timing_type
+            && self.when == other.when
+    }
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PinCapacitance {
     pub pin: String,
