@@ -30,35 +30,52 @@ fn pdk() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("sky130A")
 }
 
+/// The RC pad, its kit header, the OUT to PAD arc and a run setup in a folder of its own.
+struct Rc {
+    kit: liberty::ast::Group,
+    work: PathBuf,
+    netlist: PathBuf,
+    pad: Pad,
+    modes: Modes,
+    arcs: ArcSet,
+    sample: Sample,
+    setup: Setup,
+}
+
+impl Rc {
+    fn new(name: &str) -> Rc {
+        let kit_lib = pdk().join("libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib");
+        let kit = liberty::parse_file(&kit_lib).unwrap();
+        let header = liberty::header_facts(&kit).unwrap();
+        let work = std::env::temp_dir().join(format!("ark_derate_rc_{}_{}", name, std::process::id()));
+        std::fs::create_dir_all(&work).unwrap();
+        // a copy of the netlist, which a derate may change at the same path
+        let netlist = work.join("rc_pad.sp");
+        std::fs::copy(root().join("tests/cases/rc_pad.sp"), &netlist).unwrap();
+        let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(&netlist).unwrap(), CELL).unwrap();
+        let modes = Modes::load(&root().join("config/gpiov2_modes.toml")).unwrap();
+        let mut arcs = ArcSet::load(&root().join("config/arcs.toml")).unwrap();
+        arcs.arc.retain(|arc| arc.related_pin == "OUT");
+        arcs.capacitance.retain(|cap| cap.pin == "OUT" || cap.pin == "PAD");
+        let setup = Setup {
+            models: root().join("tests/cases/stub_models.lib"),
+            netlist: netlist.clone(),
+            runs: work.join("runs"),
+            jobs: 2,
+            numerics: Numerics::SIGNOFF,
+        };
+        Rc { kit, work, netlist, pad, modes, arcs, sample: Sample::from_str(SAMPLE).unwrap(), setup }
+    }
+}
+
 /// A derate of the RC pad between two core-supply nodes, the same again from the store, a
 /// target beyond the grid from the same nodes, and a derate after the netlist changed at the
 /// same path.
 #[test]
 fn derate_builds_reuses_and_rebuilds() {
-    let kit_lib = pdk().join("libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib");
-    let kit = liberty::parse_file(&kit_lib).unwrap();
-    let header = liberty::header_facts(&kit).unwrap();
-    let work = std::env::temp_dir().join(format!("ark_derate_rc_{}", std::process::id()));
-    std::fs::create_dir_all(&work).unwrap();
-    // a copy of the netlist, which the last derate changes at the same path
-    let netlist = work.join("rc_pad.sp");
-    std::fs::copy(root().join("tests/cases/rc_pad.sp"), &netlist).unwrap();
-    let pad = Pad::from_kit(&kit, header, &std::fs::read_to_string(&netlist).unwrap(), CELL).unwrap();
-    let modes = Modes::load(&root().join("config/gpiov2_modes.toml")).unwrap();
-    let mut arcs = ArcSet::load(&root().join("config/arcs.toml")).unwrap();
-    arcs.arc.retain(|arc| arc.related_pin == "OUT");
-    arcs.capacitance.retain(|cap| cap.pin == "OUT" || cap.pin == "PAD");
-    let sample = Sample::from_str(SAMPLE).unwrap();
+    let Rc { kit, work, netlist, pad, modes, arcs, sample, setup } = Rc::new("builds");
     let grid = GridDefinition::from_str(GRID).unwrap();
     let target = Target { process: "tt".into(), core: 1.70, io: 3.30, temp: 25.0, age: 0.0 };
-
-    let setup = Setup {
-        models: root().join("tests/cases/stub_models.lib"),
-        netlist: netlist.clone(),
-        runs: work.join("runs"),
-        jobs: 2,
-        numerics: Numerics::SIGNOFF,
-    };
     let store = work.join("grid");
 
     // FIRST DERATE
@@ -129,4 +146,30 @@ fn derate_builds_reuses_and_rebuilds() {
     assert_eq!(third.stats.run, first.stats.run);
 
     std::fs::remove_dir_all(&work).unwrap();
+}
+
+/// The RC pad's up switch closes above 0.9 V on OUT, so at a core supply of 0.80 V its pad
+/// never rises and that node fails. The derate fails naming it, and the node that passed is
+/// stored, so that the next derate rebuilds only the failed one.
+///
+/// A listed miss (signoff/pending, ark:derate:failed_capacitance): at 0.80 V the driver does
+/// not turn off either, so the PAD capacitance comes out negative, and characterise_nodes
+/// stops the whole request there, before any node is stored.
+#[test]
+#[ignore = "listed miss ark:derate:failed_capacitance in signoff/pending"]
+fn a_failed_node_leaves_the_passed_node_stored() {
+    let rc = Rc::new("failed");
+    let grid = GridDefinition::from_str("core = [0.8, 1.8]\nio = [3.3]\ntemp = [25.0]\nage = [0.0]\n").unwrap();
+    let target = Target { process: "tt".into(), core: 1.30, io: 3.30, temp: 25.0, age: 0.0 };
+    let store = rc.work.join("grid");
+    let error = derate(&rc.pad, &rc.modes, &rc.arcs, &rc.sample, &grid, &target, &rc.setup, &store).err().unwrap();
+    let text = format!("{:#}", error);
+    assert!(text.contains("node tt_025C_0v80_3v30_0y has") && !text.contains("tt_025C_1v80_3v30_0y has"), "{}", text);
+    let stored = |core: f64| {
+        let node = Node { process: "tt".into(), core, io: 3.3, temp: 25.0, age: 0.0 };
+        store.join("tt").join(format!("{}.json", node.name())).exists()
+    };
+    assert!(stored(1.8), "the node that passed is stored");
+    assert!(!stored(0.8), "the failed node is not stored");
+    std::fs::remove_dir_all(&rc.work).unwrap();
 }
