@@ -29,7 +29,7 @@ An enable deck starts with the driver on and `PAD` at a rail, disables it, moves
 
 ## Runs
 
-Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed.
+Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, and all their pools draw on one set of `--jobs` worker slots, so no more ngspice processes run at once than there are slots, and a slot that one request leaves free goes to the other. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed.
 
 ## Tools the project needs
 
