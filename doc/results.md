@@ -82,7 +82,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | point-held-1 | cfb756b, with the table column widened | `ark-derate point-check --view <held-out view> --netlist build/netlist/tt_100C_1v70_3v15.sp --core 1.70 --io 3.15 --temp 100 --point 0.01:6.0 --point 0.755:10.8` | 55 s |
 | ci-8core-10 | f66be66 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but several `cargo build` and unit-test compiles of the next change and a 25-second one-worker smoke run in its first 15 minutes | 53 min 40 s, `SIGNOFF OPEN` (`arcs` 6 of 9 under their three `tool:` rows, `faults` 4 of 4), 411 tests with no failure |
 | ci-8core-11 | a0b5d78 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the held-out fresh view; a `nice -n 19` compile and unit tests of 6c0558b on 2 jobs went beside its signoff phase for about 2 minutes | 53 min 15 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), 422 tests with no failure, every direct-run check passed |
-| ci-2core-7 | 6c0558b | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the held-out fresh view; light work pinned to the other cores beside it | CI2_RESULT |
+| ci-2core-7 | 6c0558b | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the held-out fresh view; light work pinned to the other cores beside it | 122 min 54 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), 422 tests with no failure, every direct-run check passed |
 
 
 ## Input and enable arcs at the kit point
@@ -327,14 +327,14 @@ Both missed items pass by this convention, the grid point by 0.02 percent, so ea
 
 | Part | ci-8core-11 | ci-2core-7 |
 |---|---|---|
-| build | 43 s | CI2_BUILD |
-| tests beside the characterisation | 2 min 11 s | CI2_TESTS |
-| characterisation: kit point (23 points) and held-out view (126 points), with Magic | 22 min 6 s after the build; kit point 2612 s of process time, held-out view 7426 s | CI2_CHAR |
-| our checks that need no simulation | 5 s | CI2_CHECKS |
-| signoff, with the direct-run checks beside it | 30 min 21 s: `logic` 202 s, `arcs` 1705 s, `faults` 113 s | CI2_SIGNOFF |
-| whole `.ci/run` | 53 min 15 s | CI2_WHOLE |
+| build | 43 s | 2 min 22 s |
+| tests beside the characterisation | 2 min 11 s | 6 min 2 s |
+| characterisation: kit point (23 points) and held-out view (126 points), with Magic | 22 min 6 s after the build; kit point 2612 s of process time, held-out view 7426 s | 70 min 24 s after the build; kit point 2189 s of process time, held-out view 6198 s |
+| our checks that need no simulation | 5 s | 5 s |
+| signoff, with the direct-run checks beside it | 30 min 21 s: `logic` 202 s, `arcs` 1705 s, `faults` 113 s | 50 min 3 s: `logic` 942 s, `arcs` 2614 s, `faults` 383 s |
+| whole `.ci/run` | 53 min 15 s | 122 min 54 s |
 
-signoff's items at the held-out corner in ci-8core-11 are those of signoff-held-1, and at the kit corner those of signoff-arcs-4; the held-out direct-run checks gave the figures of held-out-check-2 and point-held-1 to the last digit printed. The kit-point checks passed: the timed path to `PAD` within -0.32 percent (rise) and +0.00 percent (fall), `OUT` to `PAD` at 0.5 ns, 15.6 pF and 1.0 ns, 3.2 pF within 1.89 percent, and the enable arc at 0.01 ns, 8.0 pF and 0.75 ns, 5.2 pF within 1.98 percent. The characterisation used the workers to within 5 percent: 10038 s of process time in 1326 s on 8 slots. The tests took 2 min 11 s, where ci-8core-10 took 10 min 17 s with the stand-in pads on the kit's models (stub-models-1), and signoff's `faults` took 113 s against 317 s, because their commands run those tests. CI stays under 60 minutes on 8 cores but not under the 50-minute aim: after the characterisation, signoff's `arcs` at the kit corner runs about 28 minutes on one core while the others wait.
+signoff's items at the held-out corner in ci-8core-11 are those of signoff-held-1, and at the kit corner those of signoff-arcs-4; the held-out direct-run checks gave the figures of held-out-check-2 and point-held-1 to the last digit printed. The kit-point checks passed: the timed path to `PAD` within -0.32 percent (rise) and +0.00 percent (fall), `OUT` to `PAD` at 0.5 ns, 15.6 pF and 1.0 ns, 3.2 pF within 1.89 percent, and the enable arc at 0.01 ns, 8.0 pF and 0.75 ns, 5.2 pF within 1.98 percent. The characterisation used the workers to within 5 percent: 10038 s of process time in 1326 s on 8 slots. The tests took 2 min 11 s, where ci-8core-10 took 10 min 17 s with the stand-in pads on the kit's models (stub-models-1), and signoff's `faults` took 113 s against 317 s, because their commands run those tests. CI stays under 60 minutes on 8 cores but not under the 50-minute aim: after the characterisation, signoff's `arcs` at the kit corner runs about 28 minutes on one core while the others wait. On 2 cores CI took 122 min 54 s, over the 100-minute bound and the 120-minute hard limit: the characterisation alone fills 70 minutes of both cores (8387 s of process time in 4224 s), and signoff 50 minutes, of which `arcs` 2614 s. The held-out view's 126 points cost 6198 s of process time there; trtol 1 would save about 29 percent of that (trtol-diff-1) and was not taken. `ark:budget:ci_two_cores` carries the figure.
 
 ## Stand-in pads without the kit's models (stub-models-1)
 
