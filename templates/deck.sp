@@ -1,5 +1,5 @@
 * ark-derate batch {batch}
-.lib {models} {corner}
+{models}
 .include {netlist}
 .option klu method=gear reltol={reltol} trtol={trtol} seed=1
 * Metal islands of an extracted layout couple only; rshunt gives them a DC path.

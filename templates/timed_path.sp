@@ -1,5 +1,5 @@
 * ark-derate timed path sky130_fd_sc_hd__buf_4 to sky130_fd_io__top_gpiov2 OUT to PAD to IN
-.lib {models} {corner}
+{models}
 .include {cell_netlist}
 .include {pad_netlist}
 .option klu method=gear reltol=1e-3 trtol=0.15 seed=1

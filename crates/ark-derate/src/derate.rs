@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -92,6 +93,8 @@ pub struct ViewRequest<'a> {
     /// The netlist the nodes are characterised on.
     pub netlist: &'a Path,
     pub numerics: Numerics,
+    /// trtol of the timing points of some timing types, where it differs from `numerics`.
+    pub trtol_by_type: BTreeMap<String, f64>,
     pub jobs: usize,
     pub build: &'a Path,
 }
@@ -111,6 +114,7 @@ pub struct ViewFiles {
 pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let (pad, mut setup) = pad_and_setup(&request.target.process, request.netlist, request.build, request.jobs)?;
     setup.numerics = request.numerics;
+    setup.trtol_by_type = request.trtol_by_type.clone();
     let derated = characterise::derate::derate(
         &pad,
         request.modes,

@@ -44,6 +44,9 @@ pub struct HeldOutView {
     pub written: PathBuf,
     /// ngspice's trtol at the view's nodes (reltol and the step stay signoff's).
     pub trtol: f64,
+    /// trtol of the timing points of some timing types at the view's nodes, in place of `trtol`.
+    #[serde(default)]
+    pub trtol_by_type: BTreeMap<String, f64>,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     #[serde(default)]
@@ -123,6 +126,11 @@ fn load_view(spec: HeldOutView, root: &Path, default_grid: &GridDefinition) -> R
     if !(spec.trtol.is_finite() && spec.trtol > 0.0) {
         bail!("trtol {} must be positive", spec.trtol);
     }
+    for (timing_type, trtol) in &spec.trtol_by_type {
+        if !(trtol.is_finite() && *trtol > 0.0) {
+            bail!("trtol {} of {} must be positive", trtol, timing_type);
+        }
+    }
     let resolve = |path: &Path| if path.is_absolute() { path.to_path_buf() } else { root.join(path) };
     let grid = GridDefinition::load(&resolve(&spec.grid))?;
     off_every_list(&grid, default_grid, &target)?;
@@ -182,6 +190,19 @@ fn load_view(spec: HeldOutView, root: &Path, default_grid: &GridDefinition) -> R
         let (slews, loads) = sample.axes(arc)?;
         if !slews.contains(&point.slew) || !loads.contains(&point.load) {
             bail!("check point {}:{} of {} is not an index point of its table", point.slew, point.load, point.arc);
+        }
+    }
+    // A timing type at another trtol is taken only where its own direct-run points, at
+    // signoff's tolerances, judge every arc of it.
+    for timing_type in spec.trtol_by_type.keys() {
+        let of_type: Vec<&ArcSpec> = arcs.arc.iter().filter(|arc| &arc.timing_type == timing_type).collect();
+        if of_type.is_empty() {
+            bail!("trtol is given for timing type {}, which no arc of the view has", timing_type);
+        }
+        for arc in of_type {
+            if !spec.check.iter().any(|point| point.arc == arc_name(arc)) {
+                bail!("arc {} has its own trtol and no check point", arc.label());
+            }
         }
     }
     Ok(LoadedView { spec, target, grid, sample, arcs, written })
@@ -375,6 +396,7 @@ mod tests {
         assert_eq!(view.arcs.arc.len(), 4);
         assert_eq!(view.written.arc.len(), 2);
         assert_eq!(view.checks().unwrap().len(), 3);
+        assert_eq!(view.spec.trtol_by_type.len(), 2);
     }
 
     #[test]
@@ -388,6 +410,11 @@ mod tests {
             ("[[view]]", "[[views]]"),
             ("arc = \"OE_N:PAD:three_state_disable\"", "arc = \"OE_N:PAD:three_state\""),
             ("config/grid_ci.toml", "config/no_grid.toml"),
+            ("three_state_enable = 1.0", "three_state_enable = -1.0"),
+            ("three_state_enable = 1.0", "three_state_enable = nan"),
+            ("three_state_enable = 1.0", "three_state_gate = 1.0"),
+            // OUT to PAD is simulated by signoff and has no check point of ours
+            ("three_state_enable = 1.0", "combinational = 1.0"),
         ] {
             assert!(FILE.contains(from), "{}", from);
             assert!(parse(&FILE.replacen(from, to, 1), &root(), &grid).is_err(), "{} -> {}", from, to);

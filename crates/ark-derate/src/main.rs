@@ -528,6 +528,7 @@ pub fn pad_and_setup(process: &str, netlist: &Path, build: &Path, jobs: usize) -
         runs: build.join("runs"),
         jobs,
         numerics: characterise::decks::Numerics::SIGNOFF,
+        trtol_by_type: std::collections::BTreeMap::new(),
     };
     Ok((pad, setup))
 }
@@ -698,6 +699,7 @@ fn derate_held_out(
             modes,
             netlist: &netlist,
             numerics: characterise::decks::Numerics { trtol: view.spec.trtol, ..characterise::decks::Numerics::SIGNOFF },
+            trtol_by_type: view.spec.trtol_by_type.clone(),
             jobs,
             build,
         };
@@ -752,6 +754,7 @@ fn main() -> Result<()> {
                 }
                 for view in &mut views {
                     view.spec.trtol = trtol;
+                    view.spec.trtol_by_type.clear();
                 }
             }
             let (sender, receiver) = std::sync::mpsc::channel();
@@ -950,6 +953,7 @@ fn main() -> Result<()> {
                 modes: &modes,
                 netlist: &netlist,
                 numerics: characterise::decks::Numerics::SIGNOFF,
+                trtol_by_type: std::collections::BTreeMap::new(),
                 jobs,
                 build: &build,
             };

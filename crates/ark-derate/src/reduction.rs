@@ -102,6 +102,7 @@ fn setup_for(netlist: &Path, runs: PathBuf, numerics: Numerics) -> Result<Setup>
         runs,
         jobs: 1,
         numerics,
+        trtol_by_type: BTreeMap::new(),
     })
 }
 

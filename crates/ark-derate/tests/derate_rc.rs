@@ -63,6 +63,7 @@ impl Rc {
             runs: work.join("runs"),
             jobs: 2,
             numerics: Numerics::SIGNOFF,
+            trtol_by_type: Default::default(),
         };
         Rc { kit, work, netlist, pad, modes, arcs, sample: Sample::from_str(SAMPLE).unwrap(), setup }
     }

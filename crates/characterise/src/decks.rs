@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
@@ -118,8 +119,11 @@ pub fn window_share(node: &Node) -> Result<f64> {
 /// What a deck needs besides its points.
 pub struct DeckContext<'a> {
     pub numerics: Numerics,
+    /// trtol of the timing points of some timing types, where it differs from `numerics`.
+    pub trtol_by_type: BTreeMap<String, f64>,
     pub pad: &'a Pad,
     pub modes: &'a Modes,
+    /// Model library; each deck holds the lines of its process section (`spice::library::section`).
     pub models: String,
     pub netlist: String,
     /// PAD capacitance by node name, in farads; loads of PAD arcs subtract it.
@@ -525,12 +529,11 @@ impl<'a> DeckContext<'a> {
         let ports: Vec<String> = self.pad.ports.iter().map(|port| net(port)).collect();
         let values = fields(&[
             ("batch", batch.to_string()),
-            ("models", self.models.clone()),
-            ("corner", first.node.process.clone()),
+            ("models", spice::library::section(Path::new(&self.models), &first.node.process)?),
             ("netlist", self.netlist.clone()),
             ("temp", first.node.temp.to_string()),
             ("reltol", format!("{:e}", self.numerics.reltol)),
-            ("trtol", format!("{}", self.numerics.trtol)),
+            ("trtol", format!("{}", self.trtol(points)?)),
             ("sources", self.sources(&first.node)?),
             ("ports", ports.join(" ")),
             ("saves", saves),
@@ -541,6 +544,25 @@ impl<'a> DeckContext<'a> {
 }
 
 impl<'a> DeckContext<'a> {
+    /// The trtol of a deck's points, which must agree.
+    fn trtol(&self, points: &[Point]) -> Result<f64> {
+        let mut chosen: Option<f64> = None;
+        for point in points {
+            let trtol = match &point.kind {
+                PointKind::Timing { arc, .. } => self.trtol_by_type.get(&arc.timing_type).copied().unwrap_or(self.numerics.trtol),
+                PointKind::Capacitance { .. } => self.numerics.trtol,
+            };
+            if !(trtol.is_finite() && trtol > 0.0) {
+                bail!("trtol {} must be positive", trtol);
+            }
+            match chosen {
+                Some(other) if other != trtol => bail!("one deck holds points at trtol {} and {}", other, trtol),
+                _ => chosen = Some(trtol),
+            }
+        }
+        chosen.context("a deck needs at least one point")
+    }
+
     /// A disable deck keeps only the nodes it measures and its drivers' currents, which
     /// ngspice does not save by default.
     fn saves(&self, points: &[Point]) -> Result<String> {

@@ -27,6 +27,8 @@ pub struct Setup {
     pub runs: PathBuf,
     pub jobs: usize,
     pub numerics: Numerics,
+    /// trtol of the timing points of some timing types, where it differs from `numerics`.
+    pub trtol_by_type: BTreeMap<String, f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -152,6 +154,7 @@ impl<'a> Runner<'a> {
         Runner {
             context: DeckContext {
                 numerics: setup.numerics,
+                trtol_by_type: setup.trtol_by_type.clone(),
                 pad,
                 modes,
                 models: setup.models.display().to_string(),
@@ -505,6 +508,9 @@ pub fn node_key(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sample, setup:
     }
     let node = Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age };
     description.push_str(&format!("\0{:?}\0{:?}\0{:?}\0{:?}\0{}", modes, pad.header, pad.ports, setup.numerics, node.name()));
+    if !setup.trtol_by_type.is_empty() {
+        description.push_str(&format!("\0trtol by type {:?}", setup.trtol_by_type));
+    }
     cache_key(&description, &run_inputs(setup)?, &[], &ngspice_version()?)
 }
 

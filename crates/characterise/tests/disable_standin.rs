@@ -62,6 +62,7 @@ fn characterise() -> Result<NodeTables, String> {
             runs: runs.clone(),
             jobs: 2,
             numerics: Numerics::SIGNOFF,
+            trtol_by_type: Default::default(),
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)
     })();

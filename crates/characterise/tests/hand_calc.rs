@@ -58,6 +58,7 @@ fn characterise() -> Result<NodeTables, String> {
             runs: runs.clone(),
             jobs: 4,
             numerics: Numerics::SIGNOFF,
+            trtol_by_type: Default::default(),
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)
     })();

@@ -62,12 +62,17 @@ impl Rc {
     }
 
     fn run(&self, arcs: &ArcSet, samples: &[Sample], jobs: usize) -> (Vec<NodeTables>, RunStats) {
+        self.run_at(arcs, samples, jobs, BTreeMap::new())
+    }
+
+    fn run_at(&self, arcs: &ArcSet, samples: &[Sample], jobs: usize, trtol_by_type: BTreeMap<String, f64>) -> (Vec<NodeTables>, RunStats) {
         let setup = Setup {
             models: root().join("tests/cases/stub_models.lib"),
             netlist: self.work.join("rc_pad.sp"),
             runs: self.work.join("runs"),
             jobs,
             numerics: Numerics::SIGNOFF,
+            trtol_by_type,
         };
         characterise_nodes(&self.pad, &self.modes, arcs, samples, &setup).unwrap()
     }
@@ -114,6 +119,46 @@ fn same_tables(one: &[NodeTables], other: &[NodeTables]) {
         assert_eq!(serde_json::to_string(&a.arcs).unwrap(), serde_json::to_string(&b.arcs).unwrap());
         assert_eq!(serde_json::to_string(&a.capacitances).unwrap(), serde_json::to_string(&b.capacitances).unwrap());
     }
+}
+
+#[test]
+fn a_timing_type_at_its_own_trtol_reruns_only_its_points() {
+    let rc = Rc::new("trtol_by_type");
+    let nodes = [sample(1.8, "[10.0]")];
+    let (_, first) = rc.run(&Rc::arcs(true), &nodes, 4);
+    assert!(first.reused == 0 && first.run >= 6, "{:?}", first);
+    let enable_at_one: BTreeMap<String, f64> = [("three_state_enable".to_string(), 1.0)].into_iter().collect();
+    let (_, second) = rc.run_at(&Rc::arcs(true), &nodes, 4, enable_at_one);
+    // the capacitances and the OUT to PAD points, with their retries, are reused, and the 2
+    // enable points run again
+    assert!(second.reused >= 4 && second.reused < first.run, "{:?} after {:?}", second, first);
+    assert!(second.run >= 2, "{:?}", second);
+    let mut decks = Vec::new();
+    for entry in walk(&rc.work.join("runs")) {
+        if entry.file_name().is_some_and(|name| name == "deck.sp") {
+            decks.push(std::fs::read_to_string(&entry).unwrap());
+        }
+    }
+    let trtol_of = |deck: &String| deck.lines().find(|line| line.starts_with(".option klu")).unwrap().to_string();
+    let enable_decks: Vec<&String> = decks.iter().filter(|deck| deck.contains("pin_start")).collect();
+    assert!(enable_decks.iter().any(|deck| trtol_of(deck).contains("trtol=1 ")), "no enable deck at trtol 1");
+    assert!(enable_decks.iter().any(|deck| trtol_of(deck).contains("trtol=0.15 ")), "no enable deck at trtol 0.15");
+    for deck in decks.iter().filter(|deck| !deck.contains("pin_start")) {
+        assert!(trtol_of(deck).contains("trtol=0.15 "), "{}", trtol_of(deck));
+    }
+}
+
+fn walk(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.extend(walk(&path));
+        } else {
+            found.push(path);
+        }
+    }
+    found
 }
 
 #[test]

@@ -541,13 +541,13 @@ fn plain_path(path: &Path) -> Result<String> {
     Ok(text)
 }
 
-/// Field values of templates/timed_path.sp; input paths must already be absolute.
-pub fn deck_fields(opts: &TimedPathOptions) -> Result<BTreeMap<String, String>> {
+/// Field values of templates/timed_path.sp, with `models` the lines of the model library's
+/// section (`spice::library::section`); input paths must already be absolute.
+pub fn deck_fields(opts: &TimedPathOptions, models: &str) -> Result<BTreeMap<String, String>> {
     let ramp = ramp_ns(opts.transition_ns);
     let fall_start = EDGE_NS + ramp + HIGH_NS;
     let values = [
-        ("models", plain_path(&opts.models)?),
-        ("corner", opts.corner.clone()),
+        ("models", models.to_string()),
         ("cell_netlist", plain_path(&opts.cell_netlist)?),
         ("pad_netlist", plain_path(&opts.pad_netlist)?),
         ("temp", opts.temp.to_string()),
@@ -678,7 +678,9 @@ fn sta_step(opts: &TimedPathOptions) -> Result<PathDelays> {
 fn spice_step(opts: &TimedPathOptions) -> Result<PathDelays> {
     let template = fs::read_to_string(&opts.template)
         .with_context(|| format!("reading {}", opts.template.display()))?;
-    let deck = spice::deck::fill(&template, &deck_fields(opts)?)
+    plain_path(&opts.models)?;
+    let models = spice::library::section(&opts.models, &opts.corner)?;
+    let deck = spice::deck::fill(&template, &deck_fields(opts, &models)?)
         .with_context(|| format!("filling {}", opts.template.display()))?;
     let deck_path = opts.work_dir.join("timed_path.sp");
     fs::write(&deck_path, deck).with_context(|| format!("writing {}", deck_path.display()))?;
@@ -1204,7 +1206,7 @@ path_in_fall = 7.021150e-09
         opts.transition_ns = 0.12;
         opts.vcchib = 1.65;
         opts.in_load_pf = 0.12;
-        let fields = deck_fields(&opts).unwrap();
+        let fields = deck_fields(&opts, "* models\n").unwrap();
         let number = |name: &str| fields[name].parse::<f64>().unwrap();
         let check = |name: &str, expected: f64| {
             assert!(close(number(name), expected), "{name} = {}", fields[name]);
@@ -1218,7 +1220,7 @@ path_in_fall = 7.021150e-09
         check("t_edge", 10e-9);
         check("rise_after", 5e-9);
         check("fall_after", (10.0 + 0.2 + 45.0 - 5.0) * 1e-9);
-        assert_eq!(fields["models"], "/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+        assert_eq!(fields["models"], "* models\n");
         assert_eq!(fields["pad_netlist"], "/repo/build/netlist/tt.sp");
     }
 
@@ -1226,7 +1228,7 @@ path_in_fall = 7.021150e-09
     fn template_takes_every_field() {
         let template = include_str!("../../../templates/timed_path.sp");
         let opts = TimedPathOptions::new(Path::new("/repo"), Path::new("/pdk"), Path::new("/work"));
-        let deck = spice::deck::fill(template, &deck_fields(&opts).unwrap()).unwrap();
+        let deck = spice::deck::fill(template, &deck_fields(&opts, "* models\n").unwrap()).unwrap();
         assert!(!deck.contains('{') && !deck.contains('}'));
         assert!(deck.contains("CLOAD pad 0 1e-11"));
         let line = deck.lines().find(|line| line.starts_with("CIN ")).unwrap();
@@ -1259,6 +1261,6 @@ path_in_fall = 7.021150e-09
         }
         let mut opts = base.clone();
         opts.pad_netlist = PathBuf::from("/my build/tt.sp");
-        assert!(deck_fields(&opts).is_err());
+        assert!(deck_fields(&opts, "* models\n").is_err());
     }
 }
