@@ -60,7 +60,7 @@ enum Command {
         /// Held-out views
         #[arg(long, default_value = "tests/cases/held_out.toml")]
         held_out: PathBuf,
-        /// ngspice's trtol at every view's nodes instead of the file's, for measuring its effect
+        /// ngspice's trtol at every view's nodes and timing types instead of the file's, for measuring its effect
         #[arg(long)]
         trtol: Option<f64>,
         /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default

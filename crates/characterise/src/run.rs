@@ -323,8 +323,8 @@ fn chunks<T: Clone>(items: &[T], count: usize) -> Vec<Vec<T>> {
 /// on 7 workers took 1.19 times its process time over the workers with two (its 24 timing
 /// processes of equal cost ran in four waves, the last of three) and 1.12 with four (one
 /// process ended 108 s after the others), after17-1 and after17-2 in doc/results.md.
-/// Smaller processes leave a shorter tail, for one more set-up (about 10 s on the schematic
-/// netlist) each.
+/// Smaller processes leave a shorter tail, for one more set-up (about 5 s on the schematic
+/// netlist, lib-section-1) each.
 const PROCESSES_PER_WORKER: usize = 8;
 
 /// First attempts split into processes. Points of one group share a process (one arc at one

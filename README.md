@@ -67,7 +67,7 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | OpenSTA writes an SDF of the timed-path design and a fresh OpenSTA reads it back with the same Liberty | `ark-derate sdf-check` | no warning or error, every arc annotated, path delay as from Liberty within the SDF's rounding |
 | Bad Liberty input (unbalanced brace, unterminated string, truncated file, a `values` row of the wrong length, an unknown unit) | `cargo test -p liberty --test cases`, `-p ark-derate --test lib_cli` | refused with file, line and column; nothing written |
 | Bounded fuzzing of the reader, fixed seed and count | `cargo test -p liberty --test fuzz` | no panic; every text that parses survives write and re-parse |
-| Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad (the stand-in pads hold no kit device, so their tests load `tests/cases/stub_models.lib`, an empty `tt` section, and not the kit's models, which take ngspice about 10 s a process) | `cargo test -p characterise --test hand_calc` | 1 percent |
+| Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad (the stand-in pads hold no kit device, so their tests load `tests/cases/stub_models.lib`, an empty `tt` section, and need no kit file) | `cargo test -p characterise --test hand_calc` | 1 percent |
 | Driver transistors of a pin found through resistors, clamps left out | `cargo test -p spice drivers` | the named devices |
 | Stencils and interpolation against hand-computed values on a curved entry whose corners all differ (off the grid in two axes, last interval, at a node, extrapolated on both sides, PCHIP by hand and without overshoot) | `cargo test -p characterise grid` | 1e-9 relative |
 | Point keys and one pool, on the RC pad and the stop decks: a store built on 8 workers is reused whole on 2, a run cut off part-way resumes with the points it printed, a node asked for by two arc sets runs each point once, one changed deck line reruns only its points and a changed netlist every point, an input file beside the netlist enters no key, a garbled stored point fails, and first attempts are spread over the workers largest first | `cargo test -p characterise --test point_keys` | as listed |
