@@ -153,11 +153,9 @@ fn derate_builds_reuses_and_rebuilds() {
 /// never rises and that node fails. The derate fails naming it, and the node that passed is
 /// stored, so that the next derate rebuilds only the failed one.
 ///
-/// A listed miss (signoff/pending, ark:derate:failed_capacitance): at 0.80 V the driver does
-/// not turn off either, so the PAD capacitance comes out negative, and characterise_nodes
-/// stops the whole request there, before any node is stored.
+/// At 0.80 V the RC pad's driver does not turn off either, so its PAD capacitance comes out
+/// negative; that node fails and the node at 1.80 V is still characterised and stored.
 #[test]
-#[ignore = "listed miss ark:derate:failed_capacitance in signoff/pending"]
 fn a_failed_node_leaves_the_passed_node_stored() {
     let rc = Rc::new("failed");
     let grid = GridDefinition::from_str("core = [0.8, 1.8]\nio = [3.3]\ntemp = [25.0]\nage = [0.0]\n").unwrap();

@@ -409,8 +409,20 @@ pub fn characterise_nodes(
                 continue;
             }
             let swing = modes.supply_voltage(pad.power_of(&cap.pin)?, node.core, node.io)?;
-            let (rise, fall) = capacitance_from_charges(outcome.values["charge_rise"], outcome.values["charge_fall"], swing)
-                .with_context(|| format!("capacitance of {} at {}", cap.pin, node.name()))?;
+            // A charge of the wrong sign fails the node like a failed measure, so that the
+            // other nodes of the request still finish and are stored.
+            let (rise, fall) = match capacitance_from_charges(outcome.values["charge_rise"], outcome.values["charge_fall"], swing) {
+                Ok(pair) => pair,
+                Err(error) => {
+                    failed[number].push(FailedPoint {
+                        arc: format!("capacitance:{}", cap.pin),
+                        point: node.name(),
+                        measure: "capacitance".to_string(),
+                        log_line: error.to_string(),
+                    });
+                    continue;
+                }
+            };
             pin_caps.entry(node.name()).or_default().insert(cap.pin.clone(), (rise + fall) / 2.0);
             capacitances[number].push(PinCapacitance {
                 pin: cap.pin.clone(),
@@ -422,10 +434,15 @@ pub fn characterise_nodes(
     }
 
     // TIMING POINTS OF EVERY NODE AND ARC
+    // A node whose capacitance failed has no pad capacitance to take from the loads, so its
+    // timing points are not run; the node stands failed.
     let mut phase = Phase { points: Vec::new(), groups: Vec::new(), expected: Vec::new() };
     // (node, arc, first point, slews, loads, table kinds) of every table set
     let mut sets = Vec::new();
     for (number, (node, sample)) in nodes.iter().zip(samples).enumerate() {
+        if !failed[number].is_empty() {
+            continue;
+        }
         for (arc_number, arc) in arcs.arc.iter().enumerate() {
             let (measures, kinds) = arc_measures(arc)?;
             let (slews, loads) = sample.axes(arc)?;

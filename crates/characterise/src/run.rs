@@ -565,17 +565,15 @@ impl Slots {
         Slots { total, free: Mutex::new(total), freed: std::sync::Condvar::new() }
     }
 
-    /// Waits for a free slot and takes it. A poisoned lock takes no slot.
+    /// Waits for a free slot and takes it. The lock guards one count that every holder
+    /// leaves whole, so a lock poisoned by a panicking thread is taken as it is.
     fn take(&self) -> Slot<'_> {
-        let Ok(mut free) = self.free.lock() else { return Slot(None) };
+        let mut free = self.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner);
         while *free == 0 {
-            free = match self.freed.wait(free) {
-                Ok(free) => free,
-                Err(_) => return Slot(None),
-            };
+            free = self.freed.wait(free).unwrap_or_else(std::sync::PoisonError::into_inner);
         }
         *free -= 1;
-        Slot(Some(self))
+        Slot(self)
     }
 }
 
@@ -595,16 +593,13 @@ pub fn share_workers(count: usize) -> Result<()> {
 }
 
 /// A taken slot, given back when dropped.
-struct Slot<'a>(Option<&'a Slots>);
+struct Slot<'a>(&'a Slots);
 
 impl Drop for Slot<'_> {
     fn drop(&mut self) {
-        if let Some(slots) = self.0 {
-            if let Ok(mut free) = slots.free.lock() {
-                *free += 1;
-                slots.freed.notify_one();
-            }
-        }
+        let mut free = self.0.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner);
+        *free += 1;
+        self.0.freed.notify_one();
     }
 }
 
@@ -653,6 +648,35 @@ pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_poisoned_slot_count_still_caps() {
+        use std::sync::atomic::{AtomicBool, Ordering};
+        let slots = Arc::new(Slots::new(1));
+        let poisoner = Arc::clone(&slots);
+        let _ = std::thread::spawn(move || {
+            let _held = poisoner.free.lock().unwrap();
+            panic!("deliberate panic that poisons the lock");
+        })
+        .join();
+        assert!(slots.free.is_poisoned());
+        let first = slots.take();
+        let taken = Arc::new(AtomicBool::new(false));
+        let second = {
+            let slots = Arc::clone(&slots);
+            let taken = Arc::clone(&taken);
+            std::thread::spawn(move || {
+                let _slot = slots.take();
+                taken.store(true, Ordering::SeqCst);
+            })
+        };
+        std::thread::sleep(std::time::Duration::from_millis(200));
+        assert!(!taken.load(Ordering::SeqCst), "a second slot was taken from a count of one");
+        drop(first);
+        second.join().unwrap();
+        assert!(taken.load(Ordering::SeqCst));
+        assert_eq!(*slots.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner), 1);
+    }
 
     #[test]
     fn shared_slots_cap_the_processes_of_two_pools() {
