@@ -29,7 +29,7 @@ An enable deck starts with the driver on and `PAD` at a rail, disables it, moves
 
 ## Runs
 
-Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, and all their pools draw on one set of `--jobs` worker slots, so no more ngspice processes run at once than there are slots, and a slot that one request leaves free goes to the other. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed.
+Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. It holds the lines of the model library's process section, with absolute include paths, in place of a `.lib` line, which made ngspice 45 read the whole library for about 10 s a process. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, and all their pools draw on one set of `--jobs` worker slots, so no more ngspice processes run at once than there are slots, and a slot that one request leaves free goes to the other. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A capacitance whose charges give no positive value fails its node like a failed measure, that node's timing points are not run, and the other nodes of the request are still characterised.
 
 ## Tools the project needs
 
@@ -46,7 +46,7 @@ Each process runs in its own folder under `build/runs/<node>/` with its deck, `.
 
 ## Checks
 
-CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views in one set of worker slots. It then runs our checks that need no simulation, and `signoff run signoff/gpiov2.toml` with our direct-run checks beside it, and prints `signoff/pending` at the end.
+CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views in one set of worker slots. It then runs our checks that need no simulation, and `signoff run signoff/gpiov2.toml` with our direct-run checks beside it, and prints `signoff/pending` at the end. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
 
 | Check | Command | Bound |
 |---|---|---|
@@ -100,7 +100,7 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, and copies the netlist the nodes ran on to `build/netlist/<corner>.sp`, the file signoff simulates at that corner.
 
-A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
+A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances except where `[view.trtol_by_type]` gives a timing type its own trtol: the enable and disable arcs run at trtol 1, which moved them by at most 1.11 percent (doc/results.md, trtol-diff-1), and the file refuses another trtol for a type unless every arc of it has a check point. `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
 
 ## Netlists
 
