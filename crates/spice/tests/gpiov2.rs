@@ -209,11 +209,11 @@ fn operating_point_runs_in_ngspice() {
     let dir = common::scratch("gpiov2-op");
     fs::write(dir.join("gpiov2.spice"), &prepared.text).unwrap();
 
+    // the characterisation's ngspice settings and the library's tt section, as in every deck
+    fs::write(dir.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    let library = common::pdk_root().join("sky130A/libs.tech/combined/sky130.lib.spice");
     let fields = BTreeMap::from([
-        (
-            "pdk_root".to_string(),
-            common::pdk_root().display().to_string(),
-        ),
+        ("models".to_string(), spice::library::section(&library, "tt").unwrap()),
         (
             "netlist".to_string(),
             dir.join("gpiov2.spice").display().to_string(),

@@ -1,5 +1,5 @@
 * sky130_fd_io__top_gpiov2 flat netlist operating point
-.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt
+{models}
 .include {netlist}
 
 Xpad AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM2 DM1 DM0 ENABLE_H ENABLE_INP_H
