@@ -25,13 +25,9 @@ trtol = 0.15
 slews = [0.01, 1.5]
 loads = [2.4, 6.0, 15.6]
 
-# trtol 1 moved the enable and disable tables by at most 0.78 and 1.11 percent at these
-# nodes, and their check points stayed within 0.76 and 1.08 percent of direct runs at
-# signoff's tolerances (doc/results.md, trtol-diff-1 and held-out-check-1). It saves a third
-# of the enable points' time. OUT to PAD, PAD to IN and the capacitances keep signoff's.
-[view.trtol_by_type]
-three_state_enable = 1.0
-three_state_disable = 1.0
+# Every arc keeps signoff's tolerances. With the enable and disable arcs at trtol 1
+# ([view.trtol_by_type]), signoff's stimulus times at this corner moved by 0.3 percent and
+# one of its own transients ran into its 30-minute time-out (doc/results.md, ci-2core-8).
 
 [view.grids.enable]
 slews = [0.01, 1.5]

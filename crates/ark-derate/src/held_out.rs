@@ -387,6 +387,14 @@ mod tests {
 
     const FILE: &str = include_str!("../../../tests/cases/held_out.toml");
 
+    /// The CI file with the enable and disable arcs at trtol 1.
+    fn with_trtol_by_type() -> String {
+        let block = "[view.trtol_by_type]\nthree_state_enable = 1.0\nthree_state_disable = 1.0\n\n[view.grids.enable]";
+        let text = FILE.replacen("[view.grids.enable]", block, 1);
+        assert_ne!(text, FILE);
+        text
+    }
+
     #[test]
     fn the_ci_file_reads() {
         let views = parse(FILE, &root(), &default_grid()).unwrap();
@@ -396,7 +404,9 @@ mod tests {
         assert_eq!(view.arcs.arc.len(), 4);
         assert_eq!(view.written.arc.len(), 2);
         assert_eq!(view.checks().unwrap().len(), 3);
-        assert_eq!(view.spec.trtol_by_type.len(), 2);
+        assert!(view.spec.trtol_by_type.is_empty());
+        let views = parse(&with_trtol_by_type(), &root(), &default_grid()).unwrap();
+        assert_eq!(views[0].spec.trtol_by_type.len(), 2);
     }
 
     #[test]
@@ -410,14 +420,20 @@ mod tests {
             ("[[view]]", "[[views]]"),
             ("arc = \"OE_N:PAD:three_state_disable\"", "arc = \"OE_N:PAD:three_state\""),
             ("config/grid_ci.toml", "config/no_grid.toml"),
-            ("three_state_enable = 1.0", "three_state_enable = -1.0"),
-            ("three_state_enable = 1.0", "three_state_enable = nan"),
-            ("three_state_enable = 1.0", "three_state_gate = 1.0"),
-            // OUT to PAD is simulated by signoff and has no check point of ours
-            ("three_state_enable = 1.0", "combinational = 1.0"),
         ] {
             assert!(FILE.contains(from), "{}", from);
             assert!(parse(&FILE.replacen(from, to, 1), &root(), &grid).is_err(), "{} -> {}", from, to);
+        }
+        let with_trtol = with_trtol_by_type();
+        for to in [
+            "three_state_enable = -1.0",
+            "three_state_enable = nan",
+            "three_state_gate = 1.0",
+            // OUT to PAD is simulated by signoff and has no check point of ours
+            "combinational = 1.0",
+        ] {
+            let text = with_trtol.replacen("three_state_enable = 1.0", to, 1);
+            assert!(parse(&text, &root(), &grid).is_err(), "{}", to);
         }
         assert!(parse("", &root(), &grid).is_err());
         assert!(load(Path::new("/nonexistent/held_out.toml"), &root(), &grid).is_err());

@@ -100,7 +100,7 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, and copies the netlist the nodes ran on to `build/netlist/<corner>.sp`, the file signoff simulates at that corner.
 
-A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances except where `[view.trtol_by_type]` gives a timing type its own trtol: the enable and disable arcs run at trtol 1, which moved them by at most 1.11 percent (doc/results.md, trtol-diff-1), and the file refuses another trtol for a type unless every arc of it has a check point. `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
+A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
 
 ## Netlists
 

@@ -239,7 +239,7 @@ Both runs were made side by side on clean clones of be0b8d5, so neither had the 
 
 On 6 workers the kit point's 23 points ran one a process, because a single node has too few points for eight processes a worker; the ratio of 1.23 there is that of 23 single points of two costs on 6 workers. signoff's `arcs` took 32 min 40 s, as in signoff-arcs-4 (32 min 30 s, beside a derate), against about 21.5 minutes alone in ci-8core-9, so the runs beside it slowed its single ngspice process; on 6 cores CI stayed under 60 minutes but not under the 45-minute aim. Its `arcs` items are those of signoff-arcs-4.
 
-## Held-out fresh view (held-out-1, held-out-trtol1-1, trtol-diff-1, held-out-check-1, held-out-check-3, signoff-held-1)
+## Held-out fresh view (held-out-1, held-out-trtol1-1, trtol-diff-1, held-out-check-1, held-out-check-2, held-out-check-3, signoff-held-1)
 
 The held-out fresh view of `tests/cases/held_out.toml` is derated to tt 100 C 1.70/3.15 V from the 6 nodes of `config/grid_ci.toml` at 100 C (core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V) on the schematic netlist. Each node holds `OUT` to `PAD` and the enable arc at 2 slews x 3 loads, disable at 2 x 2, `PAD` to `IN` at 1 x 2, and the capacitances of `OUT`, `OE_N` and `PAD`: 18 timing points and 3 capacitances, 126 points in all.
 
@@ -266,26 +266,26 @@ Process time by arc kind (a process's log time less its deck's, summed; both run
 | capacitances (18) | 1081 s | 801 s |
 | all | 7234 s | 5140 s |
 
-trtol 1 saved 29 percent of the process time here, not the 48 percent of the architecture's single-point probe, and it moved `PAD` to `IN` and the capacitances by up to 3.9 and 3.6 percent. At the view's own point the `PAD` to `IN` transitions then missed the direct runs (at signoff's tolerances) by 2.80 and 1.87 percent (held-out-check-1), where the view made at signoff's tolerances missed by 1.13 and 1.34 percent (held-out-check-2): trtol 1 takes more than half of the 5 percent bound from the check's margin at one arc kind. `PAD` to `IN`, `OUT` to `PAD` (whose signoff items at this corner pass with as little as 0.5 percent to spare) and the capacitances therefore keep signoff's tolerances at the held-out nodes. The enable and disable arcs, which signoff does not simulate and which our own check points judge at signoff's tolerances, run at trtol 1 (`[view.trtol_by_type]` in `tests/cases/held_out.toml`): trtol 1 moved them by at most 0.78 and 1.11 percent, and their check points stayed within 0.76 and 1.08 percent of the direct runs (held-out-check-1). They took 2991 s and 1318 s of the 7234 s here at trtol 0.15, and 1986 s and 1113 s at trtol 1. The held-out file refuses another trtol for a timing type unless every arc of that type has a check point.
+trtol 1 saved 29 percent of the process time here, not the 48 percent of the architecture's single-point probe, and it moved `PAD` to `IN` and the capacitances by up to 3.9 and 3.6 percent. At the view's own point the `PAD` to `IN` transitions then missed the direct runs (at signoff's tolerances) by 2.80 and 1.87 percent (held-out-check-1), where the view made at signoff's tolerances missed by 1.13 and 1.34 percent (held-out-check-2): trtol 1 takes more than half of the 5 percent bound from the check's margin at one arc kind. `PAD` to `IN`, `OUT` to `PAD` (whose signoff items at this corner pass with as little as 0.5 percent to spare) and the capacitances therefore keep signoff's tolerances at the held-out nodes. The enable and disable arcs, which signoff does not simulate and which our own check points judge at signoff's tolerances, took 2991 s and 1318 s of the 7234 s here at trtol 0.15, and 1986 s and 1113 s at trtol 1. trtol 1 moved them by at most 0.78 and 1.11 percent, and their check points stayed within 0.76 and 1.08 percent of the direct runs (held-out-check-1, and 0.75 and 1.08 percent in held-out-check-3). `[view.trtol_by_type]` in the held-out file gives a timing type its own trtol, and the file refuses it unless every arc of that type has a check point. The CI view set the enable and disable arcs to trtol 1 in 2da5f76 and back to signoff's tolerances after ci-2core-8: the enable tables moved by up to 0.3 percent, signoff's stimulus times at the held-out corner moved with them, and one of signoff's own transients there ran into its 30-minute time-out (see "CI after the economies").
 
-### Direct runs at the view's point (held-out-check-3)
+### Direct runs at the view's point (held-out-check-2, held-out-check-3)
 
-`ark-derate held-out-check` ran one point of each arc that signoff does not simulate directly at 1.70/3.15 V, 100 C, on `build/netlist/tt_100C_1v70_3v15.sp` at signoff's tolerances, with the pad's capacitance measured there, against the derated tables of lib-section-2 (`build/views/sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15.tables.json`), whose enable and disable nodes ran at trtol 1; disable and `PAD` to `IN` are not in the written view. The direct runs gave the figures of held-out-check-2 (the view at trtol 0.15 throughout) to the last digit, and the `PAD` to `IN` rows are the same as there.
+`ark-derate held-out-check` ran one point of each arc that signoff does not simulate directly at 1.70/3.15 V, 100 C, on `build/netlist/tt_100C_1v70_3v15.sp` at signoff's tolerances, with the pad's capacitance measured there, against the derated tables of held-out-1 (`build/views/sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15.tables.json`); disable and `PAD` to `IN` are not in the written view. held-out-check-3 ran the same points on the view of lib-section-2, whose enable and disable nodes ran at trtol 1, with decks that hold the library's section; its direct runs gave the figures of held-out-check-2 to the last digit.
 
 | Arc, table | Slew (ns) | Load (pF) | Derated (ns) | ngspice (ns) | Difference |
 |---|---|---|---|---|---|
-| enable `cell_fall` | 1.5 | 6.0 | 4.30517 | 4.28924 | +0.37 percent |
-| enable `cell_rise` | 1.5 | 6.0 | 3.95927 | 3.94875 | +0.27 percent |
-| enable `fall_transition` | 1.5 | 6.0 | 1.37188 | 1.36169 | +0.75 percent |
-| enable `rise_transition` | 1.5 | 6.0 | 1.28733 | 1.28483 | +0.19 percent |
-| disable `cell_fall` | 1.5 | 15.6 | 1.84214 | 1.82889 | +0.72 percent |
-| disable `cell_rise` | 1.5 | 15.6 | 2.09024 | 2.06800 | +1.08 percent |
+| enable `cell_fall` | 1.5 | 6.0 | 4.29891 | 4.28924 | +0.23 percent |
+| enable `cell_rise` | 1.5 | 6.0 | 3.95789 | 3.94875 | +0.23 percent |
+| enable `fall_transition` | 1.5 | 6.0 | 1.36215 | 1.36169 | +0.03 percent |
+| enable `rise_transition` | 1.5 | 6.0 | 1.28357 | 1.28483 | -0.10 percent |
+| disable `cell_fall` | 1.5 | 15.6 | 1.83609 | 1.82889 | +0.39 percent |
+| disable `cell_rise` | 1.5 | 15.6 | 2.07795 | 2.06800 | +0.48 percent |
 | `PAD` to `IN` `cell_fall` | 0.5 | 0.2 | 1.36957 | 1.36136 | +0.60 percent |
 | `PAD` to `IN` `cell_rise` | 0.5 | 0.2 | 1.23924 | 1.23414 | +0.41 percent |
 | `PAD` to `IN` `fall_transition` | 0.5 | 0.2 | 0.20083 | 0.19857 | +1.13 percent |
 | `PAD` to `IN` `rise_transition` | 0.5 | 0.2 | 0.21062 | 0.20783 | +1.34 percent |
 
-Every table lies within the 5 percent or 2 ps bound; the largest difference is 1.34 percent. At trtol 0.15 throughout (held-out-check-2) the enable rows were +0.23, +0.23, +0.03 and -0.10 percent and the disable rows +0.39 and +0.48 percent.
+Every table lies within the 5 percent or 2 ps bound; the largest difference is 1.34 percent. With the enable and disable nodes at trtol 1 (held-out-check-3) the enable rows were +0.37, +0.27, +0.75 and +0.19 percent and the disable rows +0.72 and +1.08 percent.
 
 ### signoff at the held-out corner (signoff-held-1, point-held-1)
 
@@ -350,7 +350,7 @@ A deck that loads the kit's models by `.lib <sky130.lib.spice> tt` makes ngspice
 | kit-point view (lib-section-2 against the committed sample in `doc/samples`) | | every line the same but the generator comment |
 | direct runs of held-out-check (held-out-check-3 against held-out-check-2) | | every measure the same to the last digit |
 
-lib-section-2 also ran the held-out enable and disable nodes at trtol 1. On 8 busy cores the process times of the same decks differ from run to run by more than the set-up saved (the held-out `OUT` to `PAD` decks took 1812 s in ci-8core-11 and 1973 s in lib-section-2, and 1256 s on 2 cores in ci-2core-7), so the saving is judged by the whole CI run on 2 cores, where the cores are not shared with other processes.
+lib-section-2 also ran the held-out enable and disable nodes at trtol 1, which CI no longer does. On 8 busy cores the process times of the same decks differ from run to run by more than the set-up saved (the held-out `OUT` to `PAD` decks took 1812 s in ci-8core-11 and 1973 s in lib-section-2, and 1256 s on 2 cores in ci-2core-7), so the saving is judged by the whole CI run on 2 cores, where the cores are not shared with other processes.
 
 ## Stand-in pads without the kit's models (stub-models-1)
 
