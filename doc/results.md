@@ -86,6 +86,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | lib-section-1 | 86b533e | ngspice alone on a deck that loads the kit's `tt` section by `.lib` and on one that holds the section's lines, with no circuit; then the `OUT` capacitance deck of ci-2core-7 at 1.60/3.00 V, 100 C, both ways side by side, on an idle machine | load 10.43 s against 0.38 s; the deck 57.2 s against 45.7 s, the same charges to the last figure printed |
 | lib-section-2 | 2da5f76 | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8` in a clean clone, alone on the machine | 21 min 25 s: kit point 23 points in 23 processes, 3056 s of process time; held-out view 126 points in 72 processes, 6563 s |
 | held-out-check-3 | 2da5f76 | `ark-derate held-out-check --jobs 4` on the build of lib-section-2, on cores 2 to 7 at `nice -n 10` beside ci-2core-8 | 1 min 46 s |
+| ci-2core-8 | 27b9ad3 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the library section, the held-out enable and disable arcs at trtol 1 and the point checks at `nice -n 19`; light work pinned to cores 2 to 7 beside it (held-out-check-3, compiles and unit tests, two single ngspice probes) | 128 min 36 s, `SIGNOFF FAIL`: `arcs` ERROR, one of signoff's own transients at the held-out corner ran into its 30-minute time-out; 426 tests with no failure, every direct-run check passed |
 
 
 ## Input and enable arcs at the kit point
@@ -338,6 +339,22 @@ Both missed items pass by this convention, the grid point by 0.02 percent, so ea
 | whole `.ci/run` | 53 min 15 s | 122 min 54 s |
 
 signoff's items at the held-out corner in ci-8core-11 are those of signoff-held-1, and at the kit corner those of signoff-arcs-4; the held-out direct-run checks gave the figures of held-out-check-2 and point-held-1 to the last digit printed. The kit-point checks passed: the timed path to `PAD` within -0.32 percent (rise) and +0.00 percent (fall), `OUT` to `PAD` at 0.5 ns, 15.6 pF and 1.0 ns, 3.2 pF within 1.89 percent, and the enable arc at 0.01 ns, 8.0 pF and 0.75 ns, 5.2 pF within 1.98 percent. The characterisation used the workers to within 5 percent: 10038 s of process time in 1326 s on 8 slots. The tests took 2 min 11 s, where ci-8core-10 took 10 min 17 s with the stand-in pads on the kit's models (stub-models-1), and signoff's `faults` took 113 s against 317 s, because their commands run those tests. CI stays under 60 minutes on 8 cores but not under the 50-minute aim: after the characterisation, signoff's `arcs` at the kit corner runs about 28 minutes on one core while the others wait. On 2 cores CI took 122 min 54 s, over the 100-minute bound and the 120-minute hard limit: the characterisation alone fills 70 minutes of both cores (8387 s of process time in 4224 s), and signoff 50 minutes, of which `arcs` 2614 s. The held-out view's 126 points cost 6198 s of process time there; trtol 1 would save about 29 percent of that (trtol-diff-1) and was not taken. `ark:budget:ci_two_cores` carries the figure.
+
+## CI after the economies (ci-2core-8)
+
+ci-2core-8 ran the library section, the held-out enable and disable nodes at trtol 1 and the point checks beside signoff at the lowest priority, on 2 cores.
+
+| Part | ci-2core-7 | ci-2core-8 |
+|---|---|---|
+| build | 2 min 22 s | 2 min 30 s |
+| tests beside the characterisation | 6 min 2 s | 6 min 17 s |
+| characterisation after the build | 70 min 24 s: kit point 2189 s of process time in 17 processes, held-out view 6198 s in 48 | 63 min 8 s: kit point 2332 s, held-out view 5180 s |
+| signoff, with the direct-run checks beside it | 50 min 3 s | 62 min 52 s, of which 30 minutes an ngspice run of signoff's that stalled |
+| whole `.ci/run` | 122 min 54 s | 128 min 36 s, `SIGNOFF FAIL` |
+
+The characterisation took 7 min 16 s less. signoff runs the corners side by side, and each corner's batches one after another (`logic`, then two `arcs` batches). With the point checks at `nice -n 19` the kit corner's chain ran from 11:32 to 12:08 (logic 3.8 min, the two `arcs` batches 14.4 and 18.0 min), against 43 minutes in ci-2core-7, and the point checks ended between 12:11 and 12:18 on the cores that signoff left free. At the held-out corner, the third transient of signoff's first `arcs` batch took 11.5 minutes and ended with "Timestep too small ... trouble with node voe_n#branch"; signoff ran that batch again with other options (2 minutes), and the second transient of its next batch had not finished after 30 minutes, so signoff stopped it and `arcs` ended in an ERROR. signoff's decks at this corner differed from those of ci-2core-7, which finished, only in their stimulus and stop times, 0.3 percent later: signoff takes them from the view's tables, and the enable tables at trtol 1 had moved by up to 0.3 percent. The held-out view is therefore back at signoff's tolerances for every arc (826a0c7), so that its tables, and signoff's decks, are those of ci-8core-11 and ci-2core-7.
+
+Without the stall the run would still not have met the 100-minute bound: the kit corner's chain alone ended 102 minutes after the start, and signoff's `faults` then took 452 s. On 2 cores the characterisation fills both cores for 63 minutes, and signoff's kit corner needs one core for 28 to 36 minutes whatever else runs. `ark:budget:ci_two_cores` carries the figure.
 
 ## The model library's section in every deck (lib-section-1, lib-section-2)
 
