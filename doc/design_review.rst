@@ -252,7 +252,7 @@ After the grid store landed, the CI section was priced again from measured runs 
      - The plan priced today's 2-core run at 50 minutes where 61 min 35 s was measured and left out the two ageing faults' builds; corrected, the aged views reach about 155 minutes on 2 cores, past the 120-minute hard limit.
      - serious
      - Per-point run keys so that no point runs twice and a fault's build reruns only the points its check reads; CI phases side by side; ``trtol=1`` measured at every arc kind before it is taken; the 2-core run under 100 minutes from the held-out fresh view on.
-     - ``.ci/run`` runs its direct-run checks beside ``signoff run`` and the held-out nodes beside the tests and Magic, in worker slots shared with the kit point; ``trtol=1`` was measured at every arc kind of the held-out nodes and not taken (``doc/results.md``, trtol-diff-1); the stand-in pad tests load an empty model section (stub-models-1); ``ark:budget:ci_two_cores`` carries the 2-core figure. Per-point keys and one pool: ``crates/characterise/tests/point_keys.rs`` and the planted ``tests/faults/keys_by_batch.patch`` (``doc/results.md``, keys-fault-1).
+     - ``.ci/run`` runs its direct-run checks beside ``signoff run`` and the held-out nodes beside the tests and Magic, in worker slots shared with the kit point; ``trtol=1`` was measured at every arc kind of the held-out nodes and not taken (``doc/results.md``, trtol-diff-1; taken for the enable and disable arcs in ci-2core-8, where signoff's own decks at the held-out corner then stalled, and dropped again); every deck holds the model library's section instead of a ``.lib`` line (lib-section-1); the point checks run beside signoff at the lowest priority; the stand-in pad tests load an empty model section (stub-models-1); ``ark:budget:ci_two_cores`` carries the 2-core figure, which ci-2core-8 did not bring under 100 minutes. Per-point keys and one pool: ``crates/characterise/tests/point_keys.rs`` and the planted ``tests/faults/keys_by_batch.patch`` (``doc/results.md``, keys-fault-1).
    * - 4
      - A point that stops on 'Timestep too small' at 2 ns of a 50 ns window stops at the same place with 100 and 200 ns windows, because the largest step follows the same path; with a byte-identical netlist the stop repeats on every run, and the other points of the deck are counted as failed.
      - serious
