@@ -352,7 +352,7 @@ ci-2core-8 ran the library section, the held-out enable and disable nodes at trt
 | signoff, with the direct-run checks beside it | 50 min 3 s | 62 min 52 s, of which 30 minutes an ngspice run of signoff's that stalled |
 | whole `.ci/run` | 122 min 54 s | 128 min 36 s, `SIGNOFF FAIL` |
 
-The characterisation took 7 min 16 s less. signoff runs the corners side by side, and each corner's batches one after another (`logic`, then two `arcs` batches). With the point checks at `nice -n 19` the kit corner's chain ran from 11:32 to 12:08 (logic 3.8 min, the two `arcs` batches 14.4 and 18.0 min), against 43 minutes in ci-2core-7, and the point checks ended between 12:11 and 12:18 on the cores that signoff left free. At the held-out corner, the third transient of signoff's first `arcs` batch took 11.5 minutes and ended with "Timestep too small ... trouble with node voe_n#branch"; signoff ran that batch again with other options (2 minutes), and the second transient of its next batch had not finished after 30 minutes, so signoff stopped it and `arcs` ended in an ERROR. signoff's decks at this corner differed from those of ci-2core-7, which finished, only in their stimulus and stop times, 0.3 percent later: signoff takes them from the view's tables, and the enable tables at trtol 1 had moved by up to 0.3 percent. The held-out view is therefore back at signoff's tolerances for every arc (826a0c7), so that its tables, and signoff's decks, are those of ci-8core-11 and ci-2core-7.
+The characterisation took 7 min 16 s less. signoff runs the corners side by side, and each corner's batches one after another (`logic`, then two `arcs` batches). With the point checks at `nice -n 19` the kit corner's chain ran from 11:32 to 12:08 (logic 3.8 min, the two `arcs` batches 14.4 and 18.0 min), against 43 minutes in ci-2core-7, and the point checks ended between 12:11 and 12:18 on the cores that signoff left free. At the held-out corner, the third transient of signoff's first `arcs` batch took 11.5 minutes and ended with "Timestep too small ... trouble with node voe_n#branch"; signoff ran that batch again with other options (2 minutes), and the second transient of its next batch had not finished after 30 minutes, so signoff stopped it and `arcs` ended in an ERROR. signoff's decks at this corner differed from those of ci-2core-7, which finished, only in their stimulus and stop times, 0.3 percent later, and the two views differed only in the enable tables, which trtol 1 had moved by up to 0.3 percent. The held-out view is therefore back at signoff's tolerances for every arc (826a0c7), so that its tables, and signoff's decks, are those of ci-8core-11 and ci-2core-7.
 
 Without the stall the run would still not have met the 100-minute bound: the kit corner's chain alone ended 102 minutes after the start, and signoff's `faults` then took 452 s. On 2 cores the characterisation fills both cores for 63 minutes, and signoff's kit corner needs one core for 28 to 36 minutes whatever else runs. `ark:budget:ci_two_cores` carries the figure.
 
