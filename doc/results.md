@@ -87,6 +87,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | lib-section-2 | 2da5f76 | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8` in a clean clone, alone on the machine | 21 min 25 s: kit point 23 points in 23 processes, 3056 s of process time; held-out view 126 points in 72 processes, 6563 s |
 | held-out-check-3 | 2da5f76 | `ark-derate held-out-check --jobs 4` on the build of lib-section-2, on cores 2 to 7 at `nice -n 10` beside ci-2core-8 | 1 min 46 s |
 | ci-2core-8 | 27b9ad3 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the library section, the held-out enable and disable arcs at trtol 1 and the point checks at `nice -n 19`; light work pinned to cores 2 to 7 beside it (held-out-check-3, compiles and unit tests, two single ngspice probes) | 128 min 36 s, `SIGNOFF FAIL`: `arcs` ERROR, one of signoff's own transients at the held-out corner ran into its 30-minute time-out; 426 tests with no failure, every direct-run check passed |
+| ci-8core-12 | 826a0c7 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the held-out view back at signoff's tolerances and `cargo test -p characterise --no-run` after the tests (499a733); no other run beside it | 52 min 51 s, `SIGNOFF FAIL`: `faults` 3 of 4, `swap_rise_fall` not caught; `arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2; 428 tests with no failure, every direct-run check passed |
 
 
 ## Input and enable arcs at the kit point
@@ -355,6 +356,12 @@ ci-2core-8 ran the library section, the held-out enable and disable nodes at trt
 The characterisation took 7 min 16 s less. signoff runs the corners side by side, and each corner's batches one after another (`logic`, then two `arcs` batches). With the point checks at `nice -n 19` the kit corner's chain ran from 11:32 to 12:08 (logic 3.8 min, the two `arcs` batches 14.4 and 18.0 min), against 43 minutes in ci-2core-7, and the point checks ended between 12:11 and 12:18 on the cores that signoff left free. At the held-out corner, the third transient of signoff's first `arcs` batch took 11.5 minutes and ended with "Timestep too small ... trouble with node voe_n#branch"; signoff ran that batch again with other options (2 minutes), and the second transient of its next batch had not finished after 30 minutes, so signoff stopped it and `arcs` ended in an ERROR. signoff's decks at this corner differed from those of ci-2core-7, which finished, only in their stimulus and stop times, 0.3 percent later, and the two views differed only in the enable tables, which trtol 1 had moved by up to 0.3 percent. The held-out view is therefore back at signoff's tolerances for every arc (826a0c7), so that its tables, and signoff's decks, are those of ci-8core-11 and ci-2core-7.
 
 Without the stall the run would still not have met the 100-minute bound: the kit corner's chain alone ended 102 minutes after the start, and signoff's `faults` then took 452 s. On 2 cores the characterisation fills both cores for 63 minutes, and signoff's kit corner needs one core for 28 to 36 minutes whatever else runs. `ark:budget:ci_two_cores` carries the figure.
+
+### A build for the fault copies (ci-8core-12)
+
+499a733 made CI build `cargo test -p characterise --no-run` after the tests, so that signoff's fault copies, which start from the project's target folder, would not compile the dependencies again. In ci-8core-12 `faults` took 25 s and failed: after the `swap_rise_fall` patch, which changes only `templates/combinational.sp`, cargo ran the `hand_calc` binary it already had ("Finished ... in 0.14s") and the test passed. The fingerprint of the `characterise` build records that template, which `decks.rs` takes in by `include_str!` from outside its package, by its absolute path in the original tree (`/tmp/ciY/crates/characterise/src/../../../templates/combinational.sp`), so the patched copy in signoff's folder was never looked at. The three faults that patch files inside the package were rebuilt and caught. The build is gone again (134c21e); without it the copies' `-p characterise` builds differ in their features from the workspace build that CI leaves, so they compile afresh, as in every run before.
+
+The same run gave the 8-core figures with the view at signoff's tolerances and the library section: the characterisation took 22 min 46 s after the build (kit point 2491 s of process time in 23 processes, held-out view 7479 s in 72), against 22 min 6 s in ci-8core-11, and signoff 28 min 52 s. On 8 busy cores the set-up that the section removes did not shorten the characterisation.
 
 ## The model library's section in every deck (lib-section-1, lib-section-2)
 
