@@ -88,6 +88,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | held-out-check-3 | 2da5f76 | `ark-derate held-out-check --jobs 4` on the build of lib-section-2, on cores 2 to 7 at `nice -n 10` beside ci-2core-8 | 1 min 46 s |
 | ci-2core-8 | 27b9ad3 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the library section, the held-out enable and disable arcs at trtol 1 and the point checks at `nice -n 19`; light work pinned to cores 2 to 7 beside it (held-out-check-3, compiles and unit tests, two single ngspice probes) | 128 min 36 s, `SIGNOFF FAIL`: `arcs` ERROR, one of signoff's own transients at the held-out corner ran into its 30-minute time-out; 426 tests with no failure, every direct-run check passed |
 | ci-8core-12 | 826a0c7 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the held-out view back at signoff's tolerances and `cargo test -p characterise --no-run` after the tests (499a733); no other run beside it | 52 min 51 s, `SIGNOFF FAIL`: `faults` 3 of 4, `swap_rise_fall` not caught; `arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2; 428 tests with no failure, every direct-run check passed |
+| ci-8core-13 | 134c21e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it | 48 min 15 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), 428 tests with no failure, every direct-run check passed |
 
 
 ## Input and enable arcs at the kit point
@@ -361,7 +362,7 @@ Without the stall the run would still not have met the 100-minute bound: the kit
 
 499a733 made CI build `cargo test -p characterise --no-run` after the tests, so that signoff's fault copies, which start from the project's target folder, would not compile the dependencies again. In ci-8core-12 `faults` took 25 s and failed: after the `swap_rise_fall` patch, which changes only `templates/combinational.sp`, cargo ran the `hand_calc` binary it already had ("Finished ... in 0.14s") and the test passed. The fingerprint of the `characterise` build records that template, which `decks.rs` takes in by `include_str!` from outside its package, by its absolute path in the original tree (`/tmp/ciY/crates/characterise/src/../../../templates/combinational.sp`), so the patched copy in signoff's folder was never looked at. The three faults that patch files inside the package were rebuilt and caught. The build is gone again (134c21e); without it the copies' `-p characterise` builds differ in their features from the workspace build that CI leaves, so they compile afresh, as in every run before.
 
-The same run gave the 8-core figures with the view at signoff's tolerances and the library section: the characterisation took 22 min 46 s after the build (kit point 2491 s of process time in 23 processes, held-out view 7479 s in 72), against 22 min 6 s in ci-8core-11, and signoff 28 min 52 s. On 8 busy cores the set-up that the section removes did not shorten the characterisation.
+The same run gave the 8-core figures with the view at signoff's tolerances and the library section: the characterisation took 22 min 46 s after the build (kit point 2491 s of process time in 23 processes, held-out view 7479 s in 72), against 22 min 6 s in ci-8core-11, and signoff 28 min 52 s. On 8 busy cores the set-up that the section removes did not shorten the characterisation. ci-8core-13 (134c21e, the same decks and view) took 48 min 15 s: its characterisation ended 17 min 39 s after the start (kit point 2023 s of process time, held-out view 5725 s, 22 percent less than ci-8core-12 for the same points), and signoff took 30 min 32 s with `faults` at 118 s. Process times of the same work differ this much between runs on this machine, so an 8-core figure is one run's.
 
 ## The model library's section in every deck (lib-section-1, lib-section-2)
 
