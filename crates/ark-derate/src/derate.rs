@@ -2,14 +2,14 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 
 use characterise::config::{ArcSet, Modes, Sample};
 use characterise::decks::Numerics;
 use characterise::grid::{distance_text, stencil, GridDefinition, Target};
 use characterise::pad::Node;
 
-use crate::{kit_liberty, pad_and_setup, run_summary, write_view_file, CELL};
+use crate::{kit_liberty, pad_and_setup, run_summary, view_text, CELL};
 
 /// Wall time of one timing point on one core: an OUT to PAD point of the CI sample
 /// (doc/results.md, "Time of one point", reduce-check-2).
@@ -108,9 +108,9 @@ pub struct ViewFiles {
     pub netlist: PathBuf,
 }
 
-/// Derates the nodes of the target's stencil into a view. Writes the view (only the arcs of
-/// `written`), every derated table beside it as `{name}.tables.json`, and a copy of the
-/// characterised netlist under the view's corner name for signoff.
+/// Derates the nodes of the target's stencil into a view. Puts the characterised netlist
+/// under the view's corner name for signoff (never replacing a different one), then writes
+/// every derated table as `{name}.tables.json`, and the view (only the arcs of `written`) last.
 pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let (pad, mut setup) = pad_and_setup(&request.target.process, request.netlist, request.build, request.jobs)?;
     setup.numerics = request.numerics;
@@ -138,9 +138,8 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let corner = crate::held_out::corner_name(&node);
     let name = format!("{}_{}", CELL, corner);
     let views = request.build.join("views");
-    std::fs::create_dir_all(&views)?;
     let tables_path = views.join(format!("{}.tables.json", name));
-    std::fs::write(&tables_path, serde_json::to_string_pretty(&derated.tables)?)?;
+    let tables_text = serde_json::to_string_pretty(&derated.tables)?;
 
     let mut written = derated.tables.clone();
     if let Some(set) = request.written {
@@ -154,13 +153,16 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let mut library = characterise::view::write_view(&kit, request.modes, &name, &written)?;
     characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
     let view = views.join(format!("{}.lib", name));
-    write_view_file(&library, &derated.tables.node, &view)?;
+    let text = view_text(&library, &derated.tables.node, &view)?;
 
+    // A reader that starts at the view's rename finds the netlist and the tables whole.
     let netlist = request.build.join("netlist").join(format!("{}.sp", corner));
-    let source = std::fs::canonicalize(request.netlist)?;
-    if std::fs::canonicalize(&netlist).ok().as_deref() != Some(source.as_path()) {
-        std::fs::copy(&source, &netlist).with_context(|| format!("copying {} to {}", source.display(), netlist.display()))?;
-    }
+    characterise::publish::publish_view(
+        Some((request.netlist, &netlist)),
+        Some((&tables_path, tables_text.as_bytes())),
+        (&view, text.as_bytes()),
+    )?;
+    eprintln!("wrote {}", view.display());
     Ok(ViewFiles { view, tables: tables_path, netlist })
 }
 

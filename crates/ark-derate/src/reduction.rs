@@ -103,6 +103,8 @@ fn setup_for(netlist: &Path, runs: PathBuf, numerics: Numerics) -> Result<Setup>
         jobs: 1,
         numerics,
         trtol_by_type: BTreeMap::new(),
+        lead: false,
+        pool: None,
     })
 }
 

@@ -64,6 +64,8 @@ impl Rc {
             jobs: 2,
             numerics: Numerics::SIGNOFF,
             trtol_by_type: Default::default(),
+            lead: false,
+            pool: None,
         };
         Rc { kit, work, netlist, pad, modes, arcs, sample: Sample::from_str(SAMPLE).unwrap(), setup }
     }

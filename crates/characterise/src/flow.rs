@@ -14,7 +14,8 @@ use crate::decks::{
 };
 use crate::pad::{Node, Pad};
 use crate::run::{
-    cache_key, included_files, ngspice_version, run_points, run_pool, Job, Plan, PointMeasures, PointOutcome, RunStats, Try,
+    cache_key, included_files, ngspice_version, run_points, run_pool, shared_pool, Job, Plan, Pool, PointMeasures, PointOutcome, RunStats,
+    Try,
 };
 
 pub use crate::run::RETRIES;
@@ -29,6 +30,10 @@ pub struct Setup {
     pub numerics: Numerics,
     /// trtol of the timing points of some timing types, where it differs from `numerics`.
     pub trtol_by_type: BTreeMap<String, f64>,
+    /// The request leads its pool (`run::Plan::lead`): the kit point beside derated nodes.
+    pub lead: bool,
+    /// The pool to run on; None takes the shared pool, or one of `jobs` workers a request.
+    pub pool: Option<std::sync::Arc<Pool>>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -232,6 +237,8 @@ impl<'a> Runner<'a> {
             store: Some(&store),
             make_job: &make_job,
             judge: &judge,
+            lead: self.setup.lead,
+            pool: self.setup.pool.as_deref(),
         };
         run_points(points.len(), &plan)
     }
@@ -342,6 +349,22 @@ pub fn characterise_node(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sampl
     tables.pop().context("no node was characterised")
 }
 
+/// Characterises a sample node for a view of its own. A node with a failed point fails,
+/// naming every failed point, so that no view is written without one of its tables.
+pub fn characterise_sample(pad: &Pad, modes: &Modes, arcs: &ArcSet, sample: &Sample, setup: &Setup) -> Result<(NodeTables, RunStats)> {
+    let (mut tables, stats) = characterise_nodes(pad, modes, arcs, std::slice::from_ref(sample), setup)?;
+    let tables = tables.pop().context("no node was characterised")?;
+    if !tables.failed.is_empty() {
+        let lines: Vec<String> = tables
+            .failed
+            .iter()
+            .map(|failure| format!("{} at {} measure {}: {}", failure.arc, failure.point, failure.measure, failure.log_line))
+            .collect();
+        bail!("{} failed points at {}, so no view is written: {}", lines.len(), tables.node, lines.join("; "));
+    }
+    Ok((tables, stats))
+}
+
 fn node_of(sample: &Sample) -> Node {
     Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age }
 }
@@ -369,6 +392,11 @@ pub fn characterise_nodes(
         }
     }
     let mut stats = RunStats::default();
+    // A leading request keeps the workers between its capacitances and its timing points.
+    let hold = match (setup.lead, setup.pool.as_deref().or(shared_pool())) {
+        (true, Some(pool)) => Some(pool.hold()),
+        _ => None,
+    };
     let mut failed: Vec<Vec<FailedPoint>> = vec![Vec::new(); nodes.len()];
     let mut retried: Vec<Vec<RetriedPoint>> = vec![Vec::new(); nodes.len()];
     let mut keys: Vec<Vec<String>> = vec![Vec::new(); nodes.len()];
@@ -462,6 +490,7 @@ pub fn characterise_nodes(
     }
     let runner = Runner::new(pad, modes, setup, &pin_caps, &drivers, &inputs, &ngspice);
     let (outcomes, run) = runner.run(&phase, "timing")?;
+    drop(hold);
     stats.add(&run);
     let mut tables: Vec<Vec<ArcTables>> = vec![Vec::new(); nodes.len()];
     for (number, arc, first, slews, loads, kinds) in sets {
@@ -548,7 +577,7 @@ pub fn write_node(tables: &NodeTables, store: &Path) -> Result<PathBuf> {
     let folder = store.join(&tables.process);
     std::fs::create_dir_all(&folder)?;
     let path = folder.join(format!("{}.json", tables.node));
-    std::fs::write(&path, serde_json::to_string_pretty(tables)?)?;
+    crate::publish::write_atomic(&path, serde_json::to_string_pretty(tables)?.as_bytes())?;
     Ok(path)
 }
 

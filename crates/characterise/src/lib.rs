@@ -4,6 +4,8 @@ pub mod derate;
 pub mod flow;
 pub mod grid;
 pub mod pad;
+pub mod pool;
+pub mod publish;
 pub mod reduction;
 pub mod run;
 pub mod view;

@@ -1,13 +1,16 @@
 use std::collections::{BTreeMap, BTreeSet};
-use std::io::{BufRead, IsTerminal, Write};
+use std::io::{BufRead, Write};
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::{mpsc, Arc, Mutex};
+use std::sync::mpsc;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use spice::measure::PointEnd;
 use sha2::{Digest, Sha256};
+
+use crate::pool::{Children, Finished, Held, Progress, Task};
+pub use crate::pool::{lead_beside, run_pool, share_workers, shared_pool, Hold, Pool};
 
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 pub const TOOL_VERSION: &str = env!("CARGO_PKG_VERSION");
@@ -214,6 +217,12 @@ fn store_ends(job: &Job, ends: Vec<PointEnd>, from: usize) -> Result<()> {
 /// marked as not reached; ngspice ending on a signal, an error line, or a log that cannot be
 /// read fails the job.
 pub fn run_job(job: &Job) -> Result<Measures> {
+    run_job_in(job, None)
+}
+
+/// `run_job` with its ngspice process registered in a pool's `Children`, so that a
+/// cancelled pool can end it.
+pub(crate) fn run_job_in(job: &Job, children: Option<&Children>) -> Result<Measures> {
     if job.store.is_some() && job.keys.len() != job.tries.len() {
         bail!("{} has {} keys for {} points", job.folder.display(), job.keys.len(), job.tries.len());
     }
@@ -228,7 +237,7 @@ pub fn run_job(job: &Job) -> Result<Measures> {
     let expected: Vec<&str> = job.expected.iter().map(String::as_str).collect();
     let started = std::time::Instant::now();
     let (reader, writer) = std::io::pipe().context("opening a pipe for ngspice's output")?;
-    let mut child = {
+    let child = {
         let mut command = Command::new("ngspice");
         command
             .args(["-b", "deck.sp"])
@@ -236,7 +245,7 @@ pub fn run_job(job: &Job) -> Result<Measures> {
             .env("OMP_NUM_THREADS", "1")
             .stdout(writer.try_clone()?)
             .stderr(writer);
-        command.spawn().context("starting ngspice")?
+        Held::start(command, children)?
     };
     let read = |reader: std::io::PipeReader, log: &mut std::fs::File| -> Result<String> {
         let mut text = String::new();
@@ -273,12 +282,14 @@ pub fn run_job(job: &Job) -> Result<Measures> {
     let text = match read(reader, &mut log) {
         Ok(text) => text,
         Err(error) => {
-            let _ = child.kill();
-            let _ = child.wait();
+            child.kill_and_wait();
             return Err(error.context(format!("reading ngspice's output in {}", job.folder.display())));
         }
     };
     let status = child.wait().context("waiting for ngspice")?;
+    if children.is_some_and(Children::cancelled) {
+        bail!("ngspice in {} was ended, because its pool was cancelled", job.folder.display());
+    }
     let seconds = started.elapsed().as_secs_f64();
     if status.code().is_none() {
         bail!("ngspice ended on a signal in {} ({})", job.folder.display(), status);
@@ -392,320 +403,288 @@ pub struct Plan<'a> {
     pub key: &'a dyn Fn(usize, Try) -> Result<String>,
     /// Folder of stored points; None runs every point and stores nothing.
     pub store: Option<&'a Path>,
-    /// The job of one process for points with their tries, given the round and the
-    /// process's number in it; `run_points` fills in its keys and store.
+    /// The job of one process for points with their tries, given the depth of their attempts
+    /// (0 for the first processes, one more than the process whose result asked for them)
+    /// and the process's number in the request; `run_points` fills in its keys and store.
     pub make_job: &'a dyn Fn(&[(usize, Try)], usize, usize) -> Result<Job>,
     /// Failures that the measures alone do not show (an output that has not settled).
     pub judge: &'a dyn Fn(usize, &PointMeasures) -> Result<Vec<(String, String)>>,
+    /// The request leads: its processes start ahead of every other request's in the pool,
+    /// and a point that ngspice stopped on its time step runs its halved and quartered steps
+    /// side by side.
+    pub lead: bool,
+    /// The pool to run on. None takes the shared pool once `share_workers` has made it, and
+    /// otherwise a pool of `workers` for this call alone.
+    pub pool: Option<&'a Pool>,
 }
 
-/// Runs `count` points with their retries on `plan.workers` processes at a time.
-///
-/// Every point at every try has its own key; a point whose measures are stored under its
-/// key is not run again, whatever process, worker count or request stored it. The points
-/// that remain go into one queue over all workers: first attempts are split into processes
-/// by group (`first_processes`), and each retry runs in a process of its own.
-/// A point whose measures fail, or whom `judge` fails, is run again with a doubled window; a
-/// point whose transient ngspice stopped on its time step, with its largest step halved and
-/// then quartered, because a longer window follows the same path to the same stop; each at
-/// most RETRIES times. A point that a stop before it left unfinished runs again in a new
-/// process as a first attempt.
-pub fn run_points(count: usize, plan: &Plan) -> Result<(Vec<PointOutcome>, RunStats)> {
-    #[derive(Clone, Copy)]
-    struct State {
-        tried: Try,
-        widened: usize,
-        halved: usize,
+#[derive(Clone)]
+struct State {
+    tried: Try,
+    widened: usize,
+    halved: usize,
+    /// The quartered step of a leading point, running beside the halved one, and its
+    /// result if it came in first.
+    spare: Option<Try>,
+    spare_result: Option<PointMeasures>,
+    /// The process that runs the spare step.
+    spare_process: Option<usize>,
+}
+
+/// An attempt to launch: point, try, and depth.
+type Attempt = (usize, Try, usize);
+
+/// One `run_points` call on its pool.
+struct Request<'a> {
+    plan: &'a Plan<'a>,
+    pool: &'a Pool,
+    id: u64,
+    states: Vec<State>,
+    outcomes: Vec<Option<PointOutcome>>,
+    stats: RunStats,
+    sender: mpsc::Sender<Finished>,
+    receiver: mpsc::Receiver<Finished>,
+    /// Points of each process in the pool, by process number, with their depth.
+    running: BTreeMap<usize, (Vec<usize>, usize)>,
+    made: usize,
+    /// Results to settle, from the store or from a finished process.
+    ready: std::collections::VecDeque<(usize, PointMeasures, usize)>,
+    progress: Progress,
+}
+
+impl Request<'_> {
+    fn stored(&self, index: usize, tried: Try) -> Result<Option<PointMeasures>> {
+        let Some(store) = self.plan.store else { return Ok(None) };
+        let key = (self.plan.key)(index, tried)?;
+        Ok(stored_point(store, &key)?.filter(|point| !point.not_reached && point.tried == tried))
     }
-    let started = std::time::Instant::now();
-    let mut stats = RunStats { workers: plan.workers.max(1), ..RunStats::default() };
-    let mut states = vec![State { tried: Try::FIRST, widened: 0, halved: 0 }; count];
-    let mut outcomes: Vec<Option<PointOutcome>> = vec![None; count];
-    let mut due: Vec<usize> = (0..count).collect();
-    // Every round finishes or advances the first point of each process, so this many rounds
-    // end every point.
-    let rounds = 1 + count * (2 * RETRIES + 1);
-    for round in 0.. {
-        if due.is_empty() {
-            break;
-        }
-        if round >= rounds {
-            bail!("points {:?} were still due after {} rounds", due, rounds);
-        }
-        let mut measured: Vec<(usize, PointMeasures)> = Vec::new();
-        let mut keys: BTreeMap<usize, String> = BTreeMap::new();
-        let mut to_run = Vec::new();
-        for &index in &due {
-            let key = (plan.key)(index, states[index].tried)?;
-            let stored = match plan.store {
+
+    /// Takes stored results as they are, and queues the rest: first attempts split into
+    /// processes by group, each retry in a process of its own.
+    fn launch(&mut self, wanted: Vec<Attempt>) -> Result<()> {
+        let limit = 1 + self.outcomes.len() * (2 * RETRIES + 1);
+        let mut first: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        let mut retries = Vec::new();
+        let mut keys: BTreeMap<(usize, usize), String> = BTreeMap::new();
+        for (index, tried, depth) in wanted {
+            // Every process finishes or advances its first point, so no point goes deeper.
+            if depth > limit {
+                bail!("point {} was still due after {} attempts in turn", index, limit);
+            }
+            let key = (self.plan.key)(index, tried)?;
+            let stored = match self.plan.store {
                 Some(store) => stored_point(store, &key)?,
                 None => None,
             };
             match stored {
-                Some(point) if !point.not_reached && point.tried == states[index].tried => {
-                    stats.reused += 1;
-                    measured.push((index, point));
+                Some(point) if !point.not_reached && point.tried == tried => {
+                    self.stats.reused += 1;
+                    self.ready.push_back((index, point, depth));
                 }
-                _ => to_run.push(index),
-            }
-            keys.insert(index, key);
-        }
-        let (first, retried): (Vec<usize>, Vec<usize>) =
-            to_run.iter().partition(|&&index| states[index].tried == Try::FIRST);
-        let mut processes = first_processes(&first, plan.group, plan.cost, plan.workers);
-        processes.extend(retried.into_iter().map(|index| vec![index]));
-        let mut jobs = Vec::new();
-        for (number, process) in processes.iter().enumerate() {
-            let points: Vec<(usize, Try)> = process.iter().map(|&index| (index, states[index].tried)).collect();
-            let mut job = (plan.make_job)(&points, round, number)?;
-            job.keys = process.iter().map(|index| keys[index].clone()).collect();
-            job.store = plan.store.map(Path::to_path_buf);
-            jobs.push(job);
-        }
-        for (process, result) in processes.iter().zip(run_pool(jobs, plan.workers)?) {
-            stats.processes += 1;
-            stats.process_seconds += result.seconds;
-            for (&index, point) in process.iter().zip(result.points) {
-                if !point.not_reached {
-                    stats.run += 1;
+                _ if tried == Try::FIRST => {
+                    keys.insert((index, depth), key);
+                    first.entry(depth).or_default().push(index);
                 }
-                measured.push((index, point));
+                _ => retries.push((index, tried, depth, key)),
             }
         }
-        measured.sort_by_key(|(index, _)| *index);
-        let mut next = Vec::new();
-        for (index, point) in measured {
-            let state = &mut states[index];
-            if point.not_reached {
-                next.push(index);
-                continue;
+        for (depth, indices) in first {
+            for process in first_processes(&indices, self.plan.group, self.plan.cost, self.plan.workers) {
+                let points: Vec<(usize, Try)> = process.iter().map(|&index| (index, Try::FIRST)).collect();
+                let keys = process.iter().map(|&index| keys[&(index, depth)].clone()).collect();
+                self.submit(&points, keys, depth, true)?;
             }
-            if let Some(line) = point.stopped {
-                if state.halved < RETRIES {
-                    state.halved += 1;
-                    state.tried.step /= 2.0;
-                    next.push(index);
-                } else {
-                    outcomes[index] = Some(PointOutcome {
-                        values: BTreeMap::new(),
-                        failed: vec![("transient".to_string(), line)],
-                        tried: state.tried,
-                    });
+        }
+        for (index, tried, depth, key) in retries {
+            let number = self.submit(&[(index, tried)], vec![key], depth, false)?;
+            if self.states[index].spare == Some(tried) {
+                self.states[index].spare_process = Some(number);
+            }
+        }
+        Ok(())
+    }
+
+    fn submit(&mut self, points: &[(usize, Try)], keys: Vec<String>, depth: usize, first: bool) -> Result<usize> {
+        let number = self.made;
+        self.made += 1;
+        let mut job = (self.plan.make_job)(points, depth, number)?;
+        job.keys = keys;
+        job.store = self.plan.store.map(Path::to_path_buf);
+        self.running.insert(number, (points.iter().map(|&(index, _)| index).collect(), depth));
+        self.progress.launched += 1;
+        let task = Task { request: self.id, lead: self.plan.lead, job, reply: self.sender.clone(), process: number };
+        self.pool.submit(task, first);
+        Ok(number)
+    }
+
+    /// Settles one result of a point, and returns the attempts that it asks for next.
+    fn settle(&mut self, index: usize, point: PointMeasures, depth: usize) -> Result<Vec<Attempt>> {
+        if self.outcomes[index].is_some() {
+            return Ok(Vec::new());
+        }
+        let next = depth + 1;
+        let mut state = self.states[index].clone();
+        if point.tried != state.tried {
+            // the quartered step of a leading point, in before the halved one
+            if state.spare == Some(point.tried) && state.spare_result.is_none() {
+                self.states[index].spare_result = Some(point);
+            }
+            return Ok(Vec::new());
+        }
+        let mut wanted = Vec::new();
+        if point.not_reached {
+            wanted.push((index, state.tried, next));
+        } else if let Some(line) = point.stopped {
+            if let Some(spare) = state.spare.take() {
+                // the halved step stopped too, so the quartered one stands
+                state.spare_process = None;
+                state.tried = spare;
+                state.halved += 1;
+                if let Some(result) = state.spare_result.take() {
+                    self.ready.push_front((index, result, depth));
                 }
-                continue;
+            } else if state.halved < RETRIES {
+                state.halved += 1;
+                state.tried.step /= 2.0;
+                wanted.push((index, state.tried, next));
+                if self.plan.lead && state.halved < RETRIES && self.stored(index, state.tried)?.is_none() {
+                    let quarter = Try { step: state.tried.step / 2.0, ..state.tried };
+                    state.spare = Some(quarter);
+                    wanted.push((index, quarter, next));
+                }
+            } else {
+                self.outcomes[index] = Some(PointOutcome {
+                    values: BTreeMap::new(),
+                    failed: vec![("transient".to_string(), line)],
+                    tried: state.tried,
+                });
             }
+        } else {
+            // this step ran, so it stands, and a quartered step beside it that has not
+            // started is withdrawn
+            if let Some(process) = state.spare_process.take() {
+                if state.spare.is_some() && self.pool.withdraw_process(self.id, process) {
+                    self.running.remove(&process);
+                }
+            }
+            state.spare = None;
+            state.spare_result = None;
             let mut failed = point.failed.clone();
-            failed.extend((plan.judge)(index, &point)?);
+            failed.extend((self.plan.judge)(index, &point)?);
             if !failed.is_empty() && state.widened < RETRIES {
                 state.widened += 1;
                 state.tried.window *= 2.0;
-                next.push(index);
-                continue;
+                wanted.push((index, state.tried, next));
+            } else {
+                self.outcomes[index] = Some(PointOutcome { values: point.values, failed, tried: state.tried });
             }
-            outcomes[index] = Some(PointOutcome { values: point.values, failed, tried: state.tried });
         }
-        due = next;
-    }
-    stats.retried = outcomes.iter().flatten().filter(|outcome| outcome.tried != Try::FIRST).count();
-    stats.wall_seconds = started.elapsed().as_secs_f64();
-    let outcomes = outcomes
-        .into_iter()
-        .enumerate()
-        .map(|(index, outcome)| outcome.with_context(|| format!("point {} has no result", index)))
-        .collect::<Result<Vec<_>>>()?;
-    Ok((outcomes, stats))
-}
-
-/// Batch counter on standard error: one line redrawn in place on a terminal, and in a log
-/// only the finished count, on a line of its own.
-struct Progress {
-    total: usize,
-    terminal: bool,
-    last: Option<(usize, usize)>,
-}
-
-impl Progress {
-    fn new(total: usize) -> Progress {
-        Progress { total, terminal: std::io::stderr().is_terminal(), last: None }
+        self.states[index] = state;
+        Ok(wanted)
     }
 
-    fn line(&self, batches: usize, points: usize) -> String {
-        format!("batches {}/{}, points {}", batches, self.total, points)
-    }
-
-    fn show(&mut self, batches: usize, points: usize) {
-        self.last = Some((batches, points));
-        if self.terminal {
-            eprint!("\r{}\x1b[K", self.line(batches, points));
-            let _ = std::io::stderr().flush();
-        }
-    }
-
-    fn finish(&self) {
-        match (self.terminal, self.last) {
-            (true, Some(_)) => eprintln!(),
-            (false, Some((batches, points))) => eprintln!("{}", self.line(batches, points)),
-            (_, None) => {}
-        }
-    }
-}
-
-/// Worker slots that every pool of the process draws on, once `share_workers` has set them:
-/// requests that run side by side in threads of one process (the kit point and the held-out
-/// views of `run --held-out`) then never run more ngspice processes at once than there are
-/// slots, and a slot that one request leaves free is taken by the other.
-struct Slots {
-    total: usize,
-    free: Mutex<usize>,
-    freed: std::sync::Condvar,
-}
-
-impl Slots {
-    fn new(total: usize) -> Slots {
-        Slots { total, free: Mutex::new(total), freed: std::sync::Condvar::new() }
-    }
-
-    /// Waits for a free slot and takes it. The lock guards one count that every holder
-    /// leaves whole, so a lock poisoned by a panicking thread is taken as it is.
-    fn take(&self) -> Slot<'_> {
-        let mut free = self.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner);
-        while *free == 0 {
-            free = self.freed.wait(free).unwrap_or_else(std::sync::PoisonError::into_inner);
-        }
-        *free -= 1;
-        Slot(self)
-    }
-}
-
-static SHARED_SLOTS: std::sync::OnceLock<Slots> = std::sync::OnceLock::new();
-
-/// Makes every later pool of this process share `count` worker slots. Fails when slots were
-/// already shared with another count.
-pub fn share_workers(count: usize) -> Result<()> {
-    if count == 0 {
-        bail!("the shared pool needs at least one worker");
-    }
-    let slots = SHARED_SLOTS.get_or_init(|| Slots::new(count));
-    if slots.total != count {
-        bail!("the shared pool already has {} workers", slots.total);
-    }
-    Ok(())
-}
-
-/// A taken slot, given back when dropped.
-struct Slot<'a>(&'a Slots);
-
-impl Drop for Slot<'_> {
-    fn drop(&mut self) {
-        let mut free = self.0.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner);
-        *free += 1;
-        self.0.freed.notify_one();
-    }
-}
-
-/// Runs jobs on a fixed pool of worker threads, one ngspice process each, taking them in
-/// the order given, each worker in a shared slot when slots are shared. The results come
-/// back in that order.
-pub fn run_pool(jobs: Vec<Job>, workers: usize) -> Result<Vec<Measures>> {
-    let total = jobs.len();
-    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<std::collections::VecDeque<_>>()));
-    let (sender, receiver) = mpsc::channel();
-    let mut handles = Vec::new();
-    for _ in 0..workers.max(1).min(total.max(1)) {
-        let queue = Arc::clone(&queue);
-        let sender = sender.clone();
-        handles.push(std::thread::spawn(move || loop {
-            let slot = SHARED_SLOTS.get().map(Slots::take);
-            let next = queue.lock().map(|mut queue| queue.pop_front()).unwrap_or(None);
-            let Some((index, job)) = next else { break };
-            let result = run_job(&job);
-            drop(slot);
-            if sender.send((index, job.tries.len(), result)).is_err() {
+    fn run(&mut self) -> Result<(Vec<PointOutcome>, RunStats)> {
+        let started = std::time::Instant::now();
+        let mut wanted: Vec<Attempt> = (0..self.outcomes.len()).map(|index| (index, Try::FIRST, 0)).collect();
+        // The worker of a finished process takes no other process until this is dropped.
+        let mut release: Option<mpsc::Sender<()>> = None;
+        loop {
+            loop {
+                while let Some((index, point, depth)) = self.ready.pop_front() {
+                    wanted.extend(self.settle(index, point, depth)?);
+                }
+                if wanted.is_empty() {
+                    break;
+                }
+                // stored results come back through `ready`
+                self.launch(std::mem::take(&mut wanted))?;
+            }
+            drop(release.take());
+            if self.outcomes.iter().all(Option::is_some) {
                 break;
             }
-        }));
+            if self.running.is_empty() {
+                let due: Vec<usize> = (0..self.outcomes.len()).filter(|&index| self.outcomes[index].is_none()).collect();
+                bail!("points {:?} have no result and no process runs for them", due);
+            }
+            let finished = self.receiver.recv().context("the worker pool ended")?;
+            release = Some(finished.release);
+            let (points, depth) =
+                self.running.remove(&finished.process).context("a process that this request did not queue")?;
+            let measures = finished.result?;
+            self.stats.processes += 1;
+            self.stats.process_seconds += measures.seconds;
+            self.progress.done += 1;
+            self.progress.points += points.len();
+            self.progress.show();
+            for (index, point) in points.into_iter().zip(measures.points) {
+                if !point.not_reached {
+                    self.stats.run += 1;
+                }
+                self.ready.push_back((index, point, depth));
+            }
+        }
+        self.progress.finish();
+        let outcomes = std::mem::take(&mut self.outcomes);
+        self.stats.retried = outcomes.iter().flatten().filter(|outcome| outcome.tried != Try::FIRST).count();
+        self.stats.wall_seconds = started.elapsed().as_secs_f64();
+        let outcomes = outcomes
+            .into_iter()
+            .enumerate()
+            .map(|(index, outcome)| outcome.with_context(|| format!("point {} has no result", index)))
+            .collect::<Result<Vec<_>>>()?;
+        Ok((outcomes, self.stats.clone()))
     }
-    drop(sender);
-    let mut results: Vec<Option<Result<Measures>>> = (0..total).map(|_| None).collect();
-    let mut done_points = 0;
-    let mut progress = Progress::new(total);
-    for (count, (index, points, result)) in receiver.iter().enumerate() {
-        done_points += points;
-        progress.show(count + 1, done_points);
-        results[index] = Some(result);
+}
+
+/// Runs `count` points with their retries on the plan's pool.
+///
+/// Every point at every try has its own key; a point whose measures are stored under its
+/// key is not run again, whatever process, worker count or request stored it. First
+/// attempts are split into processes by group (`first_processes`), and each retry runs in
+/// a process of its own, queued as soon as the process that asked for it has ended.
+/// A point whose measures fail, or whom `judge` fails, is run again with a doubled window; a
+/// point whose transient ngspice stopped on its time step, with its largest step halved and
+/// then quartered, because a longer window follows the same path to the same stop; each at
+/// most RETRIES times. A leading request runs the halved and quartered steps side by side,
+/// and the halved step's result stands once it ran. A point that a stop before it left
+/// unfinished runs again in a new process as a first attempt.
+pub fn run_points(count: usize, plan: &Plan) -> Result<(Vec<PointOutcome>, RunStats)> {
+    if count == 0 {
+        return Ok((Vec::new(), RunStats { workers: plan.workers.max(1), ..RunStats::default() }));
     }
-    progress.finish();
-    for handle in handles {
-        handle.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
-    }
-    results
-        .into_iter()
-        .enumerate()
-        .map(|(index, result)| result.with_context(|| format!("job {} never finished", index))?)
-        .collect()
+    let own;
+    let pool = match plan.pool.or_else(|| shared_pool()) {
+        Some(pool) => pool,
+        None => {
+            own = Pool::new(plan.workers);
+            &own
+        }
+    };
+    let (sender, receiver) = mpsc::channel();
+    let mut request = Request {
+        plan,
+        pool,
+        id: pool.request(),
+        states: vec![State { tried: Try::FIRST, widened: 0, halved: 0, spare: None, spare_result: None, spare_process: None }; count],
+        outcomes: vec![None; count],
+        stats: RunStats { workers: plan.workers.max(1), ..RunStats::default() },
+        sender,
+        receiver,
+        running: BTreeMap::new(),
+        made: 0,
+        ready: std::collections::VecDeque::new(),
+        progress: Progress::new(),
+    };
+    let result = request.run();
+    // a quartered step whose halved one stood, or what a failure left queued
+    pool.withdraw(request.id);
+    result
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn a_poisoned_slot_count_still_caps() {
-        use std::sync::atomic::{AtomicBool, Ordering};
-        let slots = Arc::new(Slots::new(1));
-        let poisoner = Arc::clone(&slots);
-        let _ = std::thread::spawn(move || {
-            let _held = poisoner.free.lock().unwrap();
-            panic!("deliberate panic that poisons the lock");
-        })
-        .join();
-        assert!(slots.free.is_poisoned());
-        let first = slots.take();
-        let taken = Arc::new(AtomicBool::new(false));
-        let second = {
-            let slots = Arc::clone(&slots);
-            let taken = Arc::clone(&taken);
-            std::thread::spawn(move || {
-                let _slot = slots.take();
-                taken.store(true, Ordering::SeqCst);
-            })
-        };
-        std::thread::sleep(std::time::Duration::from_millis(200));
-        assert!(!taken.load(Ordering::SeqCst), "a second slot was taken from a count of one");
-        drop(first);
-        second.join().unwrap();
-        assert!(taken.load(Ordering::SeqCst));
-        assert_eq!(*slots.free.lock().unwrap_or_else(std::sync::PoisonError::into_inner), 1);
-    }
-
-    #[test]
-    fn shared_slots_cap_the_processes_of_two_pools() {
-        use std::sync::atomic::{AtomicUsize, Ordering};
-        let slots = Arc::new(Slots::new(2));
-        let running = Arc::new(AtomicUsize::new(0));
-        let most = Arc::new(AtomicUsize::new(0));
-        let threads: Vec<_> = (0..6)
-            .map(|_| {
-                let (slots, running, most) = (Arc::clone(&slots), Arc::clone(&running), Arc::clone(&most));
-                std::thread::spawn(move || {
-                    for _ in 0..3 {
-                        let _slot = slots.take();
-                        let now = running.fetch_add(1, Ordering::SeqCst) + 1;
-                        most.fetch_max(now, Ordering::SeqCst);
-                        std::thread::sleep(std::time::Duration::from_millis(5));
-                        running.fetch_sub(1, Ordering::SeqCst);
-                    }
-                })
-            })
-            .collect();
-        for thread in threads {
-            thread.join().unwrap();
-        }
-        // six threads wanted a slot at once; two ran at a time, and every slot came back
-        assert_eq!(most.load(Ordering::SeqCst), 2);
-        assert_eq!(*slots.free.lock().unwrap(), 2);
-        assert!(share_workers(0).is_err());
-    }
 
     #[test]
     fn chunks_cover_every_item_once() {

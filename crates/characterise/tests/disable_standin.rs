@@ -63,6 +63,8 @@ fn characterise() -> Result<NodeTables, String> {
             jobs: 2,
             numerics: Numerics::SIGNOFF,
             trtol_by_type: Default::default(),
+            lead: false,
+            pool: None,
         };
         characterise_node(&pad, &modes, &arcs, &sample, &setup)
     })();

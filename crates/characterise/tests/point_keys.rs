@@ -1,5 +1,6 @@
 //! Run keys of single points and one pool over all workers, on the RC pad
-//! (tests/cases/rc_pad.sp) and on the small decks of tests/cases/stop/.
+//! (tests/cases/rc_pad.sp) and on the small decks of tests/cases/stop/; the kit node
+//! ahead of derated nodes on one pool, and a failed kit node that ends them at once.
 
 use std::cell::RefCell;
 use std::collections::BTreeMap;
@@ -8,9 +9,9 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 use characterise::config::{ArcSet, Modes, Sample};
 use characterise::decks::Numerics;
-use characterise::flow::{characterise_nodes, NodeTables, Setup};
+use characterise::flow::{characterise_nodes, characterise_sample, NodeTables, Setup};
 use characterise::pad::Pad;
-use characterise::run::{cache_key, run_points, Job, Plan, RunStats, Try};
+use characterise::run::{cache_key, lead_beside, run_points, Job, Plan, Pool, RunStats, Try};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -65,6 +66,20 @@ impl Rc {
         self.run_at(arcs, samples, jobs, BTreeMap::new())
     }
 
+    /// A request of its own on `pool`, with its run folders under `runs`.
+    fn on_pool(&self, runs: &str, lead: bool, pool: &std::sync::Arc<Pool>) -> Setup {
+        Setup {
+            models: root().join("tests/cases/stub_models.lib"),
+            netlist: self.work.join("rc_pad.sp"),
+            runs: self.work.join(runs),
+            jobs: 8,
+            numerics: Numerics::SIGNOFF,
+            trtol_by_type: BTreeMap::new(),
+            lead,
+            pool: Some(std::sync::Arc::clone(pool)),
+        }
+    }
+
     fn run_at(&self, arcs: &ArcSet, samples: &[Sample], jobs: usize, trtol_by_type: BTreeMap<String, f64>) -> (Vec<NodeTables>, RunStats) {
         let setup = Setup {
             models: root().join("tests/cases/stub_models.lib"),
@@ -73,6 +88,8 @@ impl Rc {
             jobs,
             numerics: Numerics::SIGNOFF,
             trtol_by_type,
+            lead: false,
+            pool: None,
         };
         characterise_nodes(&self.pad, &self.modes, arcs, samples, &setup).unwrap()
     }
@@ -276,7 +293,7 @@ fn run_cut(work: &Path, crash_at: Option<usize>) -> Result<(Vec<f64>, RunStats)>
     let judge = |_: usize, _: &characterise::run::PointMeasures| Ok(Vec::new());
     let group = |_: usize| 0;
     let cost = |_: usize| 1.0;
-    let plan = Plan { workers: 1, group: &group, cost: &cost, key: &key, store: Some(&store), make_job: &make_job, judge: &judge };
+    let plan = Plan { workers: 1, group: &group, cost: &cost, key: &key, store: Some(&store), make_job: &make_job, judge: &judge, lead: false, pool: None };
     let (outcomes, stats) = run_points(4, &plan)?;
     Ok((outcomes.iter().map(|outcome| outcome.values["vm"]).collect(), stats))
 }
@@ -340,11 +357,91 @@ fn one_pool_spreads_points_over_the_workers() {
     // second in 2 of 1, which go first
     let group = |index: usize| usize::from(index >= 16);
     let cost = |index: usize| if index >= 16 { 3.0 } else { 1.0 };
-    let plan = Plan { workers: 2, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge };
+    let plan = Plan { workers: 2, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge, lead: false, pool: None };
     let (_, stats) = run_points(18, &plan).unwrap();
     assert_eq!((stats.run, stats.processes), (18, 10));
     let mut expected = vec![vec![16], vec![17]];
     expected.extend((0..8).map(|pair| vec![2 * pair, 2 * pair + 1]));
     assert_eq!(processes.into_inner(), expected);
     std::fs::remove_dir_all(&work).unwrap();
+}
+
+// THE KIT NODE BESIDE DERATED NODES
+
+/// Nodes of a derate at 1.5 to 1.8 V, four loads each.
+fn derated_nodes() -> Vec<Sample> {
+    [1.5, 1.6, 1.7, 1.8].iter().map(|&core| sample(core, "[10.0, 20.0, 30.0, 40.0]")).collect()
+}
+
+/// Whether a run folder is the kit request's (`kit_runs`) or the derated one's.
+fn of_kit(folder: &Path) -> bool {
+    folder.components().any(|part| part.as_os_str() == "kit_runs")
+}
+
+/// The derated nodes start first on one worker, as the held-out nodes do while Magic runs,
+/// and the kit node joins once a derated process has started. The kit node's processes,
+/// its capacitances and then its timing points, start one after another ahead of every
+/// derated process that was waiting, and no derated process starts between its two phases.
+#[test]
+fn the_kit_node_goes_ahead_of_the_derated_nodes() {
+    let rc = Rc::new("kit_first");
+    let pool = std::sync::Arc::new(Pool::new(1));
+    let arcs = Rc::arcs(false);
+    let derated = rc.on_pool("derated_runs", false, &pool);
+    let kit = rc.on_pool("kit_runs", true, &pool);
+    std::thread::scope(|scope| {
+        let others = scope.spawn(|| characterise_nodes(&rc.pad, &rc.modes, &arcs, &derated_nodes(), &derated).unwrap());
+        while pool.started().is_empty() {
+            std::thread::sleep(std::time::Duration::from_millis(5));
+        }
+        characterise_sample(&rc.pad, &rc.modes, &arcs, &sample(1.65, "[10.0, 20.0]"), &kit).unwrap();
+        others.join().unwrap();
+    });
+    let started = pool.started();
+    let kit_at: Vec<usize> = (0..started.len()).filter(|&at| of_kit(&started[at])).collect();
+    // 2 capacitances and 4 timing points, one process each, and their retries (the RC pad's
+    // timing points take a doubled window at these loads)
+    let firsts = started.iter().filter(|folder| of_kit(folder) && folder.to_string_lossy().contains("_round0_")).count();
+    assert_eq!(firsts, 6, "{:?}", started);
+    assert!(started.len() - kit_at.len() >= 16, "{:?}", started);
+    let first = kit_at[0];
+    // The derated process that was running when the kit node was asked for, and at most two
+    // more if the kit node's set-up outlasted them, start before it.
+    assert!(first <= 3, "{} derated processes started before the kit node's first: {:?}", first, started);
+    assert_eq!(kit_at, (first..first + kit_at.len()).collect::<Vec<_>>(), "{:?}", started);
+}
+
+/// A kit node that fails (at 0.80 V the RC pad's PAD capacitance comes out negative) fails
+/// the request as soon as it is known: the derated nodes beside it are cancelled before
+/// their capacitances are done, and no view is written.
+#[test]
+fn a_failed_kit_node_ends_the_derated_nodes_and_writes_no_view() {
+    let rc = Rc::new("kit_failed");
+    let pool = std::sync::Arc::new(Pool::new(2));
+    let arcs = Rc::arcs(false);
+    let derated = rc.on_pool("derated_runs", false, &pool);
+    let kit = rc.on_pool("kit_runs", true, &pool);
+    let view = rc.work.join("views").join("kit.lib");
+    let others = std::sync::Mutex::new(None);
+    let result = lead_beside(
+        &pool,
+        || {
+            let (tables, _) = characterise_sample(&rc.pad, &rc.modes, &arcs, &sample(0.80, "[10.0, 20.0]"), &kit)?;
+            characterise::publish::write_atomic(&view, serde_json::to_string(&tables)?.as_bytes())
+        },
+        || {
+            let result = characterise_nodes(&rc.pad, &rc.modes, &arcs, &derated_nodes(), &derated).map(|_| ());
+            *others.lock().unwrap() = Some(result);
+            Ok(())
+        },
+    );
+    let error = format!("{:#}", result.unwrap_err());
+    assert!(error.contains("failed points at") && error.contains("capacitance"), "{}", error);
+    assert!(!view.exists());
+    let others = others.into_inner().unwrap().expect("the derated request ran");
+    let others = format!("{:#}", others.unwrap_err());
+    assert!(others.contains("cancelled"), "{}", others);
+    // the derated nodes hold 8 capacitances, and not all of them started
+    let derated_started = pool.started().iter().filter(|folder| !of_kit(folder)).count();
+    assert!(derated_started < 8, "{} derated processes started", derated_started);
 }

@@ -1,16 +1,19 @@
 //! Transients that ngspice stops on its time step, on the small decks of
 //! tests/cases/stop/: a stop at the first and at the last of three points, a stop that
 //! ends the process, a stop that the halved step clears, a stop on every retry (the table
-//! is not written), a missed window, and ngspice crashing outright (the run fails).
+//! is not written), a missed window, and ngspice crashing outright (the run fails). Then a
+//! leading request on a pool that another request already uses: its processes and its
+//! retries go ahead of the other's, and its halved and quartered steps run side by side.
 
 use std::cell::RefCell;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use anyhow::Result;
 use characterise::config::ArcSpec;
 use characterise::flow::arc_tables;
-use characterise::run::{cache_key, run_points, Job, Plan, PointOutcome, Try};
+use characterise::run::{cache_key, run_points, Job, Plan, PointOutcome, Pool, Try};
 
 /// Largest step of a first attempt, and window end; a deck's largest step follows its window.
 const LARGEST: f64 = 1e-10;
@@ -31,6 +34,8 @@ enum After {
     Nothing,
     Quit,
     Crash,
+    /// Waits until the gate file of the run exists.
+    Gate,
 }
 
 const RUNS: Spec = Spec { stop_above: 1.0, at: 4e-9, after: After::Nothing };
@@ -47,6 +52,10 @@ fn read(name: &str) -> String {
 }
 
 fn deck(specs: &[Spec], chosen: &[(usize, Try)]) -> Result<String> {
+    gated_deck(specs, chosen, None)
+}
+
+fn gated_deck(specs: &[Spec], chosen: &[(usize, Try)], gate: Option<&Path>) -> Result<String> {
     let point = read("point.sp");
     let mut blocks = Vec::new();
     for (position, &(index, tried)) in chosen.iter().enumerate() {
@@ -55,6 +64,10 @@ fn deck(specs: &[Spec], chosen: &[(usize, Try)]) -> Result<String> {
             After::Nothing => String::new(),
             After::Quit => "quit".to_string(),
             After::Crash => format!("shell sh {}", case("crash.sh").display()),
+            After::Gate => {
+                let gate = gate.expect("a gated point needs a gate file");
+                format!("shell sh -c 'while [ ! -e {} ]; do sleep 0.01; done'", gate.display())
+            }
         };
         let fields: BTreeMap<String, String> = [
             ("index", position.to_string()),
@@ -97,7 +110,7 @@ fn run(name: &str, specs: &[Spec]) -> (Result<Vec<PointOutcome>>, Calls) {
     let cost = |_: usize| 1.0;
     // every point in one process at first (one group on one worker stays whole), and
     // nothing stored, so that each case runs afresh
-    let plan = Plan { workers: 1, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge };
+    let plan = Plan { workers: 1, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge, lead: false, pool: None };
     let result = run_points(specs.len(), &plan).map(|(outcomes, _)| outcomes);
     let _ = std::fs::remove_dir_all(&folder);
     (result, calls.into_inner())
@@ -214,4 +227,108 @@ fn ngspice_crashing_fails_the_run() {
     let (result, _) = run("crash", &[RUNS, crash, RUNS]);
     let error = format!("{:#}", result.unwrap_err());
     assert!(error.contains("signal"), "{}", error);
+}
+
+// A LEADING REQUEST BESIDE ANOTHER ON ONE POOL
+
+/// Runs `specs` on `pool`, one process a point, with folders named after `name`; calls
+/// `made` with each process's number as it is queued.
+fn run_request(
+    work: &Path,
+    name: &str,
+    specs: &[Spec],
+    lead: bool,
+    pool: &Pool,
+    gate: &Path,
+    made: &(dyn Fn(usize) + Sync),
+) -> Result<Vec<PointOutcome>> {
+    let make_job = |chosen: &[(usize, Try)], round: usize, number: usize| -> Result<Job> {
+        let job = Job {
+            folder: work.join(format!("{}_round{}_{}", name, round, number)),
+            deck: gated_deck(specs, chosen, Some(gate))?,
+            expected: vec!["vm".to_string()],
+            tries: chosen.iter().map(|&(_, tried)| tried).collect(),
+            keys: Vec::new(),
+            store: None,
+        };
+        made(number);
+        Ok(job)
+    };
+    let key = |index: usize, tried: Try| cache_key(&gated_deck(specs, &[(index, tried)], Some(gate))?, &[], &[], "ngspice-test");
+    let judge = |_: usize, _: &characterise::run::PointMeasures| Ok(Vec::new());
+    let group = |index: usize| index;
+    let cost = |_: usize| 1.0;
+    let plan =
+        Plan { workers: 1, group: &group, cost: &cost, key: &key, store: None, make_job: &make_job, judge: &judge, lead, pool: Some(pool) };
+    run_points(specs.len(), &plan).map(|(outcomes, _)| outcomes)
+}
+
+/// The other request starts first on a pool of one worker, and its first process waits at
+/// a gate until the leading request has queued its processes. Returns the run folders in
+/// the order their processes started, and the leading request's outcomes.
+fn beside(name: &str, lead_specs: &[Spec]) -> (Vec<String>, Vec<PointOutcome>) {
+    let work = std::env::temp_dir().join(format!("ark_stopped_beside_{}_{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    let gate = work.join("gate");
+    let pool = Pool::new(1);
+    let other_specs = [Spec { after: After::Gate, ..RUNS }, RUNS, RUNS, RUNS];
+    let lead_outcomes = Mutex::new(None);
+    std::thread::scope(|scope| {
+        let other = scope.spawn(|| run_request(&work, "other", &other_specs, false, &pool, &gate, &|_| {}));
+        while pool.started().is_empty() {
+            std::thread::sleep(std::time::Duration::from_millis(5));
+        }
+        // the gate opens once the leading request has queued its last first attempt
+        let last = lead_specs.len() - 1;
+        let open = |number: usize| {
+            if number == last {
+                std::fs::write(&gate, "").unwrap();
+            }
+        };
+        *lead_outcomes.lock().unwrap() = Some(run_request(&work, "lead", lead_specs, true, &pool, &gate, &open).unwrap());
+        other.join().unwrap().unwrap();
+    });
+    let started = pool.started().iter().map(|folder| folder.file_name().unwrap().to_string_lossy().to_string()).collect();
+    drop(pool);
+    std::fs::remove_dir_all(&work).unwrap();
+    (started, lead_outcomes.into_inner().unwrap().unwrap())
+}
+
+#[test]
+fn a_leading_request_and_its_retry_go_ahead_of_queued_work() {
+    let (started, outcomes) = beside("retry", &[CLEARS_AT_HALF, RUNS, RUNS]);
+    // the stopped point's halved step (process 3) goes ahead of the lead's own first
+    // attempts too; its quartered step (process 4) is withdrawn once the halved one ran
+    let expected = [
+        "other_round0_0",
+        "lead_round0_0",
+        "lead_round1_3",
+        "lead_round0_1",
+        "lead_round0_2",
+        "other_round0_1",
+        "other_round0_2",
+        "other_round0_3",
+    ];
+    assert_eq!(started, expected);
+    assert_ran(&outcomes[0], HALF);
+    assert_ran(&outcomes[1], FIRST);
+}
+
+#[test]
+fn the_quartered_step_stands_when_the_halved_one_stops_too() {
+    // stops at 1e-10 and 5e-11 s, runs at 2.5e-11 s
+    let twice = Spec { stop_above: 3e-11, ..RUNS };
+    let (started, outcomes) = beside("twice", &[twice, RUNS]);
+    let expected =
+        ["other_round0_0", "lead_round0_0", "lead_round1_2", "lead_round1_3", "lead_round0_1", "other_round0_1", "other_round0_2", "other_round0_3"];
+    assert_eq!(started, expected);
+    assert_ran(&outcomes[0], QUARTER);
+}
+
+#[test]
+fn a_leading_point_that_always_stops_fails_at_its_quartered_step() {
+    let (_, outcomes) = beside("always", &[ALWAYS_STOPS]);
+    assert_eq!(outcomes[0].tried, QUARTER);
+    assert_eq!(outcomes[0].failed[0].0, "transient");
 }

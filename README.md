@@ -29,7 +29,7 @@ An enable deck starts with the driver on and `PAD` at a rail, disables it, moves
 
 ## Runs
 
-Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. It holds the lines of the model library's process section, with absolute include paths, in place of a `.lib` line, which made ngspice 45 read the whole library for about 10 s a process. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, and all their pools draw on one set of `--jobs` worker slots, so no more ngspice processes run at once than there are slots, and a slot that one request leaves free goes to the other. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A capacitance whose charges give no positive value fails its node like a failed measure, that node's timing points are not run, and the other nodes of the request are still characterised.
+Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. It holds the lines of the model library's process section, with absolute include paths, in place of a `.lib` line, which made ngspice 45 read the whole library for about 10 s a process. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, on one pool of `--jobs` workers with one ordered queue, so no more ngspice processes run at once than there are workers. The kit point leads: once its netlist is there (after Magic), its processes and its retries go ahead of every held-out process that waits, a freed worker takes the first process in the queue, and between the kit point's capacitances and its timing points no held-out process starts. A retry is queued as soon as the process that asked for it has ended, ahead of the request's first attempts. A kit point that ngspice stopped on its time step runs its halved and quartered steps side by side, and the halved step's result stands once it ran. A failed kit point fails the run at once: the pool is cancelled, which ends the held-out ngspice processes, and no view is written. A corner netlist (`build/netlist/{corner}.sp`) has one writer and is complete before its view is written; `derate` keeps an equal file there and refuses a different one. Every view and its tables file are written under a temporary name and renamed, the view last, so a reader that starts when the view appears finds view, tables and netlist whole. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A capacitance whose charges give no positive value fails its node like a failed measure, that node's timing points are not run, and the other nodes of the request are still characterised.
 
 ## Tools the project needs
 
@@ -46,7 +46,7 @@ Each process runs in its own folder under `build/runs/<node>/` with its deck, `.
 
 ## Checks
 
-CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views in one set of worker slots. It then runs our checks that need no simulation, and `signoff run signoff/gpiov2.toml` with our direct-run checks beside it, and prints `signoff/pending` at the end. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
+CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views on one pool of workers. As soon as the kit view is written it runs our checks that need no simulation on it, while the held-out nodes go on. Once the run has ended, it runs `signoff run signoff/gpiov2.toml` with our direct-run checks beside it, and prints `signoff/pending` at the end. Every background step of `.ci/run` runs in a process group of its own, and an exit trap ends those groups and waits for them, so a failed step leaves no ngspice process behind. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
 
 | Check | Command | Bound |
 |---|---|---|
@@ -54,6 +54,7 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
 | Canonical extracted netlist: a small committed extraction in two card orders, with a capacitor's ends swapped, the zero-valued capacitor left out and a sum that differs in its last figures, gives the same full and reduced files; a value past the rounding gives another file; a garbled value fails | `cargo test -p spice --test canonical` | byte-identical |
 | Stopped transients on small committed decks (`tests/cases/stop/`): a stop at the first and at the last of three points and one that ends the process, cleared by the halved step; a stop on every retry leaves the table unwritten; a missed window doubles the window and keeps the step; ngspice crashing fails the run | `cargo test -p characterise --test stopped`, `cargo test -p spice --test measure_log` | as listed |
+| One ordered pool: on one worker, the kit node's capacitances, timing points and retries start ahead of every derated process that waits (RC pad), a kit point's halved step ahead of the other request's queued work and its quartered step beside it (stop decks); a failed kit node cancels the derated nodes and writes no view; a reader that looks for a view as fast as it can finds view, tables and netlist whole; a different corner netlist is refused | `cargo test -p characterise --test point_keys --test stopped`, `cargo test -p characterise --lib pool publish` | as listed |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF), and on through `IN` (0.05 pF) with `--to IN`, against one ngspice run; CI ends the path at `PAD` while the `PAD` to `IN` arc is left out | `ark-derate timed-path --to PAD` | 10 percent per endpoint and edge |

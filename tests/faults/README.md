@@ -18,6 +18,7 @@ Give every copy its own target directory. Cargo names the build of a path packag
 | `slew_from_input_thresholds.patch` | slew measures at the input thresholds in `crates/characterise/src/decks.rs` | all four tests that read the tables |
 | `interpolation_wrong_bracket.patch` | the temperature stencil ignores the grid's last temperature node | `exactly_at_a_node`, `in_the_last_interval_of_temperature`, `extrapolated_on_both_sides_of_temperature` and two stencil tests of `grid` |
 | `disable_pin_current.patch` | the disable measure times the current into the `PAD` port in place of the drivers' channel current | `disable_arc_present`, `disable_delays_are_the_line_delay` of `disable_standin` |
+| `kit_node_last.patch` | the kit point's processes queue behind the derated nodes' in the worker pool | `the_kit_node_goes_ahead_of_the_derated_nodes` of `point_keys`; it is not a signoff `[[fault]]` |
 
 ## swap_rise_fall.patch
 
@@ -34,3 +35,7 @@ The patch puts a zero-volt source between the deck's `PAD` fixtures and the cell
 ## interpolation_wrong_bracket.patch
 
 The patch hands the temperature stencil the grid's temperature list without its last node. A target between the last two nodes is then interpolated from the interval below and extended past its end, and a target at the last node is extrapolated to it. On the curved test entry, 90 C gives 1.92 in place of 2.32 at 1.8 V and 3.3 V, and the tests fail with "against the hand value". `make_interpolation_wrong_bracket.sh` writes the patch and stops if the line it edits is not found exactly once.
+
+## kit_node_last.patch
+
+The patch gives the leading request's processes the last rank in the pool's queue in place of the first. On one worker the derated nodes of the RC pad then run all their capacitances before the kit node's first process starts, and `the_kit_node_goes_ahead_of_the_derated_nodes` fails on the count of derated processes ahead of it. The stop-deck tests of a leading request in `stopped.rs` fail under it too.
