@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed five times. The first review hunted failures in ordinary operation, in limits and errors, and in budgets, and each finding came with a failing case. The second review read the plan and the specification and gave six cases, which nobody had simulated. The three later reviews checked the revised plan, the move of characterisation to the extracted layout, and the budgets and limits of the held-out views, ageing and CI on two cores (the architecture's design review, in the order given there). This file is our record of all five: what failed, how bad it is, what we did about it, and the test or run that covers it today. A finding whose part is not built yet says so and names its row in ``signoff/pending``, and its rule stands here so that the issue that builds it starts from it.
+The plan was reviewed six times. The first review hunted failures in ordinary operation, in limits and errors, and in budgets, and each finding came with a failing case. The second review read the plan and the specification and gave six cases, which nobody had simulated. The four later reviews checked the revised plan, the move of characterisation to the extracted layout, the budgets and limits of the held-out views, ageing and CI on two cores, and the order of the work in CI (the architecture's design review, in the order given there). This file is our record of all six: what failed, how bad it is, what we did about it, and the test or run that covers it today. A finding whose part is not built yet says so and names its row in ``signoff/pending``, and its rule stands here so that the issue that builds it starts from it.
 
 First review
 ------------
@@ -263,3 +263,59 @@ After the grid store landed, the CI section was priced again from measured runs 
      - serious
      - Every point has its own key and is stored as it prints; a batch only groups points for one process; the ageing input reaches a key only through the aged netlist.
      - ``crates/characterise/tests/point_keys.rs``: a store built on 8 workers is reused whole on 2, a run cut off resumes with the points it printed, a node asked for by two arc sets runs each point once, one changed deck line reruns only its points, an input beside the netlist enters no key; the planted ``tests/faults/keys_by_batch.patch`` fails them (``doc/results.md``, keys-fault-1). The aged netlist that is to carry the ageing input is not built yet (``ark:feature:ageing``).
+
+Review of the CI order
+----------------------
+
+At the held-out fresh view CI took 48 to 53 minutes on 8 cores, and its critical path was signoff's chain at the kit corner, which waited for the held-out view that it never reads. The plan was changed so that the kit point goes first in the shared worker slots and is signed off in its own configuration as soon as its view is written, and the derated views in a second configuration. One reviewer hunted failures at limits, errors and mode changes and against the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 32 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - signoff builds each fault in a fresh copy, where a point's key (which holds its files' paths) reuses nothing, so an ageing fault whose test reads pad points at the aged nodes would re-characterise them: 8,200 to 10,900 s of process time over the copies, 60 to 80 minutes on 8 cores for the configuration that holds it.
+     - serious
+     - Every fault is caught by a test that simulates at most a stand-in or single devices; the pad-level aged-shift and aged-not-faster checks gate CI on the main build and are each shown once to fail under their patch on a copy, recorded.
+     - The four faults of today each run a stand-in or interpolator test (``signoff/gpiov2_derated.toml``). The ageing faults are not built yet (``ark:fault:ageing_sign_flip``, ``ark:fault:ageing_drops_shifts``), and this rule stands for them.
+   * - 2
+     - A retry of the kit point waited for its whole round to end, its halved and quartered steps ran one after the other, and a freed slot went to whichever thread woke first, so one stop could add 4 to 6 minutes to the kit branch, or 25 if a derated worker took the slot first.
+     - serious
+     - One ordered pool: the kit point's processes go ahead of every derated one, a retry is queued as soon as its process ends, ahead of first attempts, and a freed worker takes the first process in the queue; a stopped kit point runs its halved and quartered steps side by side and the halved one stands once it ran; no derated process starts between the kit point's capacitances and its timing points.
+     - ``crates/characterise/tests/point_keys.rs`` (``the_kit_node_goes_ahead_of_the_derated_nodes``, on the RC pad) and ``stopped.rs`` (a leading request's retry ahead of queued work, the quartered step when the halved one stops too), the queue's unit tests in ``characterise::pool``; the planted ``tests/faults/kit_node_last.patch`` fails them (``doc/results.md``, kit-last-1).
+   * - 3
+     - signoff times a cell's decks from all its tables, so the 0.3 percent move of the enable tables in ci-2core-8 moved every deck at the held-out corner, and one of its transients ran into the 30-minute time-out; the aged corner's tables follow every value of the ageing input.
+     - serious
+     - Each configuration fixes ``step_ns`` about 10 percent above the largest 4 x cell delay plus 5 x transition of its views, and ``signoff-config`` fails when a view exceeds it.
+     - ``config/signoff_views.toml`` (42 ns for the kit point, 40 ns for the derated views); ``signoff_config`` tests (a view just past ``step_ns`` fails, the sums of both samples against their largest entries); ``signoff run --only arcs`` of both configurations with and without ``step_ns`` in ``doc/results.md`` (step-arcs-1).
+   * - 4
+     - ``derate_view`` copied its nodes' netlist to ``build/netlist/{corner}.sp`` after writing the view, and ``age`` is to write the same file, so the last writer decided which pad signoff simulates, and a reader started at the view's rename could find the netlist half-copied.
+     - serious
+     - A corner netlist has one writer and is complete before the view is written; ``derate`` keeps an equal file and refuses a different one; the netlist, the tables and then the view are each written under a temporary name and renamed.
+     - ``characterise::publish`` tests: a reader that looks for the view as fast as it can finds view, tables and netlist whole (it fails when the view is written first, ``doc/results.md``, publish-order-1), a different corner netlist is refused and no view is written, a failed tables write leaves no view.
+   * - 5
+     - The 8-core sum was 4 to 6 minutes short: ``arcs`` beside a characterisation took 32.5 minutes against 28 alone, and the derated chain alone takes 17 minutes, so CI lands at 51 to 53 minutes at the aged stage.
+     - minor
+     - The plan is priced with these figures and names the margin and the next lever; signoff's ngspice processes do not take our worker slots, so the characterisation gives up one worker while the kit configuration's run goes on beside it.
+     - ``ark-derate run --jobs-after-view`` in ``.ci/run``; the parts of each CI run in ``doc/results.md`` (ci-8core-15).
+   * - 6
+     - The configuration generator wrote one name and every ``[[rebuilt]]``, so a kit configuration started at 10 minutes would look for the held-out sample's built view at once and fail, and two runs of one name lock each other out.
+     - minor
+     - Each generated configuration has its own name and only its own corners' ``[[rebuilt]]`` entries.
+     - ``signoff_config`` tests: the two committed files share no name, corner or ``[[rebuilt]]`` file, every view that CI writes is a corner of exactly one, and a views file with a corner or sample in two configurations is refused.
+   * - 7
+     - The held-out fresh view lies on the 100 C node, so a report beside it that fails on a supply pair with one temperature node would fail every CI run.
+     - minor
+     - The report over a store fails on such a pair, and CI runs it over the CI store; the copy beside a view marks the pair and does not fail.
+     - Not built yet (``ark:feature:temperature_report``); this rule stands for it.
+   * - 8
+     - Under ``set -e`` a failed check exits ``.ci/run`` while ``ark-derate run`` and a signoff run go on in the background, and ``kill`` of the tool leaves its ngspice children, which share the host with the next run for 20 to 35 minutes.
+     - minor
+     - Each background branch runs in a process group of its own, which an exit trap ends by its id and waits for; a failed kit point cancels the pool, which ends the derated nodes' ngspice processes, and writes no view.
+     - ``.ci/run``; a copy of the project made to fail after the kit view, and the process listing after it (``doc/results.md``, fail-after-view-1); ``point_keys.rs`` (``a_failed_kit_node_ends_the_derated_nodes_and_writes_no_view``).
+

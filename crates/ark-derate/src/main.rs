@@ -51,6 +51,10 @@ enum Command {
         /// Worker threads, each running one single-threaded ngspice process
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Workers that the held-out views keep once the sample's view is written, when a
+        /// signoff run starts on that view then (as in CI); all of --jobs by default
+        #[arg(long)]
+        jobs_after_view: Option<usize>,
         /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -179,9 +183,12 @@ enum Command {
         /// Mode table of the pad's pins
         #[arg(long, default_value = "config/gpiov2_modes.toml")]
         modes: PathBuf,
-        /// Views that signoff judges, with its faults and committed samples
+        /// Views that signoff judges in each configuration, with its faults and committed samples
         #[arg(long, default_value = "config/signoff_views.toml")]
         views: PathBuf,
+        /// Configuration to write (its `name`); its views must be there, within its step_ns
+        #[arg(long)]
+        name: String,
         /// File to write
         #[arg(short, long)]
         output: PathBuf,
@@ -633,9 +640,12 @@ fn run_all(
     modes: &Modes,
     views: &[held_out::LoadedView],
     netlist: NetlistKind,
-    jobs: usize,
+    (jobs, jobs_after_view): (usize, Option<usize>),
     build: &Path,
 ) -> Result<()> {
+    if jobs_after_view.is_some_and(|count| count == 0 || count > jobs) {
+        bail!("--jobs-after-view must lie between 1 and --jobs ({})", jobs);
+    }
     let pool = characterise::run::share_workers(jobs)?;
     let wants_extracted = views.iter().any(|view| view.spec.netlist == "extracted");
     let (sender, receiver) = std::sync::mpsc::channel::<std::result::Result<PathBuf, String>>();
@@ -648,7 +658,13 @@ fn run_all(
         drop(sender);
         let node = characterise(sample, arcs, modes, jobs, build, netlist, true)?;
         let output = build.join("views").join(format!("{}.lib", sample.name));
-        view(&node, &sample.name, modes, &output)
+        view(&node, &sample.name, modes, &output)?;
+        // a signoff run on the view takes a core from here on
+        if let Some(count) = jobs_after_view {
+            pool.set_limit(count);
+            eprintln!("the held-out views go on with {} of {} workers", count, jobs);
+        }
+        Ok(())
     };
     let held_run = move || -> Result<()> {
         if views.is_empty() {
@@ -702,7 +718,7 @@ fn derate_held_out(
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Run { netlist, sample, arcs, modes, held_out, jobs, build } => {
+        Command::Run { netlist, sample, arcs, modes, held_out, jobs, jobs_after_view, build } => {
             let sample = match sample {
                 Some(path) => Sample::load(&path)?,
                 None => Sample::from_str(DEFAULT_SAMPLE)?,
@@ -722,7 +738,7 @@ fn main() -> Result<()> {
                 }
                 None => Vec::new(),
             };
-            run_all(&sample, &arcs, &modes, &views, netlist, jobs, &build)?;
+            run_all(&sample, &arcs, &modes, &views, netlist, (jobs, jobs_after_view), &build)?;
         }
         Command::NodeDiff { first, second } => {
             let found = node_diff::compare(&node_diff::read_store(&first)?, &node_diff::read_store(&second)?)?;
@@ -812,9 +828,9 @@ fn main() -> Result<()> {
                 bail!("kit median over its bound");
             }
         }
-        Command::SignoffConfig { modes, views, output } => {
-            let text = signoff_config::generate(&Modes::load(&modes)?, &views)?;
-            std::fs::write(&output, text)?;
+        Command::SignoffConfig { modes, views, name, output } => {
+            let text = signoff_config::generate(&Modes::load(&modes)?, &views, &name, &std::env::current_dir()?)?;
+            characterise::publish::write_atomic(&output, text.as_bytes())?;
         }
         Command::TimedPath { view, netlist, work, to, json } => {
             let repo = std::env::current_dir()?;

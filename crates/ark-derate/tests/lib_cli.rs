@@ -141,3 +141,19 @@ fn subset_and_merge_give_back_the_view() {
         std::fs::read_to_string(&formatted).expect("formatted")
     );
 }
+
+/// A worker count after the kit view that is none, or more than the pool holds, is refused
+/// before anything runs or is written.
+#[test]
+fn run_refuses_a_worker_count_after_the_view_outside_its_pool() {
+    let build = scratch("jobs_after_view");
+    for count in ["0", "3"] {
+        let output = ark(&["run", "--netlist", "schematic", "--jobs", "2", "--jobs-after-view", count, "--build", text(&build)]);
+        let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+        assert!(!output.status.success(), "--jobs-after-view {} passed: {}", count, stderr);
+        assert!(stderr.contains("--jobs-after-view must lie between 1 and --jobs (2)"), "{}", stderr);
+    }
+    let left: Vec<_> = std::fs::read_dir(&build).expect("folder").collect();
+    assert!(left.is_empty(), "files left in {}: {:?}", build.display(), left);
+    std::fs::remove_dir_all(&build).unwrap();
+}

@@ -83,6 +83,9 @@ struct Queue {
     lead_running: usize,
     holds: usize,
     closed: bool,
+    /// Workers that may run a process at once (`Pool::set_limit`), and those that do.
+    limit: usize,
+    busy: usize,
 }
 
 impl Queue {
@@ -90,6 +93,9 @@ impl Queue {
     /// and has nothing running or queued (between its capacitances and its timing points),
     /// nothing else starts, because its next processes are about to come.
     fn next(&self) -> Option<Place> {
+        if self.busy >= self.limit {
+            return None;
+        }
         let (&place, task) = self.waiting.first_key_value()?;
         let between = self.holds > 0 && self.lead_running == 0 && !self.waiting.values().any(|task| task.lead);
         if !task.lead && between {
@@ -206,7 +212,7 @@ impl Drop for Hold<'_> {
 impl Pool {
     pub fn new(workers: usize) -> Pool {
         let shared = Arc::new(Shared {
-            queue: Mutex::new(Queue::default()),
+            queue: Mutex::new(Queue { limit: workers.max(1), ..Queue::default() }),
             changed: Condvar::new(),
             started: Mutex::new(Vec::new()),
             children: Children::default(),
@@ -222,6 +228,13 @@ impl Pool {
 
     pub fn workers(&self) -> usize {
         self.workers
+    }
+
+    /// Lets at most `count` workers (at least one, at most all) run a process at once from
+    /// now on; those running beyond it finish first.
+    pub fn set_limit(&self, count: usize) {
+        lock(&self.shared.queue).limit = count.clamp(1, self.workers);
+        self.shared.changed.notify_all();
     }
 
     /// Holds the pool for a leading request until the guard is dropped.
@@ -302,6 +315,7 @@ fn work(shared: &Shared) {
                     if task.lead {
                         queue.lead_running += 1;
                     }
+                    queue.busy += 1;
                     break task;
                 }
                 if queue.closed && queue.waiting.is_empty() {
@@ -320,6 +334,8 @@ fn work(shared: &Shared) {
             // Err once the request has settled the result and dropped it
             let _ = released.recv();
         }
+        lock(&shared.queue).busy -= 1;
+        shared.changed.notify_all();
     }
 }
 
@@ -416,7 +432,7 @@ mod tests {
     }
 
     fn queue(tasks: Vec<(Task, bool)>) -> Queue {
-        let mut queue = Queue::default();
+        let mut queue = Queue { limit: 8, ..Queue::default() };
         for (task, first) in tasks {
             queue.arrivals += 1;
             let place = Place::new(task.lead, first, queue.arrivals);
@@ -475,7 +491,28 @@ mod tests {
         waiting.holds = 0;
         waiting.waiting.remove(&place);
         assert_eq!(next_process(&waiting), Some(0));
-        assert_eq!(next_process(&Queue::default()), None);
+        assert_eq!(next_process(&Queue { limit: 8, ..Queue::default() }), None);
+    }
+
+    #[test]
+    fn a_limited_pool_starts_no_more_than_its_limit() {
+        let (reply, _receiver) = mpsc::channel();
+        let mut waiting = queue(vec![(task(true, 0, &reply), true), (task(false, 1, &reply), true)]);
+        waiting.limit = 7;
+        waiting.busy = 6;
+        assert_eq!(next_process(&waiting), Some(0));
+        waiting.busy = 7;
+        assert_eq!(next_process(&waiting), None, "a lead process waits for the limit too");
+        waiting.busy = 8;
+        assert_eq!(next_process(&waiting), None);
+
+        let pool = Pool::new(8);
+        pool.set_limit(0);
+        assert_eq!(lock(&pool.shared.queue).limit, 1);
+        pool.set_limit(20);
+        assert_eq!(lock(&pool.shared.queue).limit, 8);
+        pool.set_limit(7);
+        assert_eq!(lock(&pool.shared.queue).limit, 7);
     }
 
     #[test]
