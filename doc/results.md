@@ -1,6 +1,6 @@
 # Results
 
-Every figure below names the run that made it. The runs were made on this project's development machine (8 cores, ngspice 45, sky130A `libs.tech/combined`, tt) on 2026-12-20, at the commit given. A figure is valid for the view as that commit writes it; later commits that change the decks repeat the run and replace the row.
+Every figure below names the run that made it. The runs were made on this project's development machine (8 cores, ngspice 45, sky130A `libs.tech/combined`, tt) on 2026-12-20 and 2026-12-21, at the commit given. A figure is valid for the view as that commit writes it; later commits that change the decks repeat the run and replace the row.
 
 ## Runs
 
@@ -89,7 +89,35 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-2core-8 | 27b9ad3 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, no cargo cache, with the library section, the held-out enable and disable arcs at trtol 1 and the point checks at `nice -n 19`; light work pinned to cores 2 to 7 beside it (held-out-check-3, compiles and unit tests, two single ngspice probes) | 128 min 36 s, `SIGNOFF FAIL`: `arcs` ERROR, one of signoff's own transients at the held-out corner ran into its 30-minute time-out; 426 tests with no failure, every direct-run check passed |
 | ci-8core-12 | 826a0c7 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the held-out view back at signoff's tolerances and `cargo test -p characterise --no-run` after the tests (499a733); no other run beside it | 52 min 51 s, `SIGNOFF FAIL`: `faults` 3 of 4, `swap_rise_fall` not caught; `arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2; 428 tests with no failure, every direct-run check passed |
 | ci-8core-13 | 134c21e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it | 48 min 15 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), 428 tests with no failure, every direct-run check passed |
+| kit-last-1 | dc38844 with `tests/faults/kit_node_last.patch` | the patch applied to a copy (`rsync`, own target folder), then `cargo test --release -p characterise --test point_keys`, `--test stopped` and `--lib` | `point_keys` 1 of 10 tests fail (`the_kit_node_goes_ahead_of_the_derated_nodes`), `stopped` 2 of 10, the pool's unit tests 2 of 3 |
+| stop-fault-2 | dc38844 with `tests/faults/stop_doubles_window.patch` (made again from the new `run.rs`) | the same, `cargo test --release -p characterise --test stopped` | 8 of 10 tests fail |
+| publish-order-1 | dc38844 with `publish_view` changed by hand in a scratch edit, not committed, to write the view first | `cargo test --release -p characterise --lib publish::tests::a_reader`, three times | fails 3 of 3 |
+| fail-after-view-1 | 9a22b1e with a row `gpiov2:kit_median` added to `signoff/pending` in the clone | `bash .ci/run` on that clean clone, empty HOME, 8 cores, then `ps -eo pid,ppid,pgid,stat,etimes,args` for ngspice, ark-derate and Magic | kit view at 593 s; `pending-check` failed at 594 s; 9 min 58 s, exit 1; no such process listed |
+| ci-8core-14 | 9a22b1e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but a compile and one test of the next change at `nice -n 19` on 2 jobs for about a minute in its first three minutes | 39 min 20 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), every direct-run check passed |
 
+
+## The kit point first (ci-8core-14, fail-after-view-1, kit-last-1, publish-order-1)
+
+`ark-derate run --held-out` puts the kit point and the held-out views on one pool of workers with one ordered queue. Once the extraction is there, the kit point's processes and their retries go ahead of every held-out process that waits, and no held-out process starts between the kit point's capacitances and its timing points. Its view is written as soon as its 23 points are done, and `.ci/run` checks it then while the held-out nodes go on.
+
+| Part | before | ci-8core-14 (9a22b1e) |
+|---|---|---|
+| build | | 33 s |
+| tests beside the characterisation | | 55 s |
+| kit view written, from the start | 11 to 14 min | 658 s (11 min 0 s) |
+| kit point | 23 processes, 2063 s of process time, 663 s of wall, 2.6 times its time over the workers | 23 processes, 1957 s, 399 s of wall, 1.63 times |
+| held-out view | | 72 processes, 5016 s, 913 s of wall |
+| characterisation done | 18 to 22 min | 952 s (15 min 52 s) |
+| signoff (`logic`, `arcs`, `faults`) | 29 to 30 min | 1406 s (148, 1317, 89) |
+| whole `.ci/run` | 48 min 15 s (ci-8core-13) | 39 min 20 s |
+
+The "before" column holds the figures that issue 27 quotes from a clean-clone run of 25c6716 and the architecture's CI section, and the whole time of ci-8core-13.
+
+The kit point's wall time counts from its first process, after Magic. Its ratio of 1.63 is the price of 23 processes of 77 to 186 s each on 8 workers, where the last ones start only as held-out processes end; in ci-8core-13 it shared the slots in no order. signoff still waited for the whole characterisation in this run, so it started at 954 s and set the wall time; the next change starts it on the kit view.
+
+In fail-after-view-1 a clone with a row that `pending-check` refuses ran `.ci/run`. The check failed one second after the kit view was written, while the held-out nodes ran on 8 workers. The exit trap ended the process group of `ark-derate run`, and the listing made after `.ci/run` had ended showed no ngspice, ark-derate or Magic process. A first try of the same run at dc38844 listed 8 `[ngspice]` entries of that group right after the exit, killed but not yet reaped, and none a few seconds later, so the trap now waits until each group it ended is empty (9a22b1e).
+
+The ordered queue has its own tests on the RC pad and the stop decks (`point_keys.rs`, `stopped.rs`, and the pool's unit tests). The planted `tests/faults/kit_node_last.patch` queues the leading request last, and under it the RC pad test of the kit node failed (kit-last-1): on one worker the derated nodes ran all their capacitances first. The reader test of `characterise::publish`, which looks for a view as fast as it can and reads view, tables and netlist the moment it appears, failed on three of three runs when the view was written first (publish-order-1). The stop decks' planted patch, made again for the new `run.rs`, fails 8 of their 10 tests (stop-fault-2).
 
 ## Input and enable arcs at the kit point
 
