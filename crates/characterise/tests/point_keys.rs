@@ -394,7 +394,12 @@ fn the_kit_node_goes_ahead_of_the_derated_nodes() {
         while pool.started().is_empty() {
             std::thread::sleep(std::time::Duration::from_millis(5));
         }
+        // The test holds the pool as the kit node's own request does once it is set up, so
+        // that no derated process starts while the kit node reads its inputs, however long
+        // that takes on a loaded host; the order after that is the pool's.
+        let hold = pool.hold();
         characterise_sample(&rc.pad, &rc.modes, &arcs, &sample(1.65, "[10.0, 20.0]"), &kit).unwrap();
+        drop(hold);
         others.join().unwrap();
     });
     let started = pool.started();
@@ -405,9 +410,9 @@ fn the_kit_node_goes_ahead_of_the_derated_nodes() {
     assert_eq!(firsts, 6, "{:?}", started);
     assert!(started.len() - kit_at.len() >= 16, "{:?}", started);
     let first = kit_at[0];
-    // The derated process that was running when the kit node was asked for, and at most two
-    // more if the kit node's set-up outlasted them, start before it.
-    assert!(first <= 3, "{} derated processes started before the kit node's first: {:?}", first, started);
+    // The derated process that was running when the kit node was asked for, and one more if
+    // it started before the hold, start before it.
+    assert!(first <= 2, "{} derated processes started before the kit node's first: {:?}", first, started);
     assert_eq!(kit_at, (first..first + kit_at.len()).collect::<Vec<_>>(), "{:?}", started);
 }
 
