@@ -94,7 +94,36 @@ Every figure below names the run that made it. The runs were made on this projec
 | publish-order-1 | dc38844 with `publish_view` changed by hand in a scratch edit, not committed, to write the view first | `cargo test --release -p characterise --lib publish::tests::a_reader`, three times | fails 3 of 3 |
 | fail-after-view-1 | 9a22b1e with a row `gpiov2:kit_median` added to `signoff/pending` in the clone | `bash .ci/run` on that clean clone, empty HOME, 8 cores, then `ps -eo pid,ppid,pgid,stat,etimes,args` for ngspice, ark-derate and Magic | kit view at 593 s; `pending-check` failed at 594 s; 9 min 58 s, exit 1; no such process listed |
 | ci-8core-14 | 9a22b1e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but a compile and one test of the next change at `nice -n 19` on 2 jobs for about a minute in its first three minutes | 39 min 20 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), every direct-run check passed |
+| step-arcs-1 | dbbb5c2 | `signoff run signoff/NAME.toml --only arcs` for both configurations, each with its `step_ns` and with the line taken out, four copies side by side (`git archive`) on the views and netlists of ci-8core-14 | kit point 1589 s with `step_ns = 42` and 1422 s without; derated views 608 s with `step_ns = 40` and 597 s without |
+| ci-8core-15 | a40b077 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; compiles and unit tests of the next change at `nice -n 19` on 2 jobs beside it | 37 min 28 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: `arcs` 6 of 9 under their three `tool:` rows, `rebuilt` 1 of 1; `gpiov2_derated`: `arcs` 13 of 15 under their two `tool:` rows, `rebuilt` 1 of 1, `faults` 4 of 4), 446 tests with no failure, every direct-run check passed |
 
+
+## Two signoff configurations (ci-8core-15, step-arcs-1)
+
+The kit point is signed off in `signoff/gpiov2.toml` as soon as its view is written, and the held-out nodes go on with 7 of the 8 workers meanwhile. The derated views are signed off in `signoff/gpiov2_derated.toml` once the characterisation has ended, with our direct-run checks of both views beside the two runs. Each configuration fixes `step_ns`.
+
+| Part | ci-8core-14 (one configuration) | ci-8core-15 |
+|---|---|---|
+| kit view written | 658 s | 627 s |
+| kit point | 23 processes, 1957 s of process time, 399 s of wall | 23 processes, 1687 s, 329 s of wall |
+| kit configuration | with the held-out corner, 954 to 2360 s | 629 to 2248 s: `logic` 106 s, `arcs` 1618 s |
+| derated views written | 952 s | 960 s, on 7 workers from 627 s |
+| derated configuration | | 960 to 1688 s: `logic` 78 s, `arcs` 607 s, `faults` 120 s |
+| direct-run checks | ended by 2360 s | from 960 s, all ended by 1088 s |
+| whole `.ci/run` | 39 min 20 s | 37 min 28 s |
+
+The kit configuration's chain sets the wall time: it ended 560 s after the derated one, faults included, so the four faults stand in the derated configuration. CI ended at 37 min 28 s, below the 44 minutes the plan expected, because the kit point came out earlier (627 s) and its `logic` took 106 s where 148 s were seen with the held-out corner beside it.
+
+`step_ns` moved no item of either configuration (step-arcs-1). Each configuration's `arcs` was run with its `step_ns` and with the line taken out, the four runs side by side on the views of ci-8core-14.
+
+| Configuration | `step_ns` | `arcs` | Items | Largest move of an ngspice figure | Transient stop times |
+|---|---|---|---|---|---|
+| `gpiov2` (kit point) | 42 | 1589 s | 6 of 9 | 0.077 percent | 43.5 to 129.3 ns |
+| `gpiov2` | none | 1422 s | 6 of 9, the same | | 22.1 to 108.2 ns |
+| `gpiov2_derated` | 40 | 608 s | 13 of 15 | 0.120 percent | 40.8 to 122.5 ns |
+| `gpiov2_derated` | none | 597 s | 13 of 15, the same | | 18.4 to 87.2 ns |
+
+The fixed step makes the kit corner's `arcs` 167 s (12 percent) longer, because its transients run past 43.5 ns where they stopped at 22.1 ns. That is the price of decks that no longer move when a table does; the largest sums of 4 x cell delay plus 5 x transition are 38.13 ns at the kit point and 36.22 ns at the held-out corner, so `signoff-config` fails once a view passes 42 or 40 ns.
 
 ## The kit point first (ci-8core-14, fail-after-view-1, kit-last-1, publish-order-1)
 
