@@ -79,7 +79,7 @@ First review
      - One temperature sign per arc and supply is false inside some tables.
      - minor
      - The report splits small and large loads, calls changes under 0.5 percent flat and mixed signs mixed.
-     - Not built yet; ``ark:feature:temperature_report``.
+     - ``characterise::sense`` tests (halves that move apart make a mixed table, flat just inside the dead band and not just outside); the report beside every derated view and ``ark-derate sense-report``. The kit's ss and ff pairs beside ours are not built yet (``ark:feature:temperature_sense_against_kit``).
    * - 14
      - Subtracting the ``PAD`` capacitance from the first load index can give a negative capacitor at low VDDIO.
      - minor
@@ -182,7 +182,7 @@ The plan was revised after stage 1 and the second review (held-out points off th
      - A report that subtracts the hot node from the cold one calls every rise a fall, and nothing in CI would notice: CI builds no ss or ff pair, and the kit comparison only lists disagreements.
      - serious
      - CI runs ``OUT`` to ``PAD`` directly at one load at 1.80/3.30 V, 65 and 100 C, outside the grid store, and fails unless the report's sign matches; a unit test covers a table whose halves move in opposite directions, with the nodes in both orders.
-     - Not built yet: ``ark:feature:temperature_report``.
+     - ``ark-derate sense-check`` in CI on the node pair of ``[view.sense]`` (``tests/cases/held_out.toml``); its comparison's tests (``sense_check``: the other sense fails in both orders, a rise where the direct runs are flat fails) and the report's (``characterise::sense``: the nodes given in either order, halves that move apart).
 
 Review of the move to the extracted layout
 ------------------------------------------
@@ -312,7 +312,7 @@ At the held-out fresh view CI took 48 to 53 minutes on 8 cores, and its critical
      - The held-out fresh view lies on the 100 C node, so a report beside it that fails on a supply pair with one temperature node would fail every CI run.
      - minor
      - The report over a store fails on such a pair, and CI runs it over the CI store; the copy beside a view marks the pair and does not fail.
-     - Not built yet (``ark:feature:temperature_report``); this rule stands for it.
+     - ``characterise::sense`` tests (a store with one temperature fails, the copy beside a view marks it); ``derate`` writes the copy beside the held-out fresh view in CI.
    * - 8
      - Under ``set -e`` a failed check exits ``.ci/run`` while ``ark-derate run`` and a signoff run go on in the background, and ``kill`` of the tool leaves its ngspice children, which share the host with the next run for 20 to 35 minutes.
      - minor

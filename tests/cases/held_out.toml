@@ -56,3 +56,16 @@ load = 15.6
 arc = "PAD:IN:combinational"
 slew = 0.5
 load = 0.2
+
+# The temperature sense check: 1.80/3.30 V at 65 C is characterised beside this view's nodes,
+# so that the grid store holds the pair 65 and 100 C there (the aged view's stencil holds both
+# nodes too). `ark-derate sense-check` writes the temperature report over the store's nodes of
+# that pair, and runs OUT to PAD directly at 0.01 ns and 2.4 pF (a load of the small half
+# only) at both temperatures, outside the store.
+[view.sense]
+core = 1.80
+io = 3.30
+temps = [65.0, 100.0]
+arc = "OUT:PAD:combinational"
+slew = 0.01
+load = 2.4

@@ -8,6 +8,7 @@ use characterise::config::{ArcSet, Modes, Sample};
 use characterise::decks::Numerics;
 use characterise::grid::{distance_text, stencil, GridDefinition, Target};
 use characterise::pad::Node;
+use characterise::sense;
 
 use crate::{kit_liberty, pad_and_setup, run_summary, view_text, CELL};
 
@@ -97,6 +98,8 @@ pub struct ViewRequest<'a> {
     pub trtol_by_type: BTreeMap<String, f64>,
     pub jobs: usize,
     pub build: &'a Path,
+    /// Nodes characterised and stored beside the stencil's, in the same request.
+    pub extra: &'a [Node],
 }
 
 /// What a derate wrote.
@@ -108,20 +111,23 @@ pub struct ViewFiles {
     pub netlist: PathBuf,
 }
 
-/// Derates the nodes of the target's stencil into a view. Puts the characterised netlist
-/// under the view's corner name for signoff (never replacing a different one), then writes
-/// every derated table as `{name}.tables.json`, and the view (only the arcs of `written`) last.
+/// Derates the nodes of the target's stencil into a view. Writes the temperature report of the
+/// stencil's nodes with its plot (`{name}.sense.md`, `.sense.png`), puts the characterised
+/// netlist under the view's corner name for signoff (never replacing a different one), then
+/// writes every derated table as `{name}.tables.json`, and the view (only the arcs of
+/// `written`) last.
 pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let (pad, mut setup) = pad_and_setup(&request.target.process, request.netlist, request.build, request.jobs)?;
     setup.numerics = request.numerics;
     setup.trtol_by_type = request.trtol_by_type.clone();
-    let derated = characterise::derate::derate(
+    let derated = characterise::derate::derate_beside(
         &pad,
         request.modes,
         request.arcs,
         request.sample,
         request.grid,
         &request.target,
+        request.extra,
         &setup,
         &request.build.join("grid"),
     )?;
@@ -154,6 +160,13 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
     let view = views.join(format!("{}.lib", name));
     let text = view_text(&library, &derated.tables.node, &view)?;
+
+    // TEMPERATURE REPORT OVER THE STENCIL
+    let report = sense::report(&derated.nodes, sense::Scope::View { temp: target.temp })?;
+    let markdown = sense::markdown(&report, &format!("{}, over the nodes it is derated from", name))?;
+    characterise::publish::write_atomic(&views.join(format!("{}.sense.md", name)), markdown.as_bytes())?;
+    let time_unit = liberty::header_facts(&kit)?.time_unit.text.clone();
+    sense::plot(&sense::series(&derated.nodes)?, Path::new(sense::PLOT_FONT), &time_unit, &views.join(format!("{}.sense.png", name)))?;
 
     // A reader that starts at the view's rename finds the netlist and the tables whole.
     let netlist = request.build.join("netlist").join(format!("{}.sp", corner));

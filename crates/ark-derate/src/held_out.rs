@@ -54,6 +54,23 @@ pub struct HeldOutView {
     /// Direct-run points at the view's own point.
     #[serde(default)]
     pub check: Vec<CheckPoint>,
+    /// The temperature sense check, whose nodes are characterised beside the view's.
+    #[serde(default)]
+    pub sense: Option<SenseSpec>,
+}
+
+/// Nodes of one supply pair at two or more temperatures of the view's grid, at the view's
+/// age and on its netlist, and one index point of an arc that is run directly at each of
+/// them, outside the grid store.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SenseSpec {
+    pub core: f64,
+    pub io: f64,
+    pub temps: Vec<f64>,
+    pub arc: String,
+    pub slew: f64,
+    pub load: f64,
 }
 
 /// One point of an arc's derated tables against a direct run: RELATED:PIN:TIMING_TYPE and an
@@ -82,6 +99,16 @@ impl LoadedView {
     /// The view's library and file name.
     pub fn name(&self) -> String {
         format!("{}_{}", CELL, self.spec.corner)
+    }
+
+    /// The nodes of the sense check, none when the view has none.
+    pub fn sense_nodes(&self) -> Vec<Node> {
+        let Some(sense) = &self.spec.sense else { return Vec::new() };
+        sense
+            .temps
+            .iter()
+            .map(|&temp| Node { process: self.spec.process.clone(), core: sense.core, io: sense.io, temp, age: self.spec.age })
+            .collect()
     }
 
     /// The check points with the arc each names.
@@ -190,6 +217,21 @@ fn load_view(spec: HeldOutView, root: &Path, default_grid: &GridDefinition) -> R
         let (slews, loads) = sample.axes(arc)?;
         if !slews.contains(&point.slew) || !loads.contains(&point.load) {
             bail!("check point {}:{} of {} is not an index point of its table", point.slew, point.load, point.arc);
+        }
+    }
+    if let Some(sense) = &spec.sense {
+        if sense.temps.len() < 2 || sense.temps.windows(2).any(|two| !(two[1] > two[0])) {
+            bail!("the sense check needs two or more temperatures, each above the one before");
+        }
+        for (axis, values, nodes) in [("core", vec![sense.core], &grid.core), ("io", vec![sense.io], &grid.io), ("temp", sense.temps.clone(), &grid.temp)] {
+            if let Some(value) = values.iter().find(|value| !nodes.contains(value)) {
+                bail!("the sense check's {} {} is no node of the view's grid", axis, value);
+            }
+        }
+        let arc = find_arc(&arcs, &sense.arc)?;
+        let (slews, loads) = sample.axes(arc)?;
+        if !slews.contains(&sense.slew) || !loads.contains(&sense.load) {
+            bail!("sense point {}:{} of {} is not an index point of its table", sense.slew, sense.load, sense.arc);
         }
     }
     // A timing type at another trtol is taken only where its own direct-run points, at
@@ -501,6 +543,7 @@ mod tests {
             key: String::new(),
             points: Vec::new(),
             retried: Vec::new(),
+            netlist_sha256: String::new(),
         }
     }
 

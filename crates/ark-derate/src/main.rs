@@ -13,6 +13,7 @@ mod held_out;
 mod node_diff;
 mod point_check;
 mod reduction;
+mod sense_check;
 mod signoff_config;
 
 const DEFAULT_SAMPLE: &str = include_str!("../../../config/ci_sample.toml");
@@ -92,6 +93,49 @@ enum Command {
         /// Build folder that the held-out views were written to
         #[arg(long, default_value = "build")]
         build: PathBuf,
+    },
+    /// The temperature sense check of each held-out view that has one: the temperature report
+    /// over the grid store's nodes of its supply pair, with its plot, under build/sense/, against
+    /// one point of an arc run directly at each temperature outside the store.
+    SenseCheck {
+        /// Held-out views and their sense checks
+        #[arg(long, default_value = "tests/cases/held_out.toml")]
+        held_out: PathBuf,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Worker threads, each running one single-threaded ngspice process
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Build folder that the held-out views and their nodes were written to
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// The temperature report over a grid store: the sense of each arc's delay with temperature
+    /// in every interval, by load half, at each supply pair and age, as Markdown with a plot.
+    SenseReport {
+        /// Process folder of a grid store, such as build/grid/tt
+        #[arg(long)]
+        store: PathBuf,
+        /// Only nodes characterised on this netlist (by its contents); needed when the store
+        /// holds nodes of more than one
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// Only this core supply (V)
+        #[arg(long)]
+        core: Option<f64>,
+        /// Only this I/O supply (V)
+        #[arg(long)]
+        io: Option<f64>,
+        /// Only this age (years)
+        #[arg(long)]
+        age: Option<f64>,
+        /// Markdown report to write
+        #[arg(short, long)]
+        output: PathBuf,
+        /// PNG plot of delay against temperature to write
+        #[arg(long)]
+        plot: Option<PathBuf>,
     },
     /// Two grid-store folders of the same nodes side by side (such as two trtol values): the
     /// largest relative difference of each arc kind and of the capacitances.
@@ -708,6 +752,7 @@ fn derate_held_out(
             trtol_by_type: view.spec.trtol_by_type.clone(),
             jobs,
             build,
+            extra: &view.sense_nodes(),
         };
         let files = derate::derate_view(&request).with_context(|| format!("held-out view {}", view.spec.corner))?;
         eprintln!("held-out view {}: derated tables in {}", files.view.display(), files.tables.display());
@@ -770,6 +815,42 @@ fn main() -> Result<()> {
             }
             drop(sender);
             derate_held_out(&views, &modes, jobs, &build, receiver)?;
+        }
+        Command::SenseCheck { held_out, modes, jobs, build } => {
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let default_grid = characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?;
+            let views = held_out::load(&held_out, &std::env::current_dir()?, &default_grid)?;
+            let mut rows = Vec::new();
+            for view in views.iter().filter(|view| view.spec.sense.is_some()) {
+                rows.extend(sense_check::sense_check(view, &modes, jobs, &build)?);
+            }
+            sense_check::print_and_judge(&rows)?;
+            println!("the temperature report's sense matches the direct runs at every checked table and interval");
+        }
+        Command::SenseReport { store, netlist, core, io, age, output, plot } => {
+            let mut nodes = characterise::sense::store_nodes(&store)?;
+            if let Some(path) = &netlist {
+                let sha = characterise::flow::file_sha256(path)?;
+                nodes.retain(|node| node.netlist_sha256 == sha);
+            }
+            nodes.retain(|node| core.is_none_or(|value| node.core == value) && io.is_none_or(|value| node.io == value) && age.is_none_or(|value| node.age == value));
+            let netlists: std::collections::BTreeSet<&str> = nodes.iter().map(|node| node.netlist_sha256.as_str()).collect();
+            if netlists.len() > 1 {
+                bail!("{} holds nodes of {} netlists; choose one with --netlist", store.display(), netlists.len());
+            }
+            let report = characterise::sense::report(&nodes, characterise::sense::Scope::Store)
+                .with_context(|| format!("the temperature report over {}", store.display()))?;
+            let markdown = characterise::sense::markdown(&report, &format!("over {}", store.display()))?;
+            characterise::publish::write_atomic(&output, markdown.as_bytes())?;
+            if let Some(path) = &plot {
+                let process = &nodes.first().context("no node")?.process;
+                let header = liberty::header_facts(&liberty::parse_file(&kit_liberty(process)?)?)?;
+                characterise::sense::plot(&characterise::sense::series(&nodes)?, Path::new(characterise::sense::PLOT_FONT), &header.time_unit.text, path)?;
+            }
+            eprintln!("wrote {}", output.display());
         }
         Command::HeldOutCheck { held_out, modes, jobs, build } => {
             let modes = match modes {
@@ -962,6 +1043,7 @@ fn main() -> Result<()> {
                 trtol_by_type: std::collections::BTreeMap::new(),
                 jobs,
                 build: &build,
+                extra: &[],
             };
             let files = derate::derate_view(&request)?;
             eprintln!("derated tables in {}; signoff's netlist {}", files.tables.display(), files.netlist.display());

@@ -139,6 +139,7 @@ mod tests {
             key: String::new(),
             points: Vec::new(),
             retried: Vec::new(),
+            netlist_sha256: String::new(),
         }
     }
 

@@ -17,6 +17,8 @@ pub struct Derated {
     pub extrapolated: Vec<(&'static str, f64)>,
     /// How the missing nodes' points were run.
     pub stats: RunStats,
+    /// The stencil's nodes.
+    pub nodes: Vec<NodeTables>,
 }
 
 /// The sample's arcs, slews and loads at another node.
@@ -44,11 +46,34 @@ pub fn derate(
     setup: &Setup,
     store: &Path,
 ) -> Result<Derated> {
+    derate_beside(pad, modes, arcs, sample, grid, target, &[], setup, store)
+}
+
+/// `derate`, with the `extra` nodes characterised and stored in the same request as the
+/// stencil's, so that a node that both need runs once.
+#[allow(clippy::too_many_arguments)]
+pub fn derate_beside(
+    pad: &Pad,
+    modes: &Modes,
+    arcs: &ArcSet,
+    sample: &Sample,
+    grid: &GridDefinition,
+    target: &Target,
+    extra: &[Node],
+    setup: &Setup,
+    store: &Path,
+) -> Result<Derated> {
     let stencil = stencil(grid, target)?;
     let mut nodes = BTreeMap::new();
     let (mut built, mut reused) = (Vec::new(), Vec::new());
     let mut missing = Vec::new();
-    for node in stencil.nodes() {
+    let mut wanted = stencil.nodes();
+    for node in extra {
+        if !wanted.iter().any(|other| other.name() == node.name()) {
+            wanted.push(node.clone());
+        }
+    }
+    for node in wanted {
         let at_node = node_sample(sample, &node);
         let key = node_key(pad, modes, arcs, &at_node, setup)?;
         match stored_node(store, &node, &key)? {
@@ -90,7 +115,12 @@ pub fn derate(
         }
     }
     let tables = interpolate_tables(&stencil, target, &nodes)?;
-    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats })
+    let stencil_nodes = stencil
+        .nodes()
+        .iter()
+        .map(|node| nodes.get(&node.name()).cloned().with_context(|| format!("node {} is missing", node.name())))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats, nodes: stencil_nodes })
 }
 
 /// Every entry of every table and capacitance at the target, from the stencil's nodes.
@@ -164,5 +194,6 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
         key: String::new(),
         points: Vec::new(),
         retried: Vec::new(),
+        netlist_sha256: template.netlist_sha256.clone(),
     })
 }

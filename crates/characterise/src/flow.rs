@@ -105,6 +105,10 @@ pub struct NodeTables {
     /// Points that took a retry, with the window and largest step that stand.
     #[serde(default)]
     pub retried: Vec<RetriedPoint>,
+    /// sha256 of the netlist the node was characterised on, so that nodes of two netlists
+    /// in one store are told apart.
+    #[serde(default)]
+    pub netlist_sha256: String,
 }
 
 /// Files whose contents enter every run key: the model files and the netlist. An ageing
@@ -513,6 +517,7 @@ pub fn characterise_nodes(
         }
     }
 
+    let netlist_sha256 = file_sha256(&setup.netlist)?;
     let mut result = Vec::with_capacity(nodes.len());
     for (number, (node, sample)) in nodes.iter().zip(samples).enumerate() {
         result.push(NodeTables {
@@ -528,15 +533,23 @@ pub fn characterise_nodes(
             key: node_key(pad, modes, arcs, sample, setup)?,
             points: std::mem::take(&mut keys[number]),
             retried: std::mem::take(&mut retried[number]),
+            netlist_sha256: netlist_sha256.clone(),
         });
     }
     Ok((result, stats))
 }
 
+/// sha256 of a file's contents, in hex.
+pub fn file_sha256(path: &Path) -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+    Ok(format!("{:x}", Sha256::digest(&bytes)))
+}
+
 /// Version of the retry rules and of the stored node. Format 2 retries a stopped transient
-/// with a smaller step and lists the retried points; format 3 lists the keys of its points.
-/// A node stored under another format is rebuilt.
-const NODE_FORMAT: u32 = 3;
+/// with a smaller step and lists the retried points; format 3 lists the keys of its points;
+/// format 4 names the hash of its netlist. A node stored under another format is rebuilt.
+const NODE_FORMAT: u32 = 4;
 
 /// Hash of every input that decides a node's tables: the deck templates, the arcs with their
 /// slews and loads, the mode table, the kit header, the numerics, the node itself and the

@@ -8,4 +8,5 @@ pub mod pool;
 pub mod publish;
 pub mod reduction;
 pub mod run;
+pub mod sense;
 pub mod view;

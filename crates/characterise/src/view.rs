@@ -320,6 +320,7 @@ mod tests {
             key: String::new(),
             points: Vec::new(),
             retried: Vec::new(),
+            netlist_sha256: String::new(),
         };
         let view = write_view(&kit, &modes, "v", &node).unwrap();
         let templates: Vec<&str> = view.groups("lu_table_template").filter_map(|group| group.name()).collect();

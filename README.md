@@ -54,6 +54,8 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
 | Canonical extracted netlist: a small committed extraction in two card orders, with a capacitor's ends swapped, the zero-valued capacitor left out and a sum that differs in its last figures, gives the same full and reduced files; a value past the rounding gives another file; a garbled value fails | `cargo test -p spice --test canonical` | byte-identical |
 | Stopped transients on small committed decks (`tests/cases/stop/`): a stop at the first and at the last of three points and one that ends the process, cleared by the halved step; a stop on every retry leaves the table unwritten; a missed window doubles the window and keeps the step; ngspice crashing fails the run | `cargo test -p characterise --test stopped`, `cargo test -p spice --test measure_log` | as listed |
+| Temperature report: flat just inside and not just outside the dead band, halves that move apart make a mixed table, the same senses with the nodes given in either order, a missing or garbled table and a store with one temperature fail, and the plot opens as an image; the sense check's comparison passes the same sense and fails the other in both orders and a sign where the direct runs are flat | `cargo test -p characterise --lib sense`, `cargo test -p ark-derate sense_check` | as listed |
+| Temperature sense against direct runs at 1.80/3.30 V, 65 and 100 C | `ark-derate sense-check` | same sense |
 | One ordered pool: on one worker, the kit node's capacitances, timing points and retries start ahead of every derated process that waits (RC pad), a kit point's halved step ahead of the other request's queued work and its quartered step beside it (stop decks); a failed kit node cancels the derated nodes and writes no view; a reader that looks for a view as fast as it can finds view, tables and netlist whole; a different corner netlist is refused | `cargo test -p characterise --test point_keys --test stopped`, `cargo test -p characterise --lib pool publish` | as listed |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
@@ -99,9 +101,17 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 `ark-derate derate --core V --io V --temp C [--age Y] [--grid FILE]` writes a view at a point that the kit never characterised. A grid definition (`config/grid_default.toml`, or `config/grid_ci.toml` for CI) lists the allowed node values of each axis. The target's stencil takes the two bracketing nodes on core supply, temperature and age, and on the I/O supply the two bracketing nodes with one more on each side where the list has one. On an axis where the target is a node, that node alone is taken. `derate --plan` prints the stencil, its nodes, the points a node holds and the core-hours they cost at the measured time of one point, and runs nothing.
 
-Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, and copies the netlist the nodes ran on to `build/netlist/<corner>.sp`, the file signoff simulates at that corner.
+Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, the temperature report of the stencil's nodes to `build/views/<name>.sense.md` with its plot `<name>.sense.png`, and puts the netlist the nodes ran on at `build/netlist/<corner>.sp`, the file signoff simulates at that corner.
 
 A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
+
+## Temperature sense
+
+At low supply the pad's delay can fall with heat, and a single scale factor would hide that, so every derate reports which way each delay moves with temperature. For each arc, delay table (`cell_rise`, `cell_fall`), supply pair and age with two or more temperature nodes, the report gives the sense of the change from each temperature node to the next, separately for the small-load and the large-load half of the table (the middle load of an odd count lies in both). A change under 0.5 percent, the numerical error of our decks, is flat, and a half or table that holds rising and falling entries is mixed. Each half shows the range of its entries' changes and its loads. A temperature outside -40 to 125 C is marked as extrapolated.
+
+`ark-derate sense-report --store build/grid/tt [--netlist FILE] [--core V] [--io V] [--age Y] -o REPORT.md [--plot PLOT.png]` writes the report over a grid store; a supply pair with one temperature node is an error there, and a store that holds nodes of two netlists needs `--netlist`. The copy that `derate` writes beside a view covers the view's stencil, where a pair with one temperature node (a view at a node temperature, such as the held-out fresh view at 100 C) is marked as such. The plot shows the mean delay of each table half against temperature, one panel a supply pair. It is drawn with `plotters` 0.3 with only its bitmap backend and `ab_glyph` text, because that is pure Rust and needs no fontconfig or FreeType to build; its text is set in DejaVu Sans, read from Debian's `fonts-dejavu-core` (`/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf`), which `.ci/run` installs if it is missing.
+
+CI proves the report against a second simulation. `[view.sense]` of `tests/cases/held_out.toml` adds the node 1.80/3.30 V at 65 C to the held-out view's request, beside its node at 100 C, and `ark-derate sense-check` writes the report over the store's nodes of that pair (`build/sense/`, Markdown, JSON and the plot, which it opens as an image), runs `OUT` to `PAD` at 0.01 ns and 2.4 pF directly at 65 and 100 C on the same netlist with runs of its own outside the store, and fails unless the report reads the direct runs' sense at that entry (flat inside the dead band) and each half that holds the load allows it.
 
 ## Netlists
 
