@@ -96,7 +96,35 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-14 | 9a22b1e | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; no other run beside it, but a compile and one test of the next change at `nice -n 19` on 2 jobs for about a minute in its first three minutes | 39 min 20 s, `SIGNOFF OPEN` (`arcs` 19 of 24 under their five `tool:` rows, `rebuilt` 2 of 2, `faults` 4 of 4), every direct-run check passed |
 | step-arcs-1 | dbbb5c2 | `signoff run signoff/NAME.toml --only arcs` for both configurations, each with its `step_ns` and with the line taken out, four copies side by side (`git archive`) on the views and netlists of ci-8core-14 | kit point 1589 s with `step_ns = 42` and 1422 s without; derated views 608 s with `step_ns = 40` and 597 s without |
 | ci-8core-15 | a40b077 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; compiles and unit tests of the next change at `nice -n 19` on 2 jobs beside it | 37 min 28 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: `arcs` 6 of 9 under their three `tool:` rows, `rebuilt` 1 of 1; `gpiov2_derated`: `arcs` 13 of 15 under their two `tool:` rows, `rebuilt` 1 of 1, `faults` 4 of 4), 446 tests with no failure, every direct-run check passed |
+| sense-1 | 9daabf1 before its commit, on the build of ci-8core-15 | `ark-derate held-out --held-out tests/cases/held_out.toml --jobs 8`, reusing the stencil's points, then `ark-derate sense-check --jobs 2` | 3 min 2 s (21 points of the 65 C node) and 1 min |
+| ci-8core-16 | 9daabf1 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the 65 C node and the sense check; compiles, unit tests and single-device ngspice runs of the next change at `nice -n 19` on 2 jobs went beside it for most of its first 30 minutes, and slowed its ngspice processes by about half (see below) | 49 min 40 s; `SIGNOFF OPEN` in both configurations as in ci-8core-15, `faults` 4 of 4, 457 tests with no failure, every direct-run check and the sense check passed |
 
+
+## Temperature sense (sense-1, ci-8core-16)
+
+The report over the CI store's nodes at 1.80/3.30 V, 65 and 100 C, on the schematic netlist, as `ark-derate sense-check` wrote it in ci-8core-16 (`build/sense/tt_1p80v_3p30v.md`; sense-1 gave the same rows):
+
+| Arc | Table | Small loads (2.4, 6.0 pF) | Large loads (6.0, 15.6 pF) | Whole table |
+|---|---|---|---|---|
+| `OUT` to `PAD` | `cell_rise` | rises, +5.9 to +7.7 % | rises, +6.9 to +8.6 % | rises |
+| `OUT` to `PAD` | `cell_fall` | rises, +4.2 to +7.1 % | rises, +5.0 to +7.3 % | rises |
+| `OE_N` to `PAD` enable | `cell_rise` | rises, +4.3 to +7.6 % | rises, +5.4 to +8.6 % | rises |
+| `OE_N` to `PAD` enable | `cell_fall` | rises, +4.4 to +7.1 % | rises, +5.1 to +7.3 % | rises |
+| `OE_N` to `PAD` disable | `cell_rise` | rises, +5.9 to +7.3 % (2.4 pF) | rises, +5.8 to +6.9 % (15.6 pF) | rises |
+| `OE_N` to `PAD` disable | `cell_fall` | rises, +5.9 to +7.4 % (2.4 pF) | rises, +5.7 to +7.3 % (15.6 pF) | rises |
+| `PAD` to `IN` | `cell_rise` | rises, +5.3 % (0.01 pF) | rises, +4.6 % (0.2 pF) | rises |
+| `PAD` to `IN` | `cell_fall` | rises, +3.3 % (0.01 pF) | rises, +3.5 % (0.2 pF) | rises |
+
+At 1.80/3.30 V every delay of the pad rises with heat between 65 and 100 C, so no inversion is seen at this supply; the small-load and large-load halves agree. The sense check ran `OUT` to `PAD` at 0.01 ns and 2.4 pF directly at both temperatures, outside the store:
+
+| Table | 65 C | 100 C | Direct change | Report's entry | Half |
+|---|---|---|---|---|---|
+| `cell_rise` | 2.62103 ns | 2.79960 ns | +6.813 % | +6.813 % | rises |
+| `cell_fall` | 2.64218 ns | 2.81757 ns | +6.638 % | +6.638 % | rises |
+
+The direct runs repeat the store's decks in a store of their own, so they agree to the last figure, and the check proves the report's arithmetic (the order of the nodes, the sign, the dead band and the halves), which a report that subtracted the hot node from the cold one would fail. The plot (`build/sense/tt_1p80v_3p30v.png`, 1200 x 520 pixels) opened as an image in the check.
+
+ci-8core-16 took 49 min 40 s, with the kit view at 934 s, the derated views at 1624 s, the derated configuration ending at 2444 s and the kit configuration at 2980 s (`arcs` 2044 s). Its ngspice processes ran slower than in ci-8core-15: the kit point took 2785 s of process time for its 23 points against 1687 s, and the held-out request 8666 s for 147 points (59 s a point) against 5075 s for 126 (40 s a point). Compiles and tests of the next change ran beside it at `nice -n 19` on 2 jobs for most of its first half, on a host whose 8 cores share their execution units, so this run is not a figure for the CI budget; the next clean run is.
 
 ## Two signoff configurations (ci-8core-15, step-arcs-1)
 
