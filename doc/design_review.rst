@@ -39,7 +39,7 @@ First review
      - signoff judged aged views on the fresh netlist.
      - serious
      - signoff reads ``build/netlist/{corner}.sp``, one netlist per view, which the characterisation used too.
-     - ``signoff/gpiov2.toml``; the aged netlists come with the ageing stage (``ark:fault:ageing_drops_shifts``).
+     - ``signoff/gpiov2.toml``; ``ark-derate age`` writes a corner's aged netlist at ``build/netlist/{corner}.sp``; the aged views come next (``ark:view:tt_080C_1v80_3v30_5y``, ``ark:fault:ageing_drops_shifts``).
    * - 6
      - A 3-point load axis over 1.1 to 551 pF is up to 38 percent off between points.
      - serious
@@ -59,7 +59,7 @@ First review
      - Duty weighting gave NaN on idle dummies and MOS capacitors.
      - serious
      - Samples below a floor scaled by W/L count as zero stress, each device accumulates D t, and a non-finite or negative shift stops the run with the device's name.
-     - Not built yet (ageing stage); ``ark:feature:ageing``.
+     - ``ageing::stress`` tests (an idle device and a MOS capacitor give no stress, the floors just below and above, duty 0, garbled samples) and ``ageing::shift`` tests (a bad stress or device figure fails with the device's name).
    * - 10
      - ``HLD_H_N`` was both held high and toggled.
      - serious
@@ -69,7 +69,7 @@ First review
      - The ageing device check compared the total gate shift with each term separately.
      - minor
      - It compares against the total dV, and each term alone with the other A set to 0.
-     - Not built yet (ageing stage).
+     - ``crates/ageing/tests/device_check.rs`` (``doc/results.md``, device-check-1).
    * - 12
      - A fault that swaps the rise and fall threshold attributes changes nothing, because every kit header has equal values.
      - minor
@@ -122,7 +122,7 @@ Second review
      - A measured drain-current loss already contains the threshold shift, so dV = dVth + dVg counts the shift twice.
      - not built yet
      - The input file's current loss is the total measured loss. The gate shift is the larger of dVth and the shift that gives the measured loss through gm, and the device check compares the simulated current loss with the input file's figure.
-     - ``ark:feature:ageing_double_count``
+     - ``ageing::shift`` tests (the larger term stands in either order, never the sum) and the device check, where the simulated loss lies within 5 percent of the input's figure with both terms given (device-check-1).
    * - 3
      - The grid store reuses aged nodes made from another ageing file or netlist, because nodes are keyed by their point alone.
      - not built yet
@@ -282,7 +282,7 @@ At the held-out fresh view CI took 48 to 53 minutes on 8 cores, and its critical
      - signoff builds each fault in a fresh copy, where a point's key (which holds its files' paths) reuses nothing, so an ageing fault whose test reads pad points at the aged nodes would re-characterise them: 8,200 to 10,900 s of process time over the copies, 60 to 80 minutes on 8 cores for the configuration that holds it.
      - serious
      - Every fault is caught by a test that simulates at most a stand-in or single devices; the pad-level aged-shift and aged-not-faster checks gate CI on the main build and are each shown once to fail under their patch on a copy, recorded.
-     - The four faults of today each run a stand-in or interpolator test (``signoff/gpiov2_derated.toml``). The ageing faults are not built yet (``ark:fault:ageing_sign_flip``, ``ark:fault:ageing_drops_shifts``), and this rule stands for them.
+     - The four faults of the characterisation each run a stand-in or interpolator test, and ``ageing_sign_flip`` runs the single-device check (``signoff/gpiov2_derated.toml``). The fault that drops every shift is not built yet (``ark:fault:ageing_drops_shifts``), and this rule stands for it.
    * - 2
      - A retry of the kit point waited for its whole round to end, its halved and quartered steps ran one after the other, and a freed slot went to whichever thread woke first, so one stop could add 4 to 6 minutes to the kit branch, or 25 if a derated worker took the slot first.
      - serious

@@ -1,7 +1,7 @@
 * ark-derate batch {batch}
 {models}
 .include {netlist}
-.option klu method=gear reltol={reltol} trtol={trtol} seed=1
+.option {solver} method=gear reltol={reltol} trtol={trtol} seed=1
 * Metal islands of an extracted layout couple only; rshunt gives them a DC path.
 .option rshunt=1e12
 .temp {temp}

@@ -94,6 +94,30 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Age the pad's netlist for a view's corner: stress runs at the ageing input's mission
+    /// profile, the duty-weighted stress of every transistor, and the netlist with one DC
+    /// source in series with every gate, written to build/netlist/{corner}.sp with a report
+    /// beside it.
+    Age {
+        /// Ageing input file, such as tests/cases/ageing/ci.toml
+        #[arg(long)]
+        input: PathBuf,
+        /// Age (years)
+        #[arg(long)]
+        age: f64,
+        /// signoff's corner name of the view that the netlist serves
+        #[arg(long)]
+        corner: String,
+        /// Netlist to age: the plain schematic (CI's derated views) or the extracted layout
+        #[arg(long, value_enum, default_value = "schematic")]
+        netlist: NetlistKind,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Build folder for netlists and the stress runs
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// The temperature sense check of each held-out view that has one: the temperature report
     /// over the grid store's nodes of its supply pair, with its plot, under build/sense/, against
     /// one point of an arc run directly at each temperature outside the store.
@@ -815,6 +839,41 @@ fn main() -> Result<()> {
             }
             drop(sender);
             derate_held_out(&views, &modes, jobs, &build, receiver)?;
+        }
+        Command::Age { input, age, corner, netlist, modes, build } => {
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let input_file = ageing::input::AgeingInput::load(&input)?;
+            // the schematic is prepared in memory, so that a bad input writes nothing
+            let (text, source) = match netlist {
+                NetlistKind::Schematic => (spice::netlist::prepare_gpiov2(&kit_spice()?)?.text, "the prepared schematic".to_string()),
+                NetlistKind::Extracted => {
+                    run_extract(None, &build, false)?;
+                    let path = extract::matched_netlist(&build)?;
+                    (std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?, path.display().to_string())
+                }
+            };
+            let kit = liberty::parse_file(&kit_liberty(&input_file.mission.process)?)?;
+            let pad = Pad::from_kit(&kit, liberty::header_facts(&kit)?, &text, CELL)?;
+            let setup = ageing::run::AgeSetup {
+                pad: &pad,
+                modes: &modes,
+                models: &models()?,
+                cell: CELL,
+                instance: characterise::decks::INSTANCE,
+                work: &build.join("ageing").join(&corner),
+            };
+            let label = format!("{} from {}", input.display(), source);
+            let aged = ageing::run::age(&input_file, &text, age, &setup, &label)?;
+            let (netlist_path, report_path, json_path) = ageing::run::corner_paths(&build, &corner);
+            let report = ageing::run::report(&aged, 10);
+            characterise::publish::write_atomic(&json_path, serde_json::to_string_pretty(&aged)?.as_bytes())?;
+            characterise::publish::write_atomic(&report_path, report.as_bytes())?;
+            characterise::publish::write_atomic(&netlist_path, aged.text.as_bytes())?;
+            print!("{}", report);
+            eprintln!("wrote {} with its report {}", netlist_path.display(), report_path.display());
         }
         Command::SenseCheck { held_out, modes, jobs, build } => {
             let modes = match modes {

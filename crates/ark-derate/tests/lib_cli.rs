@@ -157,3 +157,25 @@ fn run_refuses_a_worker_count_after_the_view_outside_its_pool() {
     assert!(left.is_empty(), "files left in {}: {:?}", build.display(), left);
     std::fs::remove_dir_all(&build).unwrap();
 }
+
+/// Each bad ageing input stops `age` with its own message and writes nothing.
+#[test]
+fn age_refuses_each_bad_input_and_writes_nothing() {
+    let cases = [
+        ("missing_model.toml", "has no figures for the pad's device models sky130_fd_pr__pfet_01v8_hvt"),
+        ("negative_a.toml", "sky130_fd_pr__nfet_g5v0d10v5: vth_a (V) is -0.04, outside from 0 to 1"),
+        ("exponent_out_of_range.toml", "sky130_fd_pr__pfet_g5v0d10v5: vth_n is 1.45, outside above 0 to 1"),
+        ("garbled.toml", "parsing the ageing input"),
+    ];
+    for (file, message) in cases {
+        let build = scratch(&format!("age_{}", file.trim_end_matches(".toml")));
+        let input = repo().join("tests/cases/ageing").join(file);
+        let output = ark(&["age", "--input", text(&input), "--age", "10", "--corner", "tt_080C_1v80_3v30_10y", "--build", text(&build)]);
+        let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+        assert!(!output.status.success(), "{} passed: {}", file, stderr);
+        assert!(stderr.contains(message), "{}: {}", file, stderr);
+        let left: Vec<_> = std::fs::read_dir(&build).expect("folder").collect();
+        assert!(left.is_empty(), "{} left {:?}", file, left);
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+}

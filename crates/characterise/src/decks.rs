@@ -65,20 +65,29 @@ pub struct Point {
     pub tried: Try,
 }
 
-/// Solver tolerances and the largest internal step, as a multiple of the print step.
+/// Solver tolerances, the largest internal step as a multiple of the print step, and the
+/// linear solver.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Numerics {
     pub reltol: f64,
     pub trtol: f64,
     pub max_step_factor: f64,
+    /// KLU, or else Sparse 1.3. KLU found no usable operating point of the pad once its
+    /// transistors had series gate sources, even at 0 V, where Sparse did (doc/results.md,
+    /// aged-op-1), so decks on an aged netlist take Sparse.
+    pub klu: bool,
 }
 
 impl Numerics {
     /// The tolerances that signoff's own decks were seen to use.
-    pub const SIGNOFF: Numerics = Numerics { reltol: 1e-3, trtol: 0.15, max_step_factor: 10.0 };
+    pub const SIGNOFF: Numerics = Numerics { reltol: 1e-3, trtol: 0.15, max_step_factor: 10.0, klu: true };
     /// For comparing two netlists of the same circuit, where 0.1 percent must be resolved.
     /// At reltol 1e-5 the operating point of the full extraction does not converge.
-    pub const TIGHT: Numerics = Numerics { reltol: 1e-4, trtol: 1.0, max_step_factor: 10.0 };
+    pub const TIGHT: Numerics = Numerics { reltol: 1e-4, trtol: 1.0, max_step_factor: 10.0, klu: true };
+
+    pub fn solver(self) -> &'static str {
+        if self.klu { "klu" } else { "sparse" }
+    }
 
     pub fn halved_step(self) -> Numerics {
         Numerics { max_step_factor: self.max_step_factor / 2.0, ..self }
@@ -532,6 +541,7 @@ impl<'a> DeckContext<'a> {
             ("models", spice::library::section(Path::new(&self.models), &first.node.process)?),
             ("netlist", self.netlist.clone()),
             ("temp", first.node.temp.to_string()),
+            ("solver", self.numerics.solver().to_string()),
             ("reltol", format!("{:e}", self.numerics.reltol)),
             ("trtol", format!("{}", self.trtol(points)?)),
             ("sources", self.sources(&first.node)?),
@@ -587,6 +597,74 @@ impl<'a> DeckContext<'a> {
             }
         }
         Ok(lines.join("\n"))
+    }
+}
+
+/// The pad at a mission profile, for the hot-carrier stress run: the inputs at their levels
+/// for `mode`, `toggled` switching between its rails with `period` and `transition` (s), and
+/// a capacitor of `load` (F) on `loaded`.
+pub struct Mission<'a> {
+    pub node: &'a Node,
+    pub mode: &'a str,
+    pub toggled: &'a str,
+    pub period: f64,
+    pub transition: f64,
+    pub loaded: &'a str,
+    pub load: f64,
+}
+
+/// Periods that a stress deck runs before the one whose samples it writes.
+pub const STRESS_SETTLING_PERIODS: usize = 2;
+
+impl<'a> DeckContext<'a> {
+    /// A deck that runs the pad at a mission profile for STRESS_SETTLING_PERIODS periods and
+    /// one more, and writes the saved `vectors` over the last one to `raw`, an ASCII rawfile.
+    pub fn stress_deck(&self, mission: &Mission, vectors: &[String], raw: &str) -> Result<String> {
+        if vectors.is_empty() {
+            bail!("a stress deck saves at least one vector");
+        }
+        if !(mission.period.is_finite() && mission.period > 0.0 && mission.transition > 0.0 && mission.transition < mission.period / 2.0) {
+            bail!("period {:e} s and transition {:e} s make no square wave", mission.period, mission.transition);
+        }
+        if mission.load < 0.0 || !mission.load.is_finite() {
+            bail!("a load of {:e} F is no capacitor", mission.load);
+        }
+        let node = mission.node;
+        let high = self.pin_volts(mission.toggled, node)?;
+        let mut alters = self.state_alters(node, mission.mode)?;
+        alters.push(format!("alter c_{} = {:e}", net(mission.loaded).to_lowercase(), mission.load.max(1e-18)));
+        let (stimulus, connect) = self.stimulus(mission.toggled)?;
+        alters.extend(connect);
+        let width = mission.period / 2.0 - mission.transition;
+        alters.push(format!(
+            "alter {} = {}",
+            stimulus,
+            pulse(0.0, high, T_EDGE, mission.transition, mission.transition, width, mission.period)
+        ));
+        let tstart = T_EDGE + STRESS_SETTLING_PERIODS as f64 * mission.period;
+        let tstop = tstart + mission.period;
+        // the step resolves each edge into about fifty points
+        let tmax = mission.transition / 50.0;
+        let mut lines = alters;
+        lines.push(format!("tran {:e} {:e} {:e} {:e}", tmax, tstop, tstart, tmax));
+        lines.push("set filetype=ascii".to_string());
+        lines.push(format!("write {}", raw));
+        let saves: Vec<String> = vectors.iter().map(|vector| format!("save \"{}\"", vector)).collect();
+        let ports: Vec<String> = self.pad.ports.iter().map(|port| net(port)).collect();
+        let values = fields(&[
+            ("batch", "hot-carrier stress".to_string()),
+            ("models", spice::library::section(Path::new(&self.models), &node.process)?),
+            ("netlist", self.netlist.clone()),
+            ("temp", node.temp.to_string()),
+            ("solver", self.numerics.solver().to_string()),
+            ("reltol", format!("{:e}", self.numerics.reltol)),
+            ("trtol", format!("{}", self.numerics.trtol)),
+            ("sources", self.sources(node)?),
+            ("ports", ports.join(" ")),
+            ("saves", saves.join("\n")),
+            ("points", lines.join("\n")),
+        ]);
+        spice::deck::fill(FRAME, &values)
     }
 }
 

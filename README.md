@@ -29,7 +29,7 @@ An enable deck starts with the driver on and `PAD` at a rail, disables it, moves
 
 ## Runs
 
-Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. It holds the lines of the model library's process section, with absolute include paths, in place of a `.lib` line, which made ngspice 45 read the whole library for about 10 s a process. Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, on one pool of `--jobs` workers with one ordered queue, so no more ngspice processes run at once than there are workers. The kit point leads: once its netlist is there (after Magic), its processes and its retries go ahead of every held-out process that waits, a freed worker takes the first process in the queue, and between the kit point's capacitances and its timing points no held-out process starts. A retry is queued as soon as the process that asked for it has ended, ahead of the request's first attempts. A kit point that ngspice stopped on its time step runs its halved and quartered steps side by side, and the halved step's result stands once it ran. A failed kit point fails the run at once: the pool is cancelled, which ends the held-out ngspice processes, and no view is written. A corner netlist (`build/netlist/{corner}.sp`) has one writer and is complete before its view is written; `derate` keeps an equal file there and refuses a different one. Every view and its tables file are written under a temporary name and renamed, the view last, so a reader that starts when the view appears finds view, tables and netlist whole. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A capacitance whose charges give no positive value fails its node like a failed measure, that node's timing points are not run, and the other nodes of the request are still characterised.
+Each process runs in its own folder under `build/runs/<node>/` with its deck, `.spiceinit` and log, one ngspice process at a time a worker, one thread a process (`--jobs N`, default the core count). A deck walks table points of one arc at one node by `alter` on the sources and the load and runs one `tran` a point. It holds the lines of the model library's process section, with absolute include paths, in place of a `.lib` line, which made ngspice 45 read the whole library for about 10 s a process. Decks solve with KLU, except on a netlist with series gate sources (an aged pad), where KLU found no usable operating point and Sparse 1.3 does (`doc/results.md`, aged-op-1). Every point has its own run key: the hash of the deck that the point alone would make (its own lines in the deck frame), with the contents of every file the deck includes (netlist and model files), `.spiceinit`, the ngspice version and the tool version. Neither the other points of its process nor the worker count enter it, and an ageing input reaches it only through the aged netlist. A point's measures are stored under its key in `build/runs/points/` as soon as the next point of its process begins, and again from the whole log when ngspice ends, so a run cut off part-way resumes point by point. A point stored under its key is not run again, whatever process, worker count or request stored it, so a node shared by two arc sets runs each point once. All the missing points of a request, over every node and arc, go into one queue over the workers: first every node's capacitances (a `PAD` arc's load is its index less the pad's own capacitance), then every timing point. A process holds points of one arc at one node; each arc is cut into processes of about an eighth of a worker's share of the request's cost (an enable or disable point costs 1.7 `OUT` to `PAD` points and a capacitance 0.8, from measured process times), so that there are about eight processes a worker and the last of them ends soon after the others, and the costliest go first. On one worker an arc stays in one process. `run --held-out` derates the held-out views and characterises the kit point side by side in one process, on one pool of `--jobs` workers with one ordered queue, so no more ngspice processes run at once than there are workers. The kit point leads: once its netlist is there (after Magic), its processes and its retries go ahead of every held-out process that waits, a freed worker takes the first process in the queue, and between the kit point's capacitances and its timing points no held-out process starts. A retry is queued as soon as the process that asked for it has ended, ahead of the request's first attempts. A kit point that ngspice stopped on its time step runs its halved and quartered steps side by side, and the halved step's result stands once it ran. A failed kit point fails the run at once: the pool is cancelled, which ends the held-out ngspice processes, and no view is written. A corner netlist (`build/netlist/{corner}.sp`) has one writer and is complete before its view is written; `derate` keeps an equal file there and refuses a different one. Every view and its tables file are written under a temporary name and renamed, the view last, so a reader that starts when the view appears finds view, tables and netlist whole. `run` and `derate` print a line with the points run and reused, those that took a retry, and the wall time against the process time spread over the workers. The first window of a timing point is the one sized at 3.30 V and 25 C, lengthened at a lower I/O supply or a higher temperature by how much slower the driver is there (`decks::window_share`: C V / I with I as (V - 0.7 V)^1.3 and as T^-1.5), never shortened. A point whose measure fails, or whose output has not settled within 0.5 percent of its rail before the next edge, is run again with a doubled window, at most twice. A transient that ngspice stops on its time step (its log says "Timestep too small") is told apart by that line: a longer window follows the same path to the same stop, so the point is run again with its largest step halved, then quartered, and the window and step that stand are stored with the point (`retried` in the node's tables). Points that a stop left unfinished in the same process run again in a new process as first attempts; ngspice 45 goes on after a stop, so this happens only when a process ends there. Every retry runs in a process of its own. ngspice ending on a signal, an error line or a log that cannot be read fails the run. A table with a point that still fails is not written, and the failing ngspice line is printed. A capacitance whose charges give no positive value fails its node like a failed measure, that node's timing points are not run, and the other nodes of the request are still characterised.
 
 ## Tools the project needs
 
@@ -54,6 +54,8 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Kit median of our tables against the kit's at the kit point, on the extracted netlist | `ark-derate compare` | 10 percent for every class (`config/kit_median.toml`) |
 | Canonical extracted netlist: a small committed extraction in two card orders, with a capacitor's ends swapped, the zero-valued capacitor left out and a sum that differs in its last figures, gives the same full and reduced files; a value past the rounding gives another file; a garbled value fails | `cargo test -p spice --test canonical` | byte-identical |
 | Stopped transients on small committed decks (`tests/cases/stop/`): a stop at the first and at the last of three points and one that ends the process, cleared by the halved step; a stop on every retry leaves the table unwritten; a missed window doubles the window and keeps the step; ngspice crashing fails the run | `cargo test -p characterise --test stopped`, `cargo test -p spice --test measure_log` | as listed |
+| Ageing device check: one nfet_g5v0d10v5 and one pfet_g5v0d10v5 with their gate sources in ngspice against the hand calculation of dV, each term alone and both; where the loss governs, the simulated loss against the input's figure | `cargo test -p ageing --test device_check` | 1 mV, 5 percent |
+| Ageing input, duty weighting, shifts and the aged netlist writer: bad inputs each with its own message and nothing written, idle devices and MOS capacitors with no stress, the larger term in either order, every gate source read back signed | `cargo test -p ageing`, `lib_cli` | as listed |
 | Temperature report: flat just inside and not just outside the dead band, halves that move apart make a mixed table, the same senses with the nodes given in either order, a missing or garbled table and a store with one temperature fail, and the plot opens as an image; the sense check's comparison passes the same sense and fails the other in both orders and a sign where the direct runs are flat | `cargo test -p characterise --lib sense`, `cargo test -p ark-derate sense_check` | as listed |
 | Temperature sense against direct runs at 1.80/3.30 V, 65 and 100 C | `ark-derate sense-check` | same sense |
 | One ordered pool: on one worker, the kit node's capacitances, timing points and retries start ahead of every derated process that waits (RC pad), a kit point's halved step ahead of the other request's queued work and its quartered step beside it (stop decks); a failed kit node cancels the derated nodes and writes no view; a reader that looks for a view as fast as it can finds view, tables and netlist whole; a different corner netlist is refused | `cargo test -p characterise --test point_keys --test stopped`, `cargo test -p characterise --lib pool publish` | as listed |
@@ -113,6 +115,10 @@ At low supply the pad's delay can fall with heat, and a single scale factor woul
 
 CI proves the report against a second simulation. `[view.sense]` of `tests/cases/held_out.toml` adds the node 1.80/3.30 V at 65 C to the held-out view's request, beside its node at 100 C, and `ark-derate sense-check` writes the report over the store's nodes of that pair (`build/sense/`, Markdown, JSON and the plot, which it opens as an image), runs `OUT` to `PAD` at 0.01 ns and 2.4 pF directly at 65 and 100 C on the same netlist with runs of its own outside the store, and fails unless the report reads the direct runs' sense at that entry (flat inside the dead band) and each half that holds the load allows it.
 
+## Ageing
+
+`ark-derate age --input FILE --age Y --corner NAME` ages the pad's netlist for a view's corner by hot-carrier stress and writes `build/netlist/NAME.sp`, with one DC source in series with every transistor's gate, and a report of the largest shifts beside it. The input file gives each device model's power-law figures, field exponent, DC reference stress and duty, and the mission profile of the stress run; `tests/cases/ageing/ci.toml` is CI's, with figures chosen for the tests and not measured. Each device's gate source is the larger of its threshold shift and its drain-current loss turned into a gate shift through gm. `doc/ageing.md` describes the method, its steps and its limits, with the references it follows.
+
 ## Netlists
 
 The kit point is characterised on the kit's layout, extracted, because the kit's tables were made with wiring parasitics and the plain schematic is 25 to 38 percent faster than them. `ark-derate extract` runs Magic with the kit's `sky130A.magicrc` on `libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag` where it lies, using `scripts/magic/extract.tcl`: C-only, coupling kept, flattened by ext2spice. Labels that the layout draws on separate pieces get Magic's `_uq` suffix, so a supply left in pieces shows as a net of its own. The tool then
@@ -154,7 +160,8 @@ A pin keeps only the kit attributes that give its shape (`direction`, supply pin
 |---|---|
 | `crates/liberty` | Liberty reader, checks of units and table shapes, writer, edit, merge, subset, header facts, tables |
 | `crates/spice` | netlist flattening, reading and reducing Magic's extraction, the netgen match, deck filling, measure parsing |
-| `crates/characterise` | mode table, decks, runs and run cache, tables, view writer |
+| `crates/characterise` | mode table, decks, the ordered worker pool, runs and run cache, tables, grid store and interpolation, temperature report, view writer |
+| `crates/ageing` | ageing input file, stress run, duty weighting, shifts, aged netlist with series gate sources |
 | `crates/check` | kit median, timed path, OpenSTA read, Yosys mapping, SDF read-back |
 | `crates/ark-derate` | the command line |
 | `templates/` | ngspice deck templates |
@@ -164,4 +171,4 @@ A pin keeps only the kit attributes that give its shape (`direction`, supply pin
 | `scripts/yosys/` | Yosys script of the mapping check |
 | `signoff/` | signoff configuration (generated) and `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | inputs we write, files from elsewhere, planted faults |
-| `doc/` | results with the run that made each figure, design review table, sample view |
+| `doc/` | results with the run that made each figure, design review table, the ageing method (`ageing.md`), sample views |

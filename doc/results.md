@@ -98,7 +98,57 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-15 | a40b077 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; compiles and unit tests of the next change at `nice -n 19` on 2 jobs beside it | 37 min 28 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: `arcs` 6 of 9 under their three `tool:` rows, `rebuilt` 1 of 1; `gpiov2_derated`: `arcs` 13 of 15 under their two `tool:` rows, `rebuilt` 1 of 1, `faults` 4 of 4), 446 tests with no failure, every direct-run check passed |
 | sense-1 | 9daabf1 before its commit, on the build of ci-8core-15 | `ark-derate held-out --held-out tests/cases/held_out.toml --jobs 8`, reusing the stencil's points, then `ark-derate sense-check --jobs 2` | 3 min 2 s (21 points of the 65 C node) and 1 min |
 | ci-8core-16 | 9daabf1 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the 65 C node and the sense check; compiles, unit tests and single-device ngspice runs of the next change at `nice -n 19` on 2 jobs went beside it for most of its first 30 minutes, and slowed its ngspice processes by about half (see below) | 49 min 40 s; `SIGNOFF OPEN` in both configurations as in ci-8core-15, `faults` 4 of 4, 457 tests with no failure, every direct-run check and the sense check passed |
+| stress-peak-1 | 9daabf1 | ngspice on one device of each of the pad's seven models (w = 5, l = 0.5 for the 5 V devices, w = 1, l = 0.15 for the 1.8 V ones), |Vgs| in 0.1 V steps at |Vds| = 3.3 or 1.8 V, 85 C, printing |Id|^-2 |Isub|^3 | under 1 min |
+| aged-op-1 | 9daabf1 and the ageing change before its commit | the stress deck of the second step of `age`, and the `OUT` to `PAD` deck of ci-8core-16 at tt 100 C 1.80/3.30 V, on netlists with gate sources, under KLU and under Sparse 1.3; a bisection of the 0-V sources | about 1 to 7 min a deck |
+| device-check-1 | the ageing change before its commit | `cargo test --release -p ageing --test device_check -- --nocapture` | 5.2 s |
+| sign-fault-1 | the same | `tests/faults/ageing_sign_flip.patch` applied to a copy, then `cargo test --release -p ageing --test device_check` | both tests fail, "against the hand value" |
+| age-pad-1 | the same | `ark-derate age --input tests/cases/ageing/ci.toml --age 10 --corner tt_085C_1v80_3v30_10y --build /tmp/agebuild`, then the `OUT` to `PAD` deck of aged-op-1 on the aged netlist under Sparse | 18 min 33 s (three stress runs of about 6 min); 2 min 6 s |
 
+
+## Hot-carrier ageing (device-check-1, sign-fault-1, stress-peak-1, aged-op-1, age-pad-1)
+
+The method is described in `doc/ageing.md`. The device check puts one nfet_g5v0d10v5 and one pfet_g5v0d10v5 (w = 5 um, l = 0.5 um, 25 C) in ngspice with the gate source that the writer gives them for a stress product of 4 years at the DC reference stress, with the figures of `tests/cases/ageing/ci.toml`, each term alone (the other A set to 0) and both (device-check-1). Id0 and gm0 come from a deck of the test's own at |Vgs| = |Vds| = 3.3 V.
+
+| Device | Case | dVth | Loss | dVg (loss x Id0/gm0) | Hand dV | Written | Simulated loss |
+|---|---|---|---|---|---|---|---|
+| nfet_g5v0d10v5 | threshold alone | 74.64 mV | 0 | 0 | 74.64 mV | 74.64 mV | 3.362 % |
+| nfet_g5v0d10v5 | loss alone | 0 | 13.929 % | 305.17 mV | 305.17 mV | 305.17 mV | 13.733 % |
+| nfet_g5v0d10v5 | both | 74.64 mV | 13.929 % | 305.17 mV | 305.17 mV | 305.17 mV | 13.733 % |
+| pfet_g5v0d10v5 | threshold alone | 37.32 mV | 0 | 0 | 37.32 mV | 37.32 mV | 2.113 % |
+| pfet_g5v0d10v5 | loss alone | 0 | 6.964 % | 118.98 mV | 118.98 mV | 118.98 mV | 6.715 % |
+| pfet_g5v0d10v5 | both | 37.32 mV | 6.964 % | 118.98 mV | 118.98 mV | 118.98 mV | 6.715 % |
+
+Id0 and gm0 were 1.7089 mA and 0.7800 mS for the nfet and 0.8175 mA and 0.4785 mS for the pfet. Every written source equals the hand value to the printed figure (bound 1 mV), and where the loss governs the simulated loss lies 1.4 and 3.6 percent below the input's figure (bound 5 percent), the gm conversion being a first-order one. With the patch that writes every source with the opposite sign, both tests fail on the written value (sign-fault-1).
+
+The reference stress of each model is the gate bias of the largest stress rate |Id|^(1-m) |Isub|^m at |Vds| = its supply and 85 C (stress-peak-1):
+
+| Model | Peak at \|Vgs\| | Rate there | Rate at \|Vgs\| = \|Vds\| |
+|---|---|---|---|
+| nfet_g5v0d10v5 (3.3 V) | 0.9 V | 4.8e-14 | 1.1e-18 |
+| pfet_g5v0d10v5 (3.3 V) | 1.0 V | 5.8e-14 | 1.2e-24 |
+| nfet_05v0_nvt (3.3 V) | 0.3 V, the lowest step | 1.0e-13 | |
+| nfet_01v8 (1.8 V) | 0.8 V | 2.9e-15 | 2.9e-17 |
+| nfet_01v8_lvt (1.8 V) | 0.6 V | 2.4e-16 | |
+| pfet_01v8 (1.8 V) | 0.6 V | 3.7e-21 | 6.5e-26 |
+| pfet_01v8_hvt (1.8 V) | 0.9 V | 3.1e-22 | |
+
+A first run of `age` on the pad with the reference at |Vgs| = |Vds| gave D up to 1e7 and gate sources of 1e7 V on the predriver, which is why the input takes the peak.
+
+Decks on a netlist with gate sources do not converge under KLU (aged-op-1). The second step's stress run stopped at its first time point ("Timestep too small") with the one-year shifts, and again with all 1009 sources set to 0 V, a netlist that is electrically the fresh one. A bisection of the 0-V sources found that one source, on the gate of the nfet of an inverter in the hold logic (`Xctrl_q0.Xhld_dis_blk_q0.Xhld_i_h_inv1_q0.XI2`), was enough to make KLU's gmin stepping fail. More DC iterations (`itl1 = 1000`) gave an operating point from which the transient stopped at the hold latch. Sparse 1.3 converged with the sources in every case: the `OUT` to `PAD` deck at 100 C 1.80/3.30 V, 0.01 ns and 2.4 pF ran on the one-year netlist, and on the fresh netlist Sparse and KLU agree to 6 figures (`cell_rise` 2.799600 against 2.799598 ns). Decks on an aged netlist therefore take Sparse (`Numerics::klu`), at a cost that the aged nodes will measure.
+
+`ark-derate age` on the pad at 10 years with the CI input (age-pad-1) ran stress runs at 1, 3 and 10 years and wrote the aged netlist. Every model gave substrate current. The ten largest gate sources:
+
+| Device | Model | D t (years) | dVth | Loss | dVg | dV |
+|---|---|---|---|---|---|---|
+| `...Xpredrvr_q0.Xpd_strong_q0.Xnr3_q0.Xmpin_fast<1>_q0` | pfet_g5v0d10v5 | 31.18 | 94.03 mV | 15.83 % | 245.32 mV | 245.32 mV |
+| `...Xpredrvr_q0.Xpd_strong_q0.Xnr3_q0.Xmpin_fast<0>_q0` | pfet_g5v0d10v5 | 31.18 | 94.03 mV | 15.83 % | 245.32 mV | 245.32 mV |
+| `...Xdatoe_q0.Xcclat_q0.Xnand3_q0.Xmn2_q0` | nfet_g5v0d10v5 | 1.420 | 46.84 mV | 9.21 % | 185.49 mV | 185.49 mV |
+| `...Xdatoe_q0.Xcclat_q0.Xnor3_q0.Xmp2_q0` | pfet_g5v0d10v5 | 6.527 | 46.52 mV | 8.47 % | 154.11 mV | 154.11 mV |
+| `...Xpredrvr_q0.Xpu_strong_q0.Xnd2a_q0.Xmnin_fast<0..3>_q0` (four) | nfet_g5v0d10v5 | 0.2655 | 22.02 mV | 4.71 % | 100.50 mV | 100.50 mV |
+| `...Xpredrvr_q0.Xpd_strong_q0.XI88` | nfet_g5v0d10v5 | 0.2333 | 20.78 mV | 4.47 % | 94.61 mV | 94.61 mV |
+| `...Xpredrvr_q0.Xpd_strong_q0.Xnr3_q0.Xmpin_slow_q0` | pfet_g5v0d10v5 | 2.651 | 31.01 mV | 5.91 % | 82.85 mV | 82.85 mV |
+
+The two predriver pfets of the pull-down NOR reach D of about 3, above their duty of 0.5, so their stress rate in the mission exceeds the one at the reference bias; the scan of stress-peak-1 held |Vds| at the supply, and these devices see more. On the aged netlist, the `OUT` to `PAD` deck of aged-op-1 gave `cell_rise` 2.854 ns against 2.800 ns fresh (+1.9 percent) and `cell_fall` 2.881 against 2.818 ns (+2.3 percent) at 0.01 ns and 2.4 pF, and +1.8 and +2.0 percent at 0.01 ns and 6.0 pF. That is below the 5 percent by which the aged view's `OUT` to `PAD` delays must exceed the fresh ones at 5 years (`ark:feature:aged_delay_shift_check`), so the aged views will need larger figures in their input file.
 
 ## Temperature sense (sense-1, ci-8core-16)
 

@@ -18,6 +18,7 @@ Give every copy its own target directory. Cargo names the build of a path packag
 | `slew_from_input_thresholds.patch` | slew measures at the input thresholds in `crates/characterise/src/decks.rs` | all four tests that read the tables |
 | `interpolation_wrong_bracket.patch` | the temperature stencil ignores the grid's last temperature node | `exactly_at_a_node`, `in_the_last_interval_of_temperature`, `extrapolated_on_both_sides_of_temperature` and two stencil tests of `grid` |
 | `disable_pin_current.patch` | the disable measure times the current into the `PAD` port in place of the drivers' channel current | `disable_arc_present`, `disable_delays_are_the_line_delay` of `disable_standin` |
+| `ageing_sign_flip.patch` | every gate source of the aged netlist written with the opposite sign | both tests of `crates/ageing/tests/device_check.rs`; a signoff `[[fault]]` |
 | `kit_node_last.patch` | the kit point's processes queue behind the derated nodes' in the worker pool | `the_kit_node_goes_ahead_of_the_derated_nodes` of `point_keys`; it is not a signoff `[[fault]]` |
 
 ## swap_rise_fall.patch
@@ -39,3 +40,7 @@ The patch hands the temperature stencil the grid's temperature list without its 
 ## kit_node_last.patch
 
 The patch gives the leading request's processes the last rank in the pool's queue in place of the first. On one worker the derated nodes of the RC pad then run all their capacitances before the kit node's first process starts, and `the_kit_node_goes_ahead_of_the_derated_nodes` fails on the count of derated processes ahead of it. The stop-deck tests of a leading request in `stopped.rs` fail under it too.
+
+## ageing_sign_flip.patch
+
+The patch writes each gate source of `ageing::netlist::aged_netlist` as -dV in place of dV, so that every aged transistor drives more than a fresh one. The device check reads the written source back with its orientation and compares it with the hand calculation, and fails with "against the hand value". `make_ageing_sign_flip.sh` writes the patch and stops if the line it edits is not found exactly once.
