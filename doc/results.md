@@ -103,7 +103,12 @@ Every figure below names the run that made it. The runs were made on this projec
 | device-check-1 | the ageing change before its commit | `cargo test --release -p ageing --test device_check -- --nocapture` | 5.2 s |
 | sign-fault-1 | the same | `tests/faults/ageing_sign_flip.patch` applied to a copy, then `cargo test --release -p ageing --test device_check` | both tests fail, "against the hand value" |
 | age-pad-1 | the same | `ark-derate age --input tests/cases/ageing/ci.toml --age 10 --corner tt_085C_1v80_3v30_10y --build /tmp/agebuild`, then the `OUT` to `PAD` deck of aged-op-1 on the aged netlist under Sparse | 18 min 33 s (three stress runs of about 6 min); 2 min 6 s |
+| ci-8core-17 | 290a22d | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the ageing crate's tests and the `ageing_sign_flip` fault; no other work beside it but reading files | 37 min 39 s; `SIGNOFF OPEN` in both configurations as in ci-8core-15 (`gpiov2`: `arcs` open under its `tool:` rows; `gpiov2_derated`: `arcs` open under its `tool:` rows, `faults` 5 of 5), 476 tests with no failure, every direct-run check and the sense check passed |
 
+
+## CI with the ageing crate (ci-8core-17)
+
+`.ci/run` on a clean clone of 290a22d ended with exit 0 after 2259 s (37 min 39 s): the kit view was written 694 s after the start, the derated views 1179 s after it, the derated configuration ended at 1916 s and the kit configuration at 2259 s. The direct-run checks ended between 1258 and 1348 s. `faults` passed 5 of 5, the new `ageing_sign_flip` among them, and `cargo test` ran 476 tests with no failure. The ageing tests add no node to the characterisation, so the timing is that of ci-8core-15 (37 min 28 s) within the spread between identical runs.
 
 ## Hot-carrier ageing (device-check-1, sign-fault-1, stress-peak-1, aged-op-1, age-pad-1)
 
