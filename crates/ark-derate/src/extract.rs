@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
-use spice::extract::{prepare_extraction, Join, PreparedExtraction, Reductions, CAPACITOR_FIGURES};
+use spice::extract::{canonical, prepare_extraction, short_wire_resistors, Join, PreparedExtraction, Reductions, CAPACITOR_FIGURES};
 use spice::lvs::{apply_excuses, netgen_match, Excuse};
 use spice::netlist::{esd_note, flatten, map_small_esd, FlatNetlist};
 
@@ -17,6 +17,10 @@ const SCRIPT_TEXT: &str = include_str!("../../../scripts/magic/extract.tcl");
 pub const DEFAULT_CONFIG: &str = include_str!("../../../config/extraction.toml");
 pub const REDUCED: &str = "gpiov2_extracted.sp";
 pub const FULL: &str = "gpiov2_extracted_full.sp";
+/// The reduced extraction with wire resistance on some nets (`extract --rc-from`).
+pub const REDUCED_RC: &str = "gpiov2_extracted_rc.sp";
+/// Work folder of `extract --rc-from`, beside the C-only one.
+const RC_WORK: &str = "extract_rc";
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -148,12 +152,21 @@ fn run_magic(cell: &str, work: &Path, force: bool) -> Result<(PathBuf, String, O
     Ok((spice, key, Some(seconds)))
 }
 
-fn header(config: &ExtractConfig, substitutions: &[String], reductions: Option<&Reductions>) -> String {
-    let mut text = format!(
-        "* {} extracted C-only by Magic from $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/{}.mag\n\
-         * with the kit's sky130A.magicrc and {}, written by ark-derate extract.\n*\n",
-        config.cell, config.cell, SCRIPT
-    );
+fn header(config: &ExtractConfig, substitutions: &[String], reductions: Option<&Reductions>, rc: Option<&RcSource>) -> String {
+    let mut text = match rc {
+        None => format!(
+            "* {} extracted C-only by Magic from $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/{}.mag\n\
+             * with the kit's sky130A.magicrc and {}, written by ark-derate extract.\n*\n",
+            config.cell, config.cell, SCRIPT
+        ),
+        Some(source) => format!(
+            "* {} extracted by Magic from $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/{}.mag with the kit's\n\
+             * sky130A.magicrc, with wire resistance (extresist) on the nets of some cells and C only on the\n\
+             * rest, read from {} (sha256 {}) by ark-derate extract --rc-from.\n\
+             * {} wire resistors; matched in netgen with them shorted.\n*\n",
+            config.cell, config.cell, source.path.display(), source.sha256, source.wire_resistors
+        ),
+    };
     for join in &config.join {
         text.push_str(&format!("* {} joins its separately drawn pieces {}\n", join.net, join.pieces.join(", ")));
     }
@@ -217,8 +230,8 @@ pub fn extract(config: &ExtractConfig, build: &Path, force: bool) -> Result<Extr
         );
     }
 
-    let full_text = write_mapped(config, &mut full, None)?;
-    let reduced_text = write_mapped(config, &mut reduced, Some(&reductions))?;
+    let full_text = write_mapped(config, &mut full, None, None)?;
+    let reduced_text = write_mapped(config, &mut reduced, Some(&reductions), None)?;
     std::fs::write(netlists.join(FULL), &full_text)?;
     std::fs::write(netlists.join(REDUCED), &reduced_text)?;
     report.reduced_sha256 = Some(sha256_hex(reduced_text.as_bytes()));
@@ -226,9 +239,101 @@ pub fn extract(config: &ExtractConfig, build: &Path, force: bool) -> Result<Extr
     Ok(report)
 }
 
-fn write_mapped(config: &ExtractConfig, netlist: &mut FlatNetlist, reductions: Option<&Reductions>) -> Result<String> {
+fn write_mapped(
+    config: &ExtractConfig,
+    netlist: &mut FlatNetlist,
+    reductions: Option<&Reductions>,
+    rc: Option<&RcSource>,
+) -> Result<String> {
     let substitutions = map_small_esd(&mut netlist.elements, config.layout_esd_width)?;
-    Ok(header(config, &substitutions, reductions) + &netlist.to_spice())
+    Ok(header(config, &substitutions, reductions, rc) + &netlist.to_spice())
+}
+
+/// A Magic netlist with wire resistance, as `extract --rc-from` read it.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct RcSource {
+    pub path: PathBuf,
+    pub sha256: String,
+    pub wire_resistors: usize,
+}
+
+/// What `extract --rc-from` did, kept beside its output.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct RcReport {
+    pub source: RcSource,
+    pub merged_fingers: usize,
+    pub dangling_capacitors: usize,
+    pub reduced_counts: BTreeMap<String, usize>,
+    pub matched: bool,
+    pub findings: Vec<String>,
+    pub netgen_report: PathBuf,
+    pub reduced_sha256: Option<String>,
+}
+
+/// Reads a Magic netlist that carries wire resistance on some nets (made by
+/// scripts/magic/extract_rc.tcl and write_rc.tcl; see doc/results.md, rc-extract-1), reduces
+/// it exactly as the C-only one, and matches it against the kit schematic in netgen with
+/// every wire resistor shorted and the same excuses. The netlist is written only once it
+/// matched.
+pub fn extract_rc_from(config: &ExtractConfig, magic_spice: &Path, build: &Path) -> Result<RcReport> {
+    let bytes = std::fs::read(magic_spice).with_context(|| format!("reading {}", magic_spice.display()))?;
+    let text = String::from_utf8(bytes.clone()).with_context(|| format!("{} is not UTF-8", magic_spice.display()))?;
+    let kit_text = std::fs::read_to_string(kit_spice()?)?;
+    let schematic = flatten(&kit_text, &config.cell)?;
+    let PreparedExtraction { mut reduced, reductions, .. } = prepare_extraction(&text, &config.cell, &config.join, &schematic.ports)?;
+    let (mut shorted, wire_resistors) = short_wire_resistors(&reduced)?;
+    if wire_resistors == 0 {
+        bail!("{} holds no wire resistor; it is not a resistance extraction", magic_spice.display());
+    }
+    canonical(&mut shorted)?;
+    let work = build.join(RC_WORK);
+    std::fs::create_dir_all(&work)?;
+    let layout_copy = apply_excuses(&shorted, &config.excuse)?;
+    let matched = netgen_match(&layout_copy, &schematic, &netgen_setup()?, &work.join("match"))?;
+    let source = RcSource { path: magic_spice.to_path_buf(), sha256: sha256_hex(&bytes), wire_resistors };
+    let mut report = RcReport {
+        source: source.clone(),
+        merged_fingers: reductions.merged_fingers,
+        dangling_capacitors: reductions.dangling_capacitors,
+        reduced_counts: reduced.device_counts(),
+        matched: matched.matched,
+        findings: matched.findings.clone(),
+        netgen_report: matched.report.clone(),
+        reduced_sha256: None,
+    };
+    let netlists = build.join("netlist");
+    std::fs::create_dir_all(&netlists)?;
+    let _ = std::fs::remove_file(netlists.join(REDUCED_RC));
+    if !matched.matched {
+        std::fs::write(work.join("report.json"), serde_json::to_string_pretty(&report)?)?;
+        bail!(
+            "the resistance extraction with its wire resistors shorted does not match the kit schematic:\n  {}\n(netgen report in {})",
+            matched.findings.join("\n  "),
+            matched.report.display()
+        );
+    }
+    let reduced_text = write_mapped(config, &mut reduced, Some(&reductions), Some(&source))?;
+    characterise::publish::write_atomic(&netlists.join(REDUCED_RC), reduced_text.as_bytes())?;
+    report.reduced_sha256 = Some(sha256_hex(reduced_text.as_bytes()));
+    std::fs::write(work.join("report.json"), serde_json::to_string_pretty(&report)?)?;
+    Ok(report)
+}
+
+/// The resistance extraction, once its report says that it matched and it is unchanged since.
+pub fn matched_rc_netlist(build: &Path) -> Result<PathBuf> {
+    let report_path = build.join(RC_WORK).join("report.json");
+    let text = std::fs::read_to_string(&report_path)
+        .with_context(|| format!("no resistance extraction report at {}; run ark-derate extract --rc-from", report_path.display()))?;
+    let report: RcReport = serde_json::from_str(&text)?;
+    if !report.matched {
+        bail!("the resistance extraction did not match the kit schematic: {:?}", report.findings);
+    }
+    let path = build.join("netlist").join(REDUCED_RC);
+    let bytes = std::fs::read(&path).with_context(|| format!("reading {}", path.display()))?;
+    if report.reduced_sha256.as_deref() != Some(sha256_hex(&bytes).as_str()) {
+        bail!("{} has changed since it was matched; run ark-derate extract --rc-from again", path.display());
+    }
+    Ok(path)
 }
 
 /// The reduced netlist, once its extraction report says that it matched and it is unchanged since.

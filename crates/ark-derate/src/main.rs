@@ -180,6 +180,11 @@ enum Command {
         /// Run Magic again even when its key is unchanged
         #[arg(long)]
         force: bool,
+        /// Instead of running Magic, read its netlist with wire resistance on some nets from this
+        /// file (scripts/magic/extract_rc.tcl), match it with the wire resistors shorted and write
+        /// gpiov2_extracted_rc.sp
+        #[arg(long)]
+        rc_from: Option<PathBuf>,
     },
     /// The reduced extraction against the full one at tight numerics, and one point timed on three netlists.
     ReduceCheck {
@@ -463,10 +468,15 @@ enum LibCommand {
     },
 }
 
+/// The resistance extraction is characterised by `characterise` alone, as a probe.
+const RC_PROBE_ONLY: &str = "the netlist extracted-rc serves characterise alone (a probe of wire resistance); use extracted or schematic";
+
 #[derive(Clone, Copy, PartialEq, clap::ValueEnum)]
 enum NetlistKind {
     Extracted,
     Schematic,
+    /// The extraction with wire resistance on some nets (`extract --rc-from`), for probes
+    ExtractedRc,
 }
 
 #[derive(Clone, Copy, clap::ValueEnum)]
@@ -624,8 +634,9 @@ fn characterise(
     let netlist = build.join("netlist").join(format!("{}.sp", corner));
     match kind {
         NetlistKind::Schematic => prepare(&netlist)?,
-        NetlistKind::Extracted => {
-            let matched = extract::matched_netlist(build)?;
+        NetlistKind::Extracted | NetlistKind::ExtractedRc => {
+            let matched =
+                if kind == NetlistKind::Extracted { extract::matched_netlist(build)? } else { extract::matched_rc_netlist(build)? };
             let text = std::fs::read(&matched).with_context(|| format!("reading {}", matched.display()))?;
             characterise::publish::write_atomic(&netlist, &text)?;
             eprintln!("characterising the extracted netlist {}", matched.display());
@@ -848,6 +859,7 @@ fn main() -> Result<()> {
             let input_file = ageing::input::AgeingInput::load(&input)?;
             // the schematic is prepared in memory, so that a bad input writes nothing
             let (text, source) = match netlist {
+                NetlistKind::ExtractedRc => bail!("{}", RC_PROBE_ONLY),
                 NetlistKind::Schematic => (spice::netlist::prepare_gpiov2(&kit_spice()?)?.text, "the prepared schematic".to_string()),
                 NetlistKind::Extracted => {
                     run_extract(None, &build, false)?;
@@ -925,7 +937,23 @@ fn main() -> Result<()> {
             point_check::print_and_judge(&rows)?;
             println!("every checked table of {} held-out views within 5 percent or 2 ps of the direct runs", views.len());
         }
-        Command::Extract { config, build, force } => run_extract(config.as_deref(), &build, force)?,
+        Command::Extract { config, build, force, rc_from: None } => run_extract(config.as_deref(), &build, force)?,
+        Command::Extract { config, build, force, rc_from: Some(magic_spice) } => {
+            if force {
+                bail!("--force runs Magic, and --rc-from reads a netlist that Magic wrote before; give one of them");
+            }
+            let config = match config {
+                Some(path) => extract::ExtractConfig::load(&path)?,
+                None => extract::ExtractConfig::embedded()?,
+            };
+            let report = extract::extract_rc_from(&config, &magic_spice, &build)?;
+            eprintln!(
+                "resistance extraction matched the kit schematic with its {} wire resistors shorted; {} sha256 {}",
+                report.source.wire_resistors,
+                build.join("netlist").join(extract::REDUCED_RC).display(),
+                report.reduced_sha256.as_deref().unwrap_or("none")
+            );
+        }
         Command::Prepare { output } => prepare(&output)?,
         Command::ReduceCheck { jobs, build } => {
             let config: reduction::CheckConfig = toml::from_str(reduction::DEFAULT_CONFIG).context("embedded reduction check")?;
@@ -1064,6 +1092,7 @@ fn main() -> Result<()> {
             };
             let target = characterise::grid::Target { process, core, io, temp, age };
             let seconds = match netlist {
+                NetlistKind::ExtractedRc => bail!("{}", RC_PROBE_ONLY),
                 NetlistKind::Extracted => derate::EXTRACTED_POINT_SECONDS,
                 NetlistKind::Schematic => derate::SCHEMATIC_POINT_SECONDS,
             };
@@ -1080,6 +1109,7 @@ fn main() -> Result<()> {
                 None => Modes::from_str(DEFAULT_MODES)?,
             };
             let netlist = match netlist {
+                NetlistKind::ExtractedRc => bail!("{}", RC_PROBE_ONLY),
                 NetlistKind::Extracted => {
                     run_extract(None, &build, false)?;
                     extract::matched_netlist(&build)?

@@ -31,7 +31,7 @@ pub fn read_magic(text: &str, top: &str) -> Result<MagicNetlist> {
             }
             None => line,
         };
-        kept.push_str(cut);
+        kept.push_str(&rename_split_nodes(cut));
         kept.push('\n');
     }
     let library = parse(&kept).context("reading Magic's netlist")?;
@@ -43,6 +43,32 @@ pub fn read_magic(text: &str, top: &str) -> Result<MagicNetlist> {
         }
     }
     Ok(MagicNetlist { netlist, floating })
+}
+
+/// Marks the end of the net name in a node that extresist split from a net (`NET.n3`,
+/// `NET.t0` become `NET#n3`, `NET#t0`), since a `.` in a name is a path separator to the
+/// netlist reader; Magic's own names carry `#` already (`a_120_44#`).
+pub const SPLIT_MARK: char = '#';
+
+fn rename_split_nodes(line: &str) -> String {
+    let trimmed = line.trim_start();
+    if trimmed.starts_with('.') || trimmed.starts_with('*') {
+        return line.to_string();
+    }
+    line.split(' ')
+        .map(|token| match token.rsplit_once('.') {
+            Some((base, suffix)) if is_split_suffix(suffix) && !base.is_empty() && !token.contains('=') => {
+                format!("{}{}{}", base, SPLIT_MARK, suffix)
+            }
+            _ => token.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+fn is_split_suffix(suffix: &str) -> bool {
+    let mut chars = suffix.chars();
+    matches!(chars.next(), Some('n' | 't')) && !chars.as_str().is_empty() && chars.as_str().chars().all(|c| c.is_ascii_digit())
 }
 
 // NUMBERS
@@ -386,6 +412,94 @@ pub fn prepare_extraction(text: &str, top: &str, joins: &[Join], kit_ports: &[St
     Ok(PreparedExtraction { full, reduced, reductions, floating: magic.floating, zero_capacitors })
 }
 
+/// A wire resistor of Magic's resistance extraction: an R card with a bare value and no model.
+/// Drawn resistors (`sky130_fd_pr__res_generic_m1` and the like) name their model.
+pub fn is_wire_resistor(element: &Element) -> bool {
+    element.kind() == 'R' && element.model().is_none() && element.tail.len() == 1
+}
+
+/// The net that extresist split a node from: `NET#n3` and `NET#t0` come from `NET`.
+fn split_base(node: &str) -> Option<&str> {
+    let (base, suffix) = node.rsplit_once(SPLIT_MARK)?;
+    (is_split_suffix(suffix) && !base.is_empty()).then_some(base)
+}
+
+/// The netlist with every wire resistor shorted, for a match against a schematic that has
+/// none: the nodes that wire resistors join become one net, named as a port among them, or
+/// as the net that extresist split them from when they all come from one, and otherwise
+/// after the least of their names. Returns the copy and the number of resistors shorted.
+/// A wire resistor with a zero or negative value, or one whose ends are two ports, is an error.
+pub fn short_wire_resistors(netlist: &FlatNetlist) -> Result<(FlatNetlist, usize)> {
+    let mut parent: HashMap<String, String> = HashMap::new();
+    fn root(parent: &mut HashMap<String, String>, node: &str) -> String {
+        let mut current = node.to_string();
+        while let Some(next) = parent.get(&current) {
+            if *next == current {
+                break;
+            }
+            current = next.clone();
+        }
+        current
+    }
+    let mut shorted = 0;
+    for element in netlist.elements.iter().filter(|element| is_wire_resistor(element)) {
+        let ohms = spice_number(&element.tail[0]).with_context(|| format!("value of {}", element.name))?;
+        if !(ohms > 0.0 && ohms.is_finite()) {
+            bail!("wire resistor {} has the value {}", element.name, element.tail[0]);
+        }
+        if element.nodes.len() != 2 {
+            bail!("wire resistor {} has {} nodes", element.name, element.nodes.len());
+        }
+        for node in &element.nodes {
+            parent.entry(node.clone()).or_insert_with(|| node.clone());
+        }
+        let (a, b) = (root(&mut parent, &element.nodes[0]), root(&mut parent, &element.nodes[1]));
+        if a != b {
+            parent.insert(a, b);
+        }
+        shorted += 1;
+    }
+    let mut groups: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    let nodes: Vec<String> = parent.keys().cloned().collect();
+    for node in nodes {
+        let top = root(&mut parent, &node);
+        groups.entry(top).or_default().push(node);
+    }
+    let ports: HashSet<&str> = netlist.ports.iter().map(String::as_str).collect();
+    let mut rename: HashMap<String, String> = HashMap::new();
+    for members in groups.values_mut() {
+        members.sort();
+        let in_ports: Vec<&String> = members.iter().filter(|member| ports.contains(member.as_str())).collect();
+        if in_ports.len() > 1 {
+            bail!("wire resistors join the ports {:?}", in_ports);
+        }
+        let bases: HashSet<&str> = members.iter().map(|member| split_base(member).unwrap_or(member)).collect();
+        let name = match (in_ports.first(), bases.len()) {
+            (Some(port), _) => (*port).clone(),
+            (None, 1) => bases.into_iter().next().unwrap_or_default().to_string(),
+            (None, _) => members[0].clone(),
+        };
+        for member in members.iter() {
+            rename.insert(member.clone(), name.clone());
+        }
+    }
+    let elements = netlist
+        .elements
+        .iter()
+        .filter(|element| !is_wire_resistor(element))
+        .map(|element| {
+            let mut element = element.clone();
+            for node in &mut element.nodes {
+                if let Some(name) = rename.get(node) {
+                    *node = name.clone();
+                }
+            }
+            element
+        })
+        .collect();
+    Ok((FlatNetlist { name: netlist.name.clone(), ports: netlist.ports.clone(), elements }, shorted))
+}
+
 /// Parasitic capacitors removed, for a match against a schematic that has none.
 pub fn without_capacitors(netlist: &FlatNetlist) -> FlatNetlist {
     FlatNetlist {
@@ -398,6 +512,76 @@ pub fn without_capacitors(netlist: &FlatNetlist) -> FlatNetlist {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::netlist::flatten;
+
+    const WIRED: &str = "\
+.subckt pad A Y VDD VSS
+X0 Y#t0 A#t1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 Y#t1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+R0 Y Y#n0 12.5
+R1 Y#n0 Y#t0 30
+R2 Y#n0 Y#t1 7
+R3 A A#t1 4
+R4 Y VDD sky130_fd_pr__res_generic_m1 w=0.26 l=10m
+C0 Y#n0 VSS 1f
+.ends
+";
+
+    #[test]
+    fn wire_resistors_short_to_their_net() {
+        let netlist = flatten(WIRED, "pad").unwrap();
+        let (shorted, count) = short_wire_resistors(&netlist).unwrap();
+        assert_eq!(count, 4);
+        let cards: Vec<String> = shorted.elements.iter().map(Element::card).collect();
+        assert!(cards.contains(&"X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15".to_string()), "{:?}", cards);
+        assert!(cards.contains(&"X1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15".to_string()), "{:?}", cards);
+        // the drawn resistor stays, and so does the capacitor on the joined net
+        assert!(cards.contains(&"R4 Y VDD sky130_fd_pr__res_generic_m1 w=0.26 l=10m".to_string()));
+        assert!(cards.contains(&"C0 Y VSS 1f".to_string()));
+        assert_eq!(shorted.elements.len(), 4);
+    }
+
+    #[test]
+    fn wire_resistors_name_the_net_without_a_port() {
+        // no card names the base net itself, so it comes from the split names
+        let text = WIRED.replace("R0 Y Y#n0 12.5", "R0 Y#n1 Y#n0 12.5").replace("R4 Y VDD", "R4 Y#n1 VDD");
+        let (shorted, _) = short_wire_resistors(&flatten(&text, "pad").unwrap()).unwrap();
+        assert!(shorted.elements.iter().any(|element| element.card() == "C0 Y VSS 1f"));
+        // two nets joined by one resistor take the least name
+        let joined = WIRED.replace("R3 A A#t1 4", "R3 A#t1 Q#n2 4").replace("X1 Y#t1 A VDD", "X1 Y#t1 Q#n2 VDD");
+        let (shorted, _) = short_wire_resistors(&flatten(&joined, "pad").unwrap()).unwrap();
+        assert!(shorted.elements.iter().any(|element| element.card().starts_with("X1 Y A#t1 VDD")));
+    }
+
+    #[test]
+    fn bad_wire_resistors_fail() {
+        let zero = WIRED.replace("R1 Y#n0 Y#t0 30", "R1 Y#n0 Y#t0 0");
+        assert!(short_wire_resistors(&flatten(&zero, "pad").unwrap()).is_err());
+        let garbled = WIRED.replace("R1 Y#n0 Y#t0 30", "R1 Y#n0 Y#t0 3x0");
+        assert!(short_wire_resistors(&flatten(&garbled, "pad").unwrap()).is_err());
+        let ports = WIRED.replace("R3 A A#t1 4", "R3 A VSS 4");
+        assert!(short_wire_resistors(&flatten(&ports, "pad").unwrap()).is_err());
+    }
+
+    #[test]
+    fn split_nodes_read_with_their_mark() {
+        let magic = WIRED.replace('#', ".");
+        let read = read_magic(&magic, "pad").unwrap().netlist;
+        assert!(read.elements.iter().any(|element| element.card() == "R1 Y#n0 Y#t0 30"));
+        // a parameter and a name whose suffix is not a split stay as written
+        let other = ".subckt pad A Y VDD VSS\nX0 Y A.b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15\n.ends\n";
+        assert!(read_magic(other, "pad").is_err());
+        assert_eq!(rename_split_nodes("X0 a.n1 b w=1.5 c.t22 d.n"), "X0 a#n1 b w=1.5 c#t22 d.n");
+    }
+
+    #[test]
+    fn drawn_resistors_are_not_wire_resistors() {
+        let netlist = flatten(WIRED, "pad").unwrap();
+        let drawn = netlist.elements.iter().find(|element| element.name.eq_ignore_ascii_case("R4")).unwrap();
+        assert!(!is_wire_resistor(drawn));
+        let wire = netlist.elements.iter().find(|element| element.name.eq_ignore_ascii_case("R0")).unwrap();
+        assert!(is_wire_resistor(wire));
+    }
 
     const LAYOUT: &str = "\
 * NGSPICE file created from pad.ext - technology: sky130A

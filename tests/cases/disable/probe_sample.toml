@@ -1,0 +1,13 @@
+# The kit point at one slew and two loads, for the disable definitions probe.
+name = "sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30"
+process = "tt"
+core = 1.80
+io = 3.30
+temp = 25.0
+age = 0.0
+slews = [0.01]
+loads = [2.4, 15.6]
+
+[grids.disable]
+slews = [0.01]
+loads = [2.4, 15.6]

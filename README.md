@@ -36,7 +36,7 @@ Each process runs in its own folder under `build/runs/<node>/` with its deck, `.
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every characterisation run and the timed-path reference run |
-| Magic | C-only extraction of the kit's pad layout |
+| Magic | C-only extraction of the kit's pad layout; `ark-derate extract --rc-from FILE` reads a netlist with wire resistance that Magic wrote (`scripts/magic/extract_rc.tcl`), which Magic 8.3.629 has not yet managed on the pad (`doc/results.md`, rc-extract-1 to 3) |
 | netgen | matching the extracted netlist against the kit schematic |
 | OpenSTA (`sta`) | reading what the Liberty verbs write, the timed path, writing and reading back SDF |
 | Yosys | mapping a small design around the pad with the view and the kit's hd cells |

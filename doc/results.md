@@ -104,7 +104,64 @@ Every figure below names the run that made it. The runs were made on this projec
 | sign-fault-1 | the same | `tests/faults/ageing_sign_flip.patch` applied to a copy, then `cargo test --release -p ageing --test device_check` | both tests fail, "against the hand value" |
 | age-pad-1 | the same | `ark-derate age --input tests/cases/ageing/ci.toml --age 10 --corner tt_085C_1v80_3v30_10y --build /tmp/agebuild`, then the `OUT` to `PAD` deck of aged-op-1 on the aged netlist under Sparse | 18 min 33 s (three stress runs of about 6 min); 2 min 6 s |
 | ci-8core-17 | 290a22d | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the ageing crate's tests and the `ageing_sign_flip` fault; no other work beside it but reading files | 37 min 39 s; `SIGNOFF OPEN` in both configurations as in ci-8core-15 (`gpiov2`: `arcs` open under its `tool:` rows; `gpiov2_derated`: `arcs` open under its `tool:` rows, `faults` 5 of 5), 476 tests with no failure, every direct-run check and the sense check passed |
+| disable-defs-1 | 290a22d with `tests/cases/disable/probe_modes.toml` | `ark-derate characterise --netlist extracted --sample tests/cases/disable/probe_sample.toml --arcs tests/cases/disable/probe_modes.toml --jobs 4` on the extraction of ci-8core-17, then each of its six disable decks through `scripts/probe/disable_definitions.awk` (`DEPART=0.3`, `LEAK=1e-3`) and ngspice, six side by side | 165 s, then about 4 min |
+| rc-extract-1 | 290a22d | Magic 8.3.629 with `scripts/magic/extract_rc.tcl` less its four `flatten` lines (hierarchical `extract all` with `extract do resistance`, `ext2sim`, `extresist tolerance 0`, `extresist include` of three input-path and gate nets, `extresist all`), and again with `extresist tolerance 10` and `extresist cell sky130_fd_io__gpiov2_in_buf` | 2 min 48 s and 2 min 39 s, both ended by a segmentation fault |
+| rc-extract-2 | 290a22d | `scripts/magic/extract_rc.tcl` as committed (the pad flattened first), with `extresist tolerance 0` and the include list, with `tolerance 10` and `extresist all`, and with `tolerance 10`, the include list and a bare `extresist` | about 16 s each, all three ended by a segmentation fault |
+| rc-extract-3 | 290a22d | `ext2spice extresist on`, and again `off`, in a second Magic session on the `.ext` and `.res.ext` files that rc-extract-1 left for the six input-path cells, then `ark-derate extract --rc-from` on the first | under 2 s each; the supply ports were missing from both netlists, and `extract --rc-from` stopped on "supply piece VSSIO_uq2 is not in the layout" |
 
+
+## The input and disable arcs against the kit (disable-defs-1, rc-extract-1, rc-extract-2, rc-extract-3)
+
+Both arcs stay out of the views. The kit-point bracket of kit-median-6 and disable-1, extended with this issue's probes (all at tt 25 C 1.80/3.30 V, slew 0.01 ns, on the extracted netlist of ci-8core-17 unless the column says otherwise):
+
+| Arc and table | Schematic | Extracted, C-only | Extracted, wire resistance on the input path and driver gates | Kit |
+|---|---|---|---|---|
+| `PAD` to `IN` `cell_rise`, 0.01 pF | 0.780 ns | about 1.30 ns | not made: Magic stopped (rc-extract-1 to 3) | 1.152 ns |
+| `PAD` to `IN` kit median of `cell_rise`, `cell_fall` | 24.6, 25.1 percent fast | 10.7, 11.0 percent slow | | |
+| disable DM = 110 `cell_fall` | 1.265 ns | 1.836 ns (2.4 pF), 1.833 ns (15.6 pF) | not made | 2.278 ns |
+| disable DM = 110 `cell_rise` | 1.468 ns | 2.117 ns, 2.111 ns | not made | 2.301 ns |
+| disable DM = 010 `cell_fall` (weak pull-up) | | 1.626 ns, 1.626 ns | | 3.467 ns |
+| disable DM = 011 `cell_rise` (weak pull-down) | | 1.963 ns, 1.963 ns | | 3.788 ns |
+
+### Disable measures beside ours (disable-defs-1)
+
+`scripts/probe/disable_definitions.awk` keeps our measure (the driver's summed channel current down to 0.1 percent of its settled value) and adds, in the same decks, PAD's departure by 0.3 V from its level before the disable towards the pull rail (the VOL + 0.3 V and VOH - 0.3 V points at which logic data sheets time tPLZ and tPHZ), with the table's load and with the external load removed, and the pin current (the pull resistor's current, load removed) down to 0.1 percent of its value before the disable. Without the load a figure does not depend on the load, so a table built that way is flat across the load index, as the kit's is from 1.13 to 90 pF.
+
+| Mode and edge | Ours, 2.4 / 15.6 pF | Departure 0.3 V, load in place, 2.4 / 15.6 pF | Departure 0.3 V, load removed | Pin current to 0.1 %, load removed | Kit |
+|---|---|---|---|---|---|
+| DM = 110 rise | 2.117 / 2.111 ns | 2.263 / 3.559 ns | 2.226 ns (-3.3 %) | not reached in the 16.8 ns window | 2.301 ns |
+| DM = 110 fall | 1.836 / 1.833 ns | 1.959 / 3.322 ns | 1.917 ns (-15.9 %) | not reached | 2.278 ns |
+| DM = 010 rise (strong pull-down released) | 2.127 / 2.123 ns | 2.271 / 3.566 ns | 2.234 ns (-3.7 %) | not reached | 2.319 ns |
+| DM = 010 fall (weak pull-up released) | 1.626 / 1.626 ns | 3.855 ns / not reached | 3.580 ns (+3.3 %) | not reached | 3.467 ns |
+| DM = 011 rise (weak pull-down released) | 1.963 / 1.963 ns | 4.194 ns / not reached | 3.924 ns (+3.6 %) | not reached | 3.788 ns |
+| DM = 011 fall (strong pull-up released) | 1.837 / 1.833 ns | 1.960 / 3.322 ns | 1.917 ns (-15.9 %) | not reached | 2.278 ns |
+
+PAD stood at 0.570 V before the DM = 010 fall and at 2.724 V before the DM = 011 rise, where the weak driver and the 1 kohm resistor divide the supply, and at 0.034 and 3.187 V in the strong cases.
+
+What the probe shows:
+
+- The departure with the load removed is the only measure that gives the kit's weak-pull disables 1.2 to 1.5 ns longer than its strong ones: within 3.6 percent of the kit in both weak modes, and within 3.7 percent on the strong rise edges. It reads as the kit's measure being a voltage departure at the pin with the load left out and the table filled across the load index. With the load in place it grows with the load (3.3 to 3.6 ns at 15.6 pF), which the kit's tables do not.
+- It does not hold on the strong fall edges: 1.917 ns against 2.278 ns (-15.9 percent), as our own measure misses them (-19.4 percent). So no definition brings `cell_fall` of DM = 110 within the 10 percent kit median, and the gap of the strong fall lies in the circuit or in the netlist, not in the measure.
+- It also times the pull resistor charging the pad's own capacitance, which our measure leaves out by design (architecture, "Decks and measures"). On the stand-in cell (a switch off at exactly 2 ns, 1.2 pF inside, 1 kohm) the same departure comes 1.2 ns x ln(3.3 / 3.0) = 0.114 ns after the switch by hand calculation, 5.7 percent over the stand-in's 1 percent bound; the stand-in decks were not run with it.
+- The pin current does not fall to 0.1 percent within the window in any mode, as the architecture's hand estimate (about 10 ns of tail) says.
+
+No definition is taken: the one that explains the weak modes is not documented by a characteriser that we could read, fails the stand-in's hand check, and misses the strong fall by 15.9 percent. `disable_pin_current` and the stand-in check are unchanged.
+
+### Wire resistance (rc-extract-1, rc-extract-2, rc-extract-3)
+
+Magic 8.3.629 could not make a netlist with wire resistance on the input path and the driver gates:
+
+- On the hierarchy (rc-extract-1), `extresist` worked cell by cell. It wrote resistor networks for every net of the six input-path cells (`sky130_fd_io__gpiov2_in_buf`, `_ipath_hvls`, `_inbuf_lvinv_x1`, `_ipath_lvls`, `_vcchib_in_buf`, `_ibuf_se`), its own supplies among them, whatever the `include` list said, and then stopped with a segmentation fault in `sky130_fd_io__signal_5_sym_hv_local_5term`, an ESD cell, before it reached the output driver's cells. `extresist cell` did not restrict it to one cell.
+- On the pad flattened first (rc-extract-2), the usual flow of Magic users, it stopped with a segmentation fault as it began the top cell, with `tolerance 0` and the include list, with `tolerance 10` and `all`, and with the include list alone.
+- A second session on the files that rc-extract-1 left (rc-extract-3) wrote netlists without the supply ports, with `ext2spice extresist` on and off alike, so neither reads as the pad.
+
+`ark-derate extract --rc-from FILE` reads such a netlist once Magic writes one: it reduces it as the C-only one, shorts every wire resistor (an R card with a bare value) for netgen, matches it with the same excuses and writes `gpiov2_extracted_rc.sp`, and `characterise --netlist extracted-rc` times it. Its unit tests cover the shorting; it has not run on a real resistance extraction. So neither arc was timed with wire resistance. What can be said without it: resistance on a wire only adds delay, and the C-only `PAD` to `IN` is already 0.15 ns slower than the kit's (12.6 percent at the smallest load), so wire resistance on the input path cannot close that gap; on the predriver gates it would lengthen the disable, which is 0.44 ns short of the kit's on the strong fall.
+
+### `PAD` to `IN` stimulus, load and side pins
+
+Read, not run: the deck drives `PAD` with an ideal ramp (1 mohm source resistance), loads `IN` with the table's capacitance and nothing else, and holds `OE_N` high (driver off), DM = 110, `INP_DIS` low, `ENABLE_H` and `ENABLE_VDDIO` high, `ENABLE_INP_H` low and `IB_MODE_SEL` and `VTRIP_SEL` low. That is the kit's `when` of the arc (`!IB_MODE_SEL & !VTRIP_SEL`), and in the kit's Verilog model `IN` follows `PAD` under exactly those levels (`disable_inp_buff_lv` is 0 with `ENABLE_H` high, DM not 000 and `INP_DIS` low). The kit's own tables show a delay that grows by 0.127 ns (rise) and 0.182 ns (fall) per ns of input slew, which puts the buffer's trip points at 1.90 and 1.29 V on a 3.3 V ramp, with hysteresis; ours were not compared at large slews. Nothing in the stimulus, load or side pins explains the nearly constant 0.15 to 0.18 ns by which our `PAD` to `IN` is slower.
+
+The most likely cause of both misses is the netlist: the kit's tables sit between our schematic and our C-only extraction for `PAD` to `IN`, as a lighter or differently placed wiring load would give, and above both for the strong disable fall. Which wiring model the kit used is not known.
 
 ## CI with the ageing crate (ci-8core-17)
 
