@@ -45,13 +45,17 @@ proc ark_main {} {
   }
 
   ark_read_path_design $libraries $verilog $top $transition $load
+  set_input_transition $transition [get_ports EN]
 
   # SDF
   if {$mode eq "write"} {
+    # OE_N falls to enable, and the enable arc is looked up at this slew
+    puts "ARK_ENABLE_SLEW [get_property [get_pins pad/OE_N] slew_max_fall]"
     write_sdf -digits $digits -no_timestamp $sdf
   } else {
     read_sdf $sdf
     report_annotated_delay -report_annotated
+    puts "ARK_ENABLE_SLEW [get_property [get_pins pad/OE_N] slew_max_fall]"
   }
   foreach {from to} $arcs {
     ark_annotation $from $to

@@ -10,7 +10,7 @@ use characterise::grid::{distance_text, stencil, GridDefinition, Target};
 use characterise::pad::Node;
 use characterise::sense;
 
-use crate::{kit_liberty, pad_and_setup, run_summary, view_text, CELL};
+use crate::{kit_liberty, pad_and_setup, run_summary, view_text, Made, Provenance, CELL};
 
 /// Wall time of one timing point on one core: an OUT to PAD point of the CI sample
 /// (doc/results.md, "Time of one point", reduce-check-2).
@@ -91,8 +91,9 @@ pub struct ViewRequest<'a> {
     /// Arcs the Liberty file holds; every derated arc when None.
     pub written: Option<&'a ArcSet>,
     pub modes: &'a Modes,
-    /// The netlist the nodes are characterised on.
+    /// The netlist the nodes are characterised on, and its kind as `ark_netlist` names it.
     pub netlist: &'a Path,
+    pub netlist_kind: &'static str,
     pub numerics: Numerics,
     /// trtol of the timing points of some timing types, where it differs from `numerics`.
     pub trtol_by_type: BTreeMap<String, f64>,
@@ -159,7 +160,11 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let mut library = characterise::view::write_view(&kit, request.modes, &name, &written)?;
     characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
     let view = views.join(format!("{}.lib", name));
-    let text = view_text(&library, &derated.tables.node, &view)?;
+    let provenance = Provenance {
+        made: Made::Derated { target: derated.tables.node.clone(), nodes: derated.nodes.iter().map(|node| node.node.clone()).collect() },
+        netlist: request.netlist_kind,
+    };
+    let text = view_text(&library, &provenance, &view)?;
 
     // TEMPERATURE REPORT OVER THE STENCIL
     let report = sense::report(&derated.nodes, sense::Scope::View { temp: target.temp })?;

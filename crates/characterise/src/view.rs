@@ -1,3 +1,5 @@
+use std::collections::BTreeMap;
+
 use anyhow::{bail, Context, Result};
 use liberty::ast::{Group, Item, Value};
 use liberty::table::{table_to_group, Table};
@@ -5,8 +7,10 @@ use liberty::table::{table_to_group, Table};
 use crate::config::{parse_when, Modes};
 use crate::flow::NodeTables;
 
-/// Library attributes that describe the kit's own simulator runs, not ours.
-const DROPPED_LIBRARY_ATTRIBUTES: [&str; 7] = [
+/// Library attributes that describe the kit's own simulator runs, not ours, and the kit's
+/// default operating conditions, whose group the view does not hold.
+const DROPPED_LIBRARY_ATTRIBUTES: [&str; 8] = [
+    "default_operating_conditions",
     "date",
     "revision",
     "simulator",
@@ -195,13 +199,69 @@ pub fn write_view(kit: &Group, modes: &Modes, name: &str, node: &NodeTables) -> 
         }
         pin.push_group(timing);
     }
+    set_limits(&mut cell, &node.arcs)?;
     library.push_group(cell);
     Ok(library)
 }
 
+/// Limits where the tables end: an output or inout pin gets the largest load of its tables as
+/// `max_capacitance`, a pin that a table relates the largest slew as `max_transition`, and an
+/// inout pin a `max_transition` no smaller than the largest transition its own tables give, so
+/// that a timer flags a load or a slew past the tables and none that the view itself makes.
+fn set_limits(cell: &mut Group, arcs: &[crate::flow::ArcTables]) -> Result<()> {
+    let mut loads: BTreeMap<&str, f64> = BTreeMap::new();
+    let mut slews: BTreeMap<&str, f64> = BTreeMap::new();
+    let mut transitions: BTreeMap<&str, f64> = BTreeMap::new();
+    for arc in arcs {
+        let last_load = arc.index_2.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let last_slew = arc.index_1.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        if !last_load.is_finite() || !last_slew.is_finite() {
+            bail!("{} to {} has an empty index", arc.related_pin, arc.pin);
+        }
+        let load = loads.entry(&arc.pin).or_insert(last_load);
+        *load = load.max(last_load);
+        let slew = slews.entry(&arc.related_pin).or_insert(last_slew);
+        *slew = slew.max(last_slew);
+        for kind in ["rise_transition", "fall_transition"] {
+            for value in arc.tables.get(kind).into_iter().flatten().flatten() {
+                let largest = transitions.entry(&arc.pin).or_insert(round(*value));
+                *largest = largest.max(round(*value));
+            }
+        }
+    }
+    for (pin_name, load) in &loads {
+        let pin = find_pin(cell, pin_name).with_context(|| format!("the kit cell has no pin {}", pin_name))?;
+        insert_before_groups(pin, "max_capacitance", *load);
+    }
+    let mut limits: BTreeMap<&str, f64> = BTreeMap::new();
+    for (pin_name, slew) in &slews {
+        limits.insert(pin_name, *slew);
+    }
+    for (pin_name, transition) in &transitions {
+        let pin = find_pin(cell, pin_name).with_context(|| format!("the kit cell has no pin {}", pin_name))?;
+        let direction = pin.simple("direction").with_context(|| format!("pin {} has no direction", pin_name))?;
+        if direction.text == "inout" {
+            let limit = limits.entry(pin_name).or_insert(*transition);
+            *limit = limit.max(*transition);
+        }
+    }
+    for (pin_name, limit) in &limits {
+        let pin = find_pin(cell, pin_name).with_context(|| format!("the kit cell has no pin {}", pin_name))?;
+        insert_before_groups(pin, "max_transition", *limit);
+    }
+    Ok(())
+}
+
+fn insert_before_groups(pin: &mut Group, name: &str, value: f64) {
+    let mut scratch = Group::new("scratch", Vec::new());
+    scratch.push_simple(name, Value::number(value));
+    let position = pin.items.iter().position(|item| matches!(item, Item::Group(_))).unwrap_or(pin.items.len());
+    pin.items.insert(position, scratch.items.remove(0));
+}
+
 /// Marks a view whose target lies outside its grid on some axis, or outside the kit's
 /// temperature range: `ark_extrapolated` names each such axis and its distance from the last
-/// node. The attribute is declared with `define`, so OpenSTA reads it without a warning.
+/// node.
 pub fn mark_extrapolated(library: &mut Group, marks: &[(&str, f64)]) -> Result<()> {
     if marks.is_empty() {
         return Ok(());
@@ -210,9 +270,30 @@ pub fn mark_extrapolated(library: &mut Group, marks: &[(&str, f64)]) -> Result<(
         .iter()
         .map(|(axis, distance)| format!("{} {}", axis, crate::grid::distance_text(*distance)))
         .collect();
+    mark_library(library, "ark_extrapolated", &text.join(", "))
+}
+
+/// Netlists a view can be made on, as `ark_netlist` names them.
+pub const NETLISTS: [&str; 3] = ["extracted", "schematic", "extracted-rc"];
+
+/// Names the netlist a view was made on in `ark_netlist`.
+pub fn mark_netlist(library: &mut Group, netlist: &str) -> Result<()> {
+    if !NETLISTS.contains(&netlist) {
+        bail!("'{}' is not a netlist a view is made on ({})", netlist, NETLISTS.join(", "));
+    }
+    mark_library(library, "ark_netlist", netlist)
+}
+
+/// A library attribute of ours, declared with `define` so that OpenSTA reads it without a
+/// warning, after the kit's defines and before the cell.
+fn mark_library(library: &mut Group, name: &str, text: &str) -> Result<()> {
+    let present = library.items.iter().any(|item| matches!(item, Item::Simple(simple) if simple.name == name));
+    if present {
+        bail!("the view holds {} already", name);
+    }
     let mut scratch = Group::new("scratch", Vec::new());
-    scratch.push_complex("define", vec![Value::word("ark_extrapolated"), Value::word("library"), Value::word("string")]);
-    scratch.push_simple("ark_extrapolated", Value::quoted(&text.join(", ")));
+    scratch.push_complex("define", vec![Value::word(name), Value::word("library"), Value::word("string")]);
+    scratch.push_simple(name, Value::quoted(text));
     let mut items = scratch.items.into_iter();
     let (define, attribute) = (items.next().context("define")?, items.next().context("attribute")?);
     let after_defines = library
@@ -228,6 +309,255 @@ pub fn mark_extrapolated(library: &mut Group, marks: &[(&str, f64)]) -> Result<(
         .position(|item| matches!(item, Item::Group(group) if group.kind == "cell"))
         .unwrap_or(library.items.len());
     library.items.insert(before_cells, attribute);
+    Ok(())
+}
+
+
+// PROVENANCE
+
+/// How a view was made, for its header and its `ark_netlist`.
+pub struct Provenance {
+    pub made: Made,
+    pub netlist: &'static str,
+}
+
+pub enum Made {
+    Characterised { node: String },
+    Derated { target: String, nodes: Vec<String> },
+}
+
+const GENERATED: &str = "/* Generated by ark-derate ";
+const AGAIN: &str = "   Made again from the repository root by\n     ark-derate ";
+const TEST_VIEW: &str = "   A test view made on the schematic netlist, not one to ship.\n";
+
+fn netlist_words(netlist: &str) -> &'static str {
+    match netlist {
+        "extracted" => "the extracted netlist (Magic, C only)",
+        "schematic" => "the kit's schematic netlist, which has no wiring parasitics",
+        _ => "the extracted netlist with wire resistance on some nets",
+    }
+}
+
+fn wrap(text: &str, indent: &str, width: usize) -> String {
+    let mut lines: Vec<String> = Vec::new();
+    let mut line = String::new();
+    for word in text.split_whitespace() {
+        if !line.is_empty() && indent.len() + line.len() + 1 + word.len() > width {
+            lines.push(format!("{}{}", indent, line));
+            line.clear();
+        }
+        if !line.is_empty() {
+            line.push(' ');
+        }
+        line.push_str(word);
+    }
+    if !line.is_empty() {
+        lines.push(format!("{}{}", indent, line));
+    }
+    lines.join("\n")
+}
+
+/// The header comment of a view: how it was made, on which netlist, and the command that makes
+/// it again (`command` begins with `ark-derate`).
+pub fn view_header(provenance: &Provenance, command: &str) -> String {
+    let netlist = netlist_words(provenance.netlist);
+    let made = match &provenance.made {
+        Made::Characterised { node } => format!("Characterised by our own ngspice runs at its own point ({}) on {}.", node, netlist),
+        Made::Derated { target, nodes } => format!(
+            "Derated from our own ngspice runs at the nodes {} on {}. No run was made at its own point ({}).",
+            nodes.join(", "),
+            netlist,
+            target
+        ),
+    };
+    let mut text = format!("{}{}. Do not edit.\n{}\n", GENERATED, env!("CARGO_PKG_VERSION"), wrap(&made, "   ", 92));
+    if provenance.netlist == "schematic" {
+        text.push_str(TEST_VIEW);
+    }
+    text.push_str(&format!("   Made again from the repository root by\n     {} */\n", command));
+    text
+}
+
+/// A written view as a user reads it: its header says how it was made, on the netlist that
+/// `ark_netlist` names, with the command that makes it again, and the library passes
+/// `check_view`.
+pub fn check_view_text(text: &str, file: &str) -> Result<Group> {
+    let header = text
+        .strip_prefix(GENERATED)
+        .and_then(|rest| rest.split_once("*/"))
+        .map(|(header, _)| format!("{}{}*/", GENERATED, header))
+        .with_context(|| format!("{} does not begin with the generator's header", file))?;
+    if !header.contains(AGAIN) {
+        bail!("{}: the header gives no command that makes the view again", file);
+    }
+    if !header.contains("Characterised by our own ngspice runs at its own point") && !header.contains("Derated from our own ngspice runs at the nodes") {
+        bail!("{}: the header does not say how the view was made", file);
+    }
+    let library = liberty::parse_checked(text, file).with_context(|| format!("{} does not read back", file))?;
+    check_view(&library).with_context(|| file.to_string())?;
+    let netlist = library.simple("ark_netlist").context("ark_netlist")?.text.clone();
+    let words = netlist_words(&netlist);
+    if !header.split_whitespace().collect::<Vec<_>>().join(" ").contains(words) {
+        bail!("{}: ark_netlist says {} and the header does not", file, netlist);
+    }
+    if (netlist == "schematic") != header.contains(TEST_VIEW) {
+        bail!("{}: a view made on the schematic netlist, and only such a view, says it is a test view", file);
+    }
+    Ok(library)
+}
+
+// VIEW CHECK
+
+fn numbers(values: &[Value]) -> Result<Vec<f64>> {
+    let mut list = Vec::new();
+    for value in values {
+        for word in value.text.split(',') {
+            let word = word.trim();
+            list.push(word.parse::<f64>().with_context(|| format!("'{}' in an index is not a number", word))?);
+        }
+    }
+    Ok(list)
+}
+
+fn last_index(table: &Group, name: &str) -> Result<Option<f64>> {
+    for item in &table.items {
+        if let Item::Complex(complex) = item {
+            if complex.name == name {
+                let values = numbers(&complex.values)?;
+                return Ok(values.into_iter().fold(None, |largest: Option<f64>, value| Some(largest.map_or(value, |l| l.max(value)))));
+            }
+        }
+    }
+    Ok(None)
+}
+
+fn largest_value(table: &Group) -> Result<Option<f64>> {
+    let mut largest: Option<f64> = None;
+    for item in &table.items {
+        if let Item::Complex(complex) = item {
+            if complex.name == "values" {
+                for value in numbers(&complex.values)? {
+                    largest = Some(largest.map_or(value, |l: f64| l.max(value)));
+                }
+            }
+        }
+    }
+    Ok(largest)
+}
+
+fn pins(group: &Group) -> Vec<&Group> {
+    let mut found = Vec::new();
+    for item in &group.items {
+        if let Item::Group(inner) = item {
+            match inner.kind.as_str() {
+                "pin" => found.push(inner),
+                "bus" => found.extend(pins(inner)),
+                _ => {}
+            }
+        }
+    }
+    found
+}
+
+fn limit(pin: &Group, name: &str) -> Result<Option<f64>> {
+    match pin.simple(name) {
+        Some(value) => Ok(Some(value.text.parse::<f64>().with_context(|| format!("{} '{}' is not a number", name, value.text))?)),
+        None => Ok(None),
+    }
+}
+
+/// What a user reads off a written view: one `default_operating_conditions`, naming a group
+/// the view defines; `ark_netlist` declared and naming a netlist; and limits where the tables
+/// end (`max_capacitance` the largest load of a pin's tables, `max_transition` the largest slew
+/// of the tables a pin relates, and on an inout pin no smaller than its own largest transition).
+pub fn check_view(library: &Group) -> Result<()> {
+    let defaults: Vec<&str> = library
+        .items
+        .iter()
+        .filter_map(|item| match item {
+            Item::Simple(simple) if simple.name == "default_operating_conditions" => Some(simple.value.text.as_str()),
+            _ => None,
+        })
+        .collect();
+    if defaults.len() != 1 {
+        bail!("the view says default_operating_conditions {} times, not once", defaults.len());
+    }
+    if library.group("operating_conditions", defaults[0]).is_none() {
+        bail!("default_operating_conditions names {}, which the view does not define", defaults[0]);
+    }
+    let declared = library.items.iter().any(|item| {
+        matches!(item, Item::Complex(complex) if complex.name == "define" && complex.values.first().map(|value| value.text.as_str()) == Some("ark_netlist"))
+    });
+    let netlist = library.simple("ark_netlist").context("the view does not name its netlist (ark_netlist)")?;
+    if !declared {
+        bail!("ark_netlist is not declared with define");
+    }
+    if !NETLISTS.contains(&netlist.text.as_str()) {
+        bail!("ark_netlist '{}' names no netlist a view is made on", netlist.text);
+    }
+
+    let mut loads: BTreeMap<String, f64> = BTreeMap::new();
+    let mut slews: BTreeMap<String, f64> = BTreeMap::new();
+    let mut transitions: BTreeMap<String, f64> = BTreeMap::new();
+    for cell in library.items.iter().filter_map(|item| match item {
+        Item::Group(group) if group.kind == "cell" => Some(group),
+        _ => None,
+    }) {
+        for pin in pins(cell) {
+            let name = pin.name().context("a pin without a name")?.to_string();
+            for timing in pin.items.iter().filter_map(|item| match item {
+                Item::Group(group) if group.kind == "timing" => Some(group),
+                _ => None,
+            }) {
+                let related = timing.simple("related_pin").context("a timing group without related_pin")?.text.clone();
+                for table in timing.items.iter().filter_map(|item| match item {
+                    Item::Group(group) => Some(group),
+                    _ => None,
+                }) {
+                    let template = table
+                        .name()
+                        .and_then(|template| library.group("lu_table_template", template))
+                        .with_context(|| format!("{} table of {} names no template of the view", table.kind, name))?;
+                    let slew = last_index(table, "index_1")?.or(last_index(template, "index_1")?);
+                    let load = last_index(table, "index_2")?.or(last_index(template, "index_2")?);
+                    let (slew, load) = (slew.context("a table without index_1")?, load.context("a table without index_2")?);
+                    let entry = loads.entry(name.clone()).or_insert(load);
+                    *entry = entry.max(load);
+                    let entry = slews.entry(related.clone()).or_insert(slew);
+                    *entry = entry.max(slew);
+                    if table.kind.ends_with("_transition") {
+                        if let Some(largest) = largest_value(table)? {
+                            let entry = transitions.entry(name.clone()).or_insert(largest);
+                            *entry = entry.max(largest);
+                        }
+                    }
+                }
+            }
+        }
+        for pin in pins(cell) {
+            let name = pin.name().context("a pin without a name")?;
+            let direction = pin.simple("direction").with_context(|| format!("pin {} has no direction", name))?.text.clone();
+            if let Some(load) = loads.get(name) {
+                match limit(pin, "max_capacitance")? {
+                    Some(value) if value == *load => {}
+                    Some(value) => bail!("{} has max_capacitance {} where its tables end at {}", name, value, load),
+                    None => bail!("{} has tables up to {} and no max_capacitance", name, load),
+                }
+            }
+            let mut wanted = slews.get(name).copied();
+            if direction == "inout" {
+                if let Some(largest) = transitions.get(name) {
+                    wanted = Some(wanted.map_or(*largest, |slew| slew.max(*largest)));
+                }
+            }
+            match (wanted, limit(pin, "max_transition")?) {
+                (Some(wanted), Some(value)) if value == wanted => {}
+                (Some(wanted), Some(value)) => bail!("{} has max_transition {} where its tables give {}", name, value, wanted),
+                (Some(wanted), None) => bail!("{} has tables up to {} ns of slew and no max_transition", name, wanted),
+                (None, _) => {}
+            }
+        }
+    }
     Ok(())
 }
 
@@ -352,5 +682,149 @@ mod tests {
         assert_eq!(round(3.14159265), 3.14159);
         assert_eq!(round(0.000123456789), 0.000123457);
         assert_eq!(round(1234567.0), 1234570.0);
+    }
+
+    // VIEW CHECK AND PROVENANCE
+
+    fn small_view(netlist: &'static str) -> Group {
+        use crate::flow::{ArcTables, NodeTables};
+        let kit = liberty::parse_str(
+            "library (k) { default_operating_conditions : \"kit_corner\"; \
+             cell (sky130_fd_io__top_gpiov2) { pin (OE_N) { direction : input; } pin (OUT) { direction : input; } \
+             pin (PAD) { direction : inout; max_capacitance : 551.117; } } }",
+            "kit",
+        )
+        .unwrap();
+        let modes = Modes::from_str(include_str!("../../../config/gpiov2_modes.toml")).unwrap();
+        // every corner of every table differs, and the largest transition lies inside
+        let table = |base: f64| vec![vec![base, base + 0.3, base + 0.9], vec![base + 0.1, base + 2.6, base + 1.2]];
+        let arc = |related: &str, slews: Vec<f64>| ArcTables {
+            pin: "PAD".into(),
+            related_pin: related.into(),
+            timing_type: "combinational".into(),
+            timing_sense: "positive_unate".into(),
+            when: "DM[2]".into(),
+            index_1: slews,
+            index_2: vec![2.4, 8.0, 15.6],
+            tables: [("cell_rise", 1.0), ("cell_fall", 1.1), ("rise_transition", 0.2), ("fall_transition", 0.25)]
+                .iter()
+                .map(|(name, base)| (name.to_string(), table(*base)))
+                .collect(),
+        };
+        let node = NodeTables {
+            node: "tt_025C_1v80_3v30_0y".into(),
+            process: "tt".into(),
+            core: 1.8,
+            io: 3.3,
+            temp: 25.0,
+            age: 0.0,
+            capacitances: Vec::new(),
+            arcs: vec![arc("OUT", vec![0.01, 1.5]), arc("OE_N", vec![0.01, 0.75])],
+            failed: Vec::new(),
+            key: String::new(),
+            points: Vec::new(),
+            retried: Vec::new(),
+            netlist_sha256: String::new(),
+        };
+        let mut view = write_view(&kit, &modes, "v", &node).unwrap();
+        mark_netlist(&mut view, netlist).unwrap();
+        view
+    }
+
+    fn reread(view: &Group) -> Group {
+        liberty::parse_str(&liberty::write::write(view), "view").unwrap()
+    }
+
+    #[test]
+    fn limits_end_where_the_tables_end() {
+        let view = reread(&small_view("extracted"));
+        check_view(&view).unwrap();
+        let cell = view.group("cell", "sky130_fd_io__top_gpiov2").unwrap();
+        let value = |pin: &str, name: &str| cell.group("pin", pin).unwrap().simple(name).map(|value| value.text.clone());
+        assert_eq!(value("PAD", "max_capacitance").as_deref(), Some("15.6"));
+        // PAD's own largest transition (0.25 + 2.6) is above every slew it is related by
+        assert_eq!(value("PAD", "max_transition").as_deref(), Some("2.85"));
+        // each input takes the largest slew of the tables that relate it
+        assert_eq!(value("OUT", "max_transition").as_deref(), Some("1.5"));
+        assert_eq!(value("OE_N", "max_transition").as_deref(), Some("0.75"));
+        assert_eq!(value("OUT", "max_capacitance"), None);
+    }
+
+    #[test]
+    fn one_default_operating_conditions_of_the_view() {
+        let view = small_view("extracted");
+        let text = liberty::write::write(&view);
+        assert_eq!(text.matches("default_operating_conditions").count(), 1);
+        assert!(!text.contains("kit_corner"));
+        let twice = text.replacen("default_operating_conditions", "default_operating_conditions : \"kit_corner\";\n\tdefault_operating_conditions", 1);
+        assert!(check_view(&liberty::parse_str(&twice, "v").unwrap()).is_err());
+        let undefined = text.replace("default_operating_conditions : \"tt_025C_1v80_3v30_0y\"", "default_operating_conditions : \"kit_corner\"");
+        assert_ne!(undefined, text);
+        assert!(check_view(&liberty::parse_str(&undefined, "v").unwrap()).is_err());
+    }
+
+    #[test]
+    fn limits_off_the_index_fail() {
+        let text = liberty::write::write(&small_view("extracted"));
+        for (from, to) in [
+            ("max_capacitance : 15.6", "max_capacitance : 15.61"),
+            ("max_capacitance : 15.6", "max_capacitance : 15.59"),
+            ("max_transition : 1.5", "max_transition : 1.51"),
+            ("max_transition : 2.85", "max_transition : 2.84"),
+            ("max_transition : 2.85", "max_transition : 2.86"),
+        ] {
+            let changed = text.replace(from, to);
+            assert_ne!(changed, text, "{}", from);
+            assert!(check_view(&liberty::parse_str(&changed, "v").unwrap()).is_err(), "{}", to);
+        }
+        let missing = text.replace("\t\t\tmax_capacitance : 15.6;\n", "");
+        assert_ne!(missing, text);
+        assert!(check_view(&liberty::parse_str(&missing, "v").unwrap()).is_err());
+    }
+
+    #[test]
+    fn ark_netlist_is_declared_and_named() {
+        let text = liberty::write::write(&small_view("schematic"));
+        check_view(&liberty::parse_str(&text, "v").unwrap()).unwrap();
+        let missing = text.replace("\tark_netlist : \"schematic\";\n", "");
+        assert_ne!(missing, text);
+        assert!(check_view(&liberty::parse_str(&missing, "v").unwrap()).is_err());
+        let undeclared = text.replace("define(ark_netlist, library, string);", "");
+        assert_ne!(undeclared, text);
+        assert!(check_view(&liberty::parse_str(&undeclared, "v").unwrap()).is_err());
+        let other = text.replace("ark_netlist : \"schematic\"", "ark_netlist : \"nokit\"");
+        assert!(check_view(&liberty::parse_str(&other, "v").unwrap()).is_err());
+        assert!(mark_netlist(&mut small_view("extracted"), "extracted").is_err());
+        assert!(mark_netlist(&mut Group::new("library", Vec::new()), "nokit").is_err());
+    }
+
+    #[test]
+    fn header_says_how_and_on_what() {
+        let command = "ark-derate run --held-out tests/cases/held_out.toml";
+        let extracted = Provenance { made: Made::Characterised { node: "tt_025C_1v80_3v30_0y".into() }, netlist: "extracted" };
+        let text = view_header(&extracted, command) + &liberty::write::write(&small_view("extracted"));
+        check_view_text(&text, "extracted").unwrap();
+        let flat = text.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains("at its own point (tt_025C_1v80_3v30_0y) on the extracted netlist"));
+        assert!(!text.contains("test view"));
+        assert!(text.contains(&format!("   Made again from the repository root by\n     {} */", command)));
+
+        let nodes: Vec<String> = ["tt_100C_1v60_3v00_0y", "tt_100C_1v80_3v60_0y"].iter().map(|name| name.to_string()).collect();
+        let schematic = Provenance { made: Made::Derated { target: "tt_100C_1v70_3v15_0y".into(), nodes }, netlist: "schematic" };
+        let text = view_header(&schematic, command) + &liberty::write::write(&small_view("schematic"));
+        check_view_text(&text, "schematic").unwrap();
+        let flat = text.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains("Derated from our own ngspice runs at the nodes tt_100C_1v60_3v00_0y, tt_100C_1v80_3v60_0y"));
+        assert!(flat.contains("No run was made at its own point (tt_100C_1v70_3v15_0y)"));
+        assert!(text.contains("A test view made on the schematic netlist, not one to ship."));
+
+        // a header that disagrees with ark_netlist, or says nothing of it, fails
+        let swapped = view_header(&extracted, command) + &liberty::write::write(&small_view("schematic"));
+        assert!(check_view_text(&swapped, "swapped").is_err());
+        let unmarked = text.replace(TEST_VIEW, "");
+        assert!(check_view_text(&unmarked, "unmarked").is_err());
+        let no_command = text.replace("Made again from the repository root by", "Made by");
+        assert!(check_view_text(&no_command, "no command").is_err());
+        assert!(check_view_text(&liberty::write::write(&small_view("extracted")), "bare").is_err());
     }
 }

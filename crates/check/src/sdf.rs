@@ -5,6 +5,7 @@ use std::process::Command;
 use std::time::Duration;
 
 use anyhow::{bail, Context, Result};
+use liberty::ast::Group;
 use serde::Serialize;
 
 use crate::sta_read;
@@ -15,14 +16,22 @@ use crate::timed_path::{Edge, EdgeDelays, TimedPathOptions};
 /// decimals would print noise and fewer would only widen the bound.
 pub const SDF_DIGITS: u32 = 6;
 
-// Timed-path design
+// SDF design: the timed path, with OE_N driven from a core cell so that the enable arc switches
+const VERILOG: &str = "tests/cases/timed_path/sdf_top.v";
+const TOP: &str = "sdf_top";
 const PAD_INSTANCE: &str = "pad";
 const PAD_FROM: &str = "OUT";
+const ENABLE_FROM: &str = "OE_N";
 const PAD_TO: &str = "PAD";
-const ARCS: [(&str, &str); 2] = [("driver/A", "driver/X"), ("pad/OUT", "pad/PAD")];
+const ARCS: [(&str, &str); 4] =
+    [("driver/A", "driver/X"), ("pad/OUT", "pad/PAD"), ("enable/A", "enable/X"), ("pad/OE_N", "pad/PAD")];
 const PATH_DELAYS: u32 = 5; // two cell arcs and three wires from A to PAD
 
-const SDF_NAME: &str = "path_top.sdf";
+/// Key prefix of a pending row that lists an arc which OpenSTA's write and read of SDF leave
+/// unannotated, as `ark:sdf:unannotated:FROM->TO`.
+pub const LOST_ARC_KEY: &str = "ark:sdf:unannotated:";
+
+const SDF_NAME: &str = "sdf_top.sdf";
 
 // OPTIONS
 
@@ -39,6 +48,8 @@ pub struct SdfOptions {
     pub load_pf: f64,       // external, on PAD
     pub digits: u32,
     pub sta_timeout: Duration,
+    /// Arcs (`FROM->TO`) that signoff/pending lists as lost by OpenSTA's SDF write and read.
+    pub lost_arcs: Vec<String>,
 }
 
 impl SdfOptions {
@@ -49,15 +60,21 @@ impl SdfOptions {
             work_dir: timed.work_dir,
             sta: timed.sta,
             script: repo.join("scripts/sta/sdf.tcl"),
-            verilog: timed.verilog,
-            top: timed.top,
+            verilog: repo.join(VERILOG),
+            top: TOP.to_string(),
             cell_liberty: timed.cell_liberty,
             pad_liberty: timed.pad_liberty,
             transition_ns: timed.transition_ns,
             load_pf: timed.load_pf,
             digits: SDF_DIGITS,
             sta_timeout: timed.sta_timeout,
+            lost_arcs: Vec::new(),
         }
+    }
+
+    /// Takes the lost arcs from the rows of a pending list.
+    pub fn lost_arcs_from(&mut self, rows: &[crate::pending::Row]) {
+        self.lost_arcs = rows.iter().filter_map(|row| row.key.strip_prefix(LOST_ARC_KEY).map(str::to_string)).collect();
     }
 
     pub fn sdf_path(&self) -> PathBuf {
@@ -97,11 +114,21 @@ impl fmt::Display for ArcAnnotation {
     }
 }
 
-/// What one OpenSTA run printed: the A to PAD arrivals in ns and the arcs' annotation.
+impl ArcAnnotation {
+    fn arc(&self) -> String {
+        format!("{}->{}", self.from, self.to)
+    }
+}
+
+/// What one OpenSTA run printed: the A to PAD arrivals in ns, the arcs' annotation, the arcs
+/// that a pending row lists as lost and that were not annotated, and the slew at the pad's
+/// OE_N as it falls (ns), which the enable arc is looked up at.
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub struct StaRun {
     pub arrivals: EdgeDelays,
     pub arcs: Vec<ArcAnnotation>,
+    pub lost: Vec<String>,
+    pub enable_slew_ns: f64,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize)]
@@ -115,6 +142,7 @@ pub struct PadIopath {
 pub struct SdfFile {
     pub timescale_ns: f64,
     pub pad_iopaths: Vec<PadIopath>,
+    pub enable_iopaths: Vec<PadIopath>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize)]
@@ -126,6 +154,7 @@ pub struct EdgeMatch {
     pub bound_ns: f64,
 }
 
+
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub struct SdfReport {
     pub sdf: PathBuf,
@@ -133,7 +162,10 @@ pub struct SdfReport {
     pub timescale_ns: f64,
     pub pad_iopaths: Vec<PadIopath>,
     pub annotated_arcs: Vec<String>,
+    pub lost_arcs: Vec<String>,
     pub edges: Vec<EdgeMatch>,
+    /// The written enable IOPATH against the view's enable tables at OpenSTA's slew and load.
+    pub enable: Vec<EdgeMatch>,
 }
 
 impl fmt::Display for SdfReport {
@@ -143,20 +175,32 @@ impl fmt::Display for SdfReport {
             writeln!(f, "pad {}", iopath.text)?;
         }
         writeln!(f, "annotated {}", self.annotated_arcs.join(", "))?;
-        writeln!(f, "edge  liberty_ns    annotated_ns  difference_ns  bound_ns")?;
-        for edge in &self.edges {
-            writeln!(
-                f,
-                "{:<5} {:<13.9} {:<13.9} {:<+14.3e} {:.3e}",
-                edge.edge.to_string(),
-                edge.liberty_ns,
-                edge.annotated_ns,
-                edge.difference_ns,
-                edge.bound_ns
-            )?;
+        if !self.lost_arcs.is_empty() {
+            writeln!(f, "not annotated, listed in signoff/pending: {}", self.lost_arcs.join(", "))?;
         }
+        writeln!(f, "A to PAD arrival")?;
+        writeln!(f, "edge  liberty_ns    annotated_ns  difference_ns  bound_ns")?;
+        write_edges(f, &self.edges)?;
+        writeln!(f, "OE_N to PAD enable in the written SDF against the view's tables")?;
+        writeln!(f, "edge  liberty_ns    written_ns    difference_ns  bound_ns")?;
+        write_edges(f, &self.enable)?;
         Ok(())
     }
+}
+
+fn write_edges(f: &mut fmt::Formatter<'_>, edges: &[EdgeMatch]) -> fmt::Result {
+    for edge in edges {
+        writeln!(
+            f,
+            "{:<5} {:<13.9} {:<13.9} {:<+14.3e} {:.3e}",
+            edge.edge.to_string(),
+            edge.liberty_ns,
+            edge.annotated_ns,
+            edge.difference_ns,
+            edge.bound_ns
+        )?;
+    }
+    Ok(())
 }
 
 // OPENSTA OUTPUT
@@ -165,12 +209,15 @@ fn edge_named(word: &str) -> Option<Edge> {
     Edge::BOTH.into_iter().find(|edge| edge.to_string() == word)
 }
 
-/// Judges one run of sdf.tcl: no warning or error, both arrivals once, and every arc of
-/// the design present with the expected annotation (none before read_sdf, all after it).
-pub fn judge_run(text: &str, annotated: bool) -> Result<StaRun> {
+/// Judges one run of sdf.tcl: no warning or error, both arrivals once, the enable slew once,
+/// and every arc of the design present on both output edges with the expected annotation
+/// (none before read_sdf, all after it). After read_sdf an arc that `lost` lists may stay
+/// unannotated, and must: a listed arc that is annotated fails, so that its row is removed.
+pub fn judge_run(text: &str, annotated: bool, lost: &[String]) -> Result<StaRun> {
     sta_read::judge(text, &[])?;
 
     let mut slots: [Option<f64>; 2] = [None, None];
+    let mut enable_slew_ns = None;
     let mut arcs = Vec::new();
     for line in text.lines().map(str::trim) {
         if !line.starts_with("ARK_") {
@@ -188,6 +235,17 @@ pub fn judge_run(text: &str, annotated: bool) -> Result<StaRun> {
                 }
                 if slots[edge as usize].replace(ns).is_some() {
                     bail!("OpenSTA printed the {} arrival twice", edge);
+                }
+            }
+            ["ARK_ENABLE_SLEW", ns] => {
+                let Ok(ns) = ns.parse::<f64>() else {
+                    bail!("OpenSTA printed a line that does not parse: '{}'", line);
+                };
+                if !ns.is_finite() || ns <= 0.0 {
+                    bail!("OpenSTA's slew at the pad's OE_N {} is not a positive number", ns);
+                }
+                if enable_slew_ns.replace(ns).is_some() {
+                    bail!("OpenSTA printed the slew at the pad's OE_N twice");
                 }
             }
             ["ARK_NO_PATH", edge] => bail!("OpenSTA found no path from A to PAD on the {} edge", edge),
@@ -219,20 +277,35 @@ pub fn judge_run(text: &str, annotated: bool) -> Result<StaRun> {
         let edge = if slots[Edge::Rise as usize].is_none() { Edge::Rise } else { Edge::Fall };
         bail!("OpenSTA printed no {} arrival", edge);
     };
+    let enable_slew_ns = enable_slew_ns.context("OpenSTA printed no slew at the pad's OE_N")?;
     for (from, to) in ARCS {
         for edge in Edge::BOTH {
-            if !arcs.iter().any(|arc| arc.from == from && arc.to == to && arc.from_edge == edge) {
-                bail!("OpenSTA printed no annotation of {} {} -> {}", from, edge, to);
+            if !arcs.iter().any(|arc| arc.from == from && arc.to == to && arc.to_edge == edge) {
+                bail!("OpenSTA printed no annotation of {} -> {} {}", from, to, edge);
             }
         }
     }
-    let wrong: Vec<String> = arcs.iter().filter(|arc| arc.annotated != annotated).map(|arc| arc.to_string()).collect();
+    let mut lost_seen: Vec<String> = Vec::new();
+    let mut wrong: Vec<String> = Vec::new();
+    for arc in &arcs {
+        let listed = annotated && lost.contains(&arc.arc());
+        match (arc.annotated == annotated, listed) {
+            (true, false) => {}
+            (false, true) => {
+                if !lost_seen.contains(&arc.arc()) {
+                    lost_seen.push(arc.arc());
+                }
+            }
+            (true, true) => bail!("{} is annotated, but signoff/pending lists it as lost ({}{}); remove the row", arc, LOST_ARC_KEY, arc.arc()),
+            (false, false) => wrong.push(arc.to_string()),
+        }
+    }
     if !wrong.is_empty() {
         let state = if annotated { "not annotated" } else { "annotated before read_sdf" };
         bail!("arcs {}: {}", state, wrong.join(", "));
     }
 
-    Ok(StaRun { arrivals: EdgeDelays { rise_ns, fall_ns }, arcs })
+    Ok(StaRun { arrivals: EdgeDelays { rise_ns, fall_ns }, arcs, lost: lost_seen, enable_slew_ns })
 }
 
 // SDF
@@ -427,6 +500,7 @@ pub fn judge_sdf(text: &str, digits: u32) -> Result<SdfFile> {
     let mut cells = Vec::new();
     tree.lists_named("CELL", &mut cells);
     let mut pad_iopaths = Vec::new();
+    let mut enable_iopaths = Vec::new();
     for cell in cells.into_iter().filter(|cell| instance(cell) == PAD_INSTANCE) {
         let mut iopaths = Vec::new();
         cell.lists_named("IOPATH", &mut iopaths);
@@ -434,9 +508,11 @@ pub fn judge_sdf(text: &str, digits: u32) -> Result<SdfFile> {
             let [_, Node::Atom(from), Node::Atom(to), values @ ..] = iopath.items() else {
                 continue;
             };
-            if from != PAD_FROM || to != PAD_TO {
-                continue;
-            }
+            let list = match (from.as_str(), to.as_str()) {
+                (PAD_FROM, PAD_TO) => &mut pad_iopaths,
+                (ENABLE_FROM, PAD_TO) => &mut enable_iopaths,
+                _ => continue,
+            };
             let [rise, fall] = values else {
                 bail!("pad {} does not hold one rise and one fall value", iopath.text());
             };
@@ -445,13 +521,66 @@ pub fn judge_sdf(text: &str, digits: u32) -> Result<SdfFile> {
             if rise_ns <= 0.0 || fall_ns <= 0.0 {
                 bail!("pad {} holds a delay that is not positive", iopath.text());
             }
-            pad_iopaths.push(PadIopath { text: iopath.text(), rise_ns, fall_ns });
+            list.push(PadIopath { text: iopath.text(), rise_ns, fall_ns });
         }
     }
-    if pad_iopaths.is_empty() {
-        bail!("SDF holds no IOPATH {} {} for instance {}", PAD_FROM, PAD_TO, PAD_INSTANCE);
+    for (from, list) in [(PAD_FROM, &pad_iopaths), (ENABLE_FROM, &enable_iopaths)] {
+        if list.is_empty() {
+            bail!("SDF holds no IOPATH {} {} for instance {}", from, PAD_TO, PAD_INSTANCE);
+        }
     }
-    Ok(SdfFile { timescale_ns, pad_iopaths })
+    Ok(SdfFile { timescale_ns, pad_iopaths, enable_iopaths })
+}
+
+/// The written enable IOPATH against the view's `OE_N` to `PAD` three_state_enable tables,
+/// looked up at OpenSTA's slew at the pad's `OE_N` and at the external load plus `PAD`'s
+/// rise or fall capacitance, as OpenSTA adds them. Each edge must lie within half a unit of
+/// the SDF's last decimal and two f32 roundings of the table value.
+pub fn compare_enable(view: &Group, iopaths: &[PadIopath], slew_ns: f64, load_pf: f64, digits: u32, timescale_ns: f64) -> Result<Vec<EdgeMatch>> {
+    let [iopath] = iopaths else {
+        bail!("the SDF holds {} enable IOPATHs, and one is compared", iopaths.len());
+    };
+    let cell = view
+        .groups("cell")
+        .next()
+        .context("the view holds no cell")?;
+    let pad = cell.group("pin", PAD_TO).with_context(|| format!("the view has no pin {}", PAD_TO))?;
+    let capacitance = |name: &str| -> Result<f64> {
+        let value = pad.simple(name).with_context(|| format!("{} has no {}", PAD_TO, name))?;
+        value.text.parse::<f64>().with_context(|| format!("{} {} '{}' is not a number", PAD_TO, name, value.text))
+    };
+    let enables: Vec<&Group> = pad
+        .groups("timing")
+        .filter(|timing| {
+            timing.simple("related_pin").map(|value| value.text.as_str()) == Some(ENABLE_FROM)
+                && timing.simple("timing_type").map(|value| value.text.as_str()) == Some("three_state_enable")
+        })
+        .collect();
+    let [enable] = enables.as_slice() else {
+        bail!("the view holds {} {} to {} three_state_enable arcs, and one is compared", enables.len(), ENABLE_FROM, PAD_TO);
+    };
+    let mut edges = Vec::new();
+    for (edge, kind, pin_cap, written_ns) in [
+        (Edge::Rise, "cell_rise", capacitance("rise_capacitance")?, iopath.rise_ns),
+        (Edge::Fall, "cell_fall", capacitance("fall_capacitance")?, iopath.fall_ns),
+    ] {
+        let group = enable.groups(kind).next().with_context(|| format!("the enable arc has no {}", kind))?;
+        let table = liberty::table::table_from_group(group, view)?;
+        let liberty_ns = crate::interp::bilinear(&table, slew_ns, load_pf + pin_cap)
+            .with_context(|| format!("{} at slew {} ns and load {} pF", kind, slew_ns, load_pf + pin_cap))?;
+        let rounding = 0.5 * 10f64.powi(-(digits as i32)) * timescale_ns;
+        let bound_ns = rounding + 2.0 * f64::from(f32::EPSILON) * liberty_ns.abs();
+        edges.push(EdgeMatch { edge, liberty_ns, annotated_ns: written_ns, difference_ns: written_ns - liberty_ns, bound_ns });
+    }
+    let misses: Vec<String> = edges
+        .iter()
+        .filter(|edge| edge.difference_ns.is_nan() || edge.difference_ns.abs() > edge.bound_ns)
+        .map(|edge| format!("{} written {:.9} ns against the table's {:.9} ns (bound {:.3e} ns)", edge.edge, edge.annotated_ns, edge.liberty_ns, edge.bound_ns))
+        .collect();
+    if !misses.is_empty() {
+        bail!("the SDF's enable IOPATH differs from the view's tables: {}", misses.join("; "));
+    }
+    Ok(edges)
 }
 
 // COMPARISON
@@ -541,7 +670,7 @@ pub fn write_step(opts: &SdfOptions) -> Result<(StaRun, SdfFile)> {
     if sdf.exists() {
         fs::remove_file(&sdf).with_context(|| format!("removing the old {}", sdf.display()))?;
     }
-    let run = judge_run(&run_script(opts, "write")?, false).context("OpenSTA write run")?;
+    let run = judge_run(&run_script(opts, "write")?, false, &[]).context("OpenSTA write run")?;
     let text = fs::read_to_string(&sdf).with_context(|| format!("OpenSTA wrote no {}", sdf.display()))?;
     let file = judge_sdf(&text, opts.digits).with_context(|| format!("judging {}", sdf.display()))?;
     Ok((run, file))
@@ -554,13 +683,15 @@ pub fn read_step(opts: &SdfOptions) -> Result<StaRun> {
     if !sdf.is_file() {
         bail!("no SDF to read back at {}", sdf.display());
     }
-    judge_run(&run_script(opts, "read")?, true).context("OpenSTA read-back run")
+    judge_run(&run_script(opts, "read")?, true, &opts.lost_arcs).context("OpenSTA read-back run")
 }
 
 /// Writes the SDF in one OpenSTA, reads it back in a fresh one, and compares the arrivals.
 /// Any failure, including an arrival past its bound, is an Err.
 pub fn write_and_read_back(opts: &SdfOptions) -> Result<SdfReport> {
     let (written, file) = write_step(opts)?;
+    let view = liberty::parse_file(&opts.pad_liberty)?;
+    let enable = compare_enable(&view, &file.enable_iopaths, written.enable_slew_ns, opts.load_pf, opts.digits, file.timescale_ns)?;
     let read = read_step(opts)?;
     let edges = compare(&written.arrivals, &read.arrivals, opts.digits, file.timescale_ns)?;
     Ok(SdfReport {
@@ -568,8 +699,10 @@ pub fn write_and_read_back(opts: &SdfOptions) -> Result<SdfReport> {
         digits: opts.digits,
         timescale_ns: file.timescale_ns,
         pad_iopaths: file.pad_iopaths,
-        annotated_arcs: read.arcs.iter().map(ArcAnnotation::to_string).collect(),
+        annotated_arcs: read.arcs.iter().filter(|arc| arc.annotated).map(ArcAnnotation::to_string).collect(),
+        lost_arcs: read.lost,
         edges,
+        enable,
     })
 }
 
@@ -578,10 +711,15 @@ mod tests {
     use super::*;
 
     const WRITE_RUN: &str = "\
+ARK_ENABLE_SLEW 0.054510
 ARK_ANNOTATED driver/A driver/X rise rise 0
 ARK_ANNOTATED driver/A driver/X fall fall 0
 ARK_ANNOTATED pad/OUT pad/PAD rise rise 0
 ARK_ANNOTATED pad/OUT pad/PAD fall fall 0
+ARK_ANNOTATED enable/A enable/X rise rise 0
+ARK_ANNOTATED enable/A enable/X fall fall 0
+ARK_ANNOTATED pad/OE_N pad/PAD fall rise 0
+ARK_ANNOTATED pad/OE_N pad/PAD fall fall 0
                                        3.342531   data arrival time
 ARK_PATH rise 3.3425313628043796e-9
 ARK_PATH fall 3.6057561381142023e-9
@@ -589,10 +727,15 @@ ARK_PATH fall 3.6057561381142023e-9
 
     const READ_RUN: &str = "\
  delay              pad/OUT -> pad/PAD OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0
+ARK_ENABLE_SLEW 0.054510
 ARK_ANNOTATED driver/A driver/X rise rise 1
 ARK_ANNOTATED driver/A driver/X fall fall 1
 ARK_ANNOTATED pad/OUT pad/PAD rise rise 1
 ARK_ANNOTATED pad/OUT pad/PAD fall fall 1
+ARK_ANNOTATED enable/A enable/X rise rise 1
+ARK_ANNOTATED enable/A enable/X fall fall 1
+ARK_ANNOTATED pad/OE_N pad/PAD fall rise 1
+ARK_ANNOTATED pad/OE_N pad/PAD fall fall 1
 ARK_PATH rise 3.342530696670565e-9
 ARK_PATH fall 3.605756804248017e-9
 ";
@@ -630,6 +773,8 @@ ARK_PATH fall 3.605756804248017e-9
    (ABSOLUTE
     (COND OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0
      (IOPATH OUT PAD (3.211541::3.211541) (3.441308::3.441308)))
+    (COND DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0
+     (IOPATH OE_N PAD (4.836538::4.836538) (5.399180::5.399180)))
    )
   )
  )
@@ -649,36 +794,47 @@ ARK_PATH fall 3.605756804248017e-9
 
     #[test]
     fn normal_runs_parse() {
-        let written = judge_run(WRITE_RUN, false).unwrap();
+        let written = judge_run(WRITE_RUN, false, &[]).unwrap();
         assert!((written.arrivals.rise_ns - 3.3425313628).abs() < 1e-9);
         assert!((written.arrivals.fall_ns - 3.6057561381).abs() < 1e-9);
-        assert_eq!(written.arcs.len(), 4);
-        let read = judge_run(READ_RUN, true).unwrap();
+        assert_eq!(written.arcs.len(), 8);
+        assert_eq!(written.enable_slew_ns, 0.054510);
+        let read = judge_run(READ_RUN, true, &[]).unwrap();
         assert!(read.arcs.iter().all(|arc| arc.annotated));
     }
 
     #[test]
     fn warning_and_error_lines_fail() {
         let text = format!("Warning 1171: pad.lib line 33, default_fanout_load is 0.0.\n{READ_RUN}");
-        fails_with(judge_run(&text, true), "default_fanout_load");
+        fails_with(judge_run(&text, true, &[]), "default_fanout_load");
         let text = format!("{READ_RUN}WARNING: path_top.sdf line 40, instance pad not found.\n");
-        fails_with(judge_run(&text, true), "instance pad not found");
+        fails_with(judge_run(&text, true, &[]), "instance pad not found");
         let text = format!("{READ_RUN}Error: path_top.sdf line 3, syntax error\n");
-        fails_with(judge_run(&text, true), "syntax error");
+        fails_with(judge_run(&text, true, &[]), "syntax error");
         let text = format!("{READ_RUN}ARK_ERROR read_sdf failed\n");
-        fails_with(judge_run(&text, true), "read_sdf failed");
+        fails_with(judge_run(&text, true, &[]), "read_sdf failed");
     }
 
     #[test]
     fn missing_markers_fail() {
-        fails_with(judge_run(&READ_RUN.replace("ARK_PATH fall 3.605756804248017e-9\n", ""), true), "no fall arrival");
-        fails_with(judge_run(&READ_RUN.replace("ARK_PATH rise 3.342530696670565e-9\n", ""), true), "no rise arrival");
+        fails_with(judge_run(&READ_RUN.replace("ARK_PATH fall 3.605756804248017e-9\n", ""), true, &[]), "no fall arrival");
+        fails_with(judge_run(&READ_RUN.replace("ARK_PATH rise 3.342530696670565e-9\n", ""), true, &[]), "no rise arrival");
         let text = READ_RUN.replace("ARK_ANNOTATED pad/OUT pad/PAD fall fall 1\n", "");
-        fails_with(judge_run(&text, true), "pad/OUT fall -> pad/PAD");
+        fails_with(judge_run(&text, true, &[]), "pad/OUT -> pad/PAD fall");
         let text = READ_RUN.replace("ARK_ANNOTATED driver/A driver/X rise rise 1\n", "");
-        fails_with(judge_run(&text, true), "driver/A rise -> driver/X");
-        fails_with(judge_run("", true), "no rise arrival");
-        fails_with(judge_run("ARK_NO_PATH rise\n", false), "no path");
+        fails_with(judge_run(&text, true, &[]), "driver/A -> driver/X rise");
+        let text = READ_RUN.replace("ARK_ANNOTATED pad/OE_N pad/PAD fall rise 1\n", "");
+        fails_with(judge_run(&text, true, &[]), "pad/OE_N -> pad/PAD rise");
+        let text = READ_RUN.replace("ARK_ENABLE_SLEW 0.054510\n", "");
+        fails_with(judge_run(&text, true, &[]), "no slew at the pad's OE_N");
+        let text = format!("{READ_RUN}ARK_ENABLE_SLEW 0.054510\n");
+        fails_with(judge_run(&text, true, &[]), "twice");
+        for slew in ["0.05x", "-0.05", "0"] {
+            let text = READ_RUN.replace("ARK_ENABLE_SLEW 0.054510", &format!("ARK_ENABLE_SLEW {slew}"));
+            assert!(judge_run(&text, true, &[]).is_err(), "{slew}");
+        }
+        fails_with(judge_run("", true, &[]), "no rise arrival");
+        fails_with(judge_run("ARK_NO_PATH rise\n", false, &[]), "no path");
     }
 
     #[test]
@@ -691,25 +847,25 @@ ARK_PATH fall 3.605756804248017e-9
             "ARK_PATHS rise 3.34e-9",
         ] {
             let text = READ_RUN.replace("ARK_PATH rise 3.342530696670565e-9", line);
-            fails_with(judge_run(&text, true), "does not parse");
+            fails_with(judge_run(&text, true, &[]), "does not parse");
         }
         for value in ["0.0", "-3.3e-9", "NaN", "inf"] {
             let text = READ_RUN.replace("3.605756804248017e-9", value);
-            fails_with(judge_run(&text, true), "not a positive number");
+            fails_with(judge_run(&text, true, &[]), "not a positive number");
         }
         let text = READ_RUN.replace("pad/OUT pad/PAD fall fall 1", "pad/OUT pad/PAD fall fall yes");
-        fails_with(judge_run(&text, true), "does not parse");
+        fails_with(judge_run(&text, true, &[]), "does not parse");
         let text = format!("{READ_RUN}ARK_PATH rise 3.3e-9\n");
-        fails_with(judge_run(&text, true), "twice");
+        fails_with(judge_run(&text, true, &[]), "twice");
     }
 
     #[test]
     fn nothing_annotated_fails_and_early_annotation_fails() {
-        fails_with(judge_run(&READ_RUN.replace(" 1\n", " 0\n"), true), "not annotated");
+        fails_with(judge_run(&READ_RUN.replace(" 1\n", " 0\n"), true, &[]), "not annotated");
         let text = READ_RUN.replace("pad/OUT pad/PAD rise rise 1", "pad/OUT pad/PAD rise rise 0");
-        fails_with(judge_run(&text, true), "pad/OUT rise -> pad/PAD rise");
+        fails_with(judge_run(&text, true, &[]), "pad/OUT rise -> pad/PAD rise");
         let text = WRITE_RUN.replace("driver/A driver/X fall fall 0", "driver/A driver/X fall fall 1");
-        fails_with(judge_run(&text, false), "annotated before read_sdf");
+        fails_with(judge_run(&text, false, &[]), "annotated before read_sdf");
     }
 
     // SDF
@@ -759,8 +915,8 @@ ARK_PATH fall 3.605756804248017e-9
 
     #[test]
     fn read_back_within_bound_passes() {
-        let written = judge_run(WRITE_RUN, false).unwrap();
-        let read = judge_run(READ_RUN, true).unwrap();
+        let written = judge_run(WRITE_RUN, false, &[]).unwrap();
+        let read = judge_run(READ_RUN, true, &[]).unwrap();
         let edges = compare(&written.arrivals, &read.arrivals, SDF_DIGITS, 1.0).unwrap();
         assert!(edges.iter().all(|edge| edge.difference_ns.abs() < 1e-6), "{edges:?}");
     }
@@ -803,7 +959,7 @@ ARK_PATH fall 3.605756804248017e-9
     fn bad_options_fail() {
         let base = SdfOptions::new(Path::new("/repo"), Path::new("/pdk"), Path::new("/work"));
         assert!(base.validate().is_ok());
-        assert_eq!(base.sdf_path(), Path::new("/work/path_top.sdf"));
+        assert_eq!(base.sdf_path(), Path::new("/work/sdf_top.sdf"));
         let cases: [fn(&mut SdfOptions); 4] = [
             |opts| opts.load_pf = 0.0,
             |opts| opts.transition_ns = f64::NAN,
@@ -815,6 +971,100 @@ ARK_PATH fall 3.605756804248017e-9
             change(&mut opts);
             assert!(opts.validate().is_err(), "case {index}");
         }
+    }
+
+    // LOST ARCS AND THE ENABLE AGAINST THE TABLES
+
+    fn lost() -> Vec<String> {
+        vec!["pad/OE_N->pad/PAD".to_string()]
+    }
+
+    #[test]
+    fn a_listed_arc_may_stay_unannotated_and_must() {
+        let lost_run = READ_RUN.replace("pad/OE_N pad/PAD fall rise 1", "pad/OE_N pad/PAD fall rise 0").replace("pad/OE_N pad/PAD fall fall 1", "pad/OE_N pad/PAD fall fall 0");
+        let read = judge_run(&lost_run, true, &lost()).unwrap();
+        assert_eq!(read.lost, lost());
+        // unlisted, the same run fails
+        fails_with(judge_run(&lost_run, true, &[]), "not annotated: pad/OE_N fall -> pad/PAD rise");
+        // listed but annotated, the row must go
+        fails_with(judge_run(READ_RUN, true, &lost()), "remove the row");
+        // a listing never excuses an arc annotated before read_sdf
+        let early = WRITE_RUN.replace("pad/OE_N pad/PAD fall fall 0", "pad/OE_N pad/PAD fall fall 1");
+        fails_with(judge_run(&early, false, &lost()), "annotated before read_sdf");
+        // another arc lost as well still fails
+        let two = lost_run.replace("pad/OUT pad/PAD rise rise 1", "pad/OUT pad/PAD rise rise 0");
+        fails_with(judge_run(&two, true, &lost()), "pad/OUT rise -> pad/PAD rise");
+    }
+
+    #[test]
+    fn sdf_without_enable_iopath_fails() {
+        let start = SDF.find("    (COND DM[2]").unwrap();
+        let end = start + SDF[start..].find("))\n").unwrap() + 3;
+        let text = format!("{}{}", &SDF[..start], &SDF[end..]);
+        fails_with(judge_sdf(&text, 6), "no IOPATH OE_N PAD");
+        let file = judge_sdf(SDF, 6).unwrap();
+        assert_eq!(file.enable_iopaths.len(), 1);
+        assert_eq!(file.enable_iopaths[0].rise_ns, 4.836538);
+    }
+
+    /// An enable table whose corners all differ; the point lies off the grid on both axes.
+    const VIEW: &str = r#"library (v) {
+  lu_table_template (t) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }
+  cell (c) {
+    pin (PAD) {
+      direction : inout;
+      rise_capacitance : 2.0;
+      fall_capacitance : 1.5;
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        cell_rise (t) { index_1 ("0.01, 1.5"); index_2 ("8.0, 16.0"); values ("4.0, 5.0", "4.6, 5.8"); }
+        cell_fall (t) { index_1 ("0.01, 1.5"); index_2 ("8.0, 16.0"); values ("5.0, 6.2", "5.4, 6.6"); }
+      }
+    }
+  }
+}
+"#;
+
+    fn enable_at(rise_ns: f64, fall_ns: f64) -> Vec<PadIopath> {
+        vec![PadIopath { text: String::new(), rise_ns, fall_ns }]
+    }
+
+    #[test]
+    fn enable_matches_the_hand_calculation() {
+        let view = liberty::parse_str(VIEW, "v").unwrap();
+        // slew 0.755 ns is half way in index_1; 10 pF outside plus 2.0 pF rise capacitance is
+        // half way in index_2, so rise = (4.0 + 5.0 + 4.6 + 5.8) / 4 = 4.85; the fall load
+        // 11.5 pF is 7/16 of the way, so fall = 0.5 (5.0 + 0.4375 x 1.2) + 0.5 (5.4 + 0.4375 x 1.2) = 5.725
+        let edges = compare_enable(&view, &enable_at(4.85, 5.725), 0.755, 10.0, 6, 1.0).unwrap();
+        assert!((edges[0].liberty_ns - 4.85).abs() < 1e-12);
+        assert!((edges[1].liberty_ns - 5.725).abs() < 1e-12);
+    }
+
+    #[test]
+    fn enable_just_past_its_bound_or_swapped_fails() {
+        let view = liberty::parse_str(VIEW, "v").unwrap();
+        let bound = 0.5e-6 + 2.0 * f64::from(f32::EPSILON) * 4.85;
+        assert!(compare_enable(&view, &enable_at(4.85 + 0.9 * bound, 5.725), 0.755, 10.0, 6, 1.0).is_ok());
+        assert!(compare_enable(&view, &enable_at(4.85 + 1.1 * bound, 5.725), 0.755, 10.0, 6, 1.0).is_err());
+        assert!(compare_enable(&view, &enable_at(4.85 - 1.1 * bound, 5.725), 0.755, 10.0, 6, 1.0).is_err());
+        // rise and fall swapped, in both orders of the two values
+        assert!(compare_enable(&view, &enable_at(5.725, 4.85), 0.755, 10.0, 6, 1.0).is_err());
+        assert!(compare_enable(&view, &enable_at(2.0 * 4.85, 5.725), 0.755, 10.0, 6, 1.0).is_err());
+    }
+
+    #[test]
+    fn enable_without_its_tables_fails() {
+        let view = liberty::parse_str(VIEW, "v").unwrap();
+        assert!(compare_enable(&view, &[], 0.755, 10.0, 6, 1.0).is_err());
+        let two = [enable_at(4.85, 5.725), enable_at(4.85, 5.725)].concat();
+        assert!(compare_enable(&view, &two, 0.755, 10.0, 6, 1.0).is_err());
+        let no_fall = liberty::parse_str(&VIEW.replace("cell_fall (t)", "fall_transition (t)"), "v").unwrap();
+        assert!(compare_enable(&no_fall, &enable_at(4.85, 5.725), 0.755, 10.0, 6, 1.0).is_err());
+        let no_cap = liberty::parse_str(&VIEW.replace("fall_capacitance : 1.5;", ""), "v").unwrap();
+        assert!(compare_enable(&no_cap, &enable_at(4.85, 5.725), 0.755, 10.0, 6, 1.0).is_err());
+        // a load past the index is refused, never extrapolated
+        assert!(compare_enable(&view, &enable_at(4.85, 5.725), 0.755, 20.0, 6, 1.0).is_err());
     }
 }
 
@@ -831,6 +1081,8 @@ mod live {
         }
         let mut opts = SdfOptions::new(&repo, Path::new(&root), &work);
         opts.pad_liberty = repo.join("doc/samples/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib");
+        let pending = fs::read_to_string(repo.join("signoff/pending")).unwrap();
+        opts.lost_arcs_from(&crate::pending::parse(&pending).unwrap());
         (opts, work)
     }
 
@@ -839,7 +1091,9 @@ mod live {
         let (opts, work) = options("sample");
         let report = write_and_read_back(&opts).unwrap();
         println!("{report}");
-        assert_eq!(report.annotated_arcs.len(), 4);
+        assert_eq!(report.annotated_arcs.len(), 6);
+        assert_eq!(report.lost_arcs, vec!["pad/OE_N->pad/PAD".to_string()]);
+        assert_eq!(report.enable.len(), 2);
         assert!(report.edges.iter().all(|edge| edge.difference_ns.abs() <= edge.bound_ns));
         fs::remove_dir_all(&work).unwrap();
     }
@@ -856,6 +1110,7 @@ mod live {
         fs::write(opts.sdf_path(), format!("{}{}", &text[..start], &text[end..])).unwrap();
         let error = format!("{:#}", read_step(&opts).unwrap_err());
         assert!(error.contains("not annotated: pad/OUT rise -> pad/PAD rise"), "{error}");
+        assert!(!error.contains("pad/OE_N"), "{error}");
         fs::remove_dir_all(&work).unwrap();
     }
 

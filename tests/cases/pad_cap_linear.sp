@@ -1,0 +1,18 @@
+* Stand-in for the GPIO pad with a linear 1.5 pF capacitor on PAD, for the PAD capacitance probe
+
+.SUBCKT sky130_fd_io__top_gpiov2 AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL
++ ANALOG_SEL DM[2] DM[1] DM[0] ENABLE_H ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO
++ ENABLE_VSWITCH_H HLD_H_N HLD_OVR IB_MODE_SEL IN IN_H INP_DIS OE_N OUT PAD
++ PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD TIE_LO_ESD VCCD VCCHIB
++ VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL
+
+* PIN CAPACITOR
+C_PAD PAD VSSIO 1.5p
+
+* OUTPUT TIES
+* The testbench puts only a capacitor on IN and IN_H, so each gets a resistor to
+* ground to give it a DC path.
+R_IN IN VSSD 1meg
+R_IN_H IN_H VSSD 1meg
+
+.ENDS sky130_fd_io__top_gpiov2

@@ -108,7 +108,42 @@ Every figure below names the run that made it. The runs were made on this projec
 | rc-extract-1 | 290a22d | Magic 8.3.629 with `scripts/magic/extract_rc.tcl` less its four `flatten` lines (hierarchical `extract all` with `extract do resistance`, `ext2sim`, `extresist tolerance 0`, `extresist include` of three input-path and gate nets, `extresist all`), and again with `extresist tolerance 10` and `extresist cell sky130_fd_io__gpiov2_in_buf` | 2 min 48 s and 2 min 39 s, both ended by a segmentation fault |
 | rc-extract-2 | 290a22d | `scripts/magic/extract_rc.tcl` as committed (the pad flattened first), with `extresist tolerance 0` and the include list, with `tolerance 10` and `extresist all`, and with `tolerance 10`, the include list and a bare `extresist` | about 16 s each, all three ended by a segmentation fault |
 | rc-extract-3 | 290a22d | `ext2spice extresist on`, and again `off`, in a second Magic session on the `.ext` and `.res.ext` files that rc-extract-1 left for the six input-path cells, then `ark-derate extract --rc-from` on the first | under 2 s each; the supply ports were missing from both netlists, and `extract --rc-from` stopped on "supply piece VSSIO_uq2 is not in the layout" |
+| sdf-enable-1 | 7f212fb with the view of views-30-1 | OpenSTA 3.1.0 on `tests/cases/timed_path/sdf_top.v` (`OE_N` from a `sky130_fd_sc_hd__buf_4`, 10 pF on `PAD`): `write_sdf -digits 6`, then a fresh OpenSTA with `read_sdf`, `report_annotated_delay -report_unannotated`, each arc's `delay_annotated` and `report_dcalc -from pad/OE_N -to pad/PAD` | under 2 s each |
+| pad-cap-2 | 7f212fb | `scripts/probe/pad_capacitance.sh` on the `PAD` capacitance deck of ci-8core-17's kit point with the extracted and the schematic netlist side by side, and with `tests/cases/pad_cap_linear.sp` (a linear 1.5 pF on `PAD`) | 61.3 s, 41.2 s and 0.23 s |
+| views-30-1 | the view repair before its commit | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8 --build /tmp/v30/build` on a copy of ci-8core-17's build folder; the point keys name the netlist's path, so every point ran again | about 20 min; the two views of `doc/samples/` |
 
+
+## What a written view tells its user (views-30-1, sdf-enable-1, pad-cap-2)
+
+The views of views-30-1, committed as `doc/samples/`, name one operating condition, their own, and carry `ark_netlist` and limits where their tables end. At the kit point `PAD` gets `max_capacitance` 15.6 pF (the last load of `OUT` to `PAD` and of the enable arc) and `max_transition` at the largest transition of its own tables, above the 1.5 ns of the largest input slew, and `OUT` and `OE_N` get `max_transition` 1.5 ns. The kit's `default_max_transition` of 1.5 ns stays for the pins without tables. The header says how the view was made and the command that makes it again (`ark-derate run --held-out tests/cases/held_out.toml` for both samples, the build folder and worker counts left out), and the held-out view, derated on the schematic netlist, says that it is a test view.
+
+### The enable arc through SDF (sdf-enable-1)
+
+With `OE_N` driven from a core cell, OpenSTA writes the enable arc as `(COND DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 (IOPATH OE_N PAD (4.836538::4.836538) (5.399180::5.399180)))`. A fresh OpenSTA reads the file without a warning and leaves both edges of that arc (`OE_N` fall to `PAD` Z1 and Z0) unannotated: `report_annotated_delay -report_unannotated` lists 1 of 11 arcs, and the `EN` to `PAD` path keeps its Liberty delay (5.40 ns at 10 pF). The other ten arcs are annotated. The loss stands in `signoff/pending` as `ark:sdf:unannotated:pad/OE_N->pad/PAD`, and `sdf-check` now allows exactly the arcs such rows list to stay unannotated (a listed arc that is annotated fails, so the row must go when OpenSTA reads the arc). In their place it compares the written values with the view's enable tables, interpolated at OpenSTA's slew at the pad's `OE_N` (0.054510 ns) and at 10 pF plus `PAD`'s rise or fall capacitance, as OpenSTA adds them (`report_dcalc` shows the same slew and loads):
+
+| Edge | Tables | Written | Difference | Bound |
+|---|---|---|---|---|
+| rise (Z1) | 4.836537238 ns | 4.836538 ns | +7.6e-7 ns | 1.65e-6 ns |
+| fall (Z0) | 5.399179675 ns | 5.399180 ns | +3.3e-7 ns | 1.79e-6 ns |
+
+The bound is half a unit of the sixth decimal and two f32 roundings. The comparison is checked against a hand calculation on a table whose corners all differ, off the grid on both axes, and fails just past its bound and with rise and fall swapped (`cargo test -p check sdf`).
+
+### `PAD` capacitance by definition (pad-cap-2)
+
+Ours is the charge over the whole swing with the driver off, divided by the swing. The same pin by charge over the 20 to 80 percent band and small-signal at mid-rail, from the deck that our tool wrote for the kit point (`OE_N` high, DM = 110), nothing fitted:
+
+| Definition | Extracted | Against the kit's 1.117 pF | Schematic | Against the kit |
+|---|---|---|---|---|
+| Whole swing, rise (ours) | 2.03685 pF | +82.4 % | 0.61240 pF | -45.2 % |
+| Whole swing, fall (ours) | 2.03002 pF | +81.7 % | 0.60768 pF | -45.6 % |
+| 20 to 80 percent band, rise | 1.86492 pF | +67.0 % | 0.54656 pF | -51.1 % |
+| 20 to 80 percent band, fall | 1.89112 pF | +69.3 % | 0.57031 pF | -48.9 % |
+| Small signal at 1.65 V, 1 MHz | 2.01009 pF | +80.0 % | 0.60586 pF | -45.8 % |
+| Small signal at 1.65 V, 10 MHz | 2.00996 pF | +79.9 % | 0.60585 pF | -45.8 % |
+
+The whole-swing figures equal the view's `rise_capacitance` and `fall_capacitance` to every printed digit. On `tests/cases/pad_cap_linear.sp` every definition gave 1.5 pF within 0.21 percent. ngspice 45 treats the deck's hold switch as open in an AC analysis although the operating point has it closed, so the probe sets the switch's off resistance to its on resistance before the AC run only.
+
+The definition moves our extracted figure by 1 to 8 percent against an 82 percent gap, and the band lies below the small-signal figure rather than above it: on the extraction the small-signal capacitance at 1 MHz rises a little with voltage (1.977, 2.010 and 2.023 pF at 0.66, 1.65 and 2.64 V), and at mid-rail it falls to 1.774 pF at 1 GHz, so part of the pad's capacitance sits behind resistance. These further readings came from two hand-edited decks that are not committed. So the kit's 1.117 pF lies between our schematic and our extraction by every definition, as its `PAD` to `IN` delay does, and the written definition stays ours: no documented Liberty definition that we read says otherwise.
 
 ## The input and disable arcs against the kit (disable-defs-1, rc-extract-1, rc-extract-2, rc-extract-3)
 
