@@ -213,6 +213,24 @@ mod tests {
     }
 
     #[test]
+    fn process_stays_the_targets() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        for process in ["ss", "ff"] {
+            let target = Target { process: process.into(), ..target(1.70, 3.15, 100.0) };
+            let text = plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+            let nodes: Vec<&str> = text.lines().filter(|line| line.contains("C_1v")).collect();
+            assert!(!nodes.is_empty() && nodes.iter().all(|line| line.contains(&format!("{}_100C", process))), "{}", text);
+            assert!(!text.contains("tt_"), "{}", text);
+        }
+        // a process between corners, or none of the kit's, is refused
+        for process in ["sf", "tt_ss", "nokit"] {
+            let target = Target { process: process.into(), ..target(1.70, 3.15, 100.0) };
+            assert!(plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS).is_err(), "{}", process);
+        }
+    }
+
+    #[test]
     fn default_grid_plans_sixteen_nodes_off_every_list() {
         let grid = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
         let (sample, arcs) = inputs();

@@ -11,6 +11,7 @@ use characterise::pad::{Node, Pad};
 mod derate;
 mod extract;
 mod held_out;
+mod kit_sense;
 mod node_diff;
 mod point_check;
 mod reduction;
@@ -161,6 +162,32 @@ enum Command {
         /// PNG plot of delay against temperature to write
         #[arg(long)]
         plot: Option<PathBuf>,
+    },
+    /// Our temperature sense beside the kit's: our views at two temperatures against the kit's
+    /// libraries at the same two, by table half, with a pending row for each disagreement where
+    /// the kit moves by more than 2 percent.
+    KitSense {
+        /// Our view at the colder temperature
+        #[arg(long)]
+        ours_cold: PathBuf,
+        /// Our view at the hotter temperature
+        #[arg(long)]
+        ours_hot: PathBuf,
+        /// The kit's library at the colder temperature
+        #[arg(long)]
+        kit_cold: PathBuf,
+        /// The kit's library at the hotter temperature
+        #[arg(long)]
+        kit_hot: PathBuf,
+        /// Name of the supply pair in the pending rows, such as ss_1v60_1v65
+        #[arg(long)]
+        corner: String,
+        /// Run named in the pending rows
+        #[arg(long)]
+        run: String,
+        /// Markdown report to write
+        #[arg(short, long)]
+        output: PathBuf,
     },
     /// Two grid-store folders of the same nodes side by side (such as two trtol values): the
     /// largest relative difference of each arc kind and of the capacitances.
@@ -587,9 +614,13 @@ pub fn kit_spice() -> Result<PathBuf> {
     Ok(pdk_root()?.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"))
 }
 
+/// The kit library whose header facts and cell skeleton the views of a process take. The
+/// headers of the kit's tt, ss and ff libraries differ only in their nominal point.
 pub(crate) fn kit_liberty(process: &str) -> Result<PathBuf> {
     let name = match process {
         "tt" => "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib",
+        "ss" => "sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65.lib",
+        "ff" => "sky130_fd_io__top_gpiov2_ff_ff_100C_1v95_5v50.lib",
         other => bail!("no kit header library is chosen for process {}", other),
     };
     Ok(pdk_root()?.join("libs.ref/sky130_fd_io/lib").join(name))
@@ -960,6 +991,16 @@ fn main() -> Result<()> {
             }
             eprintln!("wrote {}", output.display());
         }
+        Command::KitSense { ours_cold, ours_hot, kit_cold, kit_hot, corner, run, output } => {
+            let read = |path: &PathBuf| liberty::parse_file(path).with_context(|| format!("reading {}", path.display()));
+            let rows = kit_sense::side_by_side(&read(&ours_cold)?, &read(&ours_hot)?, &read(&kit_cold)?, &read(&kit_hot)?, CELL)?;
+            let title = format!("{} against {} and {}", corner, kit_cold.display(), kit_hot.display());
+            characterise::publish::write_atomic(&output, kit_sense::markdown(&rows, &title)?.as_bytes())?;
+            for row in kit_sense::pending_rows(&rows, &corner, &run) {
+                println!("{}", row);
+            }
+            eprintln!("wrote {}", output.display());
+        }
         Command::HeldOutCheck { held_out, modes, jobs, build } => {
             let modes = match modes {
                 Some(path) => Modes::load(&path)?,
@@ -1194,6 +1235,20 @@ mod tests {
 
     fn args(line: &str) -> Vec<String> {
         line.split_whitespace().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn each_process_has_its_kit_header_library() {
+        if std::env::var("PDK_ROOT").is_err() {
+            panic!("PDK_ROOT is not set");
+        }
+        for process in ["tt", "ss", "ff"] {
+            let path = kit_liberty(process).unwrap();
+            assert!(path.is_file(), "{}", path.display());
+            assert!(path.file_name().unwrap().to_string_lossy().contains(&format!("_{}_{}_", process, process)));
+        }
+        assert!(kit_liberty("sf").is_err());
+        assert!(kit_liberty("nokit").is_err());
     }
 
     #[test]

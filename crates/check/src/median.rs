@@ -229,9 +229,36 @@ pub fn compare_files(ours: &Path, kit: &Path, cell: &str, bounds: &Bounds) -> Re
     compare(&our_library, &kit_library, cell, bounds)
 }
 
-/// Compares every delay and slew table of our cell with the kit's table of the same
-/// arc, at each of our index points inside the kit's index range.
-pub fn compare(ours: &Group, kit: &Group, cell: &str, bounds: &Bounds) -> Result<MedianReport> {
+/// Our value and the kit's at one of our index points, in one table of one arc.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct PairedEntry {
+    pub class: String,
+    pub when: Option<String>,
+    pub table: String,
+    pub point: Vec<IndexPoint>,
+    pub ours: f64,
+    pub kit: f64,
+}
+
+/// Every entry of our cell's delay and slew tables beside the kit's table of the same arc,
+/// interpolated at each of our index points inside the kit's index range.
+pub fn paired_entries(ours: &Group, kit: &Group, cell: &str) -> Result<Vec<PairedEntry>> {
+    Ok(table_entries(ours, kit, cell)?
+        .into_iter()
+        .flat_map(|((class, table), list)| {
+            list.into_iter().map(move |entry| PairedEntry {
+                class: class.clone(),
+                when: entry.when,
+                table: table.clone(),
+                point: entry.point,
+                ours: entry.ours,
+                kit: entry.kit,
+            })
+        })
+        .collect())
+}
+
+fn table_entries(ours: &Group, kit: &Group, cell: &str) -> Result<BTreeMap<(String, String), Vec<Entry>>> {
     check_units(ours, kit)?;
     let our_cell = find_cell(ours, cell).ok_or_else(|| anyhow!("our library has no cell {}", cell))?;
     let kit_cell = find_cell(kit, cell).ok_or_else(|| anyhow!("kit library has no cell {}", cell))?;
@@ -251,6 +278,13 @@ pub fn compare(ours: &Group, kit: &Group, cell: &str, bounds: &Bounds) -> Result
     if arcs == 0 {
         bail!("our cell {} has no timing arcs", cell);
     }
+    Ok(entries)
+}
+
+/// Compares every delay and slew table of our cell with the kit's table of the same
+/// arc, at each of our index points inside the kit's index range.
+pub fn compare(ours: &Group, kit: &Group, cell: &str, bounds: &Bounds) -> Result<MedianReport> {
+    let entries = table_entries(ours, kit, cell)?;
 
     let mut rows = Vec::new();
     for ((class, table), list) in entries {

@@ -1,0 +1,15 @@
+# A node of the inversion study (doc/results.md, "Inversion study"): tt 1.80/1.65 V at 100 C on
+# the extracted netlist, OUT to PAD and the enable arc at two slews and two loads inside the
+# kit's index range. The first load lies above PAD's own capacitance at every study node.
+name = "sky130_fd_io__top_gpiov2_tt_100C_1v80_1v65"
+process = "tt"
+core = 1.80
+io = 1.65
+temp = 100.0
+age = 0.0
+slews = [0.01, 1.5]
+loads = [4.0, 15.6]
+
+[grids.enable]
+slews = [0.01, 1.5]
+loads = [4.0, 15.6]
