@@ -111,7 +111,12 @@ Every figure below names the run that made it. The runs were made on this projec
 | sdf-enable-1 | 7f212fb with the view of views-30-1 | OpenSTA 3.1.0 on `tests/cases/timed_path/sdf_top.v` (`OE_N` from a `sky130_fd_sc_hd__buf_4`, 10 pF on `PAD`): `write_sdf -digits 6`, then a fresh OpenSTA with `read_sdf`, `report_annotated_delay -report_unannotated`, each arc's `delay_annotated` and `report_dcalc -from pad/OE_N -to pad/PAD` | under 2 s each |
 | pad-cap-2 | 7f212fb | `scripts/probe/pad_capacitance.sh` on the `PAD` capacitance deck of ci-8core-17's kit point with the extracted and the schematic netlist side by side, and with `tests/cases/pad_cap_linear.sp` (a linear 1.5 pF on `PAD`) | 61.3 s, 41.2 s and 0.23 s |
 | views-30-1 | the view repair before its commit | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8 --build /tmp/v30/build` on a copy of ci-8core-17's build folder; the point keys name the netlist's path, so every point ran again | about 20 min; the two views of `doc/samples/` |
+| ci-8core-18 | e70efb3 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the view repair, the SDF enable check and the disable probe's tests; two single-worker ngspice streams of the inversion study (nice 10) ran beside it throughout, and compiles and unit tests of the next change at `nice -n 19` on 2 jobs for about 25 minutes | 49 min 30 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` open under its `tool:` rows, `rebuilt` passed with the new samples; `gpiov2_derated`: 4 passed, `arcs` open under its `tool:` rows, `faults` 5 of 5), 495 tests with no failure, `sdf-check` with the enable arc listed as lost and compared with the tables, every direct-run check passed |
 
+
+## CI with the view repair (ci-8core-18)
+
+`.ci/run` on a clean clone of e70efb3 ended with exit 0 after 2970 s (49 min 30 s). The kit view was written 985 s after the start and the derated views 1855 s after it, against 694 and 1179 s in ci-8core-17: two ngspice processes of the inversion study and compiles of the next change shared the cores throughout, so the run is slower than an unshared one by about the share they took. The kit configuration ended at 2940 s and the derated one at 2970 s; `rebuilt` passed on the regenerated samples, `faults` passed 5 of 5, and `cargo test` ran 495 tests with no failure.
 
 ## What a written view tells its user (views-30-1, sdf-enable-1, pad-cap-2)
 
