@@ -117,6 +117,8 @@ At low supply the pad's delay can fall with heat, and a single scale factor woul
 
 CI proves the report against a second simulation. `[view.sense]` of `tests/cases/held_out.toml` adds the node 1.80/3.30 V at 65 C to the held-out view's request, beside its node at 100 C, and `ark-derate sense-check` writes the report over the store's nodes of that pair (`build/sense/`, Markdown, JSON and the plot, which it opens as an image), runs `OUT` to `PAD` at 0.01 ns and 2.4 pF directly at 65 and 100 C on the same netlist with runs of its own outside the store, and fails unless the report reads the direct runs' sense at that entry (flat inside the dead band) and each half that holds the load allows it.
 
+The processes are tt, ss and ff, each in its own store (`build/grid/<process>/`) with the kit's `.lib` section of that corner; each takes the header facts and cell skeleton of the kit's library of its corner. Process is never interpolated: a derate keeps its target's process on every node, and refuses any other. `ark-derate kit-sense` sets our sense beside the kit's, from our views and the kit's libraries at two temperatures, by table half, and prints a pending row for each half whose sense differs where the kit moves by more than 2 percent. `scripts/inversion_study.sh` runs the inversion study of `doc/results.md` (not part of CI).
+
 ## Ageing
 
 `ark-derate age --input FILE --age Y --corner NAME` ages the pad's netlist for a view's corner by hot-carrier stress and writes `build/netlist/NAME.sp`, with one DC source in series with every transistor's gate, and a report of the largest shifts beside it. The input file gives each device model's power-law figures, field exponent, DC reference stress and duty, and the mission profile of the stress run; `tests/cases/ageing/ci.toml` is CI's, with figures chosen for the tests and not measured. Each device's gate source is the larger of its threshold shift and its drain-current loss turned into a gate shift through gm. `doc/ageing.md` describes the method, its steps and its limits, with the references it follows.

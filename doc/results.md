@@ -112,7 +112,52 @@ Every figure below names the run that made it. The runs were made on this projec
 | pad-cap-2 | 7f212fb | `scripts/probe/pad_capacitance.sh` on the `PAD` capacitance deck of ci-8core-17's kit point with the extracted and the schematic netlist side by side, and with `tests/cases/pad_cap_linear.sp` (a linear 1.5 pF on `PAD`) | 61.3 s, 41.2 s and 0.23 s |
 | views-30-1 | the view repair before its commit | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8 --build /tmp/v30/build` on a copy of ci-8core-17's build folder; the point keys name the netlist's path, so every point ran again | about 20 min; the two views of `doc/samples/` |
 | ci-8core-18 | e70efb3 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the view repair, the SDF enable check and the disable probe's tests; two single-worker ngspice streams of the inversion study (nice 10) ran beside it throughout, and compiles and unit tests of the next change at `nice -n 19` on 2 jobs for about 25 minutes | 49 min 30 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` open under its `tool:` rows, `rebuilt` passed with the new samples; `gpiov2_derated`: 4 passed, `arcs` open under its `tool:` rows, `faults` 5 of 5), 495 tests with no failure, `sdf-check` with the enable arc listed as lost and compared with the tables, every direct-run check passed |
+| inversion-1 | 437210d | the nodes of `tests/cases/inversion/` with `ark-derate characterise --netlist extracted --arcs config/arcs.toml` in four build folders of one supply pair each, ss and ff on one worker each (beside ci-8core-18), tt on three each after it; then `view`, `sense-report`, `kit-sense` and `compare` on the nodes as `scripts/inversion_study.sh` runs them | 11 nodes of 12 written, 14,274 s of process time for them; the ss -40 C node failed |
 
+
+## Inversion study (inversion-1)
+
+`OUT` to `PAD` and the enable arc were characterised on the extracted netlist at 2 slews (0.01 and 1.5 ns) by 2 loads (4.0 and 15.6 pF) with the pin capacitances, at ss 1.60/1.65 V, ff 1.95/5.50 V and tt 1.80 V with I/O at 1.65 and 3.30 V, each at -40, 25 and 100 C. Each process has its own store and the kit's `.lib` section of its corner, and the views take the header library of their corner (`kit_liberty`). Eleven nodes were written. At ss -40 C the enable point at 0.01 ns and 4 pF stopped with "Timestep too small" at 24.09 ns (on `v_vtrip_sel#branch`) after its retries, so that node failed whole and nothing was written for it.
+
+### Sense with temperature
+
+| Supplies | Interval | `OUT` to `PAD` rise | `OUT` to `PAD` fall | Enable rise | Enable fall |
+|---|---|---|---|---|---|
+| ss 1.60/1.65 V | 25 to 100 C | falls -1.5 to -1.3 % (small), flat (large) | falls -0.9 to -0.1 % and -1.4 to -0.9 % | falls -1.9 to -1.1 % and -0.5 to +0.1 % | falls -1.3 to -0.6 % and -1.6 to -1.1 % |
+| tt 1.80/1.65 V | -40 to 25 C | rises +0.7 to +0.9 % and +2.5 to +2.7 % | rises +0.7 to +1.6 %, -0.1 to +0.5 % | rises +0.2 to +1.2 % and +2.0 to +2.7 % | rises +0.4 to +1.2 %, flat |
+| tt 1.80/1.65 V | 25 to 100 C | rises +0.3 to +0.5 % and +1.7 to +1.9 % | rises +0.7 to +1.5 % and +0.3 to +0.9 % | rises -0.1 to +0.7 % and +1.3 to +1.9 % | rises +0.4 to +1.1 % and +0.2 to +0.7 % |
+| tt 1.80/3.30 V | -40 to 25 C | rises +13.3 to +17.3 % | rises +9.5 to +14.7 % | rises +9.8 to +17.0 % | rises +9.9 to +14.9 % |
+| tt 1.80/3.30 V | 25 to 100 C | rises +13.6 to +18.6 % | rises +9.9 to +15.3 % | rises +10.4 to +18.4 % | rises +10.3 to +15.3 % |
+| ff 1.95/5.50 V | -40 to 25 C | rises +11.9 to +15.4 % | rises +10.2 to +17.5 % | rises +7.9 to +15.2 % | rises +10.5 to +17.5 % |
+| ff 1.95/5.50 V | 25 to 100 C | rises +12.5 to +15.3 % | rises +11.0 to +17.2 % | rises +8.9 to +15.2 % | rises +11.3 to +17.1 % |
+
+Halves are small load, then large load, where they differ. At ss 1.60/1.65 V our delays fall with heat (temperature inversion) from 25 to 100 C. At tt with the I/O at 1.65 V they barely move: every half rises by 0 to 2.7 percent, with a few large-load fall entries flat, so tt at 1.65 V sits at the edge of inversion and does not cross it. At 3.30 V and at ff 5.50 V every delay rises by 8 to 19 percent per interval.
+
+### Ours beside the kit's
+
+| Pair | Our interval | Arc, table | Half | Ours | Kit, -40 to 100 C | |
+|---|---|---|---|---|---|---|
+| ff 1.95/5.50 V | -40 to 100 C | `OUT` to `PAD` `cell_rise` | small / large | rises +25.9 to +28.5 % / +31.0 to +33.1 % | rises +28.9 to +30.6 % / +33.1 to +34.4 % | agree |
+| | | `OUT` to `PAD` `cell_fall` | small / large | rises +22.3 to +34.6 % / +28.2 to +37.7 % | rises +20.3 to +32.1 % / +24.1 to +33.0 % | agree |
+| | | enable `cell_rise` | small / large | rises +17.5 to +27.9 % / +24.1 to +32.7 % | rises +19.4 to +30.0 % / +25.2 to +33.9 % | agree |
+| | | enable `cell_fall` | small / large | rises +23.0 to +34.5 % / +28.5 to +37.6 % | rises +20.8 to +32.1 % / +24.3 to +32.9 % | agree |
+| ss 1.60/1.65 V | 25 to 100 C | `OUT` to `PAD` `cell_rise` | small / large | falls -1.47 to -1.25 % / flat | flat / rises +1.27 to +1.64 % | kit within 2 % |
+| | | `OUT` to `PAD` `cell_fall` | small / large | falls -0.87 to -0.15 % / -1.38 to -0.86 % | falls -2.56 to -0.71 % / -3.14 to -1.76 % | agree |
+| | | enable `cell_rise` | small / large | falls -1.89 to -1.10 % / -0.53 to +0.09 % | mixed -1.54 to +0.66 % / rises +0.16 to +1.76 % | kit within 2 % |
+| | | enable `cell_fall` | small / large | falls -1.26 to -0.60 % / -1.57 to -1.07 % | falls -2.26 to -0.51 % / -3.10 to -1.78 % | agree |
+
+No half disagrees where the kit moves by more than 2 percent, so no row of disagreement stands in `signoff/pending`. The ss comparison sets our 25 to 100 C beside the kit's -40 to 100 C, because our -40 C node failed; it agrees in sign with the kit's falling fall delay and does not test the kit's own interval.
+
+### Kit median at the kit's ss and ff points
+
+| Point | `OUT` to `PAD` rise, fall, rise slew, fall slew | Enable rise, fall, rise slew, fall slew |
+|---|---|---|
+| `ff_ff_n40C_1v95_5v50` | 9.13, 9.65, 18.00 miss, 9.67 % | 8.16, 9.99, 17.42 miss, 10.23 miss % |
+| `ff_ff_100C_1v95_5v50` | 7.49, 12.56 miss, 12.13 miss, 17.71 miss % | 7.06, 12.99 miss, 11.54 miss, 17.66 miss % |
+| `ss_ss_100C_1v60_1v65` | 6.69, 4.70, 18.24 miss, 4.49 % | 6.59, 4.56, 17.95 miss, 4.65 % |
+| `ss_ss_n40C_1v60_1v65` | not made (the node failed) | |
+
+At ff our delays and slews are slower than the kit's (for example `OUT` to `PAD` `cell_fall` at 100 C 4.99 against 4.39 ns), at ss our rise slews are faster (7.29 against 9.00 ns). The same study's node at the tt kit point passes every class (2.68 to 6.80 percent). These points are not CI corners, so no ss or ff view is written; each corner stands in `signoff/pending` with its figures.
 
 ## CI with the view repair (ci-8core-18)
 
