@@ -23,7 +23,16 @@ pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sa
     if !matches!(target.process.as_str(), "tt" | "ss" | "ff") {
         bail!("process '{}' is not one of tt, ss, ff", target.process);
     }
+    characterise::config::check_point(target.core, target.io, target.temp, target.age)?;
+    let header = crate::kit_liberty(&target.process)?;
+    if !header.is_file() {
+        bail!("the kit header library of process {} is missing at {}", target.process, header.display());
+    }
     let stencil = stencil(grid, target)?;
+    // the interpolation refuses this after the nodes have run, so the plan refuses it first
+    if stencil.age.nodes.len() > 1 {
+        bail!("age {} lies between age nodes; interpolation in age needs the ageing exponent, which no ageing input gives yet", target.age);
+    }
     let mut text = String::new();
     writeln!(
         text,
@@ -231,6 +240,25 @@ mod tests {
     }
 
     #[test]
+    fn points_that_no_pad_runs_at_are_refused() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        for bad in [
+            target(0.0, 3.15, 100.0),
+            target(1.7, -3.3, 100.0),
+            target(1.7, 3.15, -274.0),
+            target(1.7, 3.15, f64::NAN),
+            Target { age: -1.0, ..target(1.7, 3.15, 100.0) },
+            Target { age: 5.0, ..target(1.7, 3.15, 100.0) },
+        ] {
+            assert!(plan(&grid, "grid_ci", &bad, &sample, &arcs, EXTRACTED_POINT_SECONDS).is_err(), "{:?}", bad.temp);
+        }
+        // -40 C lies on the default grid's temperature list and plans
+        let default = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
+        assert!(plan(&default, "grid_default", &target(1.7, 3.15, -40.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).is_ok());
+    }
+
+    #[test]
     fn default_grid_plans_sixteen_nodes_off_every_list() {
         let grid = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
         let (sample, arcs) = inputs();
@@ -244,7 +272,8 @@ mod tests {
         let (sample, arcs) = inputs();
         let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 130.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
         assert!(text.contains("extrapolated on temp by 30 beyond its last node"), "{}", text);
-        assert!(plan(&grid, "grid_ci", &Target { age: 5.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0).is_ok());
+        // between age nodes the plan refuses what the derate would refuse after its runs
+        assert!(plan(&grid, "grid_ci", &Target { age: 5.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0).is_err());
         assert!(plan(&grid, "grid_ci", &target(f64::NAN, 3.15, 100.0), &sample, &arcs, 1.0).is_err());
         let unknown = Target { process: "nokit".into(), ..target(1.7, 3.15, 100.0) };
         assert!(plan(&grid, "grid_ci", &unknown, &sample, &arcs, 1.0).is_err());

@@ -105,7 +105,7 @@ enum Command {
         #[arg(long)]
         input: PathBuf,
         /// Age (years)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         age: f64,
         /// signoff's corner name of the view that the netlist serves
         #[arg(long)]
@@ -148,13 +148,13 @@ enum Command {
         #[arg(long)]
         netlist: Option<PathBuf>,
         /// Only this core supply (V)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         core: Option<f64>,
         /// Only this I/O supply (V)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         io: Option<f64>,
         /// Only this age (years)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         age: Option<f64>,
         /// Markdown report to write
         #[arg(short, long)]
@@ -330,13 +330,13 @@ enum Command {
         #[arg(long)]
         arc: Option<String>,
         /// Core supply of the direct runs (V); the embedded sample's by default
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         core: Option<f64>,
         /// I/O supply of the direct runs (V); the embedded sample's by default
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         io: Option<f64>,
         /// Temperature of the direct runs (C); the embedded sample's by default
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temp: Option<f64>,
         /// Build folder for netlists, runs, the grid store and views
         #[arg(long, default_value = "build")]
@@ -386,10 +386,18 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
-    /// Check the pending list: every row has a key and a reason, and no accuracy gate stands on it.
+    /// Check the pending list: every row has a key and a reason, no accuracy gate stands on it,
+    /// every tool: row names a run of the results, and no written view or committed sample
+    /// holds an arc that a row lists as left out.
     PendingCheck {
         /// Pending list to check
         path: PathBuf,
+        /// Results whose Runs table names the runs
+        #[arg(long, default_value = "doc/results.md")]
+        results: PathBuf,
+        /// Folders of committed samples and written views, each read when it exists
+        #[arg(long, default_values = ["doc/samples", "build/views"])]
+        views: Vec<PathBuf>,
     },
     /// A view at a target point, rebuilt entry by entry from the bracketing nodes of a grid.
     Derate {
@@ -397,16 +405,16 @@ enum Command {
         #[arg(long, default_value = "tt")]
         process: String,
         /// Core supply of the target (V)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         core: f64,
         /// I/O supply of the target (V)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         io: f64,
         /// Temperature of the target (C)
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temp: f64,
         /// Age of the target (years)
-        #[arg(long, default_value_t = 0.0)]
+        #[arg(long, default_value_t = 0.0, allow_negative_numbers = true)]
         age: f64,
         /// Grid definition; the embedded config/grid_default.toml by default
         #[arg(long)]
@@ -525,12 +533,10 @@ fn write_library(library: &liberty::Group, output: &Path) -> Result<()> {
     let text = liberty::write(library);
     liberty::parse_checked(&text, &output.display().to_string())
         .context("the library to be written does not read back")?;
-    let folder = output.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
-    std::fs::create_dir_all(folder)?;
-    let name = output.file_name().context("output names no file")?.to_string_lossy();
-    let partial = folder.join(format!(".{}.partial", name));
-    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
-    std::fs::rename(&partial, output).with_context(|| format!("writing {}", output.display()))?;
+    if output.is_dir() {
+        bail!("{} is a folder; -o names the file to write", output.display());
+    }
+    characterise::publish::write_atomic(output, text.as_bytes())?;
     eprintln!("wrote {}", output.display());
     Ok(())
 }
@@ -586,6 +592,10 @@ fn lib_command(command: LibCommand) -> Result<()> {
             for assignment in &set {
                 let (path, value) = liberty::edit::split_assignment(assignment)?;
                 liberty::edit::set(&mut library, &path, &value)?;
+                // a table that the assignment leaves the wrong shape is blamed on it, not on a
+                // line of the file that is never written
+                liberty::validate::validate(&library, &format!("the library after --set {}", assignment))
+                    .with_context(|| format!("--set {}", assignment))?;
             }
             for text in &delete {
                 let path = liberty::edit::EditPath::parse(text)?;
@@ -603,6 +613,9 @@ fn default_jobs() -> usize {
 
 pub fn pdk_root() -> Result<PathBuf> {
     let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+    if root.trim().is_empty() {
+        bail!("PDK_ROOT is empty, which is as good as unset");
+    }
     let path = PathBuf::from(root).join("sky130A");
     if !path.is_dir() {
         bail!("{} does not exist", path.display());
@@ -1064,11 +1077,18 @@ fn main() -> Result<()> {
         }
         Command::View { node, name, modes, netlist, output } => view(&node, &name, &Modes::load(&modes)?, netlist, &output)?,
         Command::Compare { kit, ours, bounds, json } => {
+            // the JSON's folder must be there before the report is printed
+            if let Some(path) = &json {
+                let folder = path.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
+                if !folder.is_dir() {
+                    bail!("the folder of {} does not exist", path.display());
+                }
+            }
             let bounds = check::median::load_bounds(&bounds)?;
             let report = check::median::compare_files(&ours, &kit, CELL, &bounds)?;
             println!("{}", report);
             if let Some(path) = json {
-                std::fs::write(&path, report.to_json()?)?;
+                std::fs::write(&path, report.to_json()?).with_context(|| format!("writing {}", path.display()))?;
             }
             if !report.pass {
                 bail!("kit median over its bound");
@@ -1140,8 +1160,15 @@ fn main() -> Result<()> {
             println!("OpenSTA read {} libraries with no warning or error", libraries.len());
         }
         Command::YosysMap { view, script, verilog, work } => {
-            std::fs::create_dir_all(&work)?;
+            // the kit is checked before the work folder is made, so a failure leaves none behind
             let hd = check::yosys_map::hd_liberty(pdk_root()?.parent().context("PDK_ROOT has no parent")?);
+            if !hd.is_file() {
+                bail!("the kit's standard-cell library is missing at {}", hd.display());
+            }
+            if !view.is_file() {
+                bail!("the view {} is missing", view.display());
+            }
+            std::fs::create_dir_all(&work)?;
             let report = check::yosys_map::map_pad(&script, &view, &hd, &verilog, &work)?;
             println!("{}", report);
         }
@@ -1149,10 +1176,14 @@ fn main() -> Result<()> {
             let repo = std::env::current_dir()?;
             let pdk = pdk_root()?;
             let rows = check::pending::parse(&std::fs::read_to_string(&pending).with_context(|| format!("reading {}", pending.display()))?)?;
-            std::fs::create_dir_all(&work)?;
+            let view = std::fs::canonicalize(&view).with_context(|| format!("the view {} is missing", view.display()))?;
             let mut options = check::sdf::SdfOptions::new(&repo, pdk.parent().context("PDK_ROOT has no parent")?, &work);
+            if !options.cell_liberty.is_file() {
+                bail!("the kit's standard-cell library is missing at {}", options.cell_liberty.display());
+            }
+            std::fs::create_dir_all(&work)?;
             options.lost_arcs_from(&rows);
-            options.pad_liberty = std::fs::canonicalize(&view)?;
+            options.pad_liberty = view;
             options.work_dir = std::fs::canonicalize(&work)?;
             let report = check::sdf::write_and_read_back(&options)?;
             println!("{}", report);
@@ -1219,10 +1250,20 @@ fn main() -> Result<()> {
             let files = derate::derate_view(&request)?;
             eprintln!("derated tables in {}; signoff's netlist {}", files.tables.display(), files.netlist.display());
         }
-        Command::PendingCheck { path } => {
+        Command::PendingCheck { path, results, views } => {
             let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-            let rows = check::pending::check(&text)?;
-            println!("{}: {} open rows, none of them an accuracy gate", path.display(), rows.len());
+            let results_text = std::fs::read_to_string(&results).with_context(|| format!("reading {}", results.display()))?;
+            let runs = check::pending::run_names(&results_text).with_context(|| results.display().to_string())?;
+            let folders: Vec<&Path> = views.iter().map(PathBuf::as_path).collect();
+            let libraries = check::pending::load_views(&folders)?;
+            let file = path.display().to_string();
+            let rows = check::pending::check(&text, &check::pending::Scope { file: &file, runs: &runs, views: &libraries })?;
+            println!(
+                "{}: {} open rows, none of them an accuracy gate; every tool: row names a run; {} views hold no arc listed as left out",
+                path.display(),
+                rows.len(),
+                libraries.len()
+            );
         }
         Command::Lib { command } => lib_command(command)?,
     }

@@ -169,6 +169,18 @@ pub fn generate(modes: &Modes, views_path: &Path, name: &str, root: &Path) -> Re
         .find(|configuration| configuration.name == name)
         .with_context(|| format!("{} has no configuration {}", views_path.display(), name))?;
     for corner in &configuration.corner {
+        let point = characterise::pad::Node { process: corner.process.clone(), core: corner.core, io: corner.io, temp: corner.temp, age: 0.0 };
+        let expected = point.name().trim_end_matches("_0y").to_string();
+        if corner.name != expected {
+            bail!("{}: corner {} lies at {}; its name must be {}", views_path.display(), corner.name, point.name(), expected);
+        }
+    }
+    for fault in &configuration.fault {
+        if !root.join(&fault.patch).is_file() {
+            bail!("{}: fault {} names the patch {}, which does not exist", views_path.display(), fault.name, fault.patch);
+        }
+    }
+    for corner in &configuration.corner {
         let path = root.join(&corner.lib);
         let library = liberty::parse_file(&path).with_context(|| format!("reading the view of corner {}", corner.name))?;
         check_step(&corner.name, step_sum(&library).with_context(|| format!("{}", path.display()))?, configuration.step_ns)?;
@@ -266,6 +278,11 @@ mod tests {
             if path.extension().is_some_and(|extension| extension == "lib") {
                 std::fs::copy(&path, work.join("build/views").join(path.file_name().unwrap())).unwrap();
             }
+        }
+        std::fs::create_dir_all(work.join("tests/faults")).unwrap();
+        for entry in std::fs::read_dir(root().join("tests/faults")).unwrap() {
+            let path = entry.unwrap().path();
+            std::fs::copy(&path, work.join("tests/faults").join(path.file_name().unwrap())).unwrap();
         }
         work
     }
@@ -391,6 +408,23 @@ mod tests {
         assert!(generate(&modes(), &views, "gpiov2", &work).is_err());
         std::fs::write(work.join("build/views/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib"), "library (x) {").unwrap();
         assert!(generate(&modes(), &views, "gpiov2", &work).is_err());
+        std::fs::remove_dir_all(&work).unwrap();
+    }
+
+    #[test]
+    fn a_misnamed_corner_or_a_missing_patch_is_refused() {
+        let work = with_samples("names");
+        let views = work.join("views.toml");
+        let text = std::fs::read_to_string(root().join("config/signoff_views.toml")).unwrap();
+        std::fs::write(&views, text.replace("temp = 100.0", "temp = 85.0")).unwrap();
+        let error = format!("{:#}", generate(&modes(), &views, "gpiov2_derated", &work).unwrap_err());
+        assert!(error.contains("views.toml") && error.contains("its name must be tt_085C_1v70_3v15"), "{}", error);
+        std::fs::write(&views, &text).unwrap();
+        std::fs::remove_file(work.join("tests/faults/ageing_sign_flip.patch")).unwrap();
+        let error = format!("{:#}", generate(&modes(), &views, "gpiov2_derated", &work).unwrap_err());
+        assert!(error.contains("ageing_sign_flip.patch, which does not exist"), "{}", error);
+        // the kit configuration holds no fault, so it is written still
+        assert!(generate(&modes(), &views, "gpiov2", &work).is_ok());
         std::fs::remove_dir_all(&work).unwrap();
     }
 }

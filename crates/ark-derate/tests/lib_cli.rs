@@ -50,6 +50,9 @@ fn bad_input_is_refused_with_its_position_and_nothing_written() {
         ("truncated.lib", ":8:19: truncated file"),
         ("values_row_length.lib", ":21:7: values row 2 of cell_rise has 2 entries"),
         ("unknown_unit.lib", ":5:28: unknown unit '1kohms'"),
+        ("duplicate_cell.lib", ":12:2: cell pad stands twice (first at line 7)"),
+        ("byte_order_mark.lib", ":1:1: a byte-order mark begins the file"),
+        ("nul_byte.lib", ":2:21: a NUL byte"),
     ];
     for (name, expected) in cases {
         let folder = scratch(name);
@@ -67,6 +70,25 @@ fn bad_input_is_refused_with_its_position_and_nothing_written() {
         }
         let stderr = String::from_utf8_lossy(&ark(&["lib", "roundtrip", text(&input)]).stderr).to_string();
         assert!(stderr.contains(expected), "roundtrip of {}: {}", name, stderr);
+    }
+}
+
+#[test]
+fn output_naming_a_folder_leaves_nothing() {
+    let folder = scratch("to_folder");
+    let target = folder.join("views");
+    std::fs::create_dir_all(&target).unwrap();
+    for verb in [
+        vec!["lib", "fmt", text(&view()), "-o", text(&target)],
+        vec!["lib", "merge", text(&view()), text(&view()), "--prefer", "first", "-o", text(&target)],
+    ] {
+        let output = ark(&verb);
+        assert!(!output.status.success(), "{:?}", verb);
+        let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+        assert!(stderr.contains("is a folder"), "{:?}: {}", verb, stderr);
+        let left: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+        assert_eq!(left, vec![std::ffi::OsString::from("views")], "{:?}", verb);
+        assert_eq!(std::fs::read_dir(&target).unwrap().count(), 0);
     }
 }
 
@@ -122,7 +144,8 @@ fn edit_that_breaks_a_table_writes_nothing() {
     let output_file = folder.join("out.lib");
     let path = format!("cell({})/pin(PAD)/timing[related_pin=OUT]/cell_rise/index_2=(\"1.6, 4.0\")", CELL);
     let stderr = refused(&ark(&["lib", "edit", text(&view()), "--set", &path, "-o", text(&output_file)]), &output_file);
-    assert!(stderr.contains("does not read back"), "{}", stderr);
+    // the error names the assignment that broke the table, not a line of a file never written
+    assert!(stderr.contains("the library after --set") && stderr.contains("values row 1 of cell_rise has 4 entries"), "{}", stderr);
 }
 
 #[test]

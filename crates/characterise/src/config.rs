@@ -107,6 +107,9 @@ fn check_axes(label: &str, slews: &[f64], loads: &[f64]) -> Result<()> {
         if axis.is_empty() {
             bail!("{}{} needs at least one point", label, name);
         }
+        if let Some(value) = axis.iter().find(|value| !value.is_finite()) {
+            bail!("{}{} holds {}, not a number", label, name, value);
+        }
         if axis.windows(2).any(|pair| pair[1] <= pair[0]) || axis[0] <= 0.0 {
             bail!("{}{} must be positive and strictly increasing", label, name);
         }
@@ -122,7 +125,7 @@ fn read_toml<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {
 impl Modes {
     pub fn load(path: &Path) -> Result<Modes> {
         let modes: Modes = read_toml(path)?;
-        modes.validate()?;
+        modes.validate().with_context(|| path.display().to_string())?;
         Ok(modes)
     }
 
@@ -202,7 +205,7 @@ impl Sample {
 impl Sample {
     pub fn load(path: &Path) -> Result<Sample> {
         let sample: Sample = read_toml(path)?;
-        sample.validate()?;
+        sample.validate().with_context(|| path.display().to_string())?;
         Ok(sample)
     }
 
@@ -213,6 +216,7 @@ impl Sample {
     }
 
     pub fn validate(&self) -> Result<()> {
+        check_point(self.core, self.io, self.temp, self.age)?;
         check_axes("", &self.slews, &self.loads)?;
         for (name, grid) in &self.grids {
             check_axes(&format!("grid {} ", name), &grid.slews, &grid.loads)?;
@@ -222,6 +226,31 @@ impl Sample {
         }
         Ok(())
     }
+}
+
+/// Absolute zero in Celsius.
+pub const ABSOLUTE_ZERO: f64 = -273.15;
+
+/// A point of the pad's operation: supplies above zero, a temperature above absolute zero and
+/// an age of zero or more, each a number. Anything else is refused, never extrapolated to.
+pub fn check_point(core: f64, io: f64, temp: f64, age: f64) -> Result<()> {
+    for (name, value) in [("core supply", core), ("I/O supply", io), ("temperature", temp), ("age", age)] {
+        if !value.is_finite() {
+            bail!("the {} {} is not a number", name, value);
+        }
+    }
+    for (name, value) in [("core supply", core), ("I/O supply", io)] {
+        if value <= 0.0 {
+            bail!("the {} of {} V is not above zero", name, value);
+        }
+    }
+    if temp <= ABSOLUTE_ZERO {
+        bail!("the temperature of {} C is not above absolute zero", temp);
+    }
+    if age < 0.0 {
+        bail!("the age of {} years is negative", age);
+    }
+    Ok(())
 }
 
 /// Literal levels of a `when` that is a conjunction, such as "!OE_N & DM[2]".
@@ -282,6 +311,39 @@ mod tests {
         assert!(Sample::from_str(&gridded.replace("loads=[]", "loads=[0.2,0.02]")).is_err());
         let wrong_process = base.replace("'tt'", "'nokit'");
         assert!(Sample::from_str(&format!("{}slews=[0.1,1.5]\nloads=[2.0,4.0]\n", wrong_process)).is_err());
+    }
+
+    #[test]
+    fn samples_refuse_what_is_not_a_number() {
+        let base = "name='x'\nprocess='tt'\ncore=1.8\nio=3.3\ntemp=25.0\nage=0.0\n";
+        for axes in ["slews=[0.1,nan]\nloads=[2.0]\n", "slews=[0.1]\nloads=[2.0,inf]\n", "slews=[nan]\nloads=[2.0]\n", "slews=[0.1]\nloads=[-inf,2.0]\n"] {
+            assert!(Sample::from_str(&format!("{}{}", base, axes)).is_err(), "{}", axes);
+        }
+        let gridded = format!("{}slews=[0.1]\nloads=[2.0]\n[grids.input]\nslews=[0.1]\nloads=[0.02,nan]\n", base);
+        assert!(Sample::from_str(&gridded).is_err());
+    }
+
+    #[test]
+    fn points_just_past_each_limit() {
+        assert!(check_point(1.8, 3.3, 25.0, 0.0).is_ok());
+        assert!(check_point(1e-9, 1e-9, -273.14, 0.0).is_ok());
+        assert!(check_point(0.0, 3.3, 25.0, 0.0).is_err());
+        assert!(check_point(1.8, 0.0, 25.0, 0.0).is_err());
+        assert!(check_point(1.8, -3.3, 25.0, 0.0).is_err());
+        assert!(check_point(1.8, 3.3, ABSOLUTE_ZERO, 0.0).is_err());
+        assert!(check_point(1.8, 3.3, 25.0, -1e-9).is_err());
+        assert!(check_point(f64::NAN, 3.3, 25.0, 0.0).is_err());
+        assert!(check_point(1.8, 3.3, f64::INFINITY, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_bad_sample_file_is_named() {
+        let folder = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/samples");
+        for (name, words) in [("nan_load.toml", "not a number"), ("zero_core.toml", "not above zero")] {
+            let path = folder.join(name);
+            let error = format!("{:#}", Sample::load(&path).unwrap_err());
+            assert!(error.contains(name) && error.contains(words), "{}", error);
+        }
     }
 
     #[test]

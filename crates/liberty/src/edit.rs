@@ -297,6 +297,26 @@ fn new_values(text: &str, old: Option<&[Value]>) -> anyhow::Result<Vec<Value>> {
 
 // EDITS
 
+/// Attributes whose value is a number greater than zero.
+const POSITIVE: [&str; 6] = ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance", "max_transition"];
+/// Attributes whose value is a number.
+const NUMERIC: [&str; 8] = ["nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage", "max_fanout", "fanout_load"];
+
+/// Refuses a value that does not parse as its attribute's kind.
+fn check_kind(attribute: &str, value: &str) -> anyhow::Result<()> {
+    let positive = POSITIVE.contains(&attribute);
+    if !positive && !NUMERIC.contains(&attribute) {
+        return Ok(());
+    }
+    let number = parse_number(value.trim()).filter(|number| number.is_finite());
+    match number {
+        None if value.trim().parse::<f64>().is_ok() => bail!("{} takes a number, and '{}' is not a finite number", attribute, value.trim()),
+        None => bail!("{} takes a number, and '{}' is not one", attribute, value.trim()),
+        Some(number) if positive && number <= 0.0 => bail!("{} must be greater than zero, not {}", attribute, value.trim()),
+        Some(_) => Ok(()),
+    }
+}
+
 /// Sets the attribute that the path names, or adds it to its group where
 /// the group has none of that name. VALUE in parentheses sets a complex attribute.
 pub fn set(library: &mut Group, path: &EditPath, value: &str) -> anyhow::Result<()> {
@@ -307,6 +327,9 @@ pub fn set(library: &mut Group, path: &EditPath, value: &str) -> anyhow::Result<
     let parent = parent_mut(library, path)?;
     let found = pick(&parent.items, last, false, &path.text)?;
     let complex = value.trim().starts_with('(') && value.trim().ends_with(')');
+    if !complex {
+        check_kind(&last.kind, value).with_context(|| format!("path {}", path.text))?;
+    }
     if found.is_empty() {
         // Refuse rather than append: a selector that filters out every match names nothing.
         if !last.selectors.is_empty() {

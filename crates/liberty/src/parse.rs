@@ -127,6 +127,21 @@ impl<'a> Lexer<'a> {
     }
 
     fn run(mut self) -> Result<Vec<Token>, ParseError> {
+        if self.text.starts_with('\u{feff}') {
+            return Err(self.error(1, 1, "a byte-order mark begins the file; Liberty carries none".to_string()));
+        }
+        // a NUL would otherwise end a word unseen and be reported lines later
+        let (mut line, mut column) = (1, 1);
+        for character in self.text.chars() {
+            match character {
+                '\0' => return Err(self.error(line, column, "a NUL byte".to_string())),
+                '\n' => {
+                    line += 1;
+                    column = 1;
+                }
+                _ => column += 1,
+            }
+        }
         let mut tokens = Vec::new();
         loop {
             self.skip_blanks()?;

@@ -7,12 +7,35 @@ use crate::parse::ParseError;
 pub fn validate(library: &Group, file: &str) -> Result<(), ParseError> {
     let checker = Checker { library, file };
     checker.units()?;
+    checker.cells()?;
     checker.tables(library)
 }
 
 struct Checker<'a> {
     library: &'a Group,
     file: &'a str,
+}
+
+// CELLS
+
+impl Checker<'_> {
+    /// A cell name that stands twice leaves every reader to pick one of the two.
+    fn cells(&self) -> Result<(), ParseError> {
+        let mut seen: Vec<(&str, usize)> = Vec::new();
+        for cell in self.library.groups("cell") {
+            let Some(name) = cell.name() else { continue };
+            if let Some((_, line)) = seen.iter().find(|(other, _)| *other == name) {
+                return Err(ParseError {
+                    file: self.file.to_string(),
+                    line: cell.line,
+                    column: cell.column,
+                    message: format!("cell {} stands twice (first at line {})", name, line),
+                });
+            }
+            seen.push((name, cell.line));
+        }
+        Ok(())
+    }
 }
 
 // UNITS

@@ -116,11 +116,12 @@ fn numbers_at_each_side_of_the_exponent_limits() {
         (1e15, "1e15"),
         (-0.0, "-0.0"),
     ];
+    // fanout_load takes any number, the sign of zero included
     for (wanted, text) in cases {
         let mut library = library();
-        set_ok(&mut library, &format!("{}/capacitance", PAD), &format!("{:e}", wanted));
+        set_ok(&mut library, &format!("{}/fanout_load", PAD), &format!("{:e}", wanted));
         let again = reread(&library);
-        let value = pad(&again).simple("capacitance").expect("capacitance");
+        let value = pad(&again).simple("fanout_load").expect("fanout_load");
         assert_eq!(value.text, text);
         assert_eq!(value.number.expect("number").to_bits(), wanted.to_bits(), "{}", text);
     }
@@ -434,4 +435,20 @@ fn selector_ignores_blanks() {
     let mut library = self::library();
     delete(&mut library, &path(&format!("{}/timing[when=!OE_N&DM[2]]", PAD))).expect("delete");
     assert_eq!(whens(pad(&library)), ["!OE_N & !DM[2]"]);
+}
+
+#[test]
+fn set_refuses_a_value_of_the_wrong_kind() {
+    let capacitance = format!("{}/capacitance", PAD);
+    assert!(set_error(&capacitance, "abc").contains("capacitance takes a number, and 'abc' is not one"));
+    assert!(set_error(&capacitance, "-5").contains("capacitance must be greater than zero, not -5"));
+    assert!(set_error(&capacitance, "0").contains("greater than zero"));
+    assert!(set_error(&format!("{}/max_transition", PAD), "nan").contains("takes a number"));
+    assert!(set_error("nom_temperature", "warm").contains("nom_temperature takes a number"));
+    let mut edited = library();
+    set_ok(&mut edited, &capacitance, "1e-6");
+    set_ok(&mut edited, "nom_temperature", "-40");
+    // an attribute of no known kind takes any value
+    set_ok(&mut edited, &format!("{}/function", PAD), "abc");
+    reread(&edited);
 }

@@ -1,0 +1,3 @@
+﻿library (x) {
+  time_unit : "1ns";
+}

@@ -97,7 +97,7 @@ The reader keeps every group, simple and complex attribute, `define`, `bus`, `bu
 | `ark-derate lib merge A B [--prefer first\|second] -o OUT` | add the cells, pins and arcs of B to A; a clash (same cell, same pin, same arc and `when`, or any other attribute at the same place with another value) is refused unless `--prefer` names the winner; quoting, the spelling of a number and blanks in a condition do not count; libraries whose units differ, or where only one sets a unit, are always refused |
 | `ark-derate lib edit IN --set PATH=VALUE --delete PATH -o OUT` | change, add or delete attributes and groups; every `--set` runs before every `--delete` |
 
-A path starts inside the library and names groups by kind and arguments, for example `cell(sky130_fd_io__top_gpiov2)/pin(PAD)/capacitance`. A step that matches several groups needs a selector: `[2]` (counted from 1), `[related_pin=OUT]` or `[when="!OE_N & DM[2]"]`, or `[*]` for all of them. A path that matches nothing is an error. A value in quotes is a string, a value in parentheses sets a complex attribute, and a replaced value keeps its quoting.
+A path starts inside the library and names groups by kind and arguments, for example `cell(sky130_fd_io__top_gpiov2)/pin(PAD)/capacitance`. A step that matches several groups needs a selector: `[2]` (counted from 1), `[related_pin=OUT]` or `[when="!OE_N & DM[2]"]`, or `[*]` for all of them, which may stand on the last step only. A path that matches nothing is an error. A value in quotes is a string, a value in parentheses sets a complex attribute, and a replaced value keeps its quoting.
 
 The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA warns. A round trip of a kit file keeps that value as read, so OpenSTA still warns on such a file. Our views write 1.0, as "Changes to the kit header" lists. The reader also refuses the kit's `top_sio_macro` and `top_pwrdetv2` libraries, which carry stray comment lines after their licence header; OpenSTA refuses them at the same line.
 
@@ -157,6 +157,23 @@ The written views keep the kit's units, thresholds, `define`s and its defaults a
 | `date`, `revision`, `simulator`, `def_sim_opt`, `driver_model`, `clk_width` | kit's HSPICE runs | dropped | they describe runs that are not ours |
 
 A pin keeps only the kit attributes that give its shape (`direction`, supply pins, `always_on`, `function`, `three_state`, `is_pad`, `signal_voltage_type`). Kit figures on pins (`capacitance`, `max_capacitance`, `max_transition`, `min_pulse_width_*`) and the `input_voltage` and `output_voltage` groups are dropped. Pin capacitances are written only where we measured them. The cell's `area` is the kit's, because it is a drawn size and no simulation gives it.
+
+## Bad input
+
+Every bad input ends the command with one error that names its file (and, for Liberty, the line and column) and writes nothing:
+
+| Input | What it gives |
+|---|---|
+| Liberty that does not parse, with a unit it does not know, a table of the wrong shape, or one cell twice | `FILE:LINE:COLUMN: message` from every `lib` verb, and no output file |
+| `lib edit --set` with a value not of the attribute's kind (a capacitance or `max_transition` that is not a number above zero, a nominal point that is not a number) | the path and the value; a table that an assignment leaves the wrong shape names that `--set` |
+| `-o` naming a folder | "is a folder", and no `.NAME.partial` is left |
+| a sample or grid with an empty, unordered or non-numeric axis (NaN, infinity), a supply at or below zero, a temperature at or below absolute zero, or a negative age | the file and the axis or figure |
+| `derate` or `derate --plan` at such a point, at a process without a kit header library, or between age nodes while no ageing input gives the exponent | refused before any node is planned or run; a negative figure may follow a space (`--temp -40`) |
+| a pending row that states a miss of an accuracy gate, however its key is spelled, a `tool:` row that names no run of `doc/results.md`, or a row that lists as left out an arc that a view holds | `pending-check` names the file and line |
+| `PDK_ROOT` unset or empty, or a kit file missing | refused; `yosys-map` and `sdf-check` check the kit before they make their work folder |
+| a byte-order mark or a NUL byte in a Liberty file | named at its own line and column |
+| a `signoff-config` corner whose name is not its point, or a fault whose patch does not exist | the views file and the corner or fault |
+| `compare --json` into a folder that does not exist | refused before the report is printed |
 
 ## Layout
 

@@ -112,7 +112,9 @@ Every figure below names the run that made it. The runs were made on this projec
 | pad-cap-2 | 7f212fb | `scripts/probe/pad_capacitance.sh` on the `PAD` capacitance deck of ci-8core-17's kit point with the extracted and the schematic netlist side by side, and with `tests/cases/pad_cap_linear.sp` (a linear 1.5 pF on `PAD`) | 61.3 s, 41.2 s and 0.23 s |
 | views-30-1 | the view repair before its commit | `ark-derate run --held-out tests/cases/held_out.toml --jobs 8 --build /tmp/v30/build` on a copy of ci-8core-17's build folder; the point keys name the netlist's path, so every point ran again | about 20 min; the two views of `doc/samples/` |
 | ci-8core-18 | e70efb3 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the view repair, the SDF enable check and the disable probe's tests; two single-worker ngspice streams of the inversion study (nice 10) ran beside it throughout, and compiles and unit tests of the next change at `nice -n 19` on 2 jobs for about 25 minutes | 49 min 30 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` open under its `tool:` rows, `rebuilt` passed with the new samples; `gpiov2_derated`: 4 passed, `arcs` open under its `tool:` rows, `faults` 5 of 5), 495 tests with no failure, `sdf-check` with the enable arc listed as lost and compared with the tables, every direct-run check passed |
+| pending-fault-1 | the input repair before its commit | `tests/faults/pending_point_check.patch` applied to a copy, then `cargo test --release -p check --lib pending` | 1 of 6 tests fails (`gates_are_refused_however_spelled`) |
 | inversion-1 | 437210d | the nodes of `tests/cases/inversion/` with `ark-derate characterise --netlist extracted --arcs config/arcs.toml` in four build folders of one supply pair each, ss and ff on one worker each (beside ci-8core-18), tt on three each after it; then `view`, `sense-report`, `kit-sense` and `compare` on the nodes as `scripts/inversion_study.sh` runs them | 11 nodes of 12 written, 14,274 s of process time for them; the ss -40 C node failed |
+| bad-input-1 | e70efb3 and the input repair before its commit | the cases of the table in "Bad input" through the binary of ci-8core-18 (before) and the repaired one (after) | under 1 s each |
 
 
 ## Inversion study (inversion-1)
@@ -158,6 +160,36 @@ No half disagrees where the kit moves by more than 2 percent, so no row of disag
 | `ss_ss_n40C_1v60_1v65` | not made (the node failed) | |
 
 At ff our delays and slews are slower than the kit's (for example `OUT` to `PAD` `cell_fall` at 100 C 4.99 against 4.39 ns), at ss our rise slews are faster (7.29 against 9.00 ns). The same study's node at the tt kit point passes every class (2.68 to 6.80 percent). These points are not CI corners, so no ss or ff view is written; each corner stands in `signoff/pending` with its figures.
+
+## Bad input (bad-input-1, pending-fault-1)
+
+Each case below went through the binary that ci-8core-18 built (before) and the repaired one (after). The inputs are in `tests/cases/` and the tests in `crates/ark-derate/tests/bad_input.rs`, `lib_cli.rs`, `crates/check/src/pending.rs`, `crates/characterise/src/config.rs`, `crates/liberty/tests/edit.rs` and `crates/ark-derate/src/signoff_config.rs`.
+
+| Case | Before | After |
+|---|---|---|
+| `pending-check` on `ark:point_check:OUT-PAD  6.1 percent over the 5 percent bound` (`tests/cases/pending/point_check_row.txt`) | passed | refused, naming the file and line 2 |
+| `pending-check` on a `tool:` row that names no run (`tool_without_run.txt`) | passed | refused, naming the file and line |
+| `pending-check` on a row listing as left out an arc that a sample holds | passed | refused, naming the sample |
+| `lib fmt` and `lib merge` with `-o` naming a folder | "Is a directory", and `.views.partial` left beside it | "is a folder", nothing left |
+| `yosys-map` and `sdf-check` with the kit's files missing | the work folder made | refused before it is made |
+| a library with one cell twice (`tests/cases/liberty/duplicate_cell.lib`) | `lib fmt` wrote it | every verb refuses it at 12:2 |
+| `lib edit --set .../capacitance=abc` (and `-5`, `0`) | written | refused with the path and value |
+| a `--set` that leaves a table the wrong shape | the error named a line of the file to be written | it names the `--set` |
+| a byte-order mark (`byte_order_mark.lib`) | "unexpected '\u{feff}library'" at 1:1 | "a byte-order mark begins the file" at 1:1 |
+| a NUL byte (`nul_byte.lib`) | reported at 3:1, a line later | "a NUL byte" at 2:21 |
+| `derate --plan --temp -40` | a command-line error | plans (a node of the default grid) |
+| `derate --plan --temp=-300` | a warning of extrapolation by -260 | refused: not above absolute zero |
+| `derate --plan` with `--core 0` | extrapolated with a warning | refused |
+| `derate --plan` between age nodes | planned, and refused only after the runs | refused by the plan |
+| a sample with NaN in its loads (`tests/cases/samples/nan_load.toml`) | passed the axis checks | refused, naming the file |
+| a sample at a core supply of zero (`zero_core.toml`) | passed | refused, naming the file |
+| an empty `PDK_ROOT` | `derate --plan` ran | refused as unset |
+| `compare --json` into a missing folder | printed the report, then "No such file or directory" | refused before the report |
+| `signoff-config` with a corner named off its point, or a fault patch that does not exist | written | refused, naming the views file |
+
+With the planted patch that drops the point check from the pending check's gates (`tests/faults/pending_point_check.patch`), `gates_are_refused_however_spelled` fails (pending-fault-1). The two `reference` rows of `signoff/pending` were `tool:` rows without a run; they now name ci-8core-17.
+
+Not repaired: the messages of `prepare` and `signoff-config` outputs that cannot be written name the file through the write's own context, which was not tried on a read-only folder, and `[*]` stays on the last step of a path, which the README now says.
 
 ## CI with the view repair (ci-8core-18)
 

@@ -20,6 +20,7 @@ Give every copy its own target directory. Cargo names the build of a path packag
 | `disable_pin_current.patch` | the disable measure times the current into the `PAD` port in place of the drivers' channel current | `disable_arc_present`, `disable_delays_are_the_line_delay` of `disable_standin` |
 | `ageing_sign_flip.patch` | every gate source of the aged netlist written with the opposite sign | both tests of `crates/ageing/tests/device_check.rs`; a signoff `[[fault]]` |
 | `kit_node_last.patch` | the kit point's processes queue behind the derated nodes' in the worker pool | `the_kit_node_goes_ahead_of_the_derated_nodes` of `point_keys`; it is not a signoff `[[fault]]` |
+| `pending_point_check.patch` | the pending check lets a row of the point check stand | `gates_are_refused_however_spelled` of `crates/check/src/pending.rs`; it is not a signoff `[[fault]]` |
 
 ## swap_rise_fall.patch
 
@@ -44,3 +45,7 @@ The patch gives the leading request's processes the last rank in the pool's queu
 ## ageing_sign_flip.patch
 
 The patch writes each gate source of `ageing::netlist::aged_netlist` as -dV in place of dV, so that every aged transistor drives more than a fresh one. The device check reads the written source back with its orientation and compares it with the hand calculation, and fails with "against the hand value". `make_ageing_sign_flip.sh` writes the patch and stops if the line it edits is not found exactly once.
+
+## pending_point_check.patch
+
+The patch drops the point check from the gates of `check::pending`, so that a row such as `ark:point_check:OUT-PAD  6.1 percent over the 5 percent bound` passes the pending check. `gates_are_refused_however_spelled` fails on that row (pending-fault-1).
