@@ -114,12 +114,17 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-18 | e70efb3 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the view repair, the SDF enable check and the disable probe's tests; two single-worker ngspice streams of the inversion study (nice 10) ran beside it throughout, and compiles and unit tests of the next change at `nice -n 19` on 2 jobs for about 25 minutes | 49 min 30 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` open under its `tool:` rows, `rebuilt` passed with the new samples; `gpiov2_derated`: 4 passed, `arcs` open under its `tool:` rows, `faults` 5 of 5), 495 tests with no failure, `sdf-check` with the enable arc listed as lost and compared with the tables, every direct-run check passed |
 | pending-fault-1 | the input repair before its commit | `tests/faults/pending_point_check.patch` applied to a copy, then `cargo test --release -p check --lib pending` | 1 of 6 tests fails (`gates_are_refused_however_spelled`) |
 | inversion-1 | 437210d | the nodes of `tests/cases/inversion/` with `ark-derate characterise --netlist extracted --arcs config/arcs.toml` in four build folders of one supply pair each, ss and ff on one worker each (beside ci-8core-18), tt on three each after it; then `view`, `sense-report`, `kit-sense` and `compare` on the nodes as `scripts/inversion_study.sh` runs them | 11 nodes of 12 written, 14,274 s of process time for them; the ss -40 C node failed |
+| ci-8core-19 | 3a9e191 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the input repair and the new pending check; no other work beside it but reading files | 47 min 14 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` 6 of 9 under its `tool:` rows; `gpiov2_derated`: 4 passed, `arcs` 13 of 15 under its `tool:` rows, `faults` 5 of 5), 515 tests with no failure, the pending check on 188 rows and 3 views, every direct-run check passed |
 | bad-input-1 | e70efb3 and the input repair before its commit | the cases of the table in "Bad input" through the binary of ci-8core-18 (before) and the repaired one (after) | under 1 s each |
 
 
+## CI with the input repair (ci-8core-19)
+
+`.ci/run` on a clean clone of 3a9e191 ended with exit 0 after 2834 s (47 min 14 s), with nothing else running. The kit view was written 830 s after the start and the derated views 1464 s after it; the derated configuration ended at 2443 s and the kit configuration at 2834 s. Every part took longer than in ci-8core-17 (37 min 39 s) by a similar share, signoff's own steps on unchanged items among them: `logic` 149 against 117 s, the kit point's `arcs` 2003 against 1563 s for the same 9 items, the derated `arcs` 792 against 581 s for the same 15. The change adds no simulation to CI, so the spread is the host's; two identical runs had already differed by 5 minutes (architecture, "CI"). The 60-minute limit holds with 12 minutes to spare.
+
 ## Inversion study (inversion-1)
 
-`OUT` to `PAD` and the enable arc were characterised on the extracted netlist at 2 slews (0.01 and 1.5 ns) by 2 loads (4.0 and 15.6 pF) with the pin capacitances, at ss 1.60/1.65 V, ff 1.95/5.50 V and tt 1.80 V with I/O at 1.65 and 3.30 V, each at -40, 25 and 100 C. Each process has its own store and the kit's `.lib` section of its corner, and the views take the header library of their corner (`kit_liberty`). Eleven nodes were written. At ss -40 C the enable point at 0.01 ns and 4 pF stopped with "Timestep too small" at 24.09 ns (on `v_vtrip_sel#branch`) after its retries, so that node failed whole and nothing was written for it.
+`OUT` to `PAD` and the enable arc were characterised on the extracted netlist at 2 slews (0.01 and 1.5 ns) by 2 loads (4.0 and 15.6 pF) with the pin capacitances, at ss 1.60/1.65 V, ff 1.95/5.50 V and tt 1.80 V with I/O at 1.65 and 3.30 V, each at -40, 25 and 100 C. Each process has its own store and the kit's `.lib` section of its corner, and the views take the header library of their corner (`kit_liberty`). Eleven nodes were written. At ss -40 C the enable point at 0.01 ns and 4 pF stopped with "Timestep too small" at 24.09 ns (on `v_vtrip_sel#branch`) after its retries, so that node failed whole and nothing was written for it. Its three tries (the first step, then the largest step halved and quartered) all stopped at the same 24.089 ns, 9 ns after `OE_N` falls at 16.0 ns, so the stop does not follow the step; the cause was not probed further.
 
 ### Sense with temperature
 
