@@ -321,34 +321,34 @@ pub fn extract_rc_from(config: &ExtractConfig, magic_spice: &Path, build: &Path)
 
 /// The resistance extraction, once its report says that it matched and it is unchanged since.
 pub fn matched_rc_netlist(build: &Path) -> Result<PathBuf> {
-    let report_path = build.join(RC_WORK).join("report.json");
-    let text = std::fs::read_to_string(&report_path)
-        .with_context(|| format!("no resistance extraction report at {}; run ark-derate extract --rc-from", report_path.display()))?;
-    let report: RcReport = serde_json::from_str(&text)?;
-    if !report.matched {
-        bail!("the resistance extraction did not match the kit schematic: {:?}", report.findings);
-    }
-    let path = build.join("netlist").join(REDUCED_RC);
-    let bytes = std::fs::read(&path).with_context(|| format!("reading {}", path.display()))?;
-    if report.reduced_sha256.as_deref() != Some(sha256_hex(&bytes).as_str()) {
-        bail!("{} has changed since it was matched; run ark-derate extract --rc-from again", path.display());
-    }
-    Ok(path)
+    checked_netlist(build, RC_WORK, REDUCED_RC, "resistance extraction", "ark-derate extract --rc-from")
 }
 
 /// The reduced netlist, once its extraction report says that it matched and it is unchanged since.
 pub fn matched_netlist(build: &Path) -> Result<PathBuf> {
-    let report_path = build.join("extract").join("report.json");
+    checked_netlist(build, "extract", REDUCED, "extracted netlist", "ark-derate extract")
+}
+
+/// What both extraction reports say of their match.
+#[derive(Deserialize)]
+struct MatchState {
+    matched: bool,
+    findings: Vec<String>,
+    reduced_sha256: Option<String>,
+}
+
+fn checked_netlist(build: &Path, work: &str, file: &str, what: &str, command: &str) -> Result<PathBuf> {
+    let report_path = build.join(work).join("report.json");
     let text = std::fs::read_to_string(&report_path)
-        .with_context(|| format!("no extraction report at {}; run ark-derate extract", report_path.display()))?;
-    let report: ExtractReport = serde_json::from_str(&text)?;
+        .with_context(|| format!("no {} report at {}; run {}", what, report_path.display(), command))?;
+    let report: MatchState = serde_json::from_str(&text).with_context(|| report_path.display().to_string())?;
     if !report.matched {
-        bail!("the extracted netlist did not match the kit schematic: {:?}", report.findings);
+        bail!("the {} did not match the kit schematic: {:?}", what, report.findings);
     }
-    let path = build.join("netlist").join(REDUCED);
+    let path = build.join("netlist").join(file);
     let bytes = std::fs::read(&path).with_context(|| format!("reading {}", path.display()))?;
     if report.reduced_sha256.as_deref() != Some(sha256_hex(&bytes).as_str()) {
-        bail!("{} has changed since it was matched; run ark-derate extract again", path.display());
+        bail!("{} has changed since it was matched; run {} again", path.display(), command);
     }
     Ok(path)
 }
