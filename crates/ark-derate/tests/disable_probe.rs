@@ -44,7 +44,11 @@ fn run(args: &[&str], input: &str) -> (bool, String) {
         .stderr(Stdio::null())
         .spawn()
         .expect("awk runs");
-    child.stdin.take().unwrap().write_all(input.as_bytes()).unwrap();
+    // awk that refuses its settings exits before it reads the deck, so its input may be closed
+    match child.stdin.take().unwrap().write_all(input.as_bytes()) {
+        Err(error) if error.kind() != std::io::ErrorKind::BrokenPipe => panic!("writing to awk: {}", error),
+        _ => {}
+    }
     let output = child.wait_with_output().unwrap();
     (output.status.success(), String::from_utf8(output.stdout).unwrap())
 }
