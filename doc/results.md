@@ -115,6 +115,7 @@ Every figure below names the run that made it. The runs were made on this projec
 | pending-fault-1 | the input repair before its commit | `tests/faults/pending_point_check.patch` applied to a copy, then `cargo test --release -p check --lib pending` | 1 of 6 tests fails (`gates_are_refused_however_spelled`) |
 | inversion-1 | 437210d | the nodes of `tests/cases/inversion/` with `ark-derate characterise --netlist extracted --arcs config/arcs.toml` in four build folders of one supply pair each, ss and ff on one worker each (beside ci-8core-18), tt on three each after it; then `view`, `sense-report`, `kit-sense` and `compare` on the nodes as `scripts/inversion_study.sh` runs them | 11 nodes of 12 written, 14,274 s of process time for them; the ss -40 C node failed |
 | ci-8core-19 | 3a9e191 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the input repair and the new pending check; no other work beside it but reading files | 47 min 14 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` 6 of 9 under its `tool:` rows; `gpiov2_derated`: 4 passed, `arcs` 13 of 15 under its `tool:` rows, `faults` 5 of 5), 515 tests with no failure, the pending check on 188 rows and 3 views, every direct-run check passed |
+| ci-8core-20, ci-8core-21 | dccd532 (one reader of an extraction's match), then the commit that mends the disable probe's test | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, nothing else running | ci-8core-20 failed after 2 min 9 s: `a_deck_without_edges_or_settings_fails` hit a broken pipe when awk, refusing its settings, exited before reading its input. ci-8core-21 ended after 50 min 36 s with exit 0, `SIGNOFF OPEN` in both configurations under their `tool:` rows, `faults` 5 of 5, 515 tests with no failure, every direct-run check passed |
 | bad-input-1 | e70efb3 and the input repair before its commit | the cases of the table in "Bad input" through the binary of ci-8core-18 (before) and the repaired one (after) | under 1 s each |
 
 
