@@ -69,3 +69,55 @@ temps = [65.0, 100.0]
 arc = "OUT:PAD:combinational"
 slew = 0.01
 load = 2.4
+
+# The aged view interpolates temperature linearly over 65 and 100 C, and age linearly in t^n
+# over 0 and 10 years (n = 0.45, the nfet_g5v0d10v5 threshold exponent of its ageing input), at
+# 1.80/3.30 V: 4 nodes, of which 100 C at 0 years is one of the fresh view's and 65 C at 0
+# years the sense check's. Its 10-year nodes run on the schematic aged to 10 years, and signoff
+# judges it on the schematic aged to exactly 5 years (build/netlist/tt_080C_1v80_3v30_5y.sp),
+# both written by the ageing before any aged node runs. Slews, loads, arcs and tolerances are
+# the fresh view's, so that the nodes both need are one node each.
+[[view]]
+corner = "tt_080C_1v80_3v30_5y"
+process = "tt"
+core = 1.80
+io = 3.30
+temp = 80.0
+age = 5.0
+netlist = "schematic"
+grid = "config/grid_ci.toml"
+arcs = ["config/arcs.toml", "config/arcs_missed.toml"]
+written = "config/arcs.toml"
+trtol = 0.15
+ageing = "tests/cases/ageing/held_out.toml"
+slews = [0.01, 1.5]
+loads = [2.4, 6.0, 15.6]
+
+[view.grids.enable]
+slews = [0.01, 1.5]
+loads = [2.4, 6.0, 15.6]
+
+[view.grids.disable]
+slews = [0.01, 1.5]
+loads = [2.4, 15.6]
+
+[view.grids.input]
+slews = [0.5]
+loads = [0.01, 0.2]
+
+# signoff simulates the written combinational arc on the 5-year netlist; every other arc gets
+# one point here, run directly on the same netlist.
+[[view.check]]
+arc = "OE_N:PAD:three_state_enable"
+slew = 1.5
+load = 6.0
+
+[[view.check]]
+arc = "OE_N:PAD:three_state_disable"
+slew = 1.5
+load = 15.6
+
+[[view.check]]
+arc = "PAD:IN:combinational"
+slew = 0.5
+load = 0.2

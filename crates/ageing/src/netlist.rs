@@ -88,8 +88,9 @@ fn fet_model(card: &[String]) -> Option<String> {
         return None;
     }
     let end = card.iter().position(|token| token.contains('=')).unwrap_or(card.len());
-    let model = card.get(end.checked_sub(1)?)?;
-    (end == 6 && model.starts_with(spice::netlist::LEAF_PREFIX) && model.contains("fet")).then(|| model.clone())
+    // SPICE names are case-blind: a card that spells the kit model in capitals is a kit fet too
+    let model = card.get(end.checked_sub(1)?)?.to_ascii_lowercase();
+    (end == 6 && model.starts_with(spice::netlist::LEAF_PREFIX) && model.contains("fet")).then_some(model)
 }
 
 /// Every transistor of the cell.
@@ -135,6 +136,16 @@ pub fn transistors(text: &str, cell: &str) -> Result<Vec<Transistor>> {
 }
 
 /// The node between a transistor's gate source and its gate.
+/// Whether a netlist holds the gate sources that `aged_netlist` writes: decks on it then take
+/// Sparse (doc/results.md, aged-op-1).
+pub fn has_gate_sources(text: &str) -> bool {
+    text.lines().any(|line| {
+        let mut tokens = line.split_whitespace();
+        let name = tokens.next().unwrap_or_default();
+        name.len() > 1 && name[..1].eq_ignore_ascii_case("v") && name.ends_with(".ageing") && tokens.any(|node| node.ends_with(".ageing_gate"))
+    })
+}
+
 pub fn inner_gate(device: &str) -> String {
     format!("{}.ageing_gate", device)
 }
@@ -171,9 +182,12 @@ fn write_cell(cell: &Cell, header: &str) -> String {
     out
 }
 
-/// The cell with a DC source in series with every transistor's gate, oriented to reduce its
-/// drive: for an nfet V(gate) - V(inner gate) = dV, for a pfet the opposite. `shifts` holds
-/// every transistor's dV by name; a transistor without one, or a shift for none, fails.
+/// The cell with a DC source in series with every transistor's gate whose shift is above 0,
+/// oriented to reduce its drive: for an nfet V(gate) - V(inner gate) = dV, for a pfet the
+/// opposite. A transistor whose shift is 0 keeps its gate as it was: its source would be a
+/// short, and on the pad the 629 sources of 0 V of 1009 doubled the time of signoff's
+/// transient for an identical waveform (doc/results.md, zero-sources-1). `shifts` holds every
+/// transistor's dV by name; a transistor without one, or a shift for none, fails.
 pub fn aged_netlist(text: &str, cell: &str, shifts: &BTreeMap<String, f64>, header: &str) -> Result<String> {
     let mut read = read_cell(text, cell)?;
     let mut used = BTreeSet::new();
@@ -188,6 +202,10 @@ pub fn aged_netlist(text: &str, cell: &str, shifts: &BTreeMap<String, f64>, head
             bail!("{}: gate shift {} is not a non-negative number", card[0], dv);
         }
         used.insert(card[0].clone());
+        if dv == 0.0 {
+            cards.push(card);
+            continue;
+        }
         let gate = card[2].clone();
         let inner = inner_gate(&card[0]);
         let (plus, minus) = if model.contains("pfet") { (inner.clone(), gate) } else { (gate, inner.clone()) };
@@ -203,7 +221,9 @@ pub fn aged_netlist(text: &str, cell: &str, shifts: &BTreeMap<String, f64>, head
 }
 
 /// The gate source of each transistor in an aged netlist, signed as V(gate) - V(inner gate)
-/// for an nfet and the opposite for a pfet, so that a shift that reduces drive reads positive.
+/// for an nfet and the opposite for a pfet, so that a shift that reduces drive reads positive;
+/// a transistor without a source (a shift of 0) reads 0. A netlist without any gate source is
+/// no aged netlist and fails.
 pub fn read_shifts(text: &str, cell: &str) -> Result<BTreeMap<String, f64>> {
     let read = read_cell(text, cell)?;
     let mut fets: BTreeMap<String, (String, String)> = BTreeMap::new();
@@ -235,8 +255,17 @@ pub fn read_shifts(text: &str, cell: &str) -> Result<BTreeMap<String, f64>> {
         };
         shifts.insert(device, signed);
     }
-    if let Some(missing) = fets.keys().find(|name| !shifts.contains_key(*name)) {
-        bail!("transistor {} has no gate source", missing);
+    if shifts.is_empty() {
+        bail!("{} holds no gate source, so it is no aged netlist", cell);
+    }
+    for (name, (_, gate)) in &fets {
+        if !shifts.contains_key(name) {
+            // an inner gate without its source would float
+            if *gate == inner_gate(name) {
+                bail!("transistor {} has its gate on {} and no gate source", name, gate);
+            }
+            shifts.insert(name.clone(), 0.0);
+        }
     }
     Ok(shifts)
 }
@@ -276,6 +305,48 @@ XR1 Y VSS sky130_fd_pr__res_generic_po W=2 L=3
         assert!(text.contains("XR1 Y VSS sky130_fd_pr__res_generic_po"));
         let read = read_shifts(&text, "pad").unwrap();
         assert_eq!(read, shifts(0.05, 0.03));
+    }
+
+    #[test]
+    fn a_shift_of_zero_keeps_its_gate_and_reads_back_as_zero() {
+        let text = aged_netlist(CELL, "pad", &shifts(0.05, 0.0), "aged for a test").unwrap();
+        assert!(text.contains("VXN1.ageing A XN1.ageing_gate DC 5e-2\nXN1 Y XN1.ageing_gate VSS VSS"), "{}", text);
+        assert!(text.contains("XP1 Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5"), "{}", text);
+        assert!(!text.contains("VXP1.ageing") && !text.contains("XP1.ageing_gate"), "{}", text);
+        assert_eq!(read_shifts(&text, "pad").unwrap(), shifts(0.05, 0.0));
+        // the other way round
+        let text = aged_netlist(CELL, "pad", &shifts(0.0, 0.03), "aged for a test").unwrap();
+        assert!(text.contains("XN1 Y A VSS VSS") && text.contains("VXP1.ageing XP1.ageing_gate A DC 3e-2"), "{}", text);
+        assert_eq!(read_shifts(&text, "pad").unwrap(), shifts(0.0, 0.03));
+        // every shift 0 writes no source, and that netlist reads as no aged one
+        let text = aged_netlist(CELL, "pad", &shifts(0.0, 0.0), "aged for a test").unwrap();
+        assert!(!has_gate_sources(&text));
+        assert!(read_shifts(&text, "pad").is_err());
+        // an inner gate left without its source fails
+        let text = aged_netlist(CELL, "pad", &shifts(0.05, 0.03), "aged for a test").unwrap();
+        let cut = text.replace("VXP1.ageing XP1.ageing_gate A DC 3e-2\n", "");
+        assert_ne!(cut, text);
+        assert!(read_shifts(&cut, "pad").unwrap_err().to_string().contains("no gate source"));
+    }
+
+    #[test]
+    fn an_aged_netlist_is_told_from_a_fresh_one() {
+        let text = aged_netlist(CELL, "pad", &shifts(0.05, 0.03), "aged for a test").unwrap();
+        assert!(has_gate_sources(&text));
+        assert!(!has_gate_sources(CELL));
+        // a source of another name, or a comment naming one, is no gate source
+        assert!(!has_gate_sources(&CELL.replace("XR1 Y VSS", "V1 Y VSS DC 0\nXR1 Y VSS")));
+        assert!(!has_gate_sources("* VXN1.ageing A XN1.ageing_gate DC 5e-2\n"));
+    }
+
+    #[test]
+    fn a_model_in_capitals_is_a_kit_fet_too() {
+        let upper = CELL.replace("sky130_fd_pr__pfet_g5v0d10v5", "SKY130_FD_PR__PFET_G5V0D10V5");
+        let found = transistors(&upper, "pad").unwrap();
+        assert_eq!(found.len(), 2);
+        assert!(found[1].pmos && found[1].model == "sky130_fd_pr__pfet_g5v0d10v5", "{:?}", found[1]);
+        let text = aged_netlist(&upper, "pad", &shifts(0.05, 0.03), "aged for a test").unwrap();
+        assert!(text.contains("VXP1.ageing XP1.ageing_gate A DC 3e-2\nXP1 Y XP1.ageing_gate VDD VDD SKY130_FD_PR__PFET_G5V0D10V5"), "{}", text);
     }
 
     #[test]

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use characterise::decks::{DeckContext, Mission, Numerics};
 use characterise::config::Modes;
@@ -187,7 +187,7 @@ pub fn size_key(device: &Transistor, gate: f64, drain: f64) -> String {
 // THE AGED NETLIST
 
 /// What the ageing of one device came to.
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct DeviceAgeing {
     pub name: String,
     pub model: String,
@@ -200,7 +200,7 @@ pub struct DeviceAgeing {
 }
 
 /// What `age` wrote.
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Aged {
     pub age: f64,
     pub steps: Vec<f64>,
@@ -224,13 +224,49 @@ pub struct AgeSetup<'a> {
     pub work: &'a Path,
 }
 
-/// Ages a fresh netlist to `age` years. The ages of the mission's steps short of `age` and
-/// `age` itself are reached in turn: each step's stress run takes the netlist aged to the
-/// step before, and each device accumulates D t. The gate source of each device is the larger
-/// of the threshold shift and the gm-converted current loss.
+/// Ages a fresh netlist to `age` years (`age_to_each` with one age).
 pub fn age(input: &AgeingInput, fresh: &str, target: f64, setup: &AgeSetup, label: &str) -> Result<Aged> {
-    if !(target.is_finite() && target > 0.0) {
-        bail!("age {} years is not positive", target);
+    age_to_each(input, fresh, &[target], setup, label)?.pop().context("the ageing gave no netlist")
+}
+
+/// The ages at which the stress runs of a netlist aged to `target` take place: the mission's
+/// steps short of `target`, then `target` itself.
+pub fn chain(steps: &[f64], target: f64) -> Vec<f64> {
+    let mut chain: Vec<f64> = steps.iter().copied().filter(|step| *step < target).collect();
+    chain.push(target);
+    chain
+}
+
+/// Where a chain of stress runs stands after one of its steps.
+#[derive(Clone)]
+struct Reached {
+    steps: Vec<f64>,
+    stress: Vec<f64>,
+    weights: Vec<Vec<f64>>,
+    shifts: Vec<Shift>,
+    text: String,
+    no_isub: BTreeSet<String>,
+}
+
+/// Ages a fresh netlist to each age of `targets`, returned in that order. Each age is reached
+/// through its own chain (`chain`): each step's stress run takes the netlist aged to the step
+/// before, and each device accumulates D t. A step that two chains share (the same ages up to
+/// it) runs once, so the netlist of an age never depends on the other ages asked for. The
+/// gate source of each device is the larger of the threshold shift and the gm-converted
+/// current loss. While a stress run lasts it takes one worker of the shared pool, when there
+/// is one.
+pub fn age_to_each(input: &AgeingInput, fresh: &str, targets: &[f64], setup: &AgeSetup, label: &str) -> Result<Vec<Aged>> {
+    if targets.is_empty() {
+        bail!("no age to age the netlist to");
+    }
+    for target in targets {
+        if !(target.is_finite() && *target > 0.0) {
+            bail!("age {} years is not positive", target);
+        }
+    }
+    // the stress decks include their netlist by a path under `work` from their own run folders
+    if !setup.work.is_absolute() {
+        bail!("the ageing's work folder {} must be an absolute path", setup.work.display());
     }
     let devices = transistors(fresh, setup.cell)?;
     let models: BTreeSet<String> = devices.iter().map(|device| device.model.clone()).collect();
@@ -250,109 +286,130 @@ pub fn age(input: &AgeingInput, fresh: &str, target: f64, setup: &AgeSetup, labe
     let reference = operating_points(&library, mission.temp, &at_reference, &setup.work.join("reference"))?;
     let fresh_points = operating_points(&library, mission.temp, &at_supply, &setup.work.join("fresh"))?;
 
-    let mut steps: Vec<f64> = mission.steps.iter().copied().filter(|step| *step < target).collect();
-    steps.push(target);
     let node = Node { process: mission.process.clone(), core: mission.core, io: mission.io, temp: mission.temp, age: 0.0 };
-    let mut stress = vec![0.0; devices.len()];
-    let mut weights: Vec<Vec<f64>> = vec![Vec::new(); devices.len()];
-    let mut current = fresh.to_string();
-    let mut shifts: Vec<Shift> = Vec::new();
-    let mut no_isub = BTreeSet::new();
-    let mut before = 0.0;
-    for (number, &step) in steps.iter().enumerate() {
-        // STRESS RUN ON THE NETLIST AGED SO FAR
-        let folder = setup.work.join(format!("stress{}", number));
-        std::fs::create_dir_all(&folder)?;
-        let netlist = folder.join("netlist.sp");
-        std::fs::write(&netlist, &current)?;
-        let empty = BTreeMap::new();
-        let drivers = BTreeMap::new();
-        // Sparse, because KLU finds no usable operating point once the gates have sources
-        let context = DeckContext {
-            numerics: Numerics { klu: false, ..Numerics::SIGNOFF },
-            trtol_by_type: BTreeMap::new(),
-            pad: setup.pad,
-            modes: setup.modes,
-            models: setup.models.display().to_string(),
-            netlist: netlist.display().to_string(),
-            pin_caps: &empty,
-            drivers: &drivers,
-        };
-        let profile = Mission {
-            node: &node,
-            mode: &mission.mode,
-            toggled: &mission.toggled,
-            period: mission.period_ns * 1e-9,
-            transition: mission.transition_ns * 1e-9,
-            loaded: &mission.loaded,
-            load: mission.load_pf * 1e-12,
-        };
-        let mut vectors = Vec::new();
-        for device in &devices {
-            vectors.push(device_vector(setup.instance, device, "id"));
-            vectors.push(device_vector(setup.instance, device, "isub"));
-        }
-        let deck = context.stress_deck(&profile, &vectors, "stress.raw")?;
-        run_deck(&folder.join("run"), &deck)?;
-        let raw_path = folder.join("run").join("stress.raw");
-        let raw = std::fs::read_to_string(&raw_path).with_context(|| format!("reading the stress run's rawfile in {}", folder.display()))?;
-        let (names, columns) = read_raw(&raw).with_context(|| format!("the rawfile {}", raw_path.display()))?;
-        // about 100 MB a step on the pad; its deck and log stay
-        drop(raw);
-        std::fs::remove_file(&raw_path)?;
-        let column = |name: &str| -> Result<&Vec<f64>> {
-            let index = names.iter().position(|other| other == name).with_context(|| format!("the stress run saved no {}", name))?;
-            Ok(&columns[index])
-        };
-        let time = column("time")?;
+    let start = Reached {
+        steps: Vec::new(),
+        stress: vec![0.0; devices.len()],
+        weights: vec![Vec::new(); devices.len()],
+        shifts: Vec::new(),
+        text: fresh.to_string(),
+        no_isub: BTreeSet::new(),
+    };
+    let mut reached: Vec<Reached> = vec![start];
+    let mut runs = 0usize;
+    let mut results = Vec::new();
+    for &target in targets {
+        let steps = chain(&mission.steps, target);
+        // the longest chain already run that this one begins with
+        let mut from = reached
+            .iter()
+            .filter(|done| done.steps.len() <= steps.len() && steps[..done.steps.len()] == done.steps[..])
+            .max_by_key(|done| done.steps.len())
+            .cloned()
+            .context("no start for the chain")?;
+        for &step in &steps[from.steps.len()..] {
+            let before = from.steps.last().copied().unwrap_or(0.0);
+            // STRESS RUN ON THE NETLIST AGED SO FAR
+            let folder = setup.work.join(format!("stress{}", runs));
+            runs += 1;
+            std::fs::create_dir_all(&folder)?;
+            let netlist = folder.join("netlist.sp");
+            std::fs::write(&netlist, &from.text)?;
+            let empty = BTreeMap::new();
+            let drivers = BTreeMap::new();
+            // Sparse, because KLU finds no usable operating point once the gates have sources
+            let context = DeckContext {
+                numerics: Numerics { klu: false, ..Numerics::SIGNOFF },
+                trtol_by_type: BTreeMap::new(),
+                pad: setup.pad,
+                modes: setup.modes,
+                models: setup.models.display().to_string(),
+                netlist: netlist.display().to_string(),
+                pin_caps: &empty,
+                drivers: &drivers,
+            };
+            let profile = Mission {
+                node: &node,
+                mode: &mission.mode,
+                toggled: &mission.toggled,
+                period: mission.period_ns * 1e-9,
+                transition: mission.transition_ns * 1e-9,
+                loaded: &mission.loaded,
+                load: mission.load_pf * 1e-12,
+            };
+            let mut vectors = Vec::new();
+            for device in &devices {
+                vectors.push(device_vector(setup.instance, device, "id"));
+                vectors.push(device_vector(setup.instance, device, "isub"));
+            }
+            let deck = context.stress_deck(&profile, &vectors, "stress.raw")?;
+            {
+                let _slot = characterise::run::shared_pool().map(|pool| pool.reserve());
+                run_deck(&folder.join("run"), &deck)?;
+            }
+            let raw_path = folder.join("run").join("stress.raw");
+            let raw = std::fs::read_to_string(&raw_path).with_context(|| format!("reading the stress run's rawfile in {}", folder.display()))?;
+            let (names, columns) = read_raw(&raw).with_context(|| format!("the rawfile {}", raw_path.display()))?;
+            // about 100 MB a step on the pad; its deck and log stay
+            drop(raw);
+            std::fs::remove_file(&raw_path)?;
+            let column = |name: &str| -> Result<&Vec<f64>> {
+                let index = names.iter().position(|other| other == name).with_context(|| format!("the stress run saved no {}", name))?;
+                Ok(&columns[index])
+            };
+            let time = column("time")?;
 
-        // DUTY-WEIGHTED STRESS OF EACH DEVICE
-        let mut isub_seen: BTreeMap<&str, bool> = BTreeMap::new();
-        for (index, device) in devices.iter().enumerate() {
-            let figures = input.of(&device.model)?;
-            let id = column(&device_vector(setup.instance, device, "id").to_ascii_lowercase())?;
-            let isub = column(&device_vector(setup.instance, device, "isub").to_ascii_lowercase())?;
-            *isub_seen.entry(device.model.as_str()).or_insert(false) |= isub.iter().any(|value| *value != 0.0);
-            let mean = mean_rate(time, id, isub, figures.m, device.squares).with_context(|| format!("{} in the stress run of step {}", device.name, number))?;
-            let at = reference.get(&size_key(device, figures.reference_vgs, figures.reference_vds)).context("a reference point is missing")?;
-            let scale = rate(at.id, at.isub, figures.m, device.squares)?;
-            let weight = duty_weighted(&device.name, mean, scale, figures.duty)?;
-            weights[index].push(weight);
-            stress[index] += weight * (step - before);
-        }
-        no_isub.extend(isub_seen.into_iter().filter(|(_, seen)| !seen).map(|(model, _)| model.to_string()));
+            // DUTY-WEIGHTED STRESS OF EACH DEVICE
+            let mut isub_seen: BTreeMap<&str, bool> = BTreeMap::new();
+            for (index, device) in devices.iter().enumerate() {
+                let figures = input.of(&device.model)?;
+                let id = column(&device_vector(setup.instance, device, "id").to_ascii_lowercase())?;
+                let isub = column(&device_vector(setup.instance, device, "isub").to_ascii_lowercase())?;
+                *isub_seen.entry(device.model.as_str()).or_insert(false) |= isub.iter().any(|value| *value != 0.0);
+                let mean = mean_rate(time, id, isub, figures.m, device.squares)
+                    .with_context(|| format!("{} in the stress run at {} years", device.name, step))?;
+                let at = reference.get(&size_key(device, figures.reference_vgs, figures.reference_vds)).context("a reference point is missing")?;
+                let scale = rate(at.id, at.isub, figures.m, device.squares)?;
+                let weight = duty_weighted(&device.name, mean, scale, figures.duty)?;
+                from.weights[index].push(weight);
+                from.stress[index] += weight * (step - before);
+            }
+            from.no_isub.extend(isub_seen.into_iter().filter(|(_, seen)| !seen).map(|(model, _)| model.to_string()));
 
-        // SHIFTS AND THE NETLIST AGED TO THIS STEP
-        shifts.clear();
-        let mut by_name = BTreeMap::new();
-        for (index, device) in devices.iter().enumerate() {
-            let figures = input.of(&device.model)?;
-            let supply = input.supply_volts(&device.model)?;
-            let at = fresh_points.get(&size_key(device, supply, supply)).context("a fresh point is missing")?;
-            let found = shift(&device.name, figures, stress[index], at.id, at.gm)?;
-            by_name.insert(device.name.clone(), found.dv);
-            shifts.push(found);
+            // SHIFTS AND THE NETLIST AGED TO THIS STEP
+            from.shifts.clear();
+            let mut by_name = BTreeMap::new();
+            for (index, device) in devices.iter().enumerate() {
+                let figures = input.of(&device.model)?;
+                let supply = input.supply_volts(&device.model)?;
+                let at = fresh_points.get(&size_key(device, supply, supply)).context("a fresh point is missing")?;
+                let found = shift(&device.name, figures, from.stress[index], at.id, at.gm)?;
+                by_name.insert(device.name.clone(), found.dv);
+                from.shifts.push(found);
+            }
+            from.steps.push(step);
+            let header = format!(
+                "{} aged by ark-derate age to {} years through stress runs at {:?} years ({}).\nOne DC source in series with the gate of every transistor whose dV is above 0: V(gate) - V(inner gate)\n= dV for an nfet and the opposite for a pfet, dV the larger of the threshold shift and the current loss over gm.",
+                setup.cell, step, from.steps, label
+            );
+            from.text = aged_netlist(fresh, setup.cell, &by_name, &header)?;
+            reached.push(from.clone());
         }
-        let header = format!(
-            "{} aged by ark-derate age to {} years ({}).\nOne DC source in series with every transistor's gate: V(gate) - V(inner gate) = dV for an nfet\nand the opposite for a pfet, dV the larger of the threshold shift and the current loss over gm.",
-            setup.cell, step, label
-        );
-        current = aged_netlist(fresh, setup.cell, &by_name, &header)?;
-        before = step;
+        let devices = devices
+            .iter()
+            .zip(&from.shifts)
+            .enumerate()
+            .map(|(index, (device, shift))| DeviceAgeing {
+                name: device.name.clone(),
+                model: device.model.clone(),
+                duty_weighted: from.weights[index].clone(),
+                stress: from.stress[index],
+                shift: shift.clone(),
+            })
+            .collect();
+        results.push(Aged { age: target, steps, devices, no_isub: from.no_isub.iter().cloned().collect(), text: from.text.clone() });
     }
-    let devices = devices
-        .iter()
-        .zip(shifts)
-        .enumerate()
-        .map(|(index, (device, shift))| DeviceAgeing {
-            name: device.name.clone(),
-            model: device.model.clone(),
-            duty_weighted: weights[index].clone(),
-            stress: stress[index],
-            shift,
-        })
-        .collect();
-    Ok(Aged { age: target, steps, devices, no_isub: no_isub.into_iter().collect(), text: current })
+    Ok(results)
 }
 
 /// The largest gate sources first, as a short Markdown table.

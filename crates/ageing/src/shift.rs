@@ -3,7 +3,7 @@ use anyhow::{bail, Result};
 use crate::input::ModelAgeing;
 
 /// The gate shift of one device and the two terms it is the larger of.
-#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Shift {
     /// Threshold shift, A_vth (D t)^n_vth (V).
     pub vth: f64,
@@ -25,6 +25,11 @@ pub fn shift(device: &str, figures: &ModelAgeing, stress: f64, id0: f64, gm0: f6
     }
     let vth = figures.vth_a * stress.powf(figures.vth_n);
     let loss = figures.id_a * stress.powf(figures.id_n);
+    // a device that has lost all its current is past what a gate shift of the linear
+    // conversion can stand for (a probe input gave 104 percent, doc/results.md, age-input-1)
+    if loss >= 1.0 {
+        bail!("{}: current loss {:.1} percent after a stress product of {} years is not below 100 percent", device, 100.0 * loss, stress);
+    }
     let vg = if loss == 0.0 {
         0.0
     } else {
@@ -71,6 +76,15 @@ mod tests {
         assert_eq!((only_loss.vth, only_loss.dv), (0.0, only_loss.vg));
         let unstressed = shift("x1", &figures(0.01, 0.04), 0.0, 1e-3, 2e-3).unwrap();
         assert_eq!(unstressed.dv, 0.0);
+    }
+
+    #[test]
+    fn a_loss_of_all_the_current_fails_with_the_device() {
+        // loss = 0.5 x stress^0.25: 0.9999 just below stress 16, 1.0 at 16
+        let below = shift("xpredriver", &figures(0.01, 0.5), 15.99, 1e-3, 2e-3).unwrap();
+        assert!(below.loss < 1.0 && below.loss > 0.999);
+        let error = shift("xpredriver", &figures(0.01, 0.5), 16.0, 1e-3, 2e-3).unwrap_err().to_string();
+        assert!(error.starts_with("xpredriver:") && error.contains("not below 100 percent"), "{}", error);
     }
 
     #[test]

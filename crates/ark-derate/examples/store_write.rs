@@ -46,7 +46,7 @@ fn main() -> Result<()> {
     for node in stencil.nodes() {
         nodes.insert(node.name(), read_node(&store.join(&node.process).join(format!("{}.json", node.name())))?);
     }
-    let tables = interpolate_tables(&stencil, &target, &nodes)?;
+    let tables = interpolate_tables(&stencil, &target, None, &nodes)?;
     let view = characterise::view::write_view(&kit, &modes, "store_write", &tables)?;
     let text = liberty::write(&view);
     liberty::parse_checked(&text, "store_write")?;

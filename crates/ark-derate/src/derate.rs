@@ -6,6 +6,7 @@ use anyhow::{bail, Result};
 
 use characterise::config::{ArcSet, Modes, Sample};
 use characterise::decks::Numerics;
+use characterise::derate::AgedNetlists;
 use characterise::grid::{distance_text, stencil, GridDefinition, Target};
 use characterise::pad::Node;
 use characterise::sense;
@@ -19,7 +20,7 @@ pub const SCHEMATIC_POINT_SECONDS: f64 = 45.6;
 
 /// What a derate needs before anything runs: the stencil, its nodes, the points each node
 /// holds and the core-hours they cost, and the axes on which the target is extrapolated.
-pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sample, arcs: &ArcSet, point_seconds: f64) -> Result<String> {
+pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sample, arcs: &ArcSet, point_seconds: f64, ageing: bool) -> Result<String> {
     if !matches!(target.process.as_str(), "tt" | "ss" | "ff") {
         bail!("process '{}' is not one of tt, ss, ff", target.process);
     }
@@ -30,8 +31,8 @@ pub fn plan(grid: &GridDefinition, grid_name: &str, target: &Target, sample: &Sa
     }
     let stencil = stencil(grid, target)?;
     // the interpolation refuses this after the nodes have run, so the plan refuses it first
-    if stencil.age.nodes.len() > 1 {
-        bail!("age {} lies between age nodes; interpolation in age needs the ageing exponent, which no ageing input gives yet", target.age);
+    if stencil.age.nodes.iter().any(|age| *age > 0.0) && !ageing {
+        bail!("the stencil of age {} holds aged nodes, which need an ageing input (--ageing)", target.age);
     }
     let mut text = String::new();
     writeln!(
@@ -110,6 +111,15 @@ pub struct ViewRequest<'a> {
     pub build: &'a Path,
     /// Nodes characterised and stored beside the stencil's, in the same request.
     pub extra: &'a [Node],
+    /// The netlists of the stencil's nodes above age 0 and the ageing exponent; None when
+    /// every node is fresh.
+    pub aged: Option<&'a AgedNetlists>,
+    /// The ageing input as the view's header names it, with `aged`.
+    pub ageing_label: Option<String>,
+}
+
+fn node_of(target: &Target) -> Node {
+    Node { process: target.process.clone(), core: target.core, io: target.io, temp: target.temp, age: target.age }
 }
 
 /// What a derate wrote.
@@ -123,10 +133,17 @@ pub struct ViewFiles {
 
 /// Derates the nodes of the target's stencil into a view. Writes the temperature report of the
 /// stencil's nodes with its plot (`{name}.sense.md`, `.sense.png`), puts the characterised
-/// netlist under the view's corner name for signoff (never replacing a different one), then
-/// writes every derated table as `{name}.tables.json`, and the view (only the arcs of
-/// `written`) last.
+/// netlist under the view's corner name for signoff (never replacing a different one; an aged
+/// target's corner netlist is the one `ark-derate age` wrote, which must be there before
+/// anything runs), then writes every derated table as `{name}.tables.json`, and the view
+/// (only the arcs of `written`) last.
 pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
+    if request.target.age > 0.0 {
+        let path = request.build.join("netlist").join(format!("{}.sp", crate::held_out::corner_name(&node_of(&request.target))));
+        if !path.is_file() {
+            bail!("the aged corner netlist {} is missing; `ark-derate age` writes it before the view", path.display());
+        }
+    }
     let (pad, mut setup) = pad_and_setup(&request.target.process, request.netlist, request.build, request.jobs)?;
     setup.numerics = request.numerics;
     setup.trtol_by_type = request.trtol_by_type.clone();
@@ -139,6 +156,7 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
         &request.target,
         request.extra,
         &setup,
+        request.aged,
         &request.build.join("grid"),
     )?;
     eprintln!(
@@ -150,8 +168,7 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     eprintln!("{}: {}", derated.tables.node, run_summary(&derated.stats));
 
     let target = &request.target;
-    let node = Node { process: target.process.clone(), core: target.core, io: target.io, temp: target.temp, age: target.age };
-    let corner = crate::held_out::corner_name(&node);
+    let corner = crate::held_out::corner_name(&node_of(target));
     let name = format!("{}_{}", CELL, corner);
     let views = request.build.join("views");
     let tables_path = views.join(format!("{}.tables.json", name));
@@ -170,7 +187,11 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     characterise::view::mark_extrapolated(&mut library, &derated.extrapolated)?;
     let view = views.join(format!("{}.lib", name));
     let provenance = Provenance {
-        made: Made::Derated { target: derated.tables.node.clone(), nodes: derated.nodes.iter().map(|node| node.node.clone()).collect() },
+        made: Made::Derated {
+            target: derated.tables.node.clone(),
+            nodes: derated.nodes.iter().map(|node| node.node.clone()).collect(),
+            ageing: request.ageing_label.clone(),
+        },
         netlist: request.netlist_kind,
     };
     let text = view_text(&library, &provenance, &view)?;
@@ -182,10 +203,20 @@ pub fn derate_view(request: &ViewRequest) -> Result<ViewFiles> {
     let time_unit = liberty::header_facts(&kit)?.time_unit.text.clone();
     sense::plot(&sense::series(&derated.nodes)?, Path::new(sense::PLOT_FONT), &time_unit, &views.join(format!("{}.sense.png", name)))?;
 
-    // A reader that starts at the view's rename finds the netlist and the tables whole.
+    // A reader that starts at the view's rename finds the netlist and the tables whole. An
+    // aged corner's netlist has one writer, `ark-derate age`, which wrote it before the nodes
+    // ran; it must be there, and a derate never puts the fresh netlist in its place.
     let netlist = request.build.join("netlist").join(format!("{}.sp", corner));
+    let source = if target.age > 0.0 {
+        if !netlist.is_file() {
+            bail!("the aged corner netlist {} is missing; `ark-derate age` writes it before the view", netlist.display());
+        }
+        netlist.clone()
+    } else {
+        request.netlist.to_path_buf()
+    };
     characterise::publish::publish_view(
-        Some((request.netlist, &netlist)),
+        Some((&source, &netlist)),
         Some((&tables_path, tables_text.as_bytes())),
         (&view, text.as_bytes()),
     )?;
@@ -212,7 +243,7 @@ mod tests {
     fn ci_grid_plans_six_nodes() {
         let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
         let (sample, arcs) = inputs();
-        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 100.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 100.0), &sample, &arcs, EXTRACTED_POINT_SECONDS, false).unwrap();
         assert!(text.contains("\n6 nodes\n"), "{}", text);
         assert!(text.contains("tt_100C_1v60_3v00_0y") && text.contains("tt_100C_1v80_3v60_0y"), "{}", text);
         // 12 OUT to PAD points and 8 enable points a node
@@ -227,7 +258,7 @@ mod tests {
         let (sample, arcs) = inputs();
         for process in ["ss", "ff"] {
             let target = Target { process: process.into(), ..target(1.70, 3.15, 100.0) };
-            let text = plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+            let text = plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS, false).unwrap();
             let nodes: Vec<&str> = text.lines().filter(|line| line.contains("C_1v")).collect();
             assert!(!nodes.is_empty() && nodes.iter().all(|line| line.contains(&format!("{}_100C", process))), "{}", text);
             assert!(!text.contains("tt_"), "{}", text);
@@ -235,7 +266,7 @@ mod tests {
         // a process between corners, or none of the kit's, is refused
         for process in ["sf", "tt_ss", "nokit"] {
             let target = Target { process: process.into(), ..target(1.70, 3.15, 100.0) };
-            assert!(plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS).is_err(), "{}", process);
+            assert!(plan(&grid, "grid_ci", &target, &sample, &arcs, EXTRACTED_POINT_SECONDS, false).is_err(), "{}", process);
         }
     }
 
@@ -251,18 +282,18 @@ mod tests {
             Target { age: -1.0, ..target(1.7, 3.15, 100.0) },
             Target { age: 5.0, ..target(1.7, 3.15, 100.0) },
         ] {
-            assert!(plan(&grid, "grid_ci", &bad, &sample, &arcs, EXTRACTED_POINT_SECONDS).is_err(), "{:?}", bad.temp);
+            assert!(plan(&grid, "grid_ci", &bad, &sample, &arcs, EXTRACTED_POINT_SECONDS, false).is_err(), "{:?}", bad.temp);
         }
         // -40 C lies on the default grid's temperature list and plans
         let default = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
-        assert!(plan(&default, "grid_default", &target(1.7, 3.15, -40.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).is_ok());
+        assert!(plan(&default, "grid_default", &target(1.7, 3.15, -40.0), &sample, &arcs, EXTRACTED_POINT_SECONDS, false).is_ok());
     }
 
     #[test]
     fn default_grid_plans_sixteen_nodes_off_every_list() {
         let grid = GridDefinition::from_str(include_str!("../../../config/grid_default.toml")).unwrap();
         let (sample, arcs) = inputs();
-        let text = plan(&grid, "grid_default", &target(1.70, 3.15, 50.0), &sample, &arcs, SCHEMATIC_POINT_SECONDS).unwrap();
+        let text = plan(&grid, "grid_default", &target(1.70, 3.15, 50.0), &sample, &arcs, SCHEMATIC_POINT_SECONDS, false).unwrap();
         assert!(text.contains("\n16 nodes\n"), "{}", text);
     }
 
@@ -270,12 +301,29 @@ mod tests {
     fn extrapolation_is_named() {
         let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
         let (sample, arcs) = inputs();
-        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 130.0), &sample, &arcs, EXTRACTED_POINT_SECONDS).unwrap();
+        let text = plan(&grid, "grid_ci", &target(1.70, 3.15, 130.0), &sample, &arcs, EXTRACTED_POINT_SECONDS, false).unwrap();
         assert!(text.contains("extrapolated on temp by 30 beyond its last node"), "{}", text);
-        // between age nodes the plan refuses what the derate would refuse after its runs
-        assert!(plan(&grid, "grid_ci", &Target { age: 5.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0).is_err());
-        assert!(plan(&grid, "grid_ci", &target(f64::NAN, 3.15, 100.0), &sample, &arcs, 1.0).is_err());
+        // aged nodes without an ageing input: the plan refuses what the derate would refuse
+        assert!(plan(&grid, "grid_ci", &Target { age: 5.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0, false).is_err());
+        assert!(plan(&grid, "grid_ci", &Target { age: 10.0, ..target(1.7, 3.15, 100.0) }, &sample, &arcs, 1.0, false).is_err());
+        assert!(plan(&grid, "grid_ci", &target(f64::NAN, 3.15, 100.0), &sample, &arcs, 1.0, false).is_err());
         let unknown = Target { process: "nokit".into(), ..target(1.7, 3.15, 100.0) };
-        assert!(plan(&grid, "grid_ci", &unknown, &sample, &arcs, 1.0).is_err());
+        assert!(plan(&grid, "grid_ci", &unknown, &sample, &arcs, 1.0, false).is_err());
+    }
+
+    #[test]
+    fn the_aged_view_plans_four_nodes_with_an_ageing_input() {
+        let grid = GridDefinition::from_str(include_str!("../../../config/grid_ci.toml")).unwrap();
+        let (sample, arcs) = inputs();
+        let aged = Target { age: 5.0, ..target(1.80, 3.30, 80.0) };
+        let text = plan(&grid, "grid_ci", &aged, &sample, &arcs, SCHEMATIC_POINT_SECONDS, true).unwrap();
+        assert!(text.contains("\n4 nodes\n"), "{}", text);
+        for node in ["tt_065C_1v80_3v30_0y", "tt_065C_1v80_3v30_10y", "tt_100C_1v80_3v30_0y", "tt_100C_1v80_3v30_10y"] {
+            assert!(text.contains(node), "{} in {}", node, text);
+        }
+        // beyond the last age node it is extrapolated in t^n and marked
+        let old = Target { age: 20.0, ..target(1.80, 3.30, 80.0) };
+        let text = plan(&grid, "grid_ci", &old, &sample, &arcs, SCHEMATIC_POINT_SECONDS, true).unwrap();
+        assert!(text.contains("extrapolated on age by 10 beyond its last node"), "{}", text);
     }
 }

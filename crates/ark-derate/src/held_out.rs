@@ -57,6 +57,11 @@ pub struct HeldOutView {
     /// The temperature sense check, whose nodes are characterised beside the view's.
     #[serde(default)]
     pub sense: Option<SenseSpec>,
+    /// The ageing input of an aged view (age above 0): its nodes above age 0 run on netlists
+    /// aged by it, signoff judges the view on the netlist aged to its own age, and age is
+    /// interpolated in t^n with its nfet_g5v0d10v5 threshold exponent.
+    #[serde(default)]
+    pub ageing: Option<PathBuf>,
 }
 
 /// Nodes of one supply pair at two or more temperatures of the view's grid, at the view's
@@ -93,9 +98,21 @@ pub struct LoadedView {
     /// Every arc that is characterised and derated.
     pub arcs: ArcSet,
     pub written: ArcSet,
+    /// The ageing input, resolved from the repository root; Some exactly when age is above 0.
+    pub ageing: Option<PathBuf>,
 }
 
 impl LoadedView {
+    /// The stencil's nodes above age 0, which run on aged netlists.
+    pub fn aged_nodes(&self) -> Result<Vec<Node>> {
+        Ok(stencil(&self.grid, &self.target)?.nodes().into_iter().filter(|node| node.age > 0.0).collect())
+    }
+
+    /// The stencil's fresh nodes.
+    pub fn fresh_nodes(&self) -> Result<Vec<Node>> {
+        Ok(stencil(&self.grid, &self.target)?.nodes().into_iter().filter(|node| node.age == 0.0).collect())
+    }
+
     /// The view's library and file name.
     pub fn name(&self) -> String {
         format!("{}_{}", CELL, self.spec.corner)
@@ -161,6 +178,19 @@ fn load_view(spec: HeldOutView, root: &Path, default_grid: &GridDefinition) -> R
     let resolve = |path: &Path| if path.is_absolute() { path.to_path_buf() } else { root.join(path) };
     let grid = GridDefinition::load(&resolve(&spec.grid))?;
     off_every_list(&grid, default_grid, &target)?;
+    let ageing = match (&spec.ageing, spec.age > 0.0) {
+        (Some(path), true) => {
+            let path = resolve(path);
+            ageing::input::AgeingInput::load(&path)?;
+            Some(path)
+        }
+        (None, true) => bail!("an aged view (age {} years) needs an ageing input", spec.age),
+        (Some(path), false) => bail!("a fresh view takes no ageing input, and {} is given", path.display()),
+        (None, false) => None,
+    };
+    if spec.age == 0.0 && stencil(&grid, &target)?.age.nodes.iter().any(|age| *age > 0.0) {
+        bail!("a fresh view's stencil holds aged nodes");
+    }
 
     let mut arcs = ArcSet { arc: Vec::new(), capacitance: Vec::new() };
     for path in &spec.arcs {
@@ -247,7 +277,7 @@ fn load_view(spec: HeldOutView, root: &Path, default_grid: &GridDefinition) -> R
             }
         }
     }
-    Ok(LoadedView { spec, target, grid, sample, arcs, written })
+    Ok(LoadedView { spec, target, grid, sample, arcs, written, ageing })
 }
 
 /// signoff's corner name of a node: its name without a zero age.
@@ -372,7 +402,11 @@ pub fn direct_checks(view: &LoadedView, modes: &Modes, jobs: usize, build: &Path
     if !netlist.is_file() {
         bail!("no netlist {} for corner {}", netlist.display(), view.spec.corner);
     }
-    let (pad, setup) = crate::pad_and_setup(&view.target.process, &netlist, build, jobs)?;
+    let (pad, mut setup) = crate::pad_and_setup(&view.target.process, &netlist, build, jobs)?;
+    // decks on an aged netlist take Sparse, as its nodes did (AgedNetlists::setup_for)
+    if view.target.age > 0.0 {
+        setup.numerics.klu = false;
+    }
     let checks = view.checks()?;
     let Some((first, _)) = checks.first() else {
         bail!("view {} has no check point", view.spec.corner);
@@ -440,13 +474,22 @@ mod tests {
     #[test]
     fn the_ci_file_reads() {
         let views = parse(FILE, &root(), &default_grid()).unwrap();
-        assert_eq!(views.len(), 1);
+        assert_eq!(views.len(), 2);
         let view = &views[0];
         assert_eq!(view.name(), "sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15");
         assert_eq!(view.arcs.arc.len(), 4);
         assert_eq!(view.written.arc.len(), 2);
         assert_eq!(view.checks().unwrap().len(), 3);
-        assert!(view.spec.trtol_by_type.is_empty());
+        assert!(view.spec.trtol_by_type.is_empty() && view.ageing.is_none());
+        assert!(view.aged_nodes().unwrap().is_empty());
+        let aged = &views[1];
+        assert_eq!(aged.name(), "sky130_fd_io__top_gpiov2_tt_080C_1v80_3v30_5y");
+        assert!(aged.ageing.as_ref().is_some_and(|path| path.ends_with("tests/cases/ageing/held_out.toml")));
+        let names = |nodes: Vec<Node>| nodes.iter().map(Node::name).collect::<Vec<_>>();
+        assert_eq!(names(aged.aged_nodes().unwrap()), vec!["tt_065C_1v80_3v30_10y", "tt_100C_1v80_3v30_10y"]);
+        // its fresh nodes are the fresh view's sense nodes, which the fresh view's request runs
+        assert_eq!(names(aged.fresh_nodes().unwrap()), names(view.sense_nodes()));
+        assert_eq!(aged.checks().unwrap().len(), 3);
         let views = parse(&with_trtol_by_type(), &root(), &default_grid()).unwrap();
         assert_eq!(views[0].spec.trtol_by_type.len(), 2);
     }
@@ -479,6 +522,22 @@ mod tests {
         }
         assert!(parse("", &root(), &grid).is_err());
         assert!(load(Path::new("/nonexistent/held_out.toml"), &root(), &grid).is_err());
+    }
+
+    #[test]
+    fn an_aged_view_needs_its_ageing_input_and_a_fresh_one_takes_none() {
+        let grid = default_grid();
+        let aged_start = FILE.find("corner = \"tt_080C_1v80_3v30_5y\"").unwrap();
+        let (fresh, aged) = FILE.split_at(aged_start);
+        let without = format!("{}{}", fresh, aged.replacen("ageing = \"tests/cases/ageing/held_out.toml\"\n", "", 1));
+        assert!(parse(&without, &root(), &grid).unwrap_err().to_string().contains("held-out view tt_080C_1v80_3v30_5y"));
+        let missing = FILE.replacen("tests/cases/ageing/held_out.toml", "tests/cases/ageing/nokit.toml", 1);
+        assert!(parse(&missing, &root(), &grid).is_err());
+        let garbled = FILE.replacen("tests/cases/ageing/held_out.toml", "tests/cases/ageing/garbled.toml", 1);
+        assert!(parse(&garbled, &root(), &grid).is_err());
+        let fresh_with_input = FILE.replacen("trtol = 0.15\n", "trtol = 0.15\nageing = \"tests/cases/ageing/held_out.toml\"\n", 1);
+        assert_ne!(fresh_with_input, FILE);
+        assert!(parse(&fresh_with_input, &root(), &grid).is_err());
     }
 
     #[test]

@@ -8,6 +8,8 @@ use characterise::config::{ArcSet, Modes, Sample};
 use characterise::flow::{characterise_sample, read_node, write_node, Setup};
 use characterise::pad::{Node, Pad};
 
+mod aged;
+mod aged_check;
 mod derate;
 mod extract;
 mod held_out;
@@ -96,10 +98,33 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// The aged-shift and aged-not-faster checks of each aged held-out view: its OUT to PAD
+    /// delays at least 5 percent above those of a fresh view derated to the same point (age 0)
+    /// from the same store, and no OUT or OE_N to PAD delay below the fresh one. Runs no
+    /// simulation: a fresh node missing from the store fails.
+    AgedCheck {
+        /// Held-out views
+        #[arg(long, default_value = "tests/cases/held_out.toml")]
+        held_out: PathBuf,
+        /// Also run OUT to PAD directly at this index point (SLEW:LOAD, ns and pF) at the
+        /// view's point, on the fresh netlist and on the aged one, and hold the derated shift
+        /// of each edge within a factor of 1.5 of the direct one, of the same sign
+        #[arg(long)]
+        direct: Option<String>,
+        /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
+        #[arg(long)]
+        modes: Option<PathBuf>,
+        /// Worker threads of the direct runs
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Build folder that the held-out views were written to
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Age the pad's netlist for a view's corner: stress runs at the ageing input's mission
     /// profile, the duty-weighted stress of every transistor, and the netlist with one DC
-    /// source in series with every gate, written to build/netlist/{corner}.sp with a report
-    /// beside it.
+    /// source in series with every gate whose shift is above 0, written to
+    /// build/netlist/{corner}.sp with a report beside it.
     Age {
         /// Ageing input file, such as tests/cases/ageing/ci.toml
         #[arg(long)]
@@ -431,6 +456,11 @@ enum Command {
         /// Print the nodes, points and core-hours, and run nothing
         #[arg(long)]
         plan: bool,
+        /// Hot-carrier ageing input (such as tests/cases/ageing/held_out.toml), which a stencil
+        /// with nodes above age 0 needs: their netlists and the view's own aged netlist are
+        /// aged with it first, and age is interpolated in t^n with its nfet_g5v0d10v5 exponent
+        #[arg(long)]
+        ageing: Option<PathBuf>,
         /// Mode table of the pad's pins; the embedded config/gpiov2_modes.toml by default
         #[arg(long)]
         modes: Option<PathBuf>,
@@ -834,7 +864,44 @@ fn run_all(
     characterise::run::lead_beside(pool, || sample_run().with_context(|| format!("the view of {}", sample.name)), held_run)
 }
 
-/// Derates each held-out view on its own netlist kind, one view after another.
+/// The derate of a held-out view on `netlist`, with `extra` nodes beside its stencil's.
+fn view_request<'a>(
+    view: &'a held_out::LoadedView,
+    netlist: &'a Path,
+    extra: &'a [characterise::pad::Node],
+    modes: &'a Modes,
+    jobs: usize,
+    build: &'a Path,
+) -> derate::ViewRequest<'a> {
+    derate::ViewRequest {
+        target: view.target.clone(),
+        grid: &view.grid,
+        sample: &view.sample,
+        arcs: &view.arcs,
+        written: Some(&view.written),
+        modes,
+        netlist,
+        netlist_kind: netlist_label(view),
+        numerics: characterise::decks::Numerics { trtol: view.spec.trtol, ..characterise::decks::Numerics::SIGNOFF },
+        trtol_by_type: view.spec.trtol_by_type.clone(),
+        jobs,
+        build,
+        extra,
+        aged: None,
+        ageing_label: view.spec.ageing.as_ref().map(|path| path.display().to_string()),
+    }
+}
+
+fn netlist_label(view: &held_out::LoadedView) -> &'static str {
+    if view.spec.netlist == "extracted" { NetlistKind::Extracted.label() } else { NetlistKind::Schematic.label() }
+}
+
+/// Derates every held-out view on its own netlist kind, in one pool. The fresh views run one
+/// after another on one thread, and each also characterises the fresh nodes of the aged
+/// views' stencils on its netlist, so that a node that both need runs once. Beside them, each
+/// aged view's netlists are aged first (its stress runs take a worker each), then its aged
+/// nodes run beside the fresh ones; once the fresh views are written, the aged views are
+/// derated from the store. A failed fresh view cancels the pool.
 fn derate_held_out(
     views: &[held_out::LoadedView],
     modes: &Modes,
@@ -842,7 +909,10 @@ fn derate_held_out(
     build: &Path,
     extracted: std::sync::mpsc::Receiver<std::result::Result<PathBuf, String>>,
 ) -> Result<()> {
+    // THE NETLIST OF EACH KIND
     let mut matched: Option<PathBuf> = None;
+    let mut schematic: Option<PathBuf> = None;
+    let mut netlists = Vec::new();
     for view in views {
         let netlist = if view.spec.netlist == "extracted" {
             if matched.is_none() {
@@ -851,26 +921,78 @@ fn derate_held_out(
             }
             matched.clone().context("the extracted netlist")?
         } else {
-            let path = build.join("netlist").join(SCHEMATIC);
-            prepare(&path)?;
-            path
+            if schematic.is_none() {
+                let path = build.join("netlist").join(SCHEMATIC);
+                prepare(&path)?;
+                schematic = Some(path);
+            }
+            schematic.clone().context("the schematic netlist")?
         };
-        let request = derate::ViewRequest {
-            target: view.target.clone(),
-            grid: &view.grid,
-            sample: &view.sample,
-            arcs: &view.arcs,
-            written: Some(&view.written),
-            modes,
-            netlist: &netlist,
-            netlist_kind: if view.spec.netlist == "extracted" { NetlistKind::Extracted.label() } else { NetlistKind::Schematic.label() },
-            numerics: characterise::decks::Numerics { trtol: view.spec.trtol, ..characterise::decks::Numerics::SIGNOFF },
-            trtol_by_type: view.spec.trtol_by_type.clone(),
-            jobs,
-            build,
-            extra: &view.sense_nodes(),
-        };
-        let files = derate::derate_view(&request).with_context(|| format!("held-out view {}", view.spec.corner))?;
+        netlists.push(netlist);
+    }
+    let (fresh, aged): (Vec<_>, Vec<_>) = views.iter().zip(&netlists).partition(|(view, _)| view.ageing.is_none());
+
+    let fresh_run = || -> Result<()> {
+        let mut shared_by_aged = Vec::new();
+        for (view, _) in &aged {
+            shared_by_aged.extend(view.fresh_nodes()?.into_iter().map(|node| (view.spec.netlist.clone(), node)));
+        }
+        for (view, netlist) in &fresh {
+            let mut extra = view.sense_nodes();
+            for (_, node) in shared_by_aged.iter().filter(|(kind, _)| *kind == view.spec.netlist) {
+                if !extra.iter().any(|other| other.name() == node.name()) {
+                    extra.push(node.clone());
+                }
+            }
+            shared_by_aged.retain(|(kind, _)| *kind != view.spec.netlist);
+            let files = derate::derate_view(&view_request(view, netlist, &extra, modes, jobs, build))
+                .with_context(|| format!("held-out view {}", view.spec.corner))?;
+            eprintln!("held-out view {}: derated tables in {}", files.view.display(), files.tables.display());
+        }
+        Ok(())
+    };
+    // AGED NETLISTS AND AGED NODES, BESIDE THE FRESH VIEWS
+    let aged_run = || -> Result<Vec<characterise::derate::AgedNetlists>> {
+        let mut prepared = Vec::new();
+        for (view, netlist) in &aged {
+            let input = view.ageing.as_deref().context("an aged view without its ageing input")?;
+            let node_ages: Vec<f64> = {
+                let mut ages: Vec<f64> = view.aged_nodes()?.iter().map(|node| node.age).collect();
+                ages.sort_by(f64::total_cmp);
+                ages.dedup();
+                ages
+            };
+            let netlists = aged::age_for_view(input, netlist, netlist_label(view), &node_ages, Some((&view.spec.corner, view.target.age)), modes, build)
+                .with_context(|| format!("the aged netlists of held-out view {}", view.spec.corner))?;
+            let base = view_request(view, netlist, &[], modes, jobs, build);
+            let (pad, mut setup) = pad_and_setup(&view.target.process, netlist, build, jobs)?;
+            setup.numerics = base.numerics;
+            setup.trtol_by_type = base.trtol_by_type.clone();
+            let made = characterise::derate::ensure_nodes(&pad, modes, &view.arcs, &view.sample, &view.aged_nodes()?, &setup, Some(&netlists), &build.join("grid"))
+                .with_context(|| format!("the aged nodes of held-out view {}", view.spec.corner))?;
+            eprintln!("held-out view {}: aged nodes characterised {}, reused {}; {}", view.spec.corner, made.built.len(), made.reused.len(), run_summary(&made.stats));
+            prepared.push(netlists);
+        }
+        Ok(prepared)
+    };
+    let (fresh_done, aged_done) = std::thread::scope(|scope| {
+        let aged_thread = scope.spawn(aged_run);
+        let fresh_done = fresh_run();
+        if fresh_done.is_err() {
+            if let Some(pool) = characterise::run::shared_pool() {
+                pool.cancel();
+            }
+        }
+        let aged_done = aged_thread.join().unwrap_or_else(|_| Err(anyhow::anyhow!("the thread of the aged views panicked")));
+        (fresh_done, aged_done)
+    });
+    fresh_done?;
+    let prepared = aged_done?;
+    // THE AGED VIEWS, FROM THE STORE
+    for ((view, netlist), netlists) in aged.iter().zip(&prepared) {
+        let mut aged_request = view_request(view, netlist, &[], modes, jobs, build);
+        aged_request.aged = Some(netlists);
+        let files = derate::derate_view(&aged_request).with_context(|| format!("held-out view {}", view.spec.corner))?;
         eprintln!("held-out view {}: derated tables in {}", files.view.display(), files.tables.display());
     }
     Ok(())
@@ -950,23 +1072,20 @@ fn main() -> Result<()> {
             };
             let kit = liberty::parse_file(&kit_liberty(&input_file.mission.process)?)?;
             let pad = Pad::from_kit(&kit, liberty::header_facts(&kit)?, &text, CELL)?;
+            // the stress decks include their netlist by this path from their own run folders
+            let work = std::path::absolute(build.join("ageing").join(&corner))?;
             let setup = ageing::run::AgeSetup {
                 pad: &pad,
                 modes: &modes,
                 models: &models()?,
                 cell: CELL,
                 instance: characterise::decks::INSTANCE,
-                work: &build.join("ageing").join(&corner),
+                work: &work,
             };
             let label = format!("{} from {}", input.display(), source);
             let aged = ageing::run::age(&input_file, &text, age, &setup, &label)?;
-            let (netlist_path, report_path, json_path) = ageing::run::corner_paths(&build, &corner);
-            let report = ageing::run::report(&aged, 10);
-            characterise::publish::write_atomic(&json_path, serde_json::to_string_pretty(&aged)?.as_bytes())?;
-            characterise::publish::write_atomic(&report_path, report.as_bytes())?;
-            characterise::publish::write_atomic(&netlist_path, aged.text.as_bytes())?;
-            print!("{}", report);
-            eprintln!("wrote {} with its report {}", netlist_path.display(), report_path.display());
+            aged::write_corner(&build, &corner, &aged)?;
+            print!("{}", ageing::run::report(&aged, 10));
         }
         Command::SenseCheck { held_out, modes, jobs, build } => {
             let modes = match modes {
@@ -1027,6 +1146,69 @@ fn main() -> Result<()> {
             }
             point_check::print_and_judge(&rows)?;
             println!("every checked table of {} held-out views within 5 percent or 2 ps of the direct runs", views.len());
+        }
+        Command::AgedCheck { held_out, direct, modes, jobs, build } => {
+            let modes = match modes {
+                Some(path) => Modes::load(&path)?,
+                None => Modes::from_str(DEFAULT_MODES)?,
+            };
+            let direct = match &direct {
+                Some(text) => {
+                    let (slew, load) = text.split_once(':').with_context(|| format!("--direct {} is not SLEW:LOAD", text))?;
+                    let parse = |value: &str| value.trim().parse::<f64>().with_context(|| format!("--direct {}: {} is no number", text, value));
+                    Some((parse(slew)?, parse(load)?))
+                }
+                None => None,
+            };
+            let default_grid = characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?;
+            let views = held_out::load(&held_out, &std::env::current_dir()?, &default_grid)?;
+            let aged: Vec<&held_out::LoadedView> = views.iter().filter(|view| view.ageing.is_some()).collect();
+            if aged.is_empty() {
+                bail!("{} lists no aged view, so there is nothing to check", held_out.display());
+            }
+            let folder = build.join("aged_check");
+            for view in aged {
+                let fresh_netlist = match view.spec.netlist.as_str() {
+                    "extracted" => extract::matched_netlist(&build)?,
+                    _ => build.join("netlist").join(SCHEMATIC),
+                };
+                let aged_tables = aged_check::aged_tables(view, &build)?;
+                let fresh = aged_check::fresh_from_store(view, &fresh_netlist, &modes, &build)
+                    .with_context(|| format!("the fresh view at the point of {}", view.spec.corner))?;
+                let judged = aged_check::judge(&aged_tables, &fresh);
+                let rows = match &judged {
+                    Ok((rows, _, _)) => rows.clone(),
+                    Err(_) => check::aged::shift_rows(
+                        &aged_check::delay_tables(&aged_tables, &aged_check::DRIVER_ARCS)?,
+                        &aged_check::delay_tables(&fresh, &aged_check::DRIVER_ARCS)?,
+                        &aged_check::DRIVER_ARCS,
+                    )?,
+                };
+                let table = check::aged::markdown(&rows);
+                characterise::publish::write_atomic(&folder.join(format!("{}.md", view.spec.corner)), table.as_bytes())?;
+                characterise::publish::write_atomic(&folder.join(format!("{}.json", view.spec.corner)), serde_json::to_string_pretty(&rows)?.as_bytes())?;
+                println!("{}: aged against fresh at {} C {:.2}/{:.2} V from the same store\n{}", view.spec.corner, view.target.temp, view.target.core, view.target.io, table);
+                let (_, shift, least) = judged.with_context(|| format!("held-out view {}", view.spec.corner))?;
+                println!(
+                    "{}: OUT to PAD delays {:.2} percent or more above fresh (bound {} percent); no driver delay below fresh (least {:+.2} percent)",
+                    view.spec.corner,
+                    100.0 * shift,
+                    100.0 * aged_check::AGED_SHIFT_BOUND,
+                    100.0 * least
+                );
+                if let Some(point) = direct {
+                    let rows = aged_check::direct_shift(view, &aged_tables, &fresh, &fresh_netlist, point, &modes, jobs, &build)?;
+                    characterise::publish::write_atomic(
+                        &folder.join(format!("{}.direct.json", view.spec.corner)),
+                        serde_json::to_string_pretty(&rows)?.as_bytes(),
+                    )?;
+                    for row in &rows {
+                        println!("{}: {}", view.spec.corner, row.text());
+                    }
+                    aged_check::judge_direct(&rows).with_context(|| format!("held-out view {}", view.spec.corner))?;
+                    println!("{}: the derated aged shift lies within a factor of 1.5 of the direct runs' on both edges", view.spec.corner);
+                }
+            }
         }
         Command::Extract { config, build, force, rc_from: None } => run_extract(config.as_deref(), &build, force)?,
         Command::Extract { config, build, force, rc_from: Some(magic_spice) } => {
@@ -1188,7 +1370,7 @@ fn main() -> Result<()> {
             let report = check::sdf::write_and_read_back(&options)?;
             println!("{}", report);
         }
-        Command::Derate { process, core, io, temp, age, grid, netlist, sample, arcs, plan, modes, jobs, build } => {
+        Command::Derate { process, core, io, temp, age, grid, netlist, sample, arcs, plan, ageing, modes, jobs, build } => {
             let (grid_name, definition) = match &grid {
                 Some(path) => (path.display().to_string(), characterise::grid::GridDefinition::load(path)?),
                 None => ("config/grid_default.toml (embedded)".to_string(), characterise::grid::GridDefinition::from_str(DEFAULT_GRID)?),
@@ -1207,7 +1389,10 @@ fn main() -> Result<()> {
                 NetlistKind::Extracted => derate::EXTRACTED_POINT_SECONDS,
                 NetlistKind::Schematic => derate::SCHEMATIC_POINT_SECONDS,
             };
-            let text = derate::plan(&definition, &grid_name, &target, &sample, &arcs, seconds)?;
+            if let Some(path) = &ageing {
+                ageing::input::AgeingInput::load(path)?;
+            }
+            let text = derate::plan(&definition, &grid_name, &target, &sample, &arcs, seconds, ageing.is_some())?;
             print!("{}", text);
             for line in text.lines().filter(|line| line.starts_with("extrapolated")) {
                 eprintln!("warning: {}", line);
@@ -1246,7 +1431,29 @@ fn main() -> Result<()> {
                 jobs,
                 build: &build,
                 extra: &[],
+                aged: None,
+                ageing_label: ageing.as_ref().map(|path| path.display().to_string()),
             };
+            // the aged netlists, the view's own among them, are written before any node runs
+            let stencil = characterise::grid::stencil(&definition, &request.target)?;
+            let node_ages: Vec<f64> = stencil.age.nodes.iter().copied().filter(|age| *age > 0.0).collect();
+            let aged_netlists = match &ageing {
+                Some(input) if !node_ages.is_empty() || request.target.age > 0.0 => {
+                    let node = characterise::pad::Node {
+                        process: request.target.process.clone(),
+                        core: request.target.core,
+                        io: request.target.io,
+                        temp: request.target.temp,
+                        age: request.target.age,
+                    };
+                    let corner = held_out::corner_name(&node);
+                    let own = (request.target.age > 0.0).then_some((corner.as_str(), request.target.age));
+                    Some(aged::age_for_view(input, &netlist, netlist_kind.label(), &node_ages, own, &modes, &build)?)
+                }
+                _ => None,
+            };
+            let ageing_label = if aged_netlists.is_some() { request.ageing_label.clone() } else { None };
+            let request = derate::ViewRequest { aged: aged_netlists.as_ref(), ageing_label, ..request };
             let files = derate::derate_view(&request)?;
             eprintln!("derated tables in {}; signoff's netlist {}", files.tables.display(), files.netlist.display());
         }

@@ -51,9 +51,12 @@ pub fn point_check(
     let node = Node { process: sample.process.clone(), core: sample.core, io: sample.io, temp: sample.temp, age: sample.age };
     let work = build.join("point_check");
     let tasks: Vec<(usize, (f64, f64))> = points.iter().copied().enumerate().collect();
+    let aged = ageing::netlist::has_gate_sources(&std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?);
     let measured = run_tasks(tasks, points.len(), |(number, (slew, load))| {
         let (pad, mut setup) = pad_and_setup(&sample.process, netlist, build, 1)?;
         setup.runs = work.join(format!("point{}", number));
+        // an aged netlist's decks take Sparse, as its nodes did
+        setup.numerics.klu = !aged;
         let (values, _) = timed_point(&pad, modes, arc, &node, *slew, *load, own_cap, &setup)?;
         Ok(values)
     })?;

@@ -50,6 +50,8 @@ struct ViewCorner {
     core: f64,
     io: f64,
     temp: f64,
+    /// Years; above 0 the corner's netlist is the one `ark-derate age` wrote for it.
+    age: f64,
     lib: String,
 }
 
@@ -169,7 +171,10 @@ pub fn generate(modes: &Modes, views_path: &Path, name: &str, root: &Path) -> Re
         .find(|configuration| configuration.name == name)
         .with_context(|| format!("{} has no configuration {}", views_path.display(), name))?;
     for corner in &configuration.corner {
-        let point = characterise::pad::Node { process: corner.process.clone(), core: corner.core, io: corner.io, temp: corner.temp, age: 0.0 };
+        if !(corner.age.is_finite() && corner.age >= 0.0) {
+            bail!("{}: corner {} has age {}, which is no age", views_path.display(), corner.name, corner.age);
+        }
+        let point = characterise::pad::Node { process: corner.process.clone(), core: corner.core, io: corner.io, temp: corner.temp, age: corner.age };
         let expected = point.name().trim_end_matches("_0y").to_string();
         if corner.name != expected {
             bail!("{}: corner {} lies at {}; its name must be {}", views_path.display(), corner.name, point.name(), expected);
@@ -367,6 +372,7 @@ mod tests {
         for (file, delay, transition) in [
             ("doc/samples/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib", 6.43654, 2.47746),
             ("doc/samples/sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15.lib", 5.54827, 2.80452),
+            ("doc/samples/sky130_fd_io__top_gpiov2_tt_080C_1v80_3v30_5y.lib", 5.31799, 2.68034),
         ] {
             let library = liberty::parse_file(&root().join(file)).unwrap();
             let sum = step_sum(&library).unwrap();

@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
@@ -19,6 +19,39 @@ pub struct Derated {
     pub stats: RunStats,
     /// The stencil's nodes.
     pub nodes: Vec<NodeTables>,
+}
+
+/// The netlists of the aged nodes. A node at age Y above 0 is characterised on the netlist aged
+/// to exactly Y by one ageing input, under Sparse (`Numerics::klu` false, doc/results.md,
+/// aged-op-1), so its points' keys follow that netlist: another ageing input writes another
+/// netlist and rebuilds the aged nodes, never a fresh one. Age is interpolated linearly in
+/// t^n, n the time exponent of the input's nfet_g5v0d10v5 threshold shift.
+#[derive(Clone, Debug)]
+pub struct AgedNetlists {
+    pub exponent: f64,
+    /// (age in years, netlist), one entry an age node above 0.
+    pub netlists: Vec<(f64, PathBuf)>,
+}
+
+impl AgedNetlists {
+    /// The set-up of a node at `age`: `fresh` itself at age 0, else the same with the netlist
+    /// aged to `age` and Sparse. An age with no aged netlist fails.
+    pub fn setup_for(aged: Option<&AgedNetlists>, fresh: &Setup, age: f64) -> Result<Setup> {
+        if age == 0.0 {
+            return Ok(fresh.clone());
+        }
+        let aged = aged.with_context(|| format!("a node at {} years needs an aged netlist, and no ageing input is given", age))?;
+        let (_, netlist) = aged
+            .netlists
+            .iter()
+            .find(|(at, _)| *at == age)
+            .with_context(|| format!("no netlist is aged to {} years", age))?;
+        Ok(Setup {
+            netlist: netlist.clone(),
+            numerics: crate::decks::Numerics { klu: false, ..fresh.numerics },
+            ..fresh.clone()
+        })
+    }
 }
 
 /// The sample's arcs, slews and loads at another node.
@@ -46,11 +79,12 @@ pub fn derate(
     setup: &Setup,
     store: &Path,
 ) -> Result<Derated> {
-    derate_beside(pad, modes, arcs, sample, grid, target, &[], setup, store)
+    derate_beside(pad, modes, arcs, sample, grid, target, &[], setup, None, store)
 }
 
 /// `derate`, with the `extra` nodes characterised and stored in the same request as the
-/// stencil's, so that a node that both need runs once.
+/// stencil's, so that a node that both need runs once. Nodes above age 0 take the netlists of
+/// `aged`.
 #[allow(clippy::too_many_arguments)]
 pub fn derate_beside(
     pad: &Pad,
@@ -61,39 +95,94 @@ pub fn derate_beside(
     target: &Target,
     extra: &[Node],
     setup: &Setup,
+    aged: Option<&AgedNetlists>,
     store: &Path,
 ) -> Result<Derated> {
     let stencil = stencil(grid, target)?;
-    let mut nodes = BTreeMap::new();
-    let (mut built, mut reused) = (Vec::new(), Vec::new());
-    let mut missing = Vec::new();
     let mut wanted = stencil.nodes();
     for node in extra {
         if !wanted.iter().any(|other| other.name() == node.name()) {
             wanted.push(node.clone());
         }
     }
+    let made = ensure_nodes(pad, modes, arcs, sample, &wanted, setup, aged, store)?;
+    let tables = interpolate_tables(&stencil, target, aged.map(|aged| aged.exponent), &made.nodes)?;
+    let nodes = made.nodes;
+    let (built, reused, stats) = (made.built, made.reused, made.stats);
+    let stencil_nodes = stencil
+        .nodes()
+        .iter()
+        .map(|node| nodes.get(&node.name()).cloned().with_context(|| format!("node {} is missing", node.name())))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats, nodes: stencil_nodes })
+}
+
+/// Nodes that `ensure_nodes` found or made.
+pub struct MadeNodes {
+    pub nodes: BTreeMap<String, NodeTables>,
+    pub built: Vec<String>,
+    pub reused: Vec<String>,
+    pub stats: RunStats,
+}
+
+/// Every node of `wanted` from the store, or characterised when the store lacks it or holds it
+/// under other inputs. Each age's nodes run on their own netlist (`AgedNetlists::setup_for`),
+/// the ages side by side in threads of one pool. Every node without a failed point is stored,
+/// so that a request asked for again rebuilds only the nodes that failed.
+#[allow(clippy::too_many_arguments)]
+pub fn ensure_nodes(
+    pad: &Pad,
+    modes: &Modes,
+    arcs: &ArcSet,
+    sample: &Sample,
+    wanted: &[Node],
+    setup: &Setup,
+    aged: Option<&AgedNetlists>,
+    store: &Path,
+) -> Result<MadeNodes> {
+    let mut nodes = BTreeMap::new();
+    let (mut built, mut reused) = (Vec::new(), Vec::new());
+    // missing samples by age, in the order first asked for
+    let mut missing: Vec<(f64, Setup, Vec<Sample>)> = Vec::new();
     for node in wanted {
-        let at_node = node_sample(sample, &node);
-        let key = node_key(pad, modes, arcs, &at_node, setup)?;
-        match stored_node(store, &node, &key)? {
+        let node_setup = AgedNetlists::setup_for(aged, setup, node.age)?;
+        let at_node = node_sample(sample, node);
+        let key = node_key(pad, modes, arcs, &at_node, &node_setup)?;
+        match stored_node(store, node, &key)? {
             Some(tables) => {
                 reused.push(node.name());
                 nodes.insert(node.name(), tables);
             }
-            None => missing.push(at_node),
+            None => match missing.iter_mut().find(|(age, _, _)| *age == node.age) {
+                Some((_, _, samples)) => samples.push(at_node),
+                None => missing.push((node.age, node_setup, vec![at_node])),
+            },
         }
     }
 
-    // Every point of every missing node goes into one pool over all the workers.
+    // Every point of every missing node of one age goes into one pool over all the workers.
     let mut stats = RunStats::default();
-    if !missing.is_empty() {
-        let (results, run) = characterise_nodes(pad, modes, arcs, &missing, setup)?;
-        stats = run;
-        // Every node without a failed point is stored, so that a derate asked for again
-        // rebuilds only the nodes that failed.
-        let mut failures = Vec::new();
-        for (at_node, tables) in missing.iter().zip(results) {
+    // Side by side only on one pool; without one each request would make its own workers.
+    let one_pool = setup.pool.is_some() || crate::run::shared_pool().is_some();
+    let results: Vec<Result<(Vec<NodeTables>, RunStats)>> = if !one_pool {
+        missing.iter().map(|(_, node_setup, samples)| characterise_nodes(pad, modes, arcs, samples, node_setup)).collect()
+    } else {
+        std::thread::scope(|scope| {
+        let handles: Vec<_> = missing
+            .iter()
+            .map(|(_, node_setup, samples)| scope.spawn(move || characterise_nodes(pad, modes, arcs, samples, node_setup)))
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a thread characterising nodes panicked"))))
+            .collect()
+        })
+    };
+    let mut failures = Vec::new();
+    for ((_, _, samples), result) in missing.iter().zip(results) {
+        let (results, run) = result?;
+        stats.add(&run);
+        for (at_node, tables) in samples.iter().zip(results) {
             if let Some(failure) = tables.failed.first() {
                 failures.push(format!(
                     "node {} has {} failed points, first {} at {} ({}: {})",
@@ -110,21 +199,16 @@ pub fn derate_beside(
             built.push(tables.node.clone());
             nodes.insert(tables.node.clone(), tables);
         }
-        if !failures.is_empty() {
-            bail!("{}; the failed nodes are not stored and no view is written", failures.join("; "));
-        }
     }
-    let tables = interpolate_tables(&stencil, target, &nodes)?;
-    let stencil_nodes = stencil
-        .nodes()
-        .iter()
-        .map(|node| nodes.get(&node.name()).cloned().with_context(|| format!("node {} is missing", node.name())))
-        .collect::<Result<Vec<_>>>()?;
-    Ok(Derated { tables, built, reused, extrapolated: stencil.extrapolated(target), stats, nodes: stencil_nodes })
+    if !failures.is_empty() {
+        bail!("{}; the failed nodes are not stored and no view is written", failures.join("; "));
+    }
+    Ok(MadeNodes { nodes, built, reused, stats })
 }
 
-/// Every entry of every table and capacitance at the target, from the stencil's nodes.
-pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<String, NodeTables>) -> Result<NodeTables> {
+/// Every entry of every table and capacitance at the target, from the stencil's nodes; age in
+/// t^n with n = `exponent` (see `grid::interpolate_entry`).
+pub fn interpolate_tables(stencil: &Stencil, target: &Target, exponent: Option<f64>, nodes: &BTreeMap<String, NodeTables>) -> Result<NodeTables> {
     let first = stencil.nodes().first().map(Node::name).context("the stencil has no node")?;
     let template = nodes.get(&first).with_context(|| format!("node {} is missing", first))?;
     let node_of = |node: &Node| -> Result<&NodeTables> {
@@ -138,7 +222,7 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
             let mut rebuilt = values.clone();
             for (row, entries) in values.iter().enumerate() {
                 for column in 0..entries.len() {
-                    rebuilt[row][column] = interpolate_entry(stencil, target, |node| {
+                    rebuilt[row][column] = interpolate_entry(stencil, target, exponent, |node| {
                         let other = node_of(node)?
                             .arcs
                             .iter()
@@ -168,7 +252,7 @@ pub fn interpolate_tables(stencil: &Stencil, target: &Target, nodes: &BTreeMap<S
     let mut capacitances = Vec::new();
     for cap in &template.capacitances {
         let value = |pick: fn(&PinCapacitance) -> f64| {
-            interpolate_entry(stencil, target, |node| {
+            interpolate_entry(stencil, target, exponent, |node| {
                 node_of(node)?
                     .capacitances
                     .iter()

@@ -221,23 +221,41 @@ fn end_derivative(width: f64, next_width: f64, slope: f64, next_slope: f64) -> f
 }
 
 /// One table entry at the target from its value at every stencil node: PCHIP over the I/O
-/// supply, then linear in age, temperature and core supply. Age interpolates in t^n, with n
-/// from the ageing input; a target between age nodes is refused until that input exists.
-pub fn interpolate_entry(stencil: &Stencil, target: &Target, value: impl Fn(&Node) -> Result<f64>) -> Result<f64> {
-    if stencil.age.nodes.len() > 1 {
-        bail!("age {} lies between age nodes; interpolation in age needs the ageing exponent", target.age);
-    }
+/// supply, then linear in age, temperature and core supply. Age is linear in t^n, with n the
+/// time exponent of the ageing input (`exponent`), so a target between age nodes needs it.
+pub fn interpolate_entry(stencil: &Stencil, target: &Target, exponent: Option<f64>, value: impl Fn(&Node) -> Result<f64>) -> Result<f64> {
+    let ages = &stencil.age.nodes;
+    let age_axis = if ages.len() > 1 {
+        let Some(n) = exponent else {
+            bail!("age {} lies between or beyond age nodes, and interpolation in age needs the ageing input's exponent", target.age);
+        };
+        if !(n.is_finite() && n > 0.0 && n <= 1.0) {
+            bail!("the ageing exponent {} lies outside 0 to 1", n);
+        }
+        if target.age < 0.0 {
+            bail!("age {} is negative", target.age);
+        }
+        Some((ages.iter().map(|age| age.powf(n)).collect::<Vec<f64>>(), target.age.powf(n)))
+    } else {
+        None
+    };
     let mut over_core = Vec::new();
     for &core in &stencil.core.nodes {
         let mut over_temp = Vec::new();
         for &temp in &stencil.temp.nodes {
-            let age = stencil.age.nodes[0];
-            let mut over_io = Vec::new();
-            for &io in &stencil.io.nodes {
-                let node = Node { process: stencil.process.clone(), core, io, temp, age };
-                over_io.push(value(&node).with_context(|| format!("node {}", node.name()))?);
+            let mut over_age = Vec::new();
+            for &age in ages {
+                let mut over_io = Vec::new();
+                for &io in &stencil.io.nodes {
+                    let node = Node { process: stencil.process.clone(), core, io, temp, age };
+                    over_io.push(value(&node).with_context(|| format!("node {}", node.name()))?);
+                }
+                over_age.push(pchip(&stencil.io.nodes, &over_io, target.io)?);
             }
-            over_temp.push(pchip(&stencil.io.nodes, &over_io, target.io)?);
+            over_temp.push(match &age_axis {
+                Some((xs, x)) => linear(xs, &over_age, *x)?,
+                None => linear(ages, &over_age, target.age)?,
+            });
         }
         over_core.push(linear(&stencil.temp.nodes, &over_temp, target.temp)?);
     }
@@ -349,7 +367,7 @@ mod tests {
 
     fn at(core: f64, io: f64, temp: f64) -> f64 {
         let target = target(core, io, temp);
-        interpolate_entry(&stencil(&grid(), &target).unwrap(), &target, curved).unwrap()
+        interpolate_entry(&stencil(&grid(), &target).unwrap(), &target, None, curved).unwrap()
     }
 
     fn close(value: f64, expected: f64) {
@@ -425,15 +443,65 @@ mod tests {
     }
 
     #[test]
-    fn age_between_nodes_waits_for_the_exponent() {
+    fn age_between_nodes_needs_the_exponent() {
         let aged = Target { age: 5.0, ..target(1.7, 3.3, 35.0) };
-        assert!(interpolate_entry(&stencil(&grid(), &aged).unwrap(), &aged, curved).is_err());
+        assert!(interpolate_entry(&stencil(&grid(), &aged).unwrap(), &aged, None, curved).is_err());
+        for bad in [0.0, -0.4, 1.5, f64::NAN] {
+            assert!(interpolate_entry(&stencil(&grid(), &aged).unwrap(), &aged, Some(bad), curved).is_err(), "{}", bad);
+        }
+    }
+
+    // AGE
+    //
+    // The entry above times an age factor that is curved in t, so that no corner of the
+    // stencil repeats: g(age) = 1 + 0.3 x sqrt(age) + 0.01 x age, on age nodes 0, 1, 3 and
+    // 10 years, with the time exponent n = 0.45. Its node values are g(0) = 1,
+    // g(1) = 1.31, g(3) = 1.5496152423 and g(10) = 2.0486832981. Linear in t^n, a target at age
+    // a between nodes a0 and a1 takes the share (a^n - a0^n) / (a1^n - a0^n) of the way.
+
+    fn aged_curved(node: &Node) -> Result<f64> {
+        Ok(curved(node)? * (1.0 + 0.3 * node.age.sqrt() + 0.01 * node.age))
+    }
+
+    fn aged_grid() -> GridDefinition {
+        GridDefinition::from_str("core = [1.6, 1.8]\nio = [3.0, 3.3, 3.6]\ntemp = [25.0, 65.0, 100.0]\nage = [0.0, 1.0, 3.0, 10.0]\n").unwrap()
+    }
+
+    fn aged_at(core: f64, io: f64, temp: f64, age: f64) -> f64 {
+        let target = Target { age, ..target(core, io, temp) };
+        interpolate_entry(&stencil(&aged_grid(), &target).unwrap(), &target, Some(0.45), aged_curved).unwrap()
+    }
+
+    #[test]
+    fn off_the_grid_in_temperature_and_age() {
+        // At 0.5 years, between 0 and 1: 0.5^0.45 = 0.7320428480, so the age factor is
+        // 1 + 0.7320428480 x 0.31 = 1.2269332829. At 80 C the temperature share between 65
+        // and 100 C is 15/35, so 2.69 + 15/35 x 2.31 = 3.68.
+        close(aged_at(1.8, 3.3, 80.0, 0.5), 5.832 * 3.68 / 10.89 * 1.2269332829);
+    }
+
+    #[test]
+    fn in_the_last_interval_of_age() {
+        // At 5 years, between 3 and 10: 3^0.45 = 1.6394741168, 5^0.45 = 2.0631770677 and
+        // 10^0.45 = 2.8183829313, so the share is 0.4237029509 / 1.1789088145 = 0.3594026490,
+        // and the age factor 1.5496152423 + 0.3594026490 x 0.4990680558 = 1.7289816236.
+        close(aged_at(1.6, 3.0, 100.0, 5.0), 4.096 * 5.0 / 9.0 * 1.7289816236);
+        // Off the grid in core supply and temperature too, at 1.7 V and 35 C.
+        close(aged_at(1.7, 3.3, 35.0, 5.0), 4.964 * 1.61 / 10.89 * 1.7289816236);
+    }
+
+    #[test]
+    fn beyond_the_last_age_node() {
+        // At 20 years, the line through 3 and 10 years in t^n: 20^0.45 = 3.8500245431, share
+        // (3.8500245431 - 1.6394741168) / 1.1789088145 = 1.8750817698, factor
+        // 1.5496152423 + 1.8750817698 x 0.4990680558 = 2.4854086555.
+        close(aged_at(1.8, 3.3, 100.0, 20.0), 5.832 * 5.0 / 10.89 * 2.4854086555);
     }
 
     #[test]
     fn a_failing_node_fails_the_entry() {
         let target = target(1.7, 3.3, 35.0);
         let missing = |_: &Node| -> Result<f64> { bail!("node not in the store") };
-        assert!(interpolate_entry(&stencil(&grid(), &target).unwrap(), &target, missing).is_err());
+        assert!(interpolate_entry(&stencil(&grid(), &target).unwrap(), &target, None, missing).is_err());
     }
 }

@@ -86,6 +86,8 @@ struct Queue {
     /// Workers that may run a process at once (`Pool::set_limit`), and those that do.
     limit: usize,
     busy: usize,
+    /// Workers given to processes run outside the queue (`Pool::reserve`).
+    reserved: usize,
 }
 
 impl Queue {
@@ -93,7 +95,7 @@ impl Queue {
     /// and has nothing running or queued (between its capacitances and its timing points),
     /// nothing else starts, because its next processes are about to come.
     fn next(&self) -> Option<Place> {
-        if self.busy >= self.limit {
+        if self.busy >= self.limit.saturating_sub(self.reserved).max(1) {
             return None;
         }
         let (&place, task) = self.waiting.first_key_value()?;
@@ -202,6 +204,17 @@ impl std::fmt::Debug for Pool {
 /// processes; see `Queue::next`.
 pub struct Hold<'a>(&'a Pool);
 
+/// One worker of a pool given to a process that runs outside its queue (a stress run of the
+/// ageing), until the guard is dropped; see `Pool::reserve`.
+pub struct Reserve<'a>(&'a Pool);
+
+impl Drop for Reserve<'_> {
+    fn drop(&mut self) {
+        lock(&self.0.shared.queue).reserved -= 1;
+        self.0.shared.changed.notify_all();
+    }
+}
+
 impl Drop for Hold<'_> {
     fn drop(&mut self) {
         lock(&self.0.shared.queue).holds -= 1;
@@ -235,6 +248,14 @@ impl Pool {
     pub fn set_limit(&self, count: usize) {
         lock(&self.shared.queue).limit = count.clamp(1, self.workers);
         self.shared.changed.notify_all();
+    }
+
+    /// Takes one worker from the queue until the guard is dropped, so that a process run
+    /// outside the pool counts against its workers: from now on one fewer queued process runs
+    /// at once (never fewer than one), and those running beyond that finish first.
+    pub fn reserve(&self) -> Reserve<'_> {
+        lock(&self.shared.queue).reserved += 1;
+        Reserve(self)
     }
 
     /// Holds the pool for a leading request until the guard is dropped.
@@ -513,6 +534,35 @@ mod tests {
         assert_eq!(lock(&pool.shared.queue).limit, 8);
         pool.set_limit(7);
         assert_eq!(lock(&pool.shared.queue).limit, 7);
+    }
+
+    #[test]
+    fn a_reserved_worker_counts_against_the_limit_until_it_is_given_back() {
+        let (reply, _receiver) = mpsc::channel();
+        let mut waiting = queue(vec![(task(false, 0, &reply), true)]);
+        waiting.limit = 8;
+        waiting.busy = 6;
+        waiting.reserved = 1;
+        assert_eq!(next_process(&waiting), Some(0), "7 may run beside one reserved worker");
+        waiting.busy = 7;
+        assert_eq!(next_process(&waiting), None, "the reserved worker takes the eighth");
+        waiting.reserved = 0;
+        assert_eq!(next_process(&waiting), Some(0));
+        // never fewer than one queued process, however many are reserved
+        waiting.busy = 0;
+        waiting.reserved = 9;
+        assert_eq!(next_process(&waiting), Some(0));
+        waiting.busy = 1;
+        assert_eq!(next_process(&waiting), None);
+
+        let pool = Pool::new(4);
+        let first = pool.reserve();
+        let second = pool.reserve();
+        assert_eq!(lock(&pool.shared.queue).reserved, 2);
+        drop(first);
+        assert_eq!(lock(&pool.shared.queue).reserved, 1);
+        drop(second);
+        assert_eq!(lock(&pool.shared.queue).reserved, 0);
     }
 
     #[test]

@@ -296,7 +296,7 @@ pub(crate) fn run_job_in(job: &Job, children: Option<&Children>) -> Result<Measu
     }
     for line in text.lines() {
         let lower = line.to_ascii_lowercase();
-        if lower.contains("could not find a valid modelname") || lower.starts_with("error on line") {
+        if lower.contains("could not find a valid modelname") || lower.starts_with("error on line") || lower.contains("could not find include file") {
             bail!("ngspice error in {}: {}", job.folder.display(), line.trim());
         }
     }

@@ -11,13 +11,13 @@ fn committed_samples_say_what_they_are() {
         .filter(|path| path.extension().is_some_and(|extension| extension == "lib"))
         .collect();
     names.sort();
-    assert_eq!(names.len(), 2, "{:?}", names);
+    assert_eq!(names.len(), 3, "{:?}", names);
     let mut netlists = Vec::new();
     for path in &names {
         let text = std::fs::read_to_string(path).unwrap();
         let library = characterise::view::check_view_text(&text, &path.display().to_string()).unwrap();
         netlists.push(library.simple("ark_netlist").unwrap().text.clone());
     }
-    // the kit point on the extraction, the held-out view on the schematic
-    assert_eq!(netlists, vec!["extracted".to_string(), "schematic".to_string()]);
+    // the kit point on the extraction, the held-out aged and fresh views on the schematic
+    assert_eq!(netlists, vec!["extracted".to_string(), "schematic".to_string(), "schematic".to_string()]);
 }

@@ -1,3 +1,4 @@
+pub mod aged;
 pub mod interp;
 pub mod median;
 pub mod timed_path;

@@ -12,6 +12,8 @@ pub struct DriverDevice {
 
 enum Card {
     Resistor { nodes: [String; 2] },
+    /// A voltage source, such as the DC source in series with an aged transistor's gate.
+    Source { nodes: [String; 2] },
     Fet { name: String, model: String, instance: bool, nodes: [String; 4] },
 }
 
@@ -42,6 +44,7 @@ fn card(tokens: &[&str]) -> Option<Card> {
     let lower = |token: &str| token.to_ascii_lowercase();
     match name.chars().next()? {
         'r' if tokens.len() >= 3 => Some(Card::Resistor { nodes: [lower(tokens[1]), lower(tokens[2])] }),
+        'v' if tokens.len() >= 3 => Some(Card::Source { nodes: [lower(tokens[1]), lower(tokens[2])] }),
         'm' if tokens.len() >= 6 => Some(Card::Fet {
             name,
             model: lower(tokens[5]),
@@ -124,7 +127,19 @@ pub fn pin_drivers(netlist: &str, cell: &str, pin: &str, supplies: &[String], in
             continue;
         };
         let touches = reached.contains(&nodes[0]) || reached.contains(&nodes[2]);
-        if !touches || supplies.contains(&nodes[1]) || nodes[1] == "0" {
+        // a gate behind a voltage source (an aged netlist's gate source) sits a fixed offset
+        // from the net on the source's other side, so a clamp stays a clamp once aged
+        let mut gates = vec![nodes[1].clone()];
+        for card in &cards {
+            if let Card::Source { nodes: ends } = card {
+                if ends[0] == nodes[1] {
+                    gates.push(ends[1].clone());
+                } else if ends[1] == nodes[1] {
+                    gates.push(ends[0].clone());
+                }
+            }
+        }
+        if !touches || gates.iter().any(|gate| supplies.contains(gate) || gate == "0") {
             continue;
         }
         let vector = if *is_instance {
@@ -184,6 +199,18 @@ XOTHER PAD g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
         assert_eq!(names, vec!["xpu", "xpd", "mw", "xfar"]);
         assert_eq!(drivers[0].vector, "@m.xdut.xpu.msky130_fd_pr__pfet_g5v0d10v5[id]");
         assert_eq!(drivers[2].vector, "@m.xdut.mw[id]");
+    }
+
+    #[test]
+    fn an_aged_clamp_stays_out_and_an_aged_driver_stays_in() {
+        // the aged netlist writer's gate sources: V(gate) - V(inner gate) = dV for an nfet
+        let aged = CELL
+            .replace("XCLAMP PAD VSSIO VSSIO", "VXCLAMP.ageing VSSIO XCLAMP.ageing_gate DC 2e-2\nXCLAMP PAD XCLAMP.ageing_gate VSSIO")
+            .replace("XPD VSSIO g_down PAD", "VXPD.ageing g_down XPD.ageing_gate DC 3e-2\nXPD VSSIO XPD.ageing_gate PAD");
+        assert_ne!(aged, CELL);
+        let drivers = pin_drivers(&aged, "pad", "PAD", &supplies(), "XDUT").unwrap();
+        let names: Vec<&str> = drivers.iter().map(|driver| driver.name.as_str()).collect();
+        assert_eq!(names, vec!["xpu", "xpd", "mw", "xfar"]);
     }
 
     #[test]

@@ -46,7 +46,7 @@ Each process runs in its own folder under `build/runs/<node>/` with its deck, `.
 
 ## Checks
 
-CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views on one pool of workers. As soon as the kit view is written it starts `signoff run signoff/gpiov2.toml` on it, in a configuration of its own, and runs our checks that need no simulation on it, while the held-out nodes go on with one worker fewer (`--jobs-after-view`), so that no more simulations run than there are cores. Once the run has ended, it starts `signoff run signoff/gpiov2_derated.toml` on the derated views, and our direct-run checks of both views beside the two signoff runs. CI fails when either signoff run fails, and it prints `signoff/pending` at the end. The planted faults stand in the derated configuration, whose chain ends first. Every background step of `.ci/run` runs in a process group of its own, and an exit trap ends those groups and waits for them, so a failed step leaves no ngspice process behind. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
+CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views on one pool of workers; the aged view's two stress runs start at once, each on a worker of the pool, and its aged nodes join the pool once the netlist aged to 10 years is written. As soon as the kit view is written it starts `signoff run signoff/gpiov2.toml` on it, in a configuration of its own, and runs our checks that need no simulation on it, while the held-out nodes go on with one worker fewer (`--jobs-after-view`), so that no more simulations run than there are cores. Once the run has ended, it starts `signoff run signoff/gpiov2_derated.toml` on the derated views (the held-out fresh and aged views, the aged one on the pad aged to 5 years), and our direct-run checks of every view beside the two signoff runs, among them `ark-derate aged-check`. CI fails when either signoff run fails, and it prints `signoff/pending` at the end. The planted faults stand in the derated configuration, whose chain ends first. Every background step of `.ci/run` runs in a process group of its own, and an exit trap ends those groups and waits for them, so a failed step leaves no ngspice process behind. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
 
 | Check | Command | Bound |
 |---|---|---|
@@ -58,13 +58,16 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Ageing input, duty weighting, shifts and the aged netlist writer: bad inputs each with its own message and nothing written, idle devices and MOS capacitors with no stress, the larger term in either order, every gate source read back signed | `cargo test -p ageing`, `lib_cli` | as listed |
 | Temperature report: flat just inside and not just outside the dead band, halves that move apart make a mixed table, the same senses with the nodes given in either order, a missing or garbled table and a store with one temperature fail, and the plot opens as an image; the sense check's comparison passes the same sense and fails the other in both orders and a sign where the direct runs are flat | `cargo test -p characterise --lib sense`, `cargo test -p ark-derate sense_check` | as listed |
 | Temperature sense against direct runs at 1.80/3.30 V, 65 and 100 C | `ark-derate sense-check` | same sense |
-| One ordered pool: on one worker, the kit node's capacitances, timing points and retries start ahead of every derated process that waits (RC pad), a kit point's halved step ahead of the other request's queued work and its quartered step beside it (stop decks); a failed kit node cancels the derated nodes and writes no view; a reader that looks for a view as fast as it can finds view, tables and netlist whole; a different corner netlist is refused | `cargo test -p characterise --test point_keys --test stopped`, `cargo test -p characterise --lib pool publish` | as listed |
+| One ordered pool: a worker reserved for a stress run counts against the limit until it is given back; on one worker, the kit node's capacitances, timing points and retries start ahead of every derated process that waits (RC pad), a kit point's halved step ahead of the other request's queued work and its quartered step beside it (stop decks); a failed kit node cancels the derated nodes and writes no view; a reader that looks for a view as fast as it can finds view, tables and netlist whole; a different corner netlist is refused | `cargo test -p characterise --test point_keys --test stopped`, `cargo test -p characterise --lib pool publish` | as listed |
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF), and on through `IN` (0.05 pF) with `--to IN`, against one ngspice run; CI ends the path at `PAD` while the `PAD` to `IN` arc is left out | `ark-derate timed-path --to PAD` | 10 percent per endpoint and edge |
 | The view's tables of one arc at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it: `OUT` to `PAD`, and the enable arc, which signoff does not simulate | `ark-derate point-check [--arc OE_N:PAD:three_state_enable]` | 5 percent or 2 ps |
 | Held-out views (`tests/cases/held_out.toml`): each lies inside its grid and off the node lists of the default grid and of its own on every axis it interpolates; every arc that signoff does not simulate (enable, disable, and an arc the view leaves out) has one check point on its table's index; a garbled file, a corner name that is not the point's, or a point off the index fails | `cargo test -p ark-derate --bin ark-derate held_out` | as listed |
-| The held-out fresh view's derated tables against direct ngspice runs at the view's own point (tt 100 C 1.70/3.15 V, signoff's tolerances, the pad's capacitance measured there): one point of each enable, disable and `PAD` to `IN` table, read from the derated tables (`build/views/<name>.tables.json`) whether or not the view writes the arc; a missing or garbled tables file, or a derate that yields no such table, fails | `ark-derate held-out-check` | 5 percent or 2 ps |
+| Each held-out view's derated tables against direct ngspice runs at the view's own point and on its own netlist (tt 100 C 1.70/3.15 V fresh; tt 80 C 1.80/3.30 V on the schematic aged to 5 years, under Sparse; signoff's tolerances, the pad's capacitance measured there): one point of each enable, disable and `PAD` to `IN` table, read from the derated tables (`build/views/<name>.tables.json`) whether or not the view writes the arc; a missing or garbled tables file, or a derate that yields no such table, fails | `ark-derate held-out-check` | 5 percent or 2 ps |
+| Aged shift and aged not faster: every `OUT` to `PAD` delay entry of the aged view at least 5 percent above a fresh view derated to the same point from the same store, and no `OUT` or `OE_N` to `PAD` delay below the fresh one; a fresh node missing from the store fails, and nothing is simulated. Tests: just past each bound, the least entry first and last, a swapped pair, 2.130 against 2.000 ns as 6.5 percent by hand, a missing view, arc or kind, a garbled table | `ark-derate aged-check`; `cargo test -p check --lib aged`, `-p ark-derate aged_check` | 5 percent; none below |
+| A derate after the ageing on a transistor stand-in of the pad (`tests/cases/mos_pad.sp`): the stand-in aged to 5 and 10 years by the aged view's input, a target at 5 years derated from nodes at 0 and 10 years (the 10-year node on its aged netlist), aged delays above fresh, every entry at the share (5^n)/(10^n) of the way; the view published with the aged corner netlist keeps every gate source byte for byte, and the fresh netlist offered in its place is refused; a second derate reuses both nodes, and a 10-year netlist with other shifts rebuilds that node alone | `cargo test -p ageing --test derate_after_age` | 1e-9 relative; byte for byte |
+| The aged netlist writer's own test: for a fixed shift map on a stand-in chain of two inverters, every gate source read back equals its dV with its sign, nothing else changes, and the aged chain's 50 percent delays rise on both edges in ngspice | `cargo test -p ageing --test writer_check` | equal; at least 3 percent |
 | The disable measure on a stand-in cell with a known switch (2 ns), a 1.2 pF internal capacitor and the pull resistor, at 2, 10 and 100 pF and two slews | `cargo test -p characterise --test disable_standin` | the switch time within 1 percent |
 | Disable in the weak-pull modes (DM = 010 fall, DM = 011 rise), against the kit (not in CI) | `ark-derate characterise --arcs tests/cases/disable/weak_pull.toml`, then `view` and `compare` | kit median 10 percent, a listed miss |
 | Every file that `lib fmt`, `subset`, `edit` and `merge` write from the view, and the committed sample view, read by OpenSTA (signoff reads the view itself) | `ark-derate sta-read` | no warning or error |
@@ -73,15 +76,15 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Bad Liberty input (unbalanced brace, unterminated string, truncated file, a `values` row of the wrong length, an unknown unit) | `cargo test -p liberty --test cases`, `-p ark-derate --test lib_cli` | refused with file, line and column; nothing written |
 | Bounded fuzzing of the reader, fixed seed and count | `cargo test -p liberty --test fuzz` | no panic; every text that parses survives write and re-parse |
 | Delay, slew and capacitance measures of the `OUT` to `PAD` and enable decks against hand calculations on an RC pad (the stand-in pads hold no kit device, so their tests load `tests/cases/stub_models.lib`, an empty `tt` section, and need no kit file) | `cargo test -p characterise --test hand_calc` | 1 percent |
-| Driver transistors of a pin found through resistors, clamps left out | `cargo test -p spice drivers` | the named devices |
-| Stencils and interpolation against hand-computed values on a curved entry whose corners all differ (off the grid in two axes, last interval, at a node, extrapolated on both sides, PCHIP by hand and without overshoot) | `cargo test -p characterise grid` | 1e-9 relative |
+| Driver transistors of a pin found through resistors, clamps left out, also behind an aged netlist's gate sources | `cargo test -p spice drivers` | the named devices |
+| Stencils and interpolation against hand-computed values on a curved entry whose corners all differ (off the grid in two axes, last interval, at a node, extrapolated on both sides, PCHIP by hand and without overshoot; in age, linear in t^n with n = 0.45 off the grid in temperature and age, in the last age interval and beyond it, and refused without an exponent or with one outside 0 to 1) | `cargo test -p characterise grid` | 1e-9 relative |
 | Point keys and one pool, on the RC pad and the stop decks: a store built on 8 workers is reused whole on 2, a run cut off part-way resumes with the points it printed, a node asked for by two arc sets runs each point once, one changed deck line reruns only its points and a changed netlist every point, an input file beside the netlist enters no key, a garbled stored point fails, and first attempts are spread over the workers largest first | `cargo test -p characterise --test point_keys` | as listed |
 | A derate of the RC pad between two core-supply nodes: the view OpenSTA reads clean, a second derate from the store with no ngspice run, a target beyond the grid marked, and a rebuild after the netlist changed at the same path | `cargo test -p ark-derate --test derate_rc` | the mean of the two nodes within 1e-12 |
 | One ngspice process walking two nodes against a fresh process per node | `ark-derate walk-check` | 0.1 percent |
 | Two grid stores of the same nodes, entry by entry: the largest relative difference of each arc kind and of the capacitances (used to measure trtol against signoff's tolerances; not in CI) | `ark-derate node-diff` | a measurement |
 | No accuracy gate on the pending list; signoff's `arcs` only under a `tool:` reason that names its run in `doc/results.md` | `ark-derate pending-check` | none |
 
-`signoff/gpiov2.toml` and `signoff/gpiov2_derated.toml` are generated by `ark-derate signoff-config --name NAME` from `config/gpiov2_modes.toml` and `config/signoff_views.toml`, and CI fails when a committed file differs from a fresh one. The two share no name, corner, view or `[[rebuilt]]` file, because `rebuilt` runs at the start of every signoff run and two runs of one name lock each other out. signoff times a cell's decks from all its tables, so each configuration fixes `step_ns` about 10 percent above the largest 4 x cell delay plus 5 x transition of its views, and `signoff-config` fails when a view exceeds it: a larger move is then a deliberate change with a recorded `signoff run --only arcs`. `doc/samples/` holds copies of the two views CI writes, both generated by `ark-derate run --held-out tests/cases/held_out.toml`, which signoff compares with the views it has just built.
+`signoff/gpiov2.toml` and `signoff/gpiov2_derated.toml` are generated by `ark-derate signoff-config --name NAME` from `config/gpiov2_modes.toml` and `config/signoff_views.toml`, and CI fails when a committed file differs from a fresh one. The two share no name, corner, view or `[[rebuilt]]` file, because `rebuilt` runs at the start of every signoff run and two runs of one name lock each other out. signoff times a cell's decks from all its tables, so each configuration fixes `step_ns` about 10 percent above the largest 4 x cell delay plus 5 x transition of its views, and `signoff-config` fails when a view exceeds it: a larger move is then a deliberate change with a recorded `signoff run --only arcs`. `doc/samples/` holds copies of the three views CI writes, all generated by `ark-derate run --held-out tests/cases/held_out.toml`, which signoff compares with the views it has just built.
 
 Every written view says in its header comment how it was made (characterised at its own point, or derated from the nodes it names, with no run at its own point), on which netlist, and the command that makes it again from the repository root; a view made on the schematic netlist says that it is a test view, not one to ship. The library names its netlist in `ark_netlist` (declared with `define`, as `ark_extrapolated` is), and defines the one operating condition that `default_operating_conditions` names. Each output and inout pin carries the largest load of its tables as `max_capacitance`, each pin that a table relates the largest slew as `max_transition`, and `PAD` a `max_transition` no smaller than the largest transition of its own tables, so a timer flags a load or slew beyond the tables and none that the view itself makes. The writer refuses a view that breaks any of this (`characterise::view::check_view_text`), and a test holds the committed samples to it.
 
@@ -105,9 +108,9 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 `ark-derate derate --core V --io V --temp C [--age Y] [--grid FILE]` writes a view at a point that the kit never characterised. A grid definition (`config/grid_default.toml`, or `config/grid_ci.toml` for CI) lists the allowed node values of each axis. The target's stencil takes the two bracketing nodes on core supply, temperature and age, and on the I/O supply the two bracketing nodes with one more on each side where the list has one. On an axis where the target is a node, that node alone is taken. `derate --plan` prints the stencil, its nodes, the points a node holds and the core-hours they cost at the measured time of one point, and runs nothing.
 
-Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in temperature and core supply. Age is interpolated in t^n once the ageing input gives n, and until then a target between age nodes is refused. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, the temperature report of the stencil's nodes to `build/views/<name>.sense.md` with its plot `<name>.sense.png`, and puts the netlist the nodes ran on at `build/netlist/<corner>.sp`, the file signoff simulates at that corner.
+Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in age, temperature and core supply, age in the variable t^n with n the `nfet_g5v0d10v5` threshold exponent of the ageing input. A stencil with nodes above age 0 needs `--ageing FILE`: before any node runs, the netlist is aged to each such node's age and to the target's own age (one run of the ageing, `build/netlist/aged/` and `build/netlist/<corner>.sp`), and each aged node is characterised on the netlist aged to its age, under Sparse, so its points' keys follow that netlist and another ageing input rebuilds the aged nodes and never a fresh one. Without it such a target is refused before anything runs. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, the temperature report of the stencil's nodes to `build/views/<name>.sense.md` with its plot `<name>.sense.png`, and puts the netlist the nodes ran on at `build/netlist/<corner>.sp`, the file signoff simulates at that corner. An aged target's corner netlist is the one the ageing wrote, which must be there before anything runs; `derate` never puts the fresh netlist in its place.
 
-A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points; today that is the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C on the schematic netlist. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
+A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points: the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C, and the aged view tt 80 C 1.80/3.30 V at 5 years, from the 4 nodes at 1.80/3.30 V, 65 and 100 C, 0 and 10 years, both on the schematic netlist. The aged view names its ageing input (`ageing = "tests/cases/ageing/held_out.toml"`); its 10-year nodes run on the schematic aged to 10 years, and signoff judges it on the schematic aged to exactly 5 years. Its fresh nodes are the fresh view's 100 C node and the sense check's 65 C node, which the fresh view's request runs, so each is characterised once. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. The aged view's stress runs start at once beside them, each taking one worker of the pool (`Pool::reserve`), its aged nodes join the pool when their netlist is written, and the aged view is derated from the store once the fresh view is written. `ark-derate aged-check` then compares the aged view with a fresh view derated to the same point (80 C, 1.80/3.30 V, 0 years) from the same store, running nothing. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
 
 ## Temperature sense
 
@@ -121,7 +124,7 @@ The processes are tt, ss and ff, each in its own store (`build/grid/<process>/`)
 
 ## Ageing
 
-`ark-derate age --input FILE --age Y --corner NAME` ages the pad's netlist for a view's corner by hot-carrier stress and writes `build/netlist/NAME.sp`, with one DC source in series with every transistor's gate, and a report of the largest shifts beside it. The input file gives each device model's power-law figures, field exponent, DC reference stress and duty, and the mission profile of the stress run; `tests/cases/ageing/ci.toml` is CI's, with figures chosen for the tests and not measured. Each device's gate source is the larger of its threshold shift and its drain-current loss turned into a gate shift through gm. `doc/ageing.md` describes the method, its steps and its limits, with the references it follows.
+`ark-derate age --input FILE --age Y --corner NAME` ages the pad's netlist for a view's corner by hot-carrier stress and writes `build/netlist/NAME.sp`, with one DC source in series with the gate of every transistor whose shift is above 0, and a report of the largest shifts beside it. The input file gives each device model's power-law figures, field exponent, DC reference stress and duty, and the mission profile of the stress run. `tests/cases/ageing/ci.toml` serves the ageing tests; `tests/cases/ageing/held_out.toml`, with every A five times ci.toml's and one stress step at 5 years, is the aged view's, because ci.toml moved `OUT` to `PAD` by only about 2 percent at 10 years. Neither is measured. `derate --ageing FILE` and the aged held-out view age the netlist to every age they need in one run, in which a step that two ages share runs once, so the netlist of an age never depends on the other ages asked for. Each device's gate source is the larger of its threshold shift and its drain-current loss turned into a gate shift through gm. `doc/ageing.md` describes the method, its steps and its limits, with the references it follows.
 
 ## Netlists
 
@@ -168,7 +171,7 @@ Every bad input ends the command with one error that names its file (and, for Li
 | `lib edit --set` with a value not of the attribute's kind (a capacitance or `max_transition` that is not a number above zero, a nominal point that is not a number) | the path and the value; a table that an assignment leaves the wrong shape names that `--set` |
 | `-o` naming a folder | "is a folder", and no `.NAME.partial` is left |
 | a sample or grid with an empty, unordered or non-numeric axis (NaN, infinity), a supply at or below zero, a temperature at or below absolute zero, or a negative age | the file and the axis or figure |
-| `derate` or `derate --plan` at such a point, at a process without a kit header library, or between age nodes while no ageing input gives the exponent | refused before any node is planned or run; a negative figure may follow a space (`--temp -40`) |
+| `derate` or `derate --plan` at such a point, at a process without a kit header library, or with nodes above age 0 in its stencil and no `--ageing` input | refused before any node is planned or run; a negative figure may follow a space (`--temp -40`) |
 | a pending row that states a miss of an accuracy gate, however its key is spelled, a `tool:` row that names no run of `doc/results.md`, or a row that lists as left out an arc that a view holds | `pending-check` names the file and line |
 | `PDK_ROOT` unset or empty, or a kit file missing | refused; `yosys-map` and `sdf-check` check the kit before they make their work folder |
 | a byte-order mark or a NUL byte in a Liberty file | named at its own line and column |

@@ -117,7 +117,25 @@ Every figure below names the run that made it. The runs were made on this projec
 | ci-8core-19 | 3a9e191 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, with the input repair and the new pending check; no other work beside it but reading files | 47 min 14 s; `SIGNOFF OPEN` in both configurations (`gpiov2`: 3 passed, `arcs` 6 of 9 under its `tool:` rows; `gpiov2_derated`: 4 passed, `arcs` 13 of 15 under its `tool:` rows, `faults` 5 of 5), 515 tests with no failure, the pending check on 188 rows and 3 views, every direct-run check passed |
 | ci-8core-20, ci-8core-21 | dccd532 (one reader of an extraction's match), then the commit that mends the disable probe's test | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, nothing else running | ci-8core-20 failed after 2 min 9 s: `a_deck_without_edges_or_settings_fails` hit a broken pipe when awk, refusing its settings, exited before reading its input. ci-8core-21 ended after 50 min 36 s with exit 0, `SIGNOFF OPEN` in both configurations under their `tool:` rows, `faults` 5 of 5, 515 tests with no failure, every direct-run check passed |
 | bad-input-1 | e70efb3 and the input repair before its commit | the cases of the table in "Bad input" through the binary of ci-8core-18 (before) and the repaired one (after) | under 1 s each |
+| aged-held-1 | the aged-views change before its commit, in a copy of ci-8core-21's clone (`/tmp/ci34`) whose store held the fresh nodes | `ark-derate held-out --held-out tests/cases/held_out.toml --jobs 8` with both held-out views, the fresh nodes reused from the store; then `aged-check --direct 0.01:2.4 --jobs 2` and `held-out-check --jobs 3` side by side at `nice -n 19`, beside `signoff run signoff/gpiov2_derated.toml` | 12 min for the two stress runs, then 513 s for the two 10-year nodes (3625 s of process time over 8 workers, 42 points); the checks about 6 min |
+| zero-sources-1 | the aged-views change before its commit | the first transient of signoff's `arcs1-0.sp` at the aged corner of aged-held-1 (0.01 ns, 2.4 pF, KLU), on the fresh schematic, on the netlist aged to 5 years, and on the same with its 629 sources of 0 V removed and their transistors' gates put back, three ngspice processes side by side | 56 s, 137 s and 65 s |
+| age-input-1 | b3d5aa5 | `ark-derate age --input X --age 5 --corner probe_kN` on the schematic with `tests/cases/ageing/ci.toml`'s figures, its steps replaced by one at 5 years and every A four, six and eight times larger (N = 4, 6, 8; the last refused by the input's id_a bound of 0.5), and six times with duty 1; then the `OUT` to `PAD` deck of aged-op-1 (100 C 1.80/3.30 V, 0.01 ns and 2.4 pF, Sparse) on each aged netlist | about 6 min a stress run, one worker each; 2 min a deck |
+| signoff-klu-aged-1 | b3d5aa5 | signoff's own `arcs1-0.sp` deck of ci-8core-21's held-out corner, its netlist line pointed at the pad aged to 10 years by ci.toml (age-pad-1), with ngspice 45 | stopped by hand after 5 of its 8 transients in about 15 min, each after "Dynamic gmin stepping completed" under KLU |
 
+
+## The aged view's ageing input (age-input-1, signoff-klu-aged-1)
+
+`tests/cases/ageing/ci.toml` moved `OUT` to `PAD` by only about 2 percent at 10 years (age-pad-1), and the aged-shift check asks for 5 percent at 5 years. age-input-1 aged the schematic to 5 years in one stress step with ci.toml's A multiplied by four and six (and by eight, which the input refuses, since `id_a` of nfet_g5v0d10v5 would be 0.64, above its bound of 0.5), and ran the `OUT` to `PAD` deck of aged-op-1 on each aged netlist (100 C 1.80/3.30 V, 0.01 ns, 2.4 pF, Sparse). The fresh figures are aged-op-1's, on the same deck.
+
+| A against ci.toml's | `cell_rise` (ns) | shift | `cell_fall` (ns) | shift | largest gate source | largest current loss |
+|---|---|---|---|---|---|---|
+| 1 (fresh netlist) | 2.7996 | | 2.8176 | | | |
+| 4 | 3.0276 | +8.1 % | 3.0551 | +8.4 % | 1079 mV | 69.7 % |
+| 6 | 3.2044 | +14.5 % | 3.2159 | +14.1 % | 1619 mV | 104.5 % |
+
+The largest gate sources sit on the two pfets of the pull-down predriver's NOR (`Xpredrvr_q0.Xpd_strong_q0.Xnr3_q0.Xmpin_fast<0:1>_q0`), whose stress product reaches 39.5 years at 5 years (D of about 8 against the reference bias). Six times ci.toml's A gave them a current loss above 100 percent, which no gate shift of the linear conversion stands for, so the shift now refuses a loss of 100 percent or more with the device's name. The aged view's input, `tests/cases/ageing/held_out.toml`, takes five times ci.toml's A, between the two figures that ran; its own shifts are those of the CI runs below.
+
+signoff's own decks select KLU (`.option noinit klu ...`). signoff-klu-aged-1 ran signoff's `arcs1-0.sp` of the held-out corner on the pad aged to 10 years by ci.toml: each of the five transients that ran before it was stopped began after "Dynamic gmin stepping completed" under KLU, where our own decks found no operating point under KLU on such netlists (aged-op-1). Why the two decks differ was not probed; ours keep Sparse on aged netlists.
 
 ## CI with the input repair (ci-8core-19)
 

@@ -19,6 +19,7 @@ Give every copy its own target directory. Cargo names the build of a path packag
 | `interpolation_wrong_bracket.patch` | the temperature stencil ignores the grid's last temperature node | `exactly_at_a_node`, `in_the_last_interval_of_temperature`, `extrapolated_on_both_sides_of_temperature` and two stencil tests of `grid` |
 | `disable_pin_current.patch` | the disable measure times the current into the `PAD` port in place of the drivers' channel current | `disable_arc_present`, `disable_delays_are_the_line_delay` of `disable_standin` |
 | `ageing_sign_flip.patch` | every gate source of the aged netlist written with the opposite sign | both tests of `crates/ageing/tests/device_check.rs`; a signoff `[[fault]]` |
+| `ageing_drops_shifts.patch` | every gate source of the aged netlist written as 0 V in place of its shift | `every_transistor_gets_one_gate_source_of_its_shift` and `the_aged_chain_is_slower_on_both_edges` of `crates/ageing/tests/writer_check.rs`; a signoff `[[fault]]` |
 | `kit_node_last.patch` | the kit point's processes queue behind the derated nodes' in the worker pool | `the_kit_node_goes_ahead_of_the_derated_nodes` of `point_keys`; it is not a signoff `[[fault]]` |
 | `pending_point_check.patch` | the pending check lets a row of the point check stand | `gates_are_refused_however_spelled` of `crates/check/src/pending.rs`; it is not a signoff `[[fault]]` |
 
@@ -45,6 +46,10 @@ The patch gives the leading request's processes the last rank in the pool's queu
 ## ageing_sign_flip.patch
 
 The patch writes each gate source of `ageing::netlist::aged_netlist` as -dV in place of dV, so that every aged transistor drives more than a fresh one. The device check reads the written source back with its orientation and compares it with the hand calculation, and fails with "against the hand value". `make_ageing_sign_flip.sh` writes the patch and stops if the line it edits is not found exactly once.
+
+## ageing_drops_shifts.patch
+
+The patch writes each gate source of `ageing::netlist::aged_netlist` as 0 V in place of its dV. The sources and inner gates stay, so the netlist looks aged but drives as the fresh one. `writer_check` ages a stand-in chain of two g5v0d10v5 inverters with shifts of 0.12 to 0.24 V and reads every gate source back from the written text, and that test fails with "against its dV". Its transient of the chain into 100 fF fails with "aged delay did not rise", because both delays must rise by at least 3 percent. Unpatched they rose by 14.8 and 6.6 percent, and under the patch they stayed within 0.01 percent of the fresh ones. `make_ageing_drops_shifts.sh` writes the patch and stops if the line it edits is not found exactly once.
 
 ## pending_point_check.patch
 
