@@ -119,6 +119,8 @@ Every figure below names the run that made it. The runs were made on this projec
 | bad-input-1 | e70efb3 and the input repair before its commit | the cases of the table in "Bad input" through the binary of ci-8core-18 (before) and the repaired one (after) | under 1 s each |
 | aged-held-1 | the aged-views change before its commit, in a copy of ci-8core-21's clone (`/tmp/ci34`) whose store held the fresh nodes | `ark-derate held-out --held-out tests/cases/held_out.toml --jobs 8` with both held-out views, the fresh nodes reused from the store; then `aged-check --direct 0.01:2.4 --jobs 2` and `held-out-check --jobs 3` side by side at `nice -n 19`, beside `signoff run signoff/gpiov2_derated.toml` | 12 min for the two stress runs, then 513 s for the two 10-year nodes (3625 s of process time over 8 workers, 42 points); the checks about 6 min |
 | zero-sources-1 | the aged-views change before its commit | the first transient of signoff's `arcs1-0.sp` at the aged corner of aged-held-1 (0.01 ns, 2.4 pF, KLU), on the fresh schematic, on the netlist aged to 5 years, and on the same with its 629 sources of 0 V removed and their transistors' gates put back, three ngspice processes side by side | 56 s, 137 s and 65 s |
+| signoff-aged-1 | 6d875cf's files in the copy of aged-held-1, the aged corner's netlist without its 0-V sources (zero-sources-1) | `signoff run signoff/gpiov2_derated.toml --only arcs` with the held-out fresh and aged views as corners, beside nothing else | 1832 s of `arcs`: 30 of 36 items passed; the aged corner's first batch took 13 min and its second 17 min, in which one transient stopped ("Timestep too small" at 80.03 ns) and signoff ran that batch again under Sparse with a 5 ps step |
+| point-aged-1 | 6d875cf | `ark-derate point-check` on the aged view of aged-held-1 with its 5-year netlist at tt 80 C 1.80/3.30 V, `--point 0.01:6.0 --point 0.01:2.4` (Sparse, the pad's capacitance in the index) | 67 s |
 | age-input-1 | b3d5aa5 | `ark-derate age --input X --age 5 --corner probe_kN` on the schematic with `tests/cases/ageing/ci.toml`'s figures, its steps replaced by one at 5 years and every A four, six and eight times larger (N = 4, 6, 8; the last refused by the input's id_a bound of 0.5), and six times with duty 1; then the `OUT` to `PAD` deck of aged-op-1 (100 C 1.80/3.30 V, 0.01 ns and 2.4 pF, Sparse) on each aged netlist | about 6 min a stress run, one worker each; 2 min a deck |
 | signoff-klu-aged-1 | b3d5aa5 | signoff's own `arcs1-0.sp` deck of ci-8core-21's held-out corner, its netlist line pointed at the pad aged to 10 years by ci.toml (age-pad-1), with ngspice 45 | stopped by hand after 5 of its 8 transients in about 15 min, each after "Dynamic gmin stepping completed" under KLU |
 
