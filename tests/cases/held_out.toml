@@ -20,10 +20,13 @@ grid = "config/grid_ci.toml"
 arcs = ["config/arcs.toml", "config/arcs_missed.toml"]
 written = "config/arcs.toml"
 trtol = 0.15
-# OUT to PAD: 2 slews x 3 loads. Loads are total_output_net_capacitance and lie above the
-# schematic pad's own 0.61 pF.
+# OUT to PAD: 2 slews x 4 loads. Loads are total_output_net_capacitance and lie above the
+# schematic pad's own 0.61 pF. The PAD transitions bend between 4 and 9 pF: over direct runs
+# at 13 loads from 2.4 to 15.6 pF, linear interpolation between these four is within 2.11
+# percent at this view's point and 2.31 percent at the aged view's (load-sweep-1,
+# doc/results.md), where 2.4, 6.0 and 15.6 pF gave up to 5.30 and 5.89 percent.
 slews = [0.01, 1.5]
-loads = [2.4, 6.0, 15.6]
+loads = [2.4, 5.0, 8.0, 15.6]
 
 # Every arc keeps signoff's tolerances. With the enable and disable arcs at trtol 1
 # ([view.trtol_by_type]), signoff's stimulus times at this corner moved by 0.3 percent and
@@ -31,7 +34,7 @@ loads = [2.4, 6.0, 15.6]
 
 [view.grids.enable]
 slews = [0.01, 1.5]
-loads = [2.4, 6.0, 15.6]
+loads = [2.4, 5.0, 8.0, 15.6]
 
 [view.grids.disable]
 slews = [0.01, 1.5]
@@ -45,7 +48,7 @@ loads = [0.01, 0.2]
 [[view.check]]
 arc = "OE_N:PAD:three_state_enable"
 slew = 1.5
-load = 6.0
+load = 8.0
 
 [[view.check]]
 arc = "OE_N:PAD:three_state_disable"
@@ -91,11 +94,11 @@ written = "config/arcs.toml"
 trtol = 0.15
 ageing = "tests/cases/ageing/held_out.toml"
 slews = [0.01, 1.5]
-loads = [2.4, 6.0, 15.6]
+loads = [2.4, 5.0, 8.0, 15.6]
 
 [view.grids.enable]
 slews = [0.01, 1.5]
-loads = [2.4, 6.0, 15.6]
+loads = [2.4, 5.0, 8.0, 15.6]
 
 [view.grids.disable]
 slews = [0.01, 1.5]
@@ -110,7 +113,7 @@ loads = [0.01, 0.2]
 [[view.check]]
 arc = "OE_N:PAD:three_state_enable"
 slew = 1.5
-load = 6.0
+load = 8.0
 
 [[view.check]]
 arc = "OE_N:PAD:three_state_disable"
