@@ -43,8 +43,13 @@ First review
    * - 6
      - A 3-point load axis over 1.1 to 551 pF is up to 38 percent off between points.
      - serious
-     - CI views keep loads at or below 15.6 pF and use four load points. Full-range axes get refined by midpoint runs.
-     - signoff's between-point check on the CI view; ``ark:feature:index_refinement``.
+     - CI views keep loads at or below 15.6 pF and use four load points: 2.4, 4.0, 8.0 and 15.6 pF at the kit point, 2.4, 5.0, 8.0 and 15.6 pF at the held-out views. Full-range axes get refined by midpoint runs.
+     - signoff's between-point check on each CI view; ``ark-derate point-check`` between load points at both held-out views in CI, with the pad's capacitance in the index, which signoff's decks put outside it; ``ark:feature:index_refinement``.
+   * - 6, in CI
+     - Held-out tables at 2.4, 6.0, 15.6 pF were 5.9 percent off near 9 pF, hidden by signoff's load convention.
+     - serious
+     - Loads 2.4, 5.0, 8.0, 15.6 pF (load-sweep-1).
+     - Direct points at 9.0 and 10.0 pF at both views.
    * - 7
      - The full default grid is thousands of core-hours.
      - serious
@@ -221,8 +226,8 @@ Characterisation moved from the schematic to a C-only Magic extraction of the ki
    * - 5
      - With two load points a CI table's chord over 1.6 to 15.6 pF is near 9 percent off between points, where signoff judges at 5.
      - serious
-     - The CI nodes carry 2 slews x 3 loads for ``OUT`` to ``PAD`` and the enable arc, priced at 660 s a node on the schematic netlist.
-     - The kit-point view carries 2 slews x 4 loads (``config/ci_sample.toml``) and signoff's between-point items judge it in CI. The held-out fresh view's nodes carry 2 slews x 3 loads for both arcs (``tests/cases/held_out.toml``), and signoff's between-point items judge it as a corner in CI.
+     - The CI nodes carry 2 slews x 4 loads for ``OUT`` to ``PAD`` and the enable arc. Three load points up to 15.6 pF do not hold 2.2 percent: on the ``PAD`` rise transition, direct runs at 13 loads put linear interpolation between 2.4, 6.0 and 15.6 pF up to 5.30 percent off at the held-out fresh point and 5.89 at the aged one; between 2.4, 5.0, 8.0 and 15.6 pF, 2.11 and 2.31 percent (``doc/results.md``, load-sweep-1).
+     - The kit-point view carries 2 slews x 4 loads (``config/ci_sample.toml``) and the held-out views' nodes 2 slews x 4 loads for both arcs (``tests/cases/held_out.toml``); signoff's between-point items judge every view, and ``ark-derate point-check`` runs both arcs between load points at both held-out views in CI.
 
 Review of the budgets and limits
 --------------------------------

@@ -372,7 +372,7 @@ mod tests {
         for (file, delay, transition) in [
             ("doc/samples/sky130_fd_io__top_gpiov2_tt_025C_1v80_3v30.lib", 6.43654, 2.47746),
             ("doc/samples/sky130_fd_io__top_gpiov2_tt_100C_1v70_3v15.lib", 5.54827, 2.80452),
-            ("doc/samples/sky130_fd_io__top_gpiov2_tt_080C_1v80_3v30_5y.lib", 5.31799, 2.68034),
+            ("doc/samples/sky130_fd_io__top_gpiov2_tt_080C_1v80_3v30_5y.lib", 5.31824, 2.68039),
         ] {
             let library = liberty::parse_file(&root().join(file)).unwrap();
             let sum = step_sum(&library).unwrap();

@@ -62,7 +62,7 @@ CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tes
 | Extracted netlist against the kit schematic in netgen; small cases with a device on another net, a device of another size, a supply piece left apart and a missing port must fail | `ark-derate extract`, `cargo test -p spice --test lvs` | match, with named excuses only |
 | Reduced extraction against the full one at tight numerics (reltol 1e-4, trtol 1; at 1e-5 ngspice finds no operating point of the full extraction), at the kit point and the CI grid's extreme nodes, with a repeat at half the largest step | `ark-derate reduce-check` (not in CI) | 0.1 percent; the repeat within 0.05 percent |
 | Timed path from a kit `sky130_fd_sc_hd__buf_4` through `OUT` and `PAD` (10 pF), and on through `IN` (0.05 pF) with `--to IN`, against one ngspice run; CI ends the path at `PAD` while the `PAD` to `IN` arc is left out | `ark-derate timed-path --to PAD` | 10 percent per endpoint and edge |
-| The view's tables of one arc at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it: `OUT` to `PAD`, and the enable arc, which signoff does not simulate | `ark-derate point-check [--arc OE_N:PAD:three_state_enable]` | 5 percent or 2 ps |
+| The view's tables of one arc at a grid point and a point between grid points against direct ngspice runs, with the pad's own capacitance in the index as OpenSTA counts it: `OUT` to `PAD`, and the enable arc, which signoff does not simulate; at both held-out views also both arcs between load points, where the `PAD` rise transition bends (0.01 ns and 9.0 pF, 0.25 ns and 10.0 pF) | `ark-derate point-check [--arc OE_N:PAD:three_state_enable]` | 5 percent or 2 ps |
 | Held-out views (`tests/cases/held_out.toml`): each lies inside its grid and off the node lists of the default grid and of its own on every axis it interpolates; every arc that signoff does not simulate (enable, disable, and an arc the view leaves out) has one check point on its table's index; a garbled file, a corner name that is not the point's, or a point off the index fails | `cargo test -p ark-derate --bin ark-derate held_out` | as listed |
 | Each held-out view's derated tables against direct ngspice runs at the view's own point and on its own netlist (tt 100 C 1.70/3.15 V fresh; tt 80 C 1.80/3.30 V on the schematic aged to 5 years, under Sparse; signoff's tolerances, the pad's capacitance measured there): one point of each enable, disable and `PAD` to `IN` table, read from the derated tables (`build/views/<name>.tables.json`) whether or not the view writes the arc; a missing or garbled tables file, or a derate that yields no such table, fails | `ark-derate held-out-check` | 5 percent or 2 ps |
 | Aged shift and aged not faster: every `OUT` to `PAD` delay entry of the aged view at least 5 percent above a fresh view derated to the same point from the same store, and no `OUT` or `OE_N` to `PAD` delay below the fresh one; a fresh node missing from the store fails, and nothing is simulated. Tests: just past each bound, the least entry first and last, a swapped pair, 2.130 against 2.000 ns as 6.5 percent by hand, a missing view, arc or kind, a garbled table | `ark-derate aged-check`; `cargo test -p check --lib aged`, `-p ark-derate aged_check` | 5 percent; none below |
@@ -110,7 +110,7 @@ The kit's pad libraries set `default_fanout_load : 0.000000`, on which OpenSTA w
 
 Each node is kept in the grid store (`build/grid/<process>/<node>.json`) with a key over every input that decides it (templates, arcs and their index, mode table, kit header, numerics, and the contents of the netlist and model files) and the run keys of its points. A stored node is reused whole only when its key is the current one; otherwise it is assembled again from its points, each of which runs only if the point store lacks its key, so a changed netlist at the same path reruns every point and a node asked for with another arc set runs only the points it lacks. Every entry of every table is then rebuilt at the target: PCHIP over the I/O supply nodes, then linear in age, temperature and core supply, age in the variable t^n with n the `nfet_g5v0d10v5` threshold exponent of the ageing input. A stencil with nodes above age 0 needs `--ageing FILE`: before any node runs, the netlist is aged to each such node's age and to the target's own age (one run of the ageing, `build/netlist/aged/` and `build/netlist/<corner>.sp`), and each aged node is characterised on the netlist aged to its age, under Sparse, so its points' keys follow that netlist and another ageing input rebuilds the aged nodes and never a fresh one. Without it such a target is refused before anything runs. Outside the grid the last interval is extended linearly. Such a view, and any view outside -40 to 125 C, carries `ark_extrapolated` (declared with `define`) naming each axis and its distance, and the command warns on standard error. The missing nodes of a stencil are characterised together, their points in one pool over all the workers. In a fresh build folder `derate` extracts the layout first, as `run` does. Besides the view, `derate` writes every derated table, written into the view or not, to `build/views/<name>.tables.json`, the temperature report of the stencil's nodes to `build/views/<name>.sense.md` with its plot `<name>.sense.png`, and puts the netlist the nodes ran on at `build/netlist/<corner>.sp`, the file signoff simulates at that corner. An aged target's corner netlist is the one the ageing wrote, which must be there before anything runs; `derate` never puts the fresh netlist in its place.
 
-A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points: the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C, and the aged view tt 80 C 1.80/3.30 V at 5 years, from the 4 nodes at 1.80/3.30 V, 65 and 100 C, 0 and 10 years, both on the schematic netlist. The aged view names its ageing input (`ageing = "tests/cases/ageing/held_out.toml"`); its 10-year nodes run on the schematic aged to 10 years, and signoff judges it on the schematic aged to exactly 5 years. Its fresh nodes are the fresh view's 100 C node and the sense check's 65 C node, which the fresh view's request runs, so each is characterised once. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 3 loads), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. The aged view's stress runs start at once beside them, each taking one worker of the pool (`Pool::reserve`), its aged nodes join the pool when their netlist is written, and the aged view is derated from the store once the fresh view is written. `ark-derate aged-check` then compares the aged view with a fresh view derated to the same point (80 C, 1.80/3.30 V, 0 years) from the same store, running nothing. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
+A held-out view is derated to a point that no grid uses. `tests/cases/held_out.toml` lists the views of CI with their grid, arc sets, index grids and check points: the fresh view tt 100 C 1.70/3.15 V, from the 6 nodes of `config/grid_ci.toml` at core 1.60 and 1.80 V, I/O 3.00, 3.30 and 3.60 V and 100 C, and the aged view tt 80 C 1.80/3.30 V at 5 years, from the 4 nodes at 1.80/3.30 V, 65 and 100 C, 0 and 10 years, both on the schematic netlist. The aged view names its ageing input (`ageing = "tests/cases/ageing/held_out.toml"`); its 10-year nodes run on the schematic aged to 10 years, and signoff judges it on the schematic aged to exactly 5 years. Its fresh nodes are the fresh view's 100 C node and the sense check's 65 C node, which the fresh view's request runs, so each is characterised once. Its nodes characterise `OUT` to `PAD` and the enable arc (2 slews x 4 loads: 2.4, 5.0, 8.0 and 15.6 pF), disable (2 x 2) and `PAD` to `IN` (1 x 2), and the view writes only the arcs of `config/arcs.toml`, which pass their kit median at the kit point. The nodes keep signoff's tolerances. `[view.trtol_by_type]` can give a timing type its own trtol, which the file refuses unless every arc of that type has a check point; the CI view sets none (doc/results.md, ci-2core-8). `ark-derate held-out` derates the listed views alone; `run --held-out FILE` derates them beside the kit point, with the held-out nodes starting while Magic extracts the pad. The aged view's stress runs start at once beside them, each taking one worker of the pool (`Pool::reserve`), its aged nodes join the pool when their netlist is written, and the aged view is derated from the store once the fresh view is written. `ark-derate aged-check` then compares the aged view with a fresh view derated to the same point (80 C, 1.80/3.30 V, 0 years) from the same store, running nothing. signoff judges each held-out view as a `[[corner]]` of `config/signoff_views.toml`, and `ark-derate held-out-check` runs the file's check points directly at the view's point.
 
 ## Temperature sense
 

@@ -1,6 +1,6 @@
 # Results
 
-Every figure below names the run that made it. The runs were made on this project's development machine (8 cores, ngspice 45, sky130A `libs.tech/combined`, tt) on 2026-12-20 and 2026-12-21, at the commit given. A figure is valid for the view as that commit writes it; later commits that change the decks repeat the run and replace the row.
+Every figure below names the run that made it. The runs were made on this project's development machine (8 cores, ngspice 45, sky130A `libs.tech/combined`, tt) on 2026-12-20 to 2026-12-22, at the commit given. A figure is valid for the view as that commit writes it; later commits that change the decks repeat the run and replace the row.
 
 ## Runs
 
@@ -124,6 +124,100 @@ Every figure below names the run that made it. The runs were made on this projec
 | age-input-1 | b3d5aa5 | `ark-derate age --input X --age 5 --corner probe_kN` on the schematic with `tests/cases/ageing/ci.toml`'s figures, its steps replaced by one at 5 years and every A four, six and eight times larger (N = 4, 6, 8; the last refused by the input's id_a bound of 0.5), and six times with duty 1; then the `OUT` to `PAD` deck of aged-op-1 (100 C 1.80/3.30 V, 0.01 ns and 2.4 pF, Sparse) on each aged netlist | about 6 min a stress run, one worker each; 2 min a deck |
 | signoff-klu-aged-1 | b3d5aa5 | signoff's own `arcs1-0.sp` deck of ci-8core-21's held-out corner, its netlist line pointed at the pad aged to 10 years by ci.toml (age-pad-1), with ngspice 45 | stopped by hand after 5 of its 8 transients in about 15 min, each after "Dynamic gmin stepping completed" under KLU |
 
+| point-load-1 | bc1832e's points on 63b3ba2's committed held-out samples | `ark-derate point-check` at tt 100 C 1.70/3.15 V on the prepared schematic (`--point 0.01:9.0`, then `--point 0.25:10.0`, `OUT` to `PAD` and `--arc OE_N:PAD:three_state_enable`), and at tt 80 C 1.80/3.30 V on the schematic aged to 5 years by `ark-derate age --input tests/cases/ageing/held_out.toml --age 5` (`--point 0.01:9.0`, both arcs); the pad's capacitance in the index | 35 to 86 s a check fresh, 101 and 165 s aged; the ageing 4 min 42 s |
+| load-sweep-1 | bc1832e | the same command at 13 loads (2.4, 3.2, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.8, 12.0, 13.8 and 15.6 pF) and both grid slews (0.01 and 1.5 ns), for `OUT` to `PAD` and the enable arc, at both held-out points on the same netlists, one point a process, 6 (fresh) and 7 (aged) processes side by side; then linear interpolation between the direct values at each candidate index, against the direct value at every other load | 598 s fresh, 1077 s aged |
+| ci-8core-22 | 63b3ba2 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; whether other runs of the session went beside it is not recorded, and its log is not kept | about 82 min 40 s (4960 s by its last stamp), exit 1: the direct-run check `held_out` ended on SIGTERM, sent by a cleanup command run by hand beside CI (`pkill -f 'ngspice -b deck.sp'`), which matched CI's own ngspice processes; `SIGNOFF OPEN` in both configurations, `faults` 6 of 6, every other direct-run check passed |
+| ci-8core-23 | 85b6f0c (the held-out views at 4 loads, with the points of point-load-1 in CI) | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, nothing else running | 56 min 51 s (3411 s), exit 1: signoff's `rebuilt` of the derated configuration failed, because the clone's committed held-out samples were still those of 3 loads; every direct-run check passed |
+| point-held-2 | 85b6f0c | `ark-derate point-check` on ci-8core-23's held-out fresh view and netlist at tt 100 C 1.70/3.15 V, `--point 0.01:5.0 --point 0.755:11.8` (the pad's capacitance in the index) | about 1 min |
+
+## Load index of the held-out views (point-load-1, load-sweep-1, ci-8core-22, ci-8core-23, point-held-2)
+
+Both held-out views had `OUT` to `PAD` and enable tables at 2.4, 6.0 and 15.6 pF. Run directly between those loads on 63b3ba2's committed samples, each on the netlist its view names, with the pad's capacitance in the index (point-load-1), the `PAD` rise transition missed:
+
+| View | Arc | Slew, load | View | ngspice | Difference |
+|---|---|---|---|---|---|
+| tt 100 C 1.70/3.15 V | `OUT` to `PAD` | 0.01 ns, 9.0 pF | 1.557 ns | 1.485 ns | +4.82 % |
+| | `OUT` to `PAD` | 0.25 ns, 10.0 pF | 1.662 ns | 1.588 ns | +4.64 % |
+| | enable | 0.01 ns, 9.0 pF | 1.587 ns | 1.508 ns | +5.26 %, miss |
+| | enable | 0.25 ns, 10.0 pF | 1.688 ns | 1.607 ns | +5.08 %, miss |
+| tt 80 C 1.80/3.30 V, 5 years | `OUT` to `PAD` | 0.01 ns, 9.0 pF | 1.451 ns | 1.372 ns | +5.77 %, miss |
+| | enable | 0.01 ns, 9.0 pF | 1.481 ns | 1.394 ns | +6.28 %, miss |
+
+The delays and fall transitions at the same points were within 1.92 percent. load-sweep-1 ran both arcs directly at 13 loads from 2.4 to 15.6 pF and at both slews of the index, and interpolated linearly between the direct values at a candidate index. The largest error at the loads off that index, over both slews:
+
+| Point | Arc | Table | 2.4, 6.0, 15.6 pF | 2.4, 4.0, 8.0, 15.6 pF (the kit point's) | 2.4, 5.0, 8.0, 15.6 pF |
+|---|---|---|---|---|---|
+| tt 100 C 1.70/3.15 V | `OUT` to `PAD` | `cell_rise` | -1.78 % at 4.0 pF | -0.69 % at 6.0 pF | -1.21 % at 3.2 pF |
+|  | `OUT` to `PAD` | `cell_fall` | -0.98 % at 4.0 pF | -0.37 % at 3.2 pF | -0.68 % at 3.2 pF |
+|  | `OUT` to `PAD` | `rise_transition` | +4.85 % at 9.0 pF | +3.06 % at 6.0 pF | +1.93 % at 10.8 pF |
+|  | `OUT` to `PAD` | `fall_transition` | +3.41 % at 4.0 pF | +2.49 % at 5.0 pF | -2.00 % at 12.0 pF |
+|  | enable | `cell_rise` | -1.89 % at 4.0 pF | -0.72 % at 6.0 pF | -1.29 % at 3.2 pF |
+|  | enable | `cell_fall` | -0.99 % at 4.0 pF | -0.38 % at 3.2 pF | -0.69 % at 3.2 pF |
+|  | enable | `rise_transition` | +5.30 % at 9.0 pF | +2.66 % at 6.0 pF | +2.11 % at 10.8 pF |
+|  | enable | `fall_transition` | +2.18 % at 5.0 pF | +3.12 % at 6.0 pF | -1.83 % at 12.0 pF |
+| tt 80 C 1.80/3.30 V, 5 years | `OUT` to `PAD` | `cell_rise` | -1.74 % at 4.0 pF | -0.67 % at 3.2 pF | -1.21 % at 3.2 pF |
+|  | `OUT` to `PAD` | `cell_fall` | -0.97 % at 4.0 pF | -0.37 % at 3.2 pF | -0.68 % at 3.2 pF |
+|  | `OUT` to `PAD` | `rise_transition` | +5.36 % at 9.0 pF | +3.17 % at 6.0 pF | +2.14 % at 10.8 pF |
+|  | `OUT` to `PAD` | `fall_transition` | +3.25 % at 4.0 pF | +2.99 % at 5.0 pF | -1.88 % at 12.0 pF |
+|  | enable | `cell_rise` | -1.91 % at 4.0 pF | -0.73 % at 3.2 pF | -1.33 % at 3.2 pF |
+|  | enable | `cell_fall` | -1.01 % at 4.0 pF | -0.40 % at 3.2 pF | -0.71 % at 3.2 pF |
+|  | enable | `rise_transition` | +5.89 % at 9.0 pF | +2.69 % at 6.0 pF | +2.31 % at 10.8 pF |
+|  | enable | `fall_transition` | +2.15 % at 5.0 pF | +3.61 % at 6.0 pF | -1.66 % at 12.0 pF |
+
+Of the pairs of inner loads among the 13, 5.0 and 8.0 pF give the smallest largest error at both points, 2.11 and 2.31 percent, so both arcs at both held-out views take 2.4, 5.0, 8.0 and 15.6 pF (`tests/cases/held_out.toml`). The figures interpolate direct values; a view adds the error of its derate at the index loads.
+
+### CI with four loads (ci-8core-22, ci-8core-23, point-held-2)
+
+In ci-8core-23 the derated views gave, with the pad's capacitance in the index:
+
+| View | Arc | Slew, load | Largest difference | Table |
+|---|---|---|---|---|
+| tt 100 C 1.70/3.15 V | `OUT` to `PAD` | 0.01 ns, 6.0 pF; 0.755 ns, 10.8 pF; 0.01 ns, 9.0 pF; 0.25 ns, 10.0 pF | +1.91 % | `rise_transition`, 0.755 ns, 10.8 pF |
+| | enable | 0.01 ns, 9.0 pF; 0.25 ns, 10.0 pF | +1.97 % | `rise_transition`, 0.25 ns, 10.0 pF |
+| tt 80 C 1.80/3.30 V, 5 years | `OUT` to `PAD` | 0.01 ns, 6.0 pF; 0.01 ns, 2.4 pF; 0.01 ns, 9.0 pF; 0.25 ns, 10.0 pF; 0.4 ns, 3.6 pF | -4.28 % | `cell_rise`, 0.4 ns, 3.6 pF |
+| | enable | 0.01 ns, 9.0 pF; 0.25 ns, 10.0 pF | -2.26 % | `cell_rise`, 0.25 ns, 10.0 pF |
+
+At 9.0 pF the `PAD` rise transition now lies within +1.25 and +1.35 percent (fresh, `OUT` to `PAD` and enable) and +1.88 and +2.00 percent (aged); at 0.25 ns and 10.0 pF within +2.69 percent. The aged `cell_rise` at 0.4 ns and 3.6 pF, which lies between slews, loads and ages, is the nearest to the bound. The held-out-check points were within 1.34 percent (`PAD` to `IN` `rise_transition`), the enable point now at 1.5 ns and 8.0 pF within 1.03 percent. aged-check: `OUT` to `PAD` delays +6.59 to +10.04 percent above fresh, no driver delay below fresh (least +3.70 percent), and at 0.01 ns and 2.4 pF a derated shift of +9.30 (rise) and +10.04 percent (fall) against direct +11.06 and +11.10.
+
+signoff's `arcs` items of the derated configuration (ci-8core-23). Gaps are the table against ngspice's nearest value, with signoff's load convention, the whole index outside the pad:
+
+| Corner | Item | Slew, load | Table | ngspice | Gap | Verdict |
+|---|---|---|---|---|---|---|
+| tt_100C_1v70_3v15 | `OUT` capacitance | | 11.37 fF | 11.39 to 11.4 fF | | pass |
+| tt_100C_1v70_3v15 | delay rise | 0.01 ns, 5 pF | 3370 ps | 3442 ps | -2.1 % | pass |
+| tt_100C_1v70_3v15 | slew rise | 0.01 ns, 5 pF | 1198 ps | 1221 ps | -1.9 % | pass |
+| tt_100C_1v70_3v15 | delay rise between | 0.755 ns, 11.8 pF | 4193 ps | 4306 ps | -2.6 % | pass |
+| tt_100C_1v70_3v15 | slew rise between | 0.755 ns, 11.8 pF | 1820 ps | 1859 ps | -2.1 % | pass |
+| tt_100C_1v70_3v15 | delay fall | 0.01 ns, 5 pF | 3397 ps | 3488 ps | -2.6 % | pass |
+| tt_100C_1v70_3v15 | slew fall | 0.01 ns, 5 pF | 1201 ps | 1274 ps | -5.7 % | miss, under its tool: row |
+| tt_100C_1v70_3v15 | delay fall between | 0.755 ns, 11.8 pF | 4536 ps | 4666 ps | -2.8 % | pass |
+| tt_100C_1v70_3v15 | slew fall between | 0.755 ns, 11.8 pF | 2217 ps | 2357 ps | -5.9 % | miss, under its tool: row |
+| tt_080C_1v80_3v30_5y | `OUT` capacitance | | 11.39 fF | 11.4 fF | | pass |
+| tt_080C_1v80_3v30_5y | delay fall | 0.01 ns, 15.6 pF | 4737 ps | 4855 ps | -2.4 % | pass |
+| tt_080C_1v80_3v30_5y | slew fall | 0.01 ns, 15.6 pF | 2673 ps | 2683 ps | -0.4 % | pass |
+| tt_080C_1v80_3v30_5y | delay fall between | 0.755 ns, 11.8 pF | 4498 ps | 4672 ps | -3.7 % | pass |
+| tt_080C_1v80_3v30_5y | slew fall between | 0.755 ns, 11.8 pF | 2106 ps | 2205 ps | -4.5 % | pass |
+| tt_080C_1v80_3v30_5y | delay rise | 0.01 ns, 5 pF | 3378 ps | 3496 ps | -3.4 % | pass |
+| tt_080C_1v80_3v30_5y | slew rise | 0.01 ns, 5 pF | 1133 ps | 1149 ps | -1.4 % | pass |
+| tt_080C_1v80_3v30_5y | delay rise between | 0.755 ns, 11.8 pF | 4144 ps | 4303 ps | -3.7 % | pass |
+| tt_080C_1v80_3v30_5y | slew rise between | 0.755 ns, 11.8 pF | 1685 ps | 1707 ps | -1.3 % | pass |
+
+With four loads signoff finds no sharp bend to judge in these tables, so `arcs` has 18 items where ci-8core-22 had 36 (3 loads), and none of its aged corner's transients stopped. The four rows of the aged corner are gone from `signoff/pending`; the fresh corner's two `tool:` rows name these items, and `ark-derate point-check` runs both with the pad's capacitance in the index in CI (point-held-2: -0.01 percent at 0.01 ns and 5.0 pF, -1.98 percent at 0.755 ns and 11.8 pF, both `fall_transition`).
+
+ci-8core-23 took 56 min 51 s on 8 cores:
+
+| Part | ci-8core-22 (63b3ba2, 3 loads) | ci-8core-23 (85b6f0c, 4 loads) |
+|---|---|---|
+| build, then tests done | 60 s, 166 s | 63 s, 172 s |
+| aged netlist written | 693 s | 826 s |
+| kit view written | 770 s | 913 s |
+| held-out fresh view written | 1520 s | 1941 s |
+| held-out aged view written | 2278 s | 2515 s |
+| kit configuration's signoff ended | 3255 s | 3055 s |
+| derated configuration's signoff | about 2670 s (`arcs` 2469 s) | 896 s (`logic` 338 s, `arcs` 736 s, `faults` 160 s) |
+| whole `.ci/run` | 4960 s, exit 1 | 3411 s, exit 1 (`rebuilt`, see Runs) |
+
+The fresh view's request ran 175 points (7 nodes x 25) in 1876 s, 10441 s of process time on 8 workers. The four loads cost the held-out views about 7 minutes of characterisation (the aged view 237 s later), and signoff's shorter `arcs` more than repays it.
 
 ## The aged view's ageing input (age-input-1, signoff-klu-aged-1)
 
