@@ -46,7 +46,7 @@ Each process runs in its own folder under `build/runs/<node>/` with its deck, `.
 
 ## Checks
 
-CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views on one pool of workers; the aged view's two stress runs start at once, each on a worker of the pool, and its aged nodes join the pool once the netlist aged to 10 years is written. As soon as the kit view is written it starts `signoff run signoff/gpiov2.toml` on it, in a configuration of its own, and runs our checks that need no simulation on it, while the held-out nodes go on with one worker fewer (`--jobs-after-view`), so that no more simulations run than there are cores. Once the run has ended, it starts `signoff run signoff/gpiov2_derated.toml` on the derated views (the held-out fresh and aged views, the aged one on the pad aged to 5 years), and our direct-run checks of every view beside the two signoff runs, among them `ark-derate aged-check`. CI fails when either signoff run fails, and it prints `signoff/pending` at the end. The planted faults stand in the derated configuration, whose chain ends first. Every background step of `.ci/run` runs in a process group of its own, and an exit trap ends those groups and waits for them, so a failed step leaves no ngspice process behind. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
+CI (`.ci/run`) builds, then runs the tests beside `ark-derate run --held-out tests/cases/held_out.toml`, which extracts the pad, characterises the kit point and derates the held-out views on one pool of workers; the aged view's two stress runs start at once, each on a worker of the pool, and its aged nodes join the pool once the netlist aged to 10 years is written. As soon as the kit view is written it starts `signoff run signoff/gpiov2.toml` on it, in a configuration of its own, and runs our checks that need no simulation on it, while the held-out nodes go on with one worker fewer (`--jobs-after-view`), so that no more simulations run than there are cores. Once the run has ended, it starts `signoff run signoff/gpiov2_derated.toml` on the derated views (the held-out fresh and aged views, the aged one on the pad aged to 5 years), and our direct-run checks of every view beside the two signoff runs, among them `ark-derate aged-check`. CI fails when either signoff run fails, and it prints `signoff/pending` at the end. The planted faults stand in the derated configuration. Every background step of `.ci/run` runs in a process group of its own, and an exit trap ends those groups and waits for them, so a failed step leaves no ngspice process behind. The point checks beside signoff run at `nice -n 19`, so that on 2 cores they take only the core that signoff leaves idle; the timed path keeps its priority, because its ngspice and OpenSTA runs have time-outs.
 
 | Check | Command | Bound |
 |---|---|---|

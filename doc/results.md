@@ -128,9 +128,10 @@ Every figure below names the run that made it. The runs were made on this projec
 | load-sweep-1 | bc1832e | the same command at 13 loads (2.4, 3.2, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.8, 12.0, 13.8 and 15.6 pF) and both grid slews (0.01 and 1.5 ns), for `OUT` to `PAD` and the enable arc, at both held-out points on the same netlists, one point a process, 6 (fresh) and 7 (aged) processes side by side; then linear interpolation between the direct values at each candidate index, against the direct value at every other load | 598 s fresh, 1077 s aged |
 | ci-8core-22 | 63b3ba2 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; whether other runs of the session went beside it is not recorded, and its log is not kept | about 82 min 40 s (4960 s by its last stamp), exit 1: the direct-run check `held_out` ended on SIGTERM, sent by a cleanup command run by hand beside CI (`pkill -f 'ngspice -b deck.sp'`), which matched CI's own ngspice processes; `SIGNOFF OPEN` in both configurations, `faults` 6 of 6, every other direct-run check passed |
 | ci-8core-23 | 85b6f0c (the held-out views at 4 loads, with the points of point-load-1 in CI) | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, nothing else running | 56 min 51 s (3411 s), exit 1: signoff's `rebuilt` of the derated configuration failed, because the clone's committed held-out samples were still those of 3 loads; every direct-run check passed |
+| ci-8core-24 | 0f4a9fb (the samples, rows and documents of 4 loads) | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores, nothing else running | 46 min 1 s (2761 s), exit 0: `SIGNOFF OPEN` in both configurations under their `tool:` rows, `rebuilt` 2 of 2, `faults` 6 of 6, 544 tests with no failure, every direct-run check passed |
 | point-held-2 | 85b6f0c | `ark-derate point-check` on ci-8core-23's held-out fresh view and netlist at tt 100 C 1.70/3.15 V, `--point 0.01:5.0 --point 0.755:11.8` (the pad's capacitance in the index) | about 1 min |
 
-## Load index of the held-out views (point-load-1, load-sweep-1, ci-8core-22, ci-8core-23, point-held-2)
+## Load index of the held-out views (point-load-1, load-sweep-1, ci-8core-22, ci-8core-23, point-held-2, ci-8core-24)
 
 Both held-out views had `OUT` to `PAD` and enable tables at 2.4, 6.0 and 15.6 pF. Run directly between those loads on 63b3ba2's committed samples, each on the netlist its view names, with the pad's capacitance in the index (point-load-1), the `PAD` rise transition missed:
 
@@ -166,7 +167,7 @@ The delays and fall transitions at the same points were within 1.92 percent. loa
 
 Of the pairs of inner loads among the 13, 5.0 and 8.0 pF give the smallest largest error at both points, 2.11 and 2.31 percent, so both arcs at both held-out views take 2.4, 5.0, 8.0 and 15.6 pF (`tests/cases/held_out.toml`). The figures interpolate direct values; a view adds the error of its derate at the index loads.
 
-### CI with four loads (ci-8core-22, ci-8core-23, point-held-2)
+### CI with four loads (ci-8core-22, ci-8core-23, point-held-2, ci-8core-24)
 
 In ci-8core-23 the derated views gave, with the pad's capacitance in the index:
 
@@ -204,20 +205,20 @@ signoff's `arcs` items of the derated configuration (ci-8core-23). Gaps are the 
 
 With four loads signoff finds no sharp bend to judge in these tables, so `arcs` has 18 items where ci-8core-22 had 36 (3 loads), and none of its aged corner's transients stopped. The four rows of the aged corner are gone from `signoff/pending`; the fresh corner's two `tool:` rows name these items, and `ark-derate point-check` runs both with the pad's capacitance in the index in CI (point-held-2: -0.01 percent at 0.01 ns and 5.0 pF, -1.98 percent at 0.755 ns and 11.8 pF, both `fall_transition`).
 
-ci-8core-23 took 56 min 51 s on 8 cores:
+ci-8core-23 took 56 min 51 s and ci-8core-24 46 min 1 s on 8 cores:
 
-| Part | ci-8core-22 (63b3ba2, 3 loads) | ci-8core-23 (85b6f0c, 4 loads) |
-|---|---|---|
-| build, then tests done | 60 s, 166 s | 63 s, 172 s |
-| aged netlist written | 693 s | 826 s |
-| kit view written | 770 s | 913 s |
-| held-out fresh view written | 1520 s | 1941 s |
-| held-out aged view written | 2278 s | 2515 s |
-| kit configuration's signoff ended | 3255 s | 3055 s |
-| derated configuration's signoff | about 2670 s (`arcs` 2469 s) | 896 s (`logic` 338 s, `arcs` 736 s, `faults` 160 s) |
-| whole `.ci/run` | 4960 s, exit 1 | 3411 s, exit 1 (`rebuilt`, see Runs) |
+| Part | ci-8core-22 (63b3ba2, 3 loads) | ci-8core-23 (85b6f0c, 4 loads) | ci-8core-24 (0f4a9fb, 4 loads) |
+|---|---|---|---|
+| build, then tests done | 60 s, 166 s | 63 s, 172 s | 44 s, 137 s |
+| aged netlist written | 693 s | 826 s | 633 s |
+| kit view written | 770 s | 913 s | 732 s |
+| held-out fresh view written | 1520 s | 1941 s | 1450 s |
+| held-out aged view written | 2278 s | 2515 s | 1946 s |
+| kit configuration's signoff ended | 3255 s | 3055 s | 2447 s |
+| derated configuration's signoff | about 2670 s (`arcs` 2469 s) | 896 s (`logic` 338 s, `arcs` 736 s, `faults` 160 s) | 815 s (`logic` 303 s, `arcs` 662 s, `faults` 152 s) |
+| whole `.ci/run` | 4960 s, exit 1 | 3411 s, exit 1 (`rebuilt`, see Runs) | 2761 s, exit 0 |
 
-The fresh view's request ran 175 points (7 nodes x 25) in 1876 s, 10441 s of process time on 8 workers. The four loads cost the held-out views about 7 minutes of characterisation (the aged view 237 s later), and signoff's shorter `arcs` more than repays it.
+The fresh view's request ran 175 points (7 nodes x 25) in 1876 s, 10441 s of process time on 8 workers, in ci-8core-23, and in 1403 s, 7577 s of process time, in ci-8core-24: the same points took 27 percent less process time in the second run, so an 8-core figure here is one run's. Against ci-8core-22 the four loads cost the held-out views about 7 minutes of characterisation (the aged view 237 s later in ci-8core-23), and signoff's shorter `arcs` more than repays it. ci-8core-24 ran the committed samples and rows of 0f4a9fb: its items, direct-run figures and aged shifts are those of ci-8core-23 and point-held-2 to the last digit printed, and `rebuilt` passed.
 
 ## The aged view's ageing input (age-input-1, signoff-klu-aged-1)
 
