@@ -123,7 +123,6 @@ Every figure below names the run that made it. The runs were made on this projec
 | point-aged-1 | 6d875cf | `ark-derate point-check` on the aged view of aged-held-1 with its 5-year netlist at tt 80 C 1.80/3.30 V, `--point 0.01:6.0 --point 0.01:2.4` (Sparse, the pad's capacitance in the index) | 67 s |
 | age-input-1 | b3d5aa5 | `ark-derate age --input X --age 5 --corner probe_kN` on the schematic with `tests/cases/ageing/ci.toml`'s figures, its steps replaced by one at 5 years and every A four, six and eight times larger (N = 4, 6, 8; the last refused by the input's id_a bound of 0.5), and six times with duty 1; then the `OUT` to `PAD` deck of aged-op-1 (100 C 1.80/3.30 V, 0.01 ns and 2.4 pF, Sparse) on each aged netlist | about 6 min a stress run, one worker each; 2 min a deck |
 | signoff-klu-aged-1 | b3d5aa5 | signoff's own `arcs1-0.sp` deck of ci-8core-21's held-out corner, its netlist line pointed at the pad aged to 10 years by ci.toml (age-pad-1), with ngspice 45 | stopped by hand after 5 of its 8 transients in about 15 min, each after "Dynamic gmin stepping completed" under KLU |
-
 | point-load-1 | bc1832e's points on 63b3ba2's committed held-out samples | `ark-derate point-check` at tt 100 C 1.70/3.15 V on the prepared schematic (`--point 0.01:9.0`, then `--point 0.25:10.0`, `OUT` to `PAD` and `--arc OE_N:PAD:three_state_enable`), and at tt 80 C 1.80/3.30 V on the schematic aged to 5 years by `ark-derate age --input tests/cases/ageing/held_out.toml --age 5` (`--point 0.01:9.0`, both arcs); the pad's capacitance in the index | 35 to 86 s a check fresh, 101 and 165 s aged; the ageing 4 min 42 s |
 | load-sweep-1 | bc1832e | the same command at 13 loads (2.4, 3.2, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.8, 12.0, 13.8 and 15.6 pF) and both grid slews (0.01 and 1.5 ns), for `OUT` to `PAD` and the enable arc, at both held-out points on the same netlists, one point a process, 6 (fresh) and 7 (aged) processes side by side; then linear interpolation between the direct values at each candidate index, against the direct value at every other load | 598 s fresh, 1077 s aged |
 | ci-8core-22 | 63b3ba2 | `bash .ci/run` on a clean clone, empty HOME, no cargo cache, 8 cores; whether other runs of the session went beside it is not recorded, and its log is not kept | about 82 min 40 s (4960 s by its last stamp), exit 1: the direct-run check `held_out` ended on SIGTERM, sent by a cleanup command run by hand beside CI (`pkill -f 'ngspice -b deck.sp'`), which matched CI's own ngspice processes; `SIGNOFF OPEN` in both configurations, `faults` 6 of 6, every other direct-run check passed |
@@ -218,7 +217,7 @@ ci-8core-23 took 56 min 51 s and ci-8core-24 46 min 1 s on 8 cores:
 | derated configuration's signoff | about 2670 s (`arcs` 2469 s) | 896 s (`logic` 338 s, `arcs` 736 s, `faults` 160 s) | 815 s (`logic` 303 s, `arcs` 662 s, `faults` 152 s) |
 | whole `.ci/run` | 4960 s, exit 1 | 3411 s, exit 1 (`rebuilt`, see Runs) | 2761 s, exit 0 |
 
-The fresh view's request ran 175 points (7 nodes x 25) in 1876 s, 10441 s of process time on 8 workers, in ci-8core-23, and in 1403 s, 7577 s of process time, in ci-8core-24: the same points took 27 percent less process time in the second run, so an 8-core figure here is one run's. Against ci-8core-22 the four loads cost the held-out views about 7 minutes of characterisation (the aged view 237 s later in ci-8core-23), and signoff's shorter `arcs` more than repays it. ci-8core-24 ran the committed samples and rows of 0f4a9fb: its items, direct-run figures and aged shifts are those of ci-8core-23 and point-held-2 to the last digit printed, and `rebuilt` passed.
+The fresh view's request ran 175 points (7 nodes x 25) in 1876 s, 10441 s of process time on 8 workers, in ci-8core-23, and in 1403 s, 7577 s of process time, in ci-8core-24: the same points took 27 percent less process time in the second run, so an 8-core figure here is one run's. The cost of the fourth load alone is therefore not measured: in ci-8core-23 the fresh view came 421 s and the aged view 237 s later than in ci-8core-22, and in ci-8core-24 both came earlier. signoff's `arcs` of the derated configuration, 662 and 736 s against 2469 s, moved by far more than that spread. ci-8core-24 ran the committed samples and rows of 0f4a9fb: its items, direct-run figures and aged shifts are those of ci-8core-23 and point-held-2 to the last digit printed, and `rebuilt` passed.
 
 ## The aged view's ageing input (age-input-1, signoff-klu-aged-1)
 
